@@ -1,0 +1,52 @@
+kenab idle: supply current at rest, at each trim code and in power-down
+
+.include ../cells/kenab.spice
+.param vdd=3.3
+.options method=gear reltol=1e-4
+
+vdd vdd 0 {vdd}
+vss vss 0 0
+iref vdd ibias_meter 10u
+vref ibias_meter ibias 0
+vcm vcm_source 0 {vdd/2}
+rcm vcm_source vcm 1k
+vin in_source 0 {vdd/2}
+rin in_source in 1k
+
+* code 01 to 10 us, then 00, 10, 11, then power-down from 25 us
+vtrim0 trim0_source 0 pwl(0 {vdd} 10u {vdd} 10.01u 0 15u 0 15.01u 0 20u 0 20.01u {vdd})
+rtrim0 trim0_source trim0 1k
+vtrim1 trim1_source 0 pwl(0 0 15u 0 15.01u {vdd})
+rtrim1 trim1_source trim1 1k
+vpd pd_source 0 pwl(0 0 25u 0 25.01u {vdd})
+rpd pd_source pd 1k
+
+xdut vdd vss in out vcm ibias pd trim1 trim0 kenab
+cload out 0 10p
+
+.control
+set num_threads=1
+tran 1n 30u 0 10n
+let supply = -i(vdd)
+let reference = i(vref)
+meas tran idd avg supply from=9u to=10u
+meas tran iref avg reference from=9u to=10u
+meas tran idd_00 avg supply from=14u to=15u
+meas tran idd_10 avg supply from=19u to=20u
+meas tran idd_11 avg supply from=24u to=25u
+meas tran idd_pd avg supply from=29u to=30u
+meas tran iref_pd avg reference from=29u to=30u
+meas tran out_rest avg v(out) from=9u to=10u
+let idd_ua = idd*1e6
+let iref_ua = iref*1e6
+let idd_less_reference_ua = (idd - iref)*1e6
+let idd_code00_ua = (idd_00 - iref)*1e6
+let idd_code01_ua = (idd - iref)*1e6
+let idd_code10_ua = (idd_10 - iref)*1e6
+let idd_code11_ua = (idd_11 - iref)*1e6
+let idd_pd_ua = idd_pd*1e6
+let idd_pd_less_reference_ua = (idd_pd - iref_pd)*1e6
+print idd_ua iref_ua idd_less_reference_ua idd_code00_ua idd_code01_ua idd_code10_ua idd_code11_ua idd_pd_ua idd_pd_less_reference_ua
+.endc
+
+.end

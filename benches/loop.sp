@@ -1,0 +1,121 @@
+kenab loop gain, phase margin, unity-gain frequency and noise
+
+.include ../cells/kenab_core.spice
+.param vdd=3.3
+.options method=gear reltol=1e-4
+
+* each copy holds its own output level through the input's DC level
+.subckt loop_fixture vdd inn sum out level=1.65
+vss vss 0 0
+iref vdd ibias_meter 10u
+vref ibias_meter ibias 0
+vcm vcm_source 0 {vdd/2}
+rcm vcm_source vcm 1k
+vin in_source 0 {vdd/2 + (vdd/2 - level)*1.1}
+rin in_source in 1k
+vpd pd_source 0 0
+rpd pd_source pd 1k
+vtrim1 trim1_source 0 0
+rtrim1 trim1_source trim1 1k
+vtrim0 trim0_source 0 {vdd}
+rtrim0 trim0_source trim0 1k
+xdut vdd vss in sum inn out vcm ibias pd trim1 trim0 kenab_core
+cload out 0 10p
+.ends loop_fixture
+
+vdd vdd 0 {vdd}
+
+* tian double injection at the sum-inn cut, one copy a run
+.subckt loop_tian vdd out level=1.65 vprobe_ac=0 inject_ac=0
+xfixture vdd inn sum out loop_fixture level={level}
+vprobe inn sum dc 0 ac {vprobe_ac}
+iinject 0 inn dc 0 ac {inject_ac}
+.ends loop_tian
+
+xlow_v vdd out_low_v loop_tian level=0.5 vprobe_ac=1
+xlow_i vdd out_low_i loop_tian level=0.5 inject_ac=1
+xmid_v vdd out_mid_v loop_tian level={vdd/2} vprobe_ac=1
+xmid_i vdd out_mid_i loop_tian level={vdd/2} inject_ac=1
+xhigh_v vdd out_high_v loop_tian level={vdd-0.5} vprobe_ac=1
+xhigh_i vdd out_high_i loop_tian level={vdd-0.5} inject_ac=1
+
+* open loop: 1 GH holds the DC loop, ac enters inn through 1 F
+.subckt loop_open vdd out drive level=1.65
+xfixture vdd inn sum out loop_fixture level={level}
+lbreak inn sum 1e9
+cbreak inn drive 1
+.ends loop_open
+
+vac drive 0 dc 0 ac 1
+xlow_o vdd out_low_o drive loop_open level=0.5
+xmid_o vdd out_mid_o drive loop_open level={vdd/2}
+xhigh_o vdd out_high_o drive loop_open level={vdd-0.5}
+
+.control
+set num_threads=1
+op
+let out_low_v = v(out_low_v)
+let out_mid_v = v(out_mid_v)
+let out_high_v = v(out_high_v)
+print out_low_v out_mid_v out_high_v
+
+ac dec 40 1 2g
+
+let gain_low = v(out_low_o)/v(xlow_o.inn)
+let gain_mid = v(out_mid_o)/v(xmid_o.inn)
+let gain_high = v(out_high_o)/v(xhigh_o.inn)
+let gain_low_mag = db(gain_low)
+let gain_mid_mag = db(gain_mid)
+let gain_high_mag = db(gain_high)
+meas ac gain_low_db find gain_low_mag at=1
+meas ac gain_mid_db find gain_mid_mag at=1
+meas ac gain_high_db find gain_high_mag at=1
+meas ac ugf when gain_mid_mag=0
+let ugf_mhz = ugf/1e6
+print ugf_mhz
+
+* tian: tv from voltage injection, ti from current injection
+let tv_low = -v(xlow_v.sum)/v(xlow_v.inn)
+let ti_low = i(v.xlow_i.vprobe)/(1 - i(v.xlow_i.vprobe))
+let loop_low = (tv_low*ti_low - 1)/(tv_low + ti_low + 2)
+let tv_mid = -v(xmid_v.sum)/v(xmid_v.inn)
+let ti_mid = i(v.xmid_i.vprobe)/(1 - i(v.xmid_i.vprobe))
+let loop_mid = (tv_mid*ti_mid - 1)/(tv_mid + ti_mid + 2)
+let tv_high = -v(xhigh_v.sum)/v(xhigh_v.inn)
+let ti_high = i(v.xhigh_i.vprobe)/(1 - i(v.xhigh_i.vprobe))
+let loop_high = (tv_high*ti_high - 1)/(tv_high + ti_high + 2)
+
+let loop_low_mag = db(loop_low)
+let loop_mid_mag = db(loop_mid)
+let loop_high_mag = db(loop_high)
+let loop_low_phase = 180/pi*cph(loop_low)
+let loop_mid_phase = 180/pi*cph(loop_mid)
+let loop_high_phase = 180/pi*cph(loop_high)
+meas ac crossover_low when loop_low_mag=0
+meas ac crossover_mid when loop_mid_mag=0
+meas ac crossover_high when loop_high_mag=0
+meas ac phase_low find loop_low_phase when loop_low_mag=0
+meas ac phase_mid find loop_mid_phase when loop_mid_mag=0
+meas ac phase_high find loop_high_phase when loop_high_mag=0
+let pm_low_deg = 180 + phase_low
+let pm_mid_deg = 180 + phase_mid
+let pm_high_deg = 180 + phase_high
+let crossover_mid_mhz = crossover_mid/1e6
+print pm_low_deg pm_mid_deg pm_high_deg crossover_mid_mhz
+
+* the 1 gh break against tian at mid-supply
+let broken_mid = -gain_mid*v(xmid_o.sum)/v(out_mid_o)
+let broken_mid_mag = db(broken_mid)
+let broken_mid_phase = 180/pi*cph(broken_mid)
+meas ac crossover_broken when broken_mid_mag=0
+meas ac phase_broken find broken_mid_phase when broken_mid_mag=0
+let pm_broken_mid_deg = 180 + phase_broken
+print pm_broken_mid_deg
+
+noise v(out_mid_o) vac lin 1 100k 100k
+setplot noise1
+let noise_nv = inoise_spectrum*1e9
+print noise_nv
+.endc
+
+.end

@@ -1,0 +1,66 @@
+kenab step: 1 V output step from 1.15 V to 2.15 V and back
+
+.include ../cells/kenab.spice
+.param vdd=3.3
+.param low_out=1.15 high_out=2.15
+.param low_in={vdd/2 + (vdd/2 - low_out)*1.1} high_in={vdd/2 + (vdd/2 - high_out)*1.1}
+.options method=gear reltol=1e-4
+
+vdd vdd 0 {vdd}
+vss vss 0 0
+iref vdd ibias_meter 10u
+vref ibias_meter ibias 0
+vcm vcm_source 0 {vdd/2}
+rcm vcm_source vcm 1k
+vin in_source 0 pwl(0 {low_in} 2u {low_in} 2.001u {high_in} 4u {high_in} 4.001u {low_in})
+rin in_source in 1k
+vpd pd_source 0 0
+rpd pd_source pd 1k
+vtrim1 trim1_source 0 0
+rtrim1 trim1_source trim1 1k
+vtrim0 trim0_source 0 {vdd}
+rtrim0 trim0_source trim0 1k
+
+xdut vdd vss in out vcm ibias pd trim1 trim0 kenab
+cload out 0 10p
+
+.control
+set num_threads=1
+tran 0.1n 6u 1.5u 0.5n
+let rail = v(vdd)
+let mid = rail[0]/2
+let supply = -i(vdd)
+* the ideal levels, from vcm, the source level and the resistor ratio
+let ideal_high = mid - (mid + (mid - 2.15)*1.1 - mid)/1.1
+let ideal_low = mid - (mid + (mid - 1.15)*1.1 - mid)/1.1
+
+meas tran end_high avg v(out) from=3.9u to=4u
+meas tran end_low avg v(out) from=5.9u to=6u
+meas tran idd_high avg supply from=3.9u to=4u
+meas tran idd_low avg supply from=5.9u to=6u
+
+* a dead or railed output must not pass as settled
+let ok_high = (abs(end_high - ideal_high) lt 0.02) * (idd_high gt 200e-6)
+let ok_low = (abs(end_low - ideal_low) lt 0.02) * (idd_low gt 200e-6)
+if ok_high = 0
+  echo "step: rising step missed its end level or supply current"
+end
+if ok_low = 0
+  echo "step: falling step missed its end level or supply current"
+end
+let error_high = abs(v(out) - end_high) + 1 - ok_high
+let error_low = abs(v(out) - end_low) + 1 - ok_low
+meas tran last_high when error_high=1m cross=last from=2u to=4u
+meas tran last_low when error_low=1m cross=last from=4u to=6u
+let settle_ns = (last_high - 2.0005u)*1e9
+let settle_fall_ns = (last_low - 4.0005u)*1e9
+meas tran rise_20 when v(out)=1.35 rise=1
+meas tran rise_80 when v(out)=1.95 rise=1
+meas tran fall_80 when v(out)=1.95 fall=1
+meas tran fall_20 when v(out)=1.35 fall=1
+let slew_rise_v_us = 0.6/(rise_80 - rise_20)/1e6
+let slew_fall_v_us = 0.6/(fall_20 - fall_80)/1e6
+print settle_ns settle_fall_ns slew_rise_v_us slew_fall_v_us
+.endc
+
+.end

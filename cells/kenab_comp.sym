@@ -1,0 +1,27 @@
+v {xschem version=3.4.8RC file_version=1.3}
+G {}
+K {type=subcircuit
+format="@name @pinlist @symname"
+template="name=x1"
+}
+V {}
+S {}
+E {}
+L 4 -60 -50 60 -50 {}
+L 4 -60 50 60 50 {}
+L 4 -60 -50 -60 50 {}
+L 4 60 -50 60 50 {}
+L 4 -80 0 -60 0 {}
+B 5 -82.5 -2.5 -77.5 2.5 {name=out dir=inout}
+T {out} -55 -6 0 0 0.15 0.15 {}
+L 4 60 -20 80 -20 {}
+B 5 77.5 -22.5 82.5 -17.5 {name=gate_p dir=inout}
+T {gate_p} 55 -26 0 1 0.15 0.15 {}
+L 4 60 20 80 20 {}
+B 5 77.5 17.5 82.5 22.5 {name=gate_n dir=inout}
+T {gate_n} 55 14 0 1 0.15 0.15 {}
+L 4 0 50 0 70 {}
+B 5 -2.5 67.5 2.5 72.5 {name=vss dir=inout}
+T {vss} -8 32 0 0 0.15 0.15 {}
+T {@symname} -40 -16 0 0 0.2 0.2 {}
+T {@name} 65 -70 0 0 0.2 0.2 {}
