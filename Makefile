@@ -4,7 +4,7 @@ NETLISTS := $(LEAVES:%=build/netlist/%.spice)
 BENCHES := loop drive step idle wake
 CONFIG := signoff/kenab.toml
 
-.PHONY: all typical netlists test tcltest signoff clean
+.PHONY: all typical netlists blocks test tcltest signoff clean
 
 all: typical
 
@@ -19,6 +19,18 @@ build/netlist/%.spice: cells/%.sch cells/%.sym
 typical: netlists
 	@for bench in $(BENCHES); do signoff sim $(CONFIG) $$bench --corner tt || exit 1; done
 
+# block testbenches, plain ngspice decks that load the kit's models themselves
+blocks: netlists
+	@mkdir -p build/blocks
+	cp $(PDK_ROOT)/ihp-sg13g2/libs.tech/ngspice/.spiceinit build/blocks/
+	@for deck in benches/blocks/*.sp; do \
+	  name=$$(basename $$deck .sp); \
+	  (cd build/blocks && PDK=ihp-sg13g2 ngspice -b ../../$$deck > $$name.log 2>&1) || exit 1; \
+	  if grep -qiE '^error|no such vector|failed' build/blocks/$$name.log; then echo "$$name: ngspice reported an error, see build/blocks/$$name.log" >&2; exit 1; fi; \
+	  echo "$$name:"; grep -E '^[a-z_0-9]+ += ' build/blocks/$$name.log | grep -v '^Doing'; \
+	done
+	tclsh meas/thd.tcl -freq 200e3 build/blocks/ab_hd3.txt
+
 tcltest:
 	tclsh tests/all.tcl
 
@@ -26,6 +38,8 @@ signoff: netlists
 	signoff run $(CONFIG)
 
 test: tcltest signoff
+	@echo "open items (signoff/pending):"
+	@cat signoff/pending
 
 clean:
 	rm -rf build

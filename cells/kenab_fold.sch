@@ -32,7 +32,7 @@ N 200 -110 200 -70 {}
 N 200 -70 200 -30 {}
 C {lab_wire.sym} 200 -70 0 0 {name=l12 sig_type=std_logic lab=bot_m}
 C {lab_pin.sym} 200 0 0 0 {name=l13 sig_type=std_logic lab=vss}
-T {32 um2 keeps the mirror pole near 300 MHz} 90 -10 0 1 0.25 0.25 {}
+T {40 um2, l of 1u lowers gm/id to 10 for offset} 90 -10 0 1 0.25 0.25 {}
 N 200 30 200 80 {}
 C {lab_pin.sym} 1180 -500 0 1 {name=l14 sig_type=std_logic lab=vbp}
 C {lab_pin.sym} 1140 -500 0 0 {name=l15 sig_type=std_logic lab=vdd}
@@ -72,7 +72,7 @@ C {lab_pin.sym} 540 -260 0 1 {name=l28 sig_type=std_logic lab=vss}
 T {matched to inp} 440 -270 0 1 0.25 0.25 {}
 C {lab_pin.sym} 780 -260 0 1 {name=l29 sig_type=std_logic lab=inp}
 C {lab_pin.sym} 740 -260 0 0 {name=l30 sig_type=std_logic lab=vss}
-T {gm/id near 16 at 45 uA, 30 um2 for offset} 840 -270 0 0 0.25 0.25 {}
+T {gm/id near 16 at 45 uA, 64 um2 for offset} 840 -270 0 0 0.25 0.25 {}
 N 540 -290 540 -420 {}
 N 540 -420 340 -420 {}
 N 740 -290 740 -420 {}
@@ -109,17 +109,17 @@ model=sg13_hv_nmos
 spiceprefix=X
 }
 C {sg13g2_pr/sg13_hv_nmos.sym} 760 -260 0 1 {name=inp
-l=0.6u
-w=50u
-ng=10
+l=0.8u
+w=80u
+ng=8
 m=1
 model=sg13_hv_nmos
 spiceprefix=X
 }
 C {sg13g2_pr/sg13_hv_nmos.sym} 520 -260 0 0 {name=inn
-l=0.6u
-w=50u
-ng=10
+l=0.8u
+w=80u
+ng=8
 m=1
 model=sg13_hv_nmos
 spiceprefix=X
@@ -173,7 +173,7 @@ model=sg13_hv_nmos
 spiceprefix=X
 }
 C {sg13g2_pr/sg13_hv_nmos.sym} 220 0 0 1 {name=bot_m
-l=0.8u
+l=1u
 w=40u
 ng=4
 m=1
@@ -181,7 +181,7 @@ model=sg13_hv_nmos
 spiceprefix=X
 }
 C {sg13g2_pr/sg13_hv_nmos.sym} 1120 0 0 0 {name=bot_o
-l=0.8u
+l=1u
 w=40u
 ng=4
 m=1

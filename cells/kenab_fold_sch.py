@@ -55,7 +55,7 @@ REASON = {
     "src": "11 units of the vbp diode, 110 uA",
     "cas": "short l keeps the fold-node pole high",
     "ncas": "cascode, 65 uA, low vdsat",
-    "bot": "32 um2 keeps the mirror pole near 300 MHz",
+    "bot": "40 um2, l of 1u lowers gm/id to 10 for offset",
 }
 # vdd rail
 wire(CM, Y_VDD, CO, Y_VDD)
@@ -103,7 +103,7 @@ for col, flip, sfx in ((CM, 0, "m"), (CO, 1, "o")):
     wire(col, Y_NCAS + 30, col, Y_BOTNODE)
     wire(col, Y_BOTNODE, col, Y_BOT - 30)
     labw(col, Y_BOTNODE, "bot_" + sfx)
-    mos("nmos", "bot_" + sfx, col, Y_BOT, 1 - flip, "40u", "0.8u", 4)
+    mos("nmos", "bot_" + sfx, col, Y_BOT, 1 - flip, "40u", "1u", 4)
     lab(col, Y_BOT, "vss", right=(flip == 1))
     text(why("bot"), rx, Y_BOT - 10, SZ, flip=rf)
     wire(col, Y_BOT + 30, col, Y_VSS)
@@ -119,14 +119,14 @@ wire(CM, Y_BOTN, XD, Y_BOTN)
 wire(XD, Y_BOTN, XD, Y_BOT)
 
 # ---------------- input pair and tail, between the branches
-g = mos("nmos", "inn", PN, Y_PAIR, 0, "50u", "0.6u", 10)
+g = mos("nmos", "inn", PN, Y_PAIR, 0, "80u", "0.8u", 8)
 lab(*g, "inn")
 lab(PN, Y_PAIR, "vss", right=True)
 text("matched to inp", PN - 100, Y_PAIR - 10, SZ, flip=1)
-g = mos("nmos", "inp", PP, Y_PAIR, 1, "50u", "0.6u", 10)
+g = mos("nmos", "inp", PP, Y_PAIR, 1, "80u", "0.8u", 8)
 lab(*g, "inp", right=True)
 lab(PP, Y_PAIR, "vss")
-text("gm/id near 16 at 45 uA, 30 um2 for offset", PP + 100, Y_PAIR - 10, SZ)
+text("gm/id near 16 at 45 uA, 64 um2 for offset", PP + 100, Y_PAIR - 10, SZ)
 # drains up to the fold nodes: inn to fold_m, inp to fold_o
 wire(PN, Y_PAIR - 30, PN, Y_FOLD)
 wire(PN, Y_FOLD, CM + 140, Y_FOLD)

@@ -48,7 +48,7 @@ xchain chaindrain vbp sup sup sg13_hv_pmos w=25u l=1u ng=5
 * high-swing cascode mirror, input side
 imirror sup mirrordrain 65u
 xncasc mirrordrain vbnc nbottom 0 sg13_hv_nmos w=20u l=0.5u ng=2
-xnbottom nbottom mirrordrain 0 0 sg13_hv_nmos w=40u l=0.8u ng=4
+xnbottom nbottom mirrordrain 0 0 sg13_hv_nmos w=40u l=1u ng=4
 
 .control
 set num_threads=1
