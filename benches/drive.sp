@@ -31,8 +31,9 @@ linearize
 wrdata drive.txt v(out) v(in)
 meas tran out_max max v(out)
 meas tran out_min min v(out)
-meas tran idd_avg avg i(vdd)
-let idd_drive_ua = -idd_avg*1e6
+let supply = -i(vdd)
+meas tran idd_avg avg supply
+let idd_drive_ua = idd_avg*1e6
 print idd_drive_ua
 .endc
 
