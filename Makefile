@@ -4,7 +4,7 @@ NETLISTS := $(LEAVES:%=build/netlist/%.spice)
 BENCHES := loop drive step idle wake
 CONFIG := signoff/kenab.toml
 
-.PHONY: all typical netlists blocks test tcltest signoff clean
+.PHONY: all typical netlists schematics blocks test tcltest signoff clean
 
 all: typical
 
@@ -15,6 +15,12 @@ build/netlist/%.spice: cells/%.sch cells/%.sym
 	@mkdir -p $(@D) $(HOME)/.xschem
 	xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set undo_type memory' -o $(@D) -N $(@F) $<
 	@grep -q '^\*\*\.subckt $*\b' $@ || { echo "$@: no subcircuit $* in the netlist" >&2; rm -f $@; exit 1; }
+
+# kenab_bias.sch, kenab_fold.sch and kenab_fold.sym are typed out by scripts, and committed
+schematics:
+	python3 cells/kenab_bias_sch.py > cells/kenab_bias.sch
+	python3 cells/kenab_fold_sch.py > cells/kenab_fold.sch
+	python3 cells/kenab_fold_sym.py > cells/kenab_fold.sym
 
 typical: netlists
 	@for bench in $(BENCHES); do signoff sim $(CONFIG) $$bench --corner tt || exit 1; done

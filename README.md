@@ -89,7 +89,7 @@ The project needs `signoff`, the sign-off command installed on the machine, with
 
 | folder | contents |
 | --- | --- |
-| cells | the five xschem leaves with their symbols, and the two SPICE levels above them. kenab_bias.sch and kenab_fold.sch are typed out by the Python scripts beside them |
+| cells | the five xschem leaves with their symbols, and the two SPICE levels above them. kenab_bias.sch, kenab_fold.sch and kenab_fold.sym are typed out by the Python scripts beside them (kenab_bias_sch.py, kenab_fold_sch.py, kenab_fold_sym.py) |
 | benches | the ngspice testbenches that signoff runs, and benches/blocks with the block testbenches |
 | meas | thd.tcl, the THD measurement run after the drive testbench |
 | tests | tcltest tests of the measurement, with their input records in tests/cases |
