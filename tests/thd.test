@@ -125,11 +125,30 @@ test gain-3 {no gain without a reference column} -body {
 
 # ngspice record
 
+# the record is made afresh from rc.cir, so that no simulator output is kept in the tree
+proc ngspice_record {deck record} {
+    close [file tempfile folder kenab_ngspice]
+    file delete $folder
+    file mkdir $folder
+    file copy -force [case $deck] $folder
+    set here [pwd]
+    cd $folder
+    try {
+        exec ngspice -b $deck >& ngspice.log
+    } finally {
+        cd $here
+    }
+    file join $folder $record
+}
+
 test ngspice-1 {rc divider from ngspice is clean and has the expected gain} -body {
-    set figures [thd::measure [case rc.txt] 200e3]
+    set record [ngspice_record rc.cir rc.txt]
+    set figures [thd::measure $record 200e3]
     set pole [expr {2 * acos(-1.0) * 200e3 * 1e3 * 1e-9}]
     list [expr {[dict get $figures thd_db] < -100}] \
         [expr {abs([dict get $figures gain] * sqrt(1 + $pole ** 2) - 1) < 1e-3}]
+} -cleanup {
+    file delete -force [file dirname $record]
 } -result {1 1}
 
 # whole script

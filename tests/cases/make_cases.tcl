@@ -1,5 +1,5 @@
-# The .txt records in this directory, except rc.txt, are typed out by this script.
-# rc.txt is written by ngspice from rc.cir (cd tests/cases && ngspice -b rc.cir).
+# The .txt records in this directory are typed out by this script.
+# rc.cir is run by the ngspice test of thd.test, which makes its record afresh each time.
 # Run it as: tclsh tests/cases/make_cases.tcl
 
 set directory [file dirname [file normalize [info script]]]

@@ -9,6 +9,7 @@ c1 out 0 1n
 .options reltol=1e-6 abstol=1e-15 vntol=1e-9
 
 .control
+set num_threads=1
 tran 31.25n 40u 20u 3.125n
 linearize
 wrdata rc.txt v(out) v(in)
