@@ -1,0 +1,51 @@
+kenab supply current by branch at rest
+
+* the netlister leaves .subckt and .ends commented out in the top cell, so both are stated here
+.subckt kenab_bias vdd vss ibias pd trim1 trim0 vbn vbnc vbp vbpc pdb
+.include ../../build/netlist/kenab_bias.spice
+.ends
+.subckt kenab_fold vdd vss vbn vbnc vbp vbpc inp inn gate_p gate_n mirror_p mirror_n
+.include ../../build/netlist/kenab_fold.spice
+.ends
+.subckt kenab_ab vdd vss gate_p gate_n mirror_p mirror_n out vbn vbp pd pdb
+.include ../../build/netlist/kenab_ab.spice
+.ends
+.subckt kenab_comp out gate_p gate_n vss
+.include ../../build/netlist/kenab_comp.spice
+.ends
+.subckt kenab_fb in sum out vss
+.include ../../build/netlist/kenab_fb.spice
+.ends
+.include ../../cells/kenab.spice
+
+.lib cornerMOShv.lib mos_tt
+.lib cornerRES.lib res_typ
+.lib cornerCAP.lib cap_typ
+.temp 27
+
+vdd vdd 0 3.3
+iref vdd ibias_meter 10u
+vref ibias_meter ibias 0
+vcm vcm_source 0 1.65
+rcm vcm_source vcm 1k
+vin in_source 0 1.65
+rin in_source in 1k
+vtrim0 trim0 0 3.3
+xdut vdd 0 in out vcm ibias 0 0 trim0 kenab
+cload out 0 10p
+
+.control
+set num_threads=1
+op
+let supply_ua = -i(vdd)*1e6
+let reference_ua = i(vref)*1e6
+let tail_ua = @n.xdut.xcore.xfold.xtail.nsg13_hv_nmos[ids]*1e6
+let folding_sources_ua = (@n.xdut.xcore.xfold.xsrc_o.nsg13_hv_pmos[ids] + @n.xdut.xcore.xfold.xsrc_m.nsg13_hv_pmos[ids])*1e6
+let branch_ua = @n.xdut.xcore.xfold.xcas_o.nsg13_hv_pmos[ids]*1e6
+let chains_ua = (@n.xdut.xcore.xab.xmcp1.nsg13_hv_pmos[ids] + @n.xdut.xcore.xab.xmcns.nsg13_hv_pmos[ids])*1e6
+let output_ua = @n.xdut.xcore.xab.xmoutp.nsg13_hv_pmos[ids]*1e6
+let bias_generator_ua = supply_ua - reference_ua - folding_sources_ua - chains_ua - output_ua
+print supply_ua reference_ua bias_generator_ua folding_sources_ua tail_ua branch_ua chains_ua output_ua
+.endc
+
+.end
