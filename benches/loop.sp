@@ -2,6 +2,7 @@ kenab loop gain, phase margin, unity-gain frequency and noise
 
 .include ../cells/kenab_core.spice
 .param vdd=3.3
+.param trim1_code=0 trim0_code=1
 .options method=gear reltol=1e-4
 
 * each copy holds its own output level through the input's DC level
@@ -15,9 +16,9 @@ vin in_source 0 {vdd/2 + (vdd/2 - level)*1.1}
 rin in_source in 1k
 vpd pd_source 0 0
 rpd pd_source pd 1k
-vtrim1 trim1_source 0 0
+vtrim1 trim1_source 0 {trim1_code*vdd}
 rtrim1 trim1_source trim1 1k
-vtrim0 trim0_source 0 {vdd}
+vtrim0 trim0_source 0 {trim0_code*vdd}
 rtrim0 trim0_source trim0 1k
 xdut vdd vss in sum inn out vcm ibias pd trim1 trim0 kenab_core
 cload out 0 10p

@@ -2,6 +2,7 @@ kenab step: 1 V output step from 1.15 V to 2.15 V and back
 
 .include ../cells/kenab.spice
 .param vdd=3.3
+.param trim1_code=0 trim0_code=1
 .param low_out=1.15 high_out=2.15
 .param low_in={vdd/2 + (vdd/2 - low_out)*1.1} high_in={vdd/2 + (vdd/2 - high_out)*1.1}
 .options method=gear reltol=1e-4
@@ -16,9 +17,9 @@ vin in_source 0 pwl(0 {low_in} 2u {low_in} 2.001u {high_in} 4u {high_in} 4.001u 
 rin in_source in 1k
 vpd pd_source 0 0
 rpd pd_source pd 1k
-vtrim1 trim1_source 0 0
+vtrim1 trim1_source 0 {trim1_code*vdd}
 rtrim1 trim1_source trim1 1k
-vtrim0 trim0_source 0 {vdd}
+vtrim0 trim0_source 0 {trim0_code*vdd}
 rtrim0 trim0_source trim0 1k
 
 xdut vdd vss in out vcm ibias pd trim1 trim0 kenab

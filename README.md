@@ -60,6 +60,10 @@ The operating point of the schematic at tt, 3.3 V, 27 C, code 01, output at rest
 
 Each folded branch carries 61.4 uA. With the trim code the total is 695 uA (00), 904 uA (01), 1098 uA (10) and 1289 uA (11), and in power-down it is the 10.0 uA reference and 0.3 nA more. These come from the idle testbench at tt in the same signoff run as the results above.
 
+### Bias trim
+
+The trim pins scale the master bias current, and every row of the loop, step and drive testbenches still holds at codes 00 and 11 at slow_hot, fast_cold and fast_hot (`signoff sim signoff/kenab.toml BENCH --corner CORNER --at trim1_code=N --at trim0_code=N`, schematic). The worst figures there are 81.9 dB of gain with the output at 0.5 V (fast_hot, code 11), 65.3 deg of phase margin (fast_cold, code 11), 38.8 MHz of unity-gain frequency, 59.7 ns of settling and -94.4 dBc of THD (all three at slow_hot, code 00).
+
 ## Ports of kenab
 
 | port | direction | function |
