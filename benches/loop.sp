@@ -54,11 +54,32 @@ xhigh_o vdd out_high_o drive loop_open level={vdd-0.5}
 
 .control
 set num_threads=1
+
+* the input levels assume 10 kohm resistors, so one correction step puts each output on its level
+op
+let supply = v(vdd)
+let mid_level = supply/2
+let high_level = supply - 0.5
+foreach copy low_v low_i low_o
+  let level = v(x{$copy}.xfixture.in_source) + (v(out_{$copy}) - 0.5)*1.1
+  alter v.x{$copy}.xfixture.vin dc = $&level
+end
+foreach copy mid_v mid_i mid_o
+  let level = v(x{$copy}.xfixture.in_source) + (v(out_{$copy}) - mid_level)*1.1
+  alter v.x{$copy}.xfixture.vin dc = $&level
+end
+foreach copy high_v high_i high_o
+  let level = v(x{$copy}.xfixture.in_source) + (v(out_{$copy}) - high_level)*1.1
+  alter v.x{$copy}.xfixture.vin dc = $&level
+end
+
 op
 let out_low_v = v(out_low_v)
 let out_mid_v = v(out_mid_v)
 let out_high_v = v(out_high_v)
-print out_low_v out_mid_v out_high_v
+let out_low_o = v(out_low_o)
+let out_high_o = v(out_high_o)
+print out_low_v out_mid_v out_high_v out_low_o out_high_o
 
 ac dec 40 1 2g
 
@@ -114,7 +135,6 @@ let pm_broken_mid_deg = 180 + phase_broken
 print pm_broken_mid_deg
 
 noise v(out_mid_o) vac lin 1 100k 100k
-setplot noise1
 let noise_nv = inoise_spectrum*1e9
 print noise_nv
 .endc

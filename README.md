@@ -28,8 +28,8 @@ Every figure below comes from the schematic (xschem leaves with estimated wire l
 
 | row | limit | typical | worst | worst at | status |
 | --- | --- | --- | --- | --- | --- |
-| open-loop DC gain, output at 0.5 V | at least 80 dB | 95.5 dB | 87.8 dB | fast_hot | met |
-| open-loop DC gain, output at vdd - 0.5 V | at least 80 dB | 97.9 dB | 91.0 dB | fast_hot | met |
+| open-loop DC gain, output at 0.5 V | at least 80 dB | 95.5 dB | 87.7 dB | fast_hot | met |
+| open-loop DC gain, output at vdd - 0.5 V | at least 80 dB | 97.9 dB | 90.9 dB | fast_hot | met |
 | phase margin, output at 0.5 V | at least 55 deg | 70.9 deg | 66.9 deg | fast_cold | met |
 | phase margin, output at vdd - 0.5 V | at least 55 deg | 73.2 deg | 69.8 deg | fast_hot | met |
 | open-loop unity-gain frequency | at least 30 MHz | 65.8 MHz | 50.1 MHz | slow_hot | met |
@@ -62,7 +62,7 @@ Each folded branch carries 61.4 uA. With the trim code the total is 695 uA (00),
 
 ### Bias trim
 
-The trim pins scale the master bias current, and every row of the loop, step and drive testbenches still holds at codes 00 and 11 at slow_hot, fast_cold and fast_hot (`signoff sim signoff/kenab.toml BENCH --corner CORNER --at trim1_code=N --at trim0_code=N`, schematic). The worst figures there are 81.9 dB of gain with the output at 0.5 V (fast_hot, code 11), 65.3 deg of phase margin (fast_cold, code 11), 38.8 MHz of unity-gain frequency, 59.7 ns of settling and -94.4 dBc of THD (all three at slow_hot, code 00).
+The trim pins scale the master bias current, and every row of the loop, step and drive testbenches still holds at codes 00 and 11 at slow_hot, fast_cold and fast_hot (`signoff sim signoff/kenab.toml BENCH --corner CORNER --at trim1_code=N --at trim0_code=N`, schematic). The worst figures there are 81.7 dB of gain with the output at 0.5 V (fast_hot, code 11), 65.3 deg of phase margin (fast_cold, code 11), 38.8 MHz of unity-gain frequency, 59.7 ns of settling and -94.4 dBc of THD (all three at slow_hot, code 00).
 
 ## Ports of kenab
 
