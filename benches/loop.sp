@@ -58,19 +58,14 @@ set num_threads=1
 * the input levels assume 10 kohm resistors, so one correction step puts each output on its level
 op
 let supply = v(vdd)
-let mid_level = supply/2
-let high_level = supply - 0.5
-foreach copy low_v low_i low_o
-  let level = v(x{$copy}.xfixture.in_source) + (v(out_{$copy}) - 0.5)*1.1
-  alter v.x{$copy}.xfixture.vin dc = $&level
-end
-foreach copy mid_v mid_i mid_o
-  let level = v(x{$copy}.xfixture.in_source) + (v(out_{$copy}) - mid_level)*1.1
-  alter v.x{$copy}.xfixture.vin dc = $&level
-end
-foreach copy high_v high_i high_o
-  let level = v(x{$copy}.xfixture.in_source) + (v(out_{$copy}) - high_level)*1.1
-  alter v.x{$copy}.xfixture.vin dc = $&level
+let low_target = 0.5
+let mid_target = supply/2
+let high_target = supply - 0.5
+foreach group low mid high
+  foreach kind v i o
+    let level = v(x{$group}_{$kind}.xfixture.in_source) + (v(out_{$group}_{$kind}) - {$group}_target)*1.1
+    alter v.x{$group}_{$kind}.xfixture.vin dc = $&level
+  end
 end
 
 op

@@ -1,12 +1,6 @@
 kenab_ab open-loop third harmonic at 112 uA peak load current
 
-* the netlister leaves .subckt and .ends commented out in the top cell, so both are stated here
-.subckt kenab_ab vdd vss gate_p gate_n mirror_p mirror_n out vbn vbp pd pdb
-.include ../../build/netlist/kenab_ab.spice
-.ends
-.subckt kenab_bias vdd vss ibias pd trim1 trim0 vbn vbnc vbp vbpc pdb
-.include ../../build/netlist/kenab_bias.spice
-.ends
+.include leaves.spice
 
 .lib cornerMOShv.lib mos_ss
 .lib cornerRES.lib res_wcs

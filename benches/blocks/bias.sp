@@ -4,10 +4,7 @@ kenab_bias block testbench
 .temp 27
 .param vsup=3.3
 
-* the netlister leaves .subckt and .ends commented out in the top cell, so both are stated here
-.subckt kenab_bias vdd vss ibias pd trim1 trim0 vbn vbnc vbp vbpc pdb
-.include ../../build/netlist/kenab_bias.spice
-.ends
+.include leaves.spice
 
 * supply, reference and static controls
 vsupply sup 0 {vsup}

@@ -1,15 +1,6 @@
 kenab passives: feedback network and miller compensation
 
-* the cells come in through the xschem netlists in build/netlist/, which
-* carry their .subckt lines commented out (**.subckt), so each .include is
-* wrapped in a .subckt here with the ports in symbol order
-.subckt kenab_fb in sum out vss
-.include ../../build/netlist/kenab_fb.spice
-.ends kenab_fb
-
-.subckt kenab_comp out gate_p gate_n vss
-.include ../../build/netlist/kenab_comp.spice
-.ends kenab_comp
+.include leaves.spice
 
 .lib cornerRES.lib res_typ
 .lib cornerCAP.lib cap_typ

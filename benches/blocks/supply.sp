@@ -1,21 +1,6 @@
 kenab supply current by branch at rest
 
-* the netlister leaves .subckt and .ends commented out in the top cell, so both are stated here
-.subckt kenab_bias vdd vss ibias pd trim1 trim0 vbn vbnc vbp vbpc pdb
-.include ../../build/netlist/kenab_bias.spice
-.ends
-.subckt kenab_fold vdd vss vbn vbnc vbp vbpc inp inn gate_p gate_n mirror_p mirror_n
-.include ../../build/netlist/kenab_fold.spice
-.ends
-.subckt kenab_ab vdd vss gate_p gate_n mirror_p mirror_n out vbn vbp pd pdb
-.include ../../build/netlist/kenab_ab.spice
-.ends
-.subckt kenab_comp out gate_p gate_n vss
-.include ../../build/netlist/kenab_comp.spice
-.ends
-.subckt kenab_fb in sum out vss
-.include ../../build/netlist/kenab_fb.spice
-.ends
+.include leaves.spice
 .include ../../cells/kenab.spice
 
 .lib cornerMOShv.lib mos_tt
