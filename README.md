@@ -72,7 +72,7 @@ The trim pins scale the master bias current, and every row of the loop, step and
 | in | input | signal input, gain -1 to out; the specification drives it through 1 kohm |
 | vcm | input | mid-supply reference for the non-inverting input |
 | out | output | drives the 10 pF sampling capacitor |
-| ibias | input | 10 uA sunk from a source tied to vdd; the pin sits near 1.7 V (1.84 V at ss, -40 C, 3.0 V) |
+| ibias | input | 10 uA sunk from a source tied to vdd; the pin sits near 1.7 V, and 1.84 V at ss, -40 C, 3.0 V (benches/blocks/bias.sp, schematic) |
 | pd | input | power-down, active high. The output floats, ibias is pulled to vss so that the reference keeps its path, and the supply current falls to the reference plus leakage |
 | trim1, trim0 | input | static bias trim, master current (3 + code)/4 of nominal, code 01 nominal |
 
