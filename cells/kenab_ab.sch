@@ -11,7 +11,7 @@ T {replica} 760 40 0 0 0.4 0.4 {}
 T {output pair and clamps} 1560 -420 0 0 0.4 0.4 {}
 T {wire loads} 2460 -280 0 0 0.4 0.4 {}
 
-C {sg13g2_pr/sg13_hv_pmos.sym} 100 -480 0 0 {name=Mcp1 l=0.4u w=19.7u ng=2 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 100 -480 0 0 {name=Mcp1 l=0.4u w=14.8u ng=2 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 120 -510 0 1 {name=p1 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 80 -480 0 0 {name=p2 sig_type=std_logic lab=cp1}
 C {lab_pin.sym} 120 -480 0 1 {name=p3 sig_type=std_logic lab=vdd}
@@ -34,7 +34,7 @@ C {lab_pin.sym} 120 -240 0 1 {name=p11 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 120 -210 0 1 {name=p12 sig_type=std_logic lab=vss}
 T {2.5 units of vbn, 25 uA chain} 300 -250 0 0 0.2 0.2 {}
 
-C {sg13g2_pr/sg13_hv_pmos.sym} 100 240 0 0 {name=Mcns l=1u w=25u ng=3 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 100 240 0 0 {name=Mcns l=1u w=75u ng=9 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 120 210 0 1 {name=p13 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 80 240 0 0 {name=p14 sig_type=std_logic lab=vbp}
 C {lab_pin.sym} 120 240 0 1 {name=p15 sig_type=std_logic lab=vdd}
@@ -93,12 +93,12 @@ C {lab_pin.sym} 1620 -300 0 1 {name=p43 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 1620 -270 0 1 {name=p44 sig_type=std_logic lab=gate_p}
 T {power-down clamp, output pmos off} 1800 -310 0 0 0.2 0.2 {}
 
-C {sg13g2_pr/sg13_hv_pmos.sym} 1600 -100 0 0 {name=Moutp l=0.4u w=320u ng=32 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1600 -100 0 0 {name=Moutp l=0.4u w=240u ng=24 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 1620 -130 0 1 {name=p45 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 1580 -100 0 0 {name=p46 sig_type=std_logic lab=gate_p}
 C {lab_pin.sym} 1620 -100 0 1 {name=p47 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 1620 -70 0 1 {name=p48 sig_type=std_logic lab=out}
-T {minimum l, w/l 800 holds vsd,sat under 0.3 V at 700 uA} 1800 -110 0 0 0.2 0.2 {}
+T {minimum l, w/l 600 holds vsd,sat under 0.3 V at 700 uA and lifts gate_p for the fold} 1800 -110 0 0 0.2 0.2 {}
 N 1620 -70 1620 70 {lab=out}
 
 C {sg13g2_pr/sg13_hv_nmos.sym} 1600 100 0 0 {name=Moutn l=0.45u w=135u ng=16 m=1 model=sg13_hv_nmos spiceprefix=X}

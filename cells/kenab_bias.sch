@@ -70,13 +70,13 @@ C {lab_pin.sym} 740 230 0 1 {name=l38 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 700 200 0 0 {name=l39 sig_type=std_logic lab=ref}
 C {lab_pin.sym} 740 200 0 1 {name=l40 sig_type=std_logic lab=vss}
 T {trim1 leg, 2/4 of ibias} 680 250 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 240 -440 0 0 {name=M11 l=1u w=10u ng=2 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 240 -440 0 0 {name=M11 l=1u w=30u ng=6 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 260 -470 0 1 {name=l41 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 260 -410 0 1 {name=l42 sig_type=std_logic lab=vbp}
 C {lab_pin.sym} 220 -440 0 0 {name=l43 sig_type=std_logic lab=vbp}
 C {lab_pin.sym} 260 -440 0 1 {name=l44 sig_type=std_logic lab=vdd}
-T {master diode, unit of the vbp mirrors} 200 -390 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1000 -440 0 0 {name=M12 l=1u w=10u ng=2 m=1 model=sg13_hv_pmos spiceprefix=X}
+T {master diode, unit of the vbp mirrors, low density for fold headroom} 200 -390 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1000 -440 0 0 {name=M12 l=1u w=30u ng=6 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 1020 -470 0 1 {name=l45 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 1020 -410 0 1 {name=l46 sig_type=std_logic lab=vbn}
 C {lab_pin.sym} 980 -440 0 0 {name=l47 sig_type=std_logic lab=vbp}
@@ -88,7 +88,7 @@ C {lab_pin.sym} 1020 230 0 1 {name=l50 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 980 200 0 0 {name=l51 sig_type=std_logic lab=vbn}
 C {lab_pin.sym} 1020 200 0 1 {name=l52 sig_type=std_logic lab=vss}
 T {vbn diode, unit of the vbn mirrors} 960 250 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1280 -440 0 0 {name=M14 l=1u w=10u ng=2 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1280 -440 0 0 {name=M14 l=1u w=30u ng=6 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 1300 -470 0 1 {name=l53 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 1300 -410 0 1 {name=l54 sig_type=std_logic lab=vbnc}
 C {lab_pin.sym} 1260 -440 0 0 {name=l55 sig_type=std_logic lab=vbp}
@@ -99,25 +99,25 @@ C {lab_pin.sym} 1300 -30 0 1 {name=l57 sig_type=std_logic lab=vbnc}
 C {lab_pin.sym} 1300 30 0 1 {name=l58 sig_type=std_logic lab=nstack}
 C {lab_pin.sym} 1260 0 0 0 {name=l59 sig_type=std_logic lab=vbnc}
 C {lab_pin.sym} 1300 0 0 1 {name=l60 sig_type=std_logic lab=vss}
-T {cascode replica at 1/6.5 of 20u/0.5u} 1240 50 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1280 200 0 0 {name=M16 l=2u w=1.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+T {cascode replica at twice the density of 40u/0.5u} 1240 50 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1280 200 0 0 {name=M16 l=2u w=1.7u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 1300 170 0 1 {name=l61 sig_type=std_logic lab=nstack}
 C {lab_pin.sym} 1300 230 0 1 {name=l62 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 1260 200 0 0 {name=l63 sig_type=std_logic lab=vbnc}
 C {lab_pin.sym} 1300 200 0 1 {name=l64 sig_type=std_logic lab=vss}
 T {triode, sets the bottom device headroom} 1240 250 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1560 -440 0 0 {name=M17 l=1u w=1.9u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1560 -440 0 0 {name=M17 l=1u w=4u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 1580 -470 0 1 {name=l65 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 1580 -410 0 1 {name=l66 sig_type=std_logic lab=pstack}
 C {lab_pin.sym} 1540 -440 0 0 {name=l67 sig_type=std_logic lab=vbpc}
 C {lab_pin.sym} 1580 -440 0 1 {name=l68 sig_type=std_logic lab=vdd}
 T {triode, sets the folding source headroom} 1520 -390 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1560 -240 0 0 {name=M18 l=0.5u w=6u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1560 -240 0 0 {name=M18 l=0.5u w=24u ng=4 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 1580 -270 0 1 {name=l69 sig_type=std_logic lab=pstack}
 C {lab_pin.sym} 1580 -210 0 1 {name=l70 sig_type=std_logic lab=vbpc}
 C {lab_pin.sym} 1540 -240 0 0 {name=l71 sig_type=std_logic lab=vbpc}
 C {lab_pin.sym} 1580 -240 0 1 {name=l72 sig_type=std_logic lab=vdd}
-T {cascode replica at 1/6.5 of 40u/0.5u} 1520 -190 0 0 0.2 0.2 {}
+T {cascode replica at 1/6.5 of 160u/0.5u} 1520 -190 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 1560 200 0 0 {name=M19 l=2u w=4u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 1580 170 0 1 {name=l73 sig_type=std_logic lab=vbpc}
 C {lab_pin.sym} 1580 230 0 1 {name=l74 sig_type=std_logic lab=vss}

@@ -18,17 +18,17 @@ devs = [
  dev('M8', 'n', 720, -200, 'vbp', 'trim1', 'leg1', '10u', '0.5u', 2, 'trim1 switch, wide for low drop'),
  dev('M9', 'n', 720, 0, 'leg1', 'ibias', 'low1', '4u', '0.5u', 2, 'trim1 leg cascode'),
  dev('M10', 'n', 720, 200, 'low1', 'ref', 'vss', '4u', '2u', 2, 'trim1 leg, 2/4 of ibias'),
- dev('M11', 'p', 240, -440, 'vbp', 'vbp', 'vdd', '10u', '1u', 2, 'master diode, unit of the vbp mirrors'),
+ dev('M11', 'p', 240, -440, 'vbp', 'vbp', 'vdd', '30u', '1u', 6, 'master diode, unit of the vbp mirrors, low density for fold headroom'),
  # vbn
- dev('M12', 'p', 1000, -440, 'vbn', 'vbp', 'vdd', '10u', '1u', 2, 'copy of the master current'),
+ dev('M12', 'p', 1000, -440, 'vbn', 'vbp', 'vdd', '30u', '1u', 6, 'copy of the master current'),
  dev('M13', 'n', 1000, 200, 'vbn', 'vbn', 'vss', '4u', '2u', 1, 'vbn diode, unit of the vbn mirrors'),
  # vbnc
- dev('M14', 'p', 1280, -440, 'vbnc', 'vbp', 'vdd', '10u', '1u', 2, 'copy of the master current'),
- dev('M15', 'n', 1280, 0, 'vbnc', 'vbnc', 'nstack', '3u', '0.5u', 1, 'cascode replica at 1/6.5 of 20u/0.5u'),
- dev('M16', 'n', 1280, 200, 'nstack', 'vbnc', 'vss', '1.5u', '2u', 1, 'triode, sets the bottom device headroom'),
+ dev('M14', 'p', 1280, -440, 'vbnc', 'vbp', 'vdd', '30u', '1u', 6, 'copy of the master current'),
+ dev('M15', 'n', 1280, 0, 'vbnc', 'vbnc', 'nstack', '3u', '0.5u', 1, 'cascode replica at twice the density of 40u/0.5u'),
+ dev('M16', 'n', 1280, 200, 'nstack', 'vbnc', 'vss', '1.7u', '2u', 1, 'triode, sets the bottom device headroom'),
  # vbpc
- dev('M17', 'p', 1560, -440, 'pstack', 'vbpc', 'vdd', '1.9u', '1u', 1, 'triode, sets the folding source headroom'),
- dev('M18', 'p', 1560, -240, 'vbpc', 'vbpc', 'pstack', '6u', '0.5u', 1, 'cascode replica at 1/6.5 of 40u/0.5u'),
+ dev('M17', 'p', 1560, -440, 'pstack', 'vbpc', 'vdd', '4u', '1u', 1, 'triode, sets the folding source headroom'),
+ dev('M18', 'p', 1560, -240, 'vbpc', 'vbpc', 'pstack', '24u', '0.5u', 4, 'cascode replica at 1/6.5 of 160u/0.5u'),
  dev('M19', 'n', 1560, 200, 'vbpc', 'vbn', 'vss', '4u', '2u', 1, 'copy of the vbn diode'),
  # power down
  dev('M20', 'p', 1900, -440, 'pdb', 'pd', 'vdd', '2u', '0.5u', 1, 'pd inverter'),

@@ -10,7 +10,7 @@ C {lab_pin.sym} 200 -560 0 0 {name=l1 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 160 -500 0 0 {name=l2 sig_type=std_logic lab=vbp}
 C {lab_pin.sym} 200 -500 0 1 {name=l3 sig_type=std_logic lab=vdd}
 N 200 -560 200 -530 {}
-T {11 units of the vbp diode, 110 uA} 90 -510 0 1 0.25 0.25 {}
+T {11 units of the vbp diode, 110 uA, wide for a low vdsat} 90 -510 0 1 0.25 0.25 {}
 N 200 -470 200 -420 {}
 N 200 -420 200 -370 {}
 N 200 -420 340 -420 {}
@@ -20,14 +20,14 @@ C {lab_pin.sym} 340 -340 0 0 {name=l5 sig_type=std_logic lab=vss}
 T {estimated wire load} 355 -340 0 0 0.2 0.2 {}
 C {lab_pin.sym} 160 -340 0 0 {name=l6 sig_type=std_logic lab=vbpc}
 C {lab_pin.sym} 200 -340 0 1 {name=l7 sig_type=std_logic lab=vdd}
-T {short l keeps the fold-node pole high} 90 -350 0 1 0.25 0.25 {}
+T {short l for the fold-node pole, wide for headroom under gate_p} 90 -350 0 1 0.25 0.25 {}
 N 200 -310 200 -280 {}
 C {lab_pin.sym} 200 -280 0 0 {name=l8 sig_type=std_logic lab=mirror_p}
 N 200 -200 200 -170 {}
 C {lab_pin.sym} 200 -200 0 0 {name=l9 sig_type=std_logic lab=mirror_n}
 C {lab_pin.sym} 160 -140 0 0 {name=l10 sig_type=std_logic lab=vbnc}
 C {lab_pin.sym} 200 -140 0 1 {name=l11 sig_type=std_logic lab=vss}
-T {cascode, 65 uA, low vdsat} 90 -150 0 1 0.25 0.25 {}
+T {cascode, 65 uA, wide for a low vdsat over the mirror} 90 -150 0 1 0.25 0.25 {}
 N 200 -110 200 -70 {}
 N 200 -70 200 -30 {}
 C {lab_wire.sym} 200 -70 0 0 {name=l12 sig_type=std_logic lab=bot_m}
@@ -126,48 +126,48 @@ spiceprefix=X
 }
 C {sg13g2_pr/sg13_hv_pmos.sym} 180 -500 0 0 {name=src_m
 l=1u
-w=110u
-ng=10
+w=330u
+ng=30
 m=1
 model=sg13_hv_pmos
 spiceprefix=X
 }
 C {sg13g2_pr/sg13_hv_pmos.sym} 1160 -500 0 1 {name=src_o
 l=1u
-w=110u
-ng=10
+w=330u
+ng=30
 m=1
 model=sg13_hv_pmos
 spiceprefix=X
 }
 C {sg13g2_pr/sg13_hv_pmos.sym} 180 -340 0 0 {name=cas_m
 l=0.5u
-w=40u
-ng=4
+w=160u
+ng=16
 m=1
 model=sg13_hv_pmos
 spiceprefix=X
 }
 C {sg13g2_pr/sg13_hv_pmos.sym} 1160 -340 0 1 {name=cas_o
 l=0.5u
-w=40u
-ng=4
+w=160u
+ng=16
 m=1
 model=sg13_hv_pmos
 spiceprefix=X
 }
 C {sg13g2_pr/sg13_hv_nmos.sym} 180 -140 0 0 {name=ncas_m
 l=0.5u
-w=20u
-ng=2
+w=40u
+ng=4
 m=1
 model=sg13_hv_nmos
 spiceprefix=X
 }
 C {sg13g2_pr/sg13_hv_nmos.sym} 1160 -140 0 1 {name=ncas_o
 l=0.5u
-w=20u
-ng=2
+w=40u
+ng=4
 m=1
 model=sg13_hv_nmos
 spiceprefix=X

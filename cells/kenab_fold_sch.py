@@ -52,9 +52,9 @@ SZ = 0.25                    # size of the reason texts
 text("typed out by cells/kenab_fold_sch.py", -150, -700, 0.3)
 
 REASON = {
-    "src": "11 units of the vbp diode, 110 uA",
-    "cas": "short l keeps the fold-node pole high",
-    "ncas": "cascode, 65 uA, low vdsat",
+    "src": "11 units of the vbp diode, 110 uA, wide for a low vdsat",
+    "cas": "short l for the fold-node pole, wide for headroom under gate_p",
+    "ncas": "cascode, 65 uA, wide for a low vdsat over the mirror",
     "bot": "40 um2, l of 1u lowers gm/id to 10 for offset",
 }
 # vdd rail
@@ -66,7 +66,7 @@ for col, flip, sfx in ((CM, 0, "m"), (CO, 1, "o")):
     rf = 1 if sfx == "m" else 0              # left side: right-aligned towards the device
     why = (lambda k: REASON[k]) if sfx == "m" else (lambda k: "twin of the mirror branch")
     # folding source
-    g = mos("pmos", "src_" + sfx, col, Y_SRC, flip, "110u", "1u", 10)
+    g = mos("pmos", "src_" + sfx, col, Y_SRC, flip, "330u", "1u", 30)
     lab(*g, "vbp", right=(flip == 1))
     lab(col, Y_SRC, "vdd", right=(flip == 0))
     wire(col, Y_VDD, col, Y_SRC - 30)
@@ -83,7 +83,7 @@ for col, flip, sfx in ((CM, 0, "m"), (CO, 1, "o")):
     lab(cx, Y_FOLD + 80, "vss", right=(flip == 1))
     text("estimated wire load", cx + inward * 15, Y_FOLD + 80, flip=(0 if flip == 0 else 1))
     # PMOS cascode
-    g = mos("pmos", "cas_" + sfx, col, Y_CAS, flip, "40u", "0.5u", 4)
+    g = mos("pmos", "cas_" + sfx, col, Y_CAS, flip, "160u", "0.5u", 16)
     lab(*g, "vbpc", right=(flip == 1))
     lab(col, Y_CAS, "vdd", right=(flip == 0))
     text(why("cas"), rx, Y_CAS - 10, SZ, flip=rf)
@@ -95,7 +95,7 @@ for col, flip, sfx in ((CM, 0, "m"), (CO, 1, "o")):
     wire(col, Y_BOTN, col, Y_NCAS - 30)
     lab(col, Y_BOTN, botn, right=(flip == 1))
     # NMOS cascode
-    g = mos("nmos", "ncas_" + sfx, col, Y_NCAS, flip, "20u", "0.5u", 2)
+    g = mos("nmos", "ncas_" + sfx, col, Y_NCAS, flip, "40u", "0.5u", 4)
     lab(*g, "vbnc", right=(flip == 1))
     lab(col, Y_NCAS, "vss", right=(flip == 0))
     text(why("ncas"), rx, Y_NCAS - 10, SZ, flip=rf)

@@ -1,0 +1,78 @@
+kenab headroom: saturation margin of every device in the signal path
+
+.include ../cells/kenab.spice
+.param vdd=3.3
+.param trim1_code=0 trim0_code=1
+.param sink=1m
+.options method=gear reltol=1e-4
+
+vss vss 0 0
+vdd vdd 0 {vdd}
+
+* one driver a condition: output at 0.5 V and vdd - 0.5 V, idle and sinking 1 mA
+* iload pushes its current into out, so the output stage sinks it
+.subckt headroom_fixture vdd vss out level=1.65 load=0
+iref vdd ibias 10u
+vcm vcm_source 0 {vdd/2}
+rcm vcm_source vcm 1k
+vin in_source 0 {vdd/2 + (vdd/2 - level)*1.1}
+rin in_source in 1k
+vpd pd_source 0 0
+rpd pd_source pd 1k
+vtrim1 trim1_source 0 {trim1_code*vdd}
+rtrim1 trim1_source trim1 1k
+vtrim0 trim0_source 0 {trim0_code*vdd}
+rtrim0 trim0_source trim0 1k
+xdut vdd vss in out vcm ibias pd trim1 trim0 kenab
+cload out 0 10p
+iload 0 out {load}
+.ends headroom_fixture
+
+xlow vdd vss out_low headroom_fixture level=0.5
+xhigh vdd vss out_high headroom_fixture level={vdd-0.5}
+xlowsink vdd vss out_lowsink headroom_fixture level=0.5 load={sink}
+xhighsink vdd vss out_highsink headroom_fixture level={vdd-0.5} load={sink}
+
+.control
+set num_threads=1
+op
+print v(out_low) v(out_high) v(out_lowsink) v(out_highsink)
+
+* master current and the level of the ibias pin, output at rest
+let master_ua = @n.xlow.xdut.xcore.xbias.xm11.nsg13_hv_pmos[ids]*1e6
+let ibias_pin_v = v(xlow.ibias)
+print master_ua ibias_pin_v
+
+* vds over vdsat in mV; the pmos values come signed from the model
+let worst = 10
+set worst_at = none
+foreach case low high lowsink highsink
+  foreach device xfold.xtail xfold.xinp xfold.xinn xfold.xncas_m xfold.xncas_o xfold.xbot_m xfold.xbot_o xab.xmabn xab.xmrpn xab.xmoutn xab.xmcps
+    let vds = @n.x{$case}.xdut.xcore.{$device}.nsg13_hv_nmos[vds]
+    let vdsat = @n.x{$case}.xdut.xcore.{$device}.nsg13_hv_nmos[vdss]
+    let margin = abs(vds) - abs(vdsat)
+    let margin_mv = margin*1e3
+    echo "$case $device $&margin_mv"
+    if margin < worst
+      let worst = margin
+      set worst_at = "$case $device"
+    end
+  end
+  foreach device xfold.xsrc_m xfold.xsrc_o xfold.xcas_m xfold.xcas_o xab.xmabp xab.xmrpp xab.xmoutp xab.xmcns
+    let vds = @n.x{$case}.xdut.xcore.{$device}.nsg13_hv_pmos[vds]
+    let vdsat = @n.x{$case}.xdut.xcore.{$device}.nsg13_hv_pmos[vdss]
+    let margin = abs(vds) - abs(vdsat)
+    let margin_mv = margin*1e3
+    echo "$case $device $&margin_mv"
+    if margin < worst
+      let worst = margin
+      set worst_at = "$case $device"
+    end
+  end
+end
+let headroom_mv = worst*1e3
+echo "least margin at $worst_at"
+print headroom_mv
+.endc
+
+.end

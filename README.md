@@ -72,7 +72,7 @@ The trim pins scale the master bias current, and every row of the loop, step and
 | in | input | signal input, gain -1 to out; the specification drives it through 1 kohm |
 | vcm | input | mid-supply reference for the non-inverting input |
 | out | output | drives the 10 pF sampling capacitor |
-| ibias | input | 10 uA sunk from a source tied to vdd; the pin sits near 1.7 V, and 1.84 V at ss, -40 C, 3.0 V (benches/blocks/bias.sp, schematic) |
+| ibias | input | 10 uA sunk from a source tied to vdd; the pin sits at 1.67 V at tt and 1.84 V at slow_cold (benches/headroom.sp, schematic) |
 | pd | input | power-down, active high. The output floats, ibias is pulled to vss so that the reference keeps its path, and the supply current falls to the reference plus leakage |
 | trim1, trim0 | input | static bias trim, master current (3 + code)/4 of nominal, code 01 nominal |
 
@@ -85,7 +85,7 @@ On a fresh machine with the tools below:
     make        # builds the netlists and runs every testbench at typical, printing its figures
     make test   # runs the Tcl tests, then signoff run signoff/kenab.toml, then prints the open items
 
-`make blocks` runs the block testbenches in benches/blocks (bias generator, passives, supply current by branch, and the open-loop distortion of kenab_ab).
+`make blocks` runs the block testbenches in benches/blocks (passives, supply current by branch, and the open-loop distortion of kenab_ab).
 
 The project needs `signoff`, the sign-off command installed on the machine, with ngspice 45, xschem, Tcl 8.6 with tcltest, GNU make and the IHP SG13G2 kit under $PDK_ROOT. Only a run whose last line is SIGNOFF PASS is signed off. The current verdict is SIGNOFF OPEN, because the items in signoff/pending are still open.
 
