@@ -40,7 +40,7 @@ blocks: netlists
 tcltest:
 	tclsh tests/all.tcl
 
-# LU.b and the wide-metal spacing rules on the drawn core, not yet part of test
+# LU.b and the wide-metal spacing rules on the drawn core
 .PHONY: rules
 rules:
 	tclsh layout/rules.tcl build/layout/kenab_core.gds kenab_core
