@@ -1,34 +1,26 @@
 kenab loop gain, phase margin, unity-gain frequency and noise
 
-.include ../cells/kenab_core.spice
+.include fixture.spice
 .param vdd=3.3
 .param trim1_code=0 trim0_code=1
 .options method=gear reltol=1e-4
 
 * each copy holds its own output level through the input's DC level
-.subckt loop_fixture vdd inn sum out level=1.65
-vss vss 0 0
+.subckt loop_copy vdd inn sum out level=1.65
 iref vdd ibias_meter 10u
-vref ibias_meter ibias 0
 vcm vcm_source 0 {vdd/2}
-rcm vcm_source vcm 1k
 vin in_source 0 {vdd/2 + (vdd/2 - level)*1.1}
-rin in_source in 1k
 vpd pd_source 0 0
-rpd pd_source pd 1k
 vtrim1 trim1_source 0 {trim1_code*vdd}
-rtrim1 trim1_source trim1 1k
 vtrim0 trim0_source 0 {trim0_code*vdd}
-rtrim0 trim0_source trim0 1k
-xdut vdd vss in sum inn out vcm ibias pd trim1 trim0 kenab_core
-cload out 0 10p
-.ends loop_fixture
+xdut vdd ibias_meter vcm_source in_source pd_source trim1_source trim0_source in sum inn out kenab_fixture
+.ends loop_copy
 
 vdd vdd 0 {vdd}
 
 * tian double injection at the sum-inn cut, one copy a run
 .subckt loop_tian vdd out level=1.65 vprobe_ac=0 inject_ac=0
-xfixture vdd inn sum out loop_fixture level={level}
+xcopy vdd inn sum out loop_copy level={level}
 vprobe inn sum dc 0 ac {vprobe_ac}
 iinject 0 inn dc 0 ac {inject_ac}
 .ends loop_tian
@@ -42,7 +34,7 @@ xhigh_i vdd out_high_i loop_tian level={vdd-0.5} inject_ac=1
 
 * open loop: 1 GH holds the DC loop, ac enters inn through 1 F
 .subckt loop_open vdd out drive level=1.65
-xfixture vdd inn sum out loop_fixture level={level}
+xcopy vdd inn sum out loop_copy level={level}
 lbreak inn sum 1e9
 cbreak inn drive 1
 .ends loop_open
@@ -63,8 +55,8 @@ let mid_target = supply/2
 let high_target = supply - 0.5
 foreach group low mid high
   foreach kind v i o
-    let level = v(x{$group}_{$kind}.xfixture.in_source) + (v(out_{$group}_{$kind}) - {$group}_target)*1.1
-    alter v.x{$group}_{$kind}.xfixture.vin dc = $&level
+    let level = v(x{$group}_{$kind}.xcopy.in_source) + (v(out_{$group}_{$kind}) - {$group}_target)*1.1
+    alter v.x{$group}_{$kind}.xcopy.vin dc = $&level
   end
 end
 

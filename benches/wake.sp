@@ -1,6 +1,6 @@
 kenab wake: start-up from a supply ramp, then a power-down pulse
 
-.include ../cells/kenab.spice
+.include fixture.spice
 .param vdd=3.3
 .param pd_hold=0
 .param away=0.5
@@ -8,23 +8,15 @@ kenab wake: start-up from a supply ramp, then a power-down pulse
 
 * supply, reference, vcm and input ramp together from zero in 1 us
 vdd vdd 0 pwl(0 0 1u {vdd})
-vss vss 0 0
 iref vdd ibias_meter pwl(0 0 1u 10u)
-vref ibias_meter ibias 0
 vcm vcm_source 0 pwl(0 0 1u {vdd/2})
-rcm vcm_source vcm 1k
 vin in_source 0 pwl(0 0 1u {vdd/2 - away*1.1})
-rin in_source in 1k
 vtrim1 trim1_source 0 0
-rtrim1 trim1_source trim1 1k
 vtrim0 trim0_source 0 pwl(0 0 1u {vdd})
-rtrim0 trim0_source trim0 1k
 * pd pulse from 22 us to 27 us; pd_hold=1 keeps the driver powered down throughout
 vpd pd_source 0 pwl(0 {pd_hold*vdd} 22u {pd_hold*vdd} 22.01u {vdd} 27u {vdd} 27.01u {pd_hold*vdd})
-rpd pd_source pd 1k
 
-xdut vdd vss in out vcm ibias pd trim1 trim0 kenab
-cload out 0 10p
+xdut vdd ibias_meter vcm_source in_source pd_source trim1_source trim0_source in sum sum out kenab_fixture
 
 .control
 set num_threads=1

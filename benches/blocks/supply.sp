@@ -1,7 +1,7 @@
 kenab supply current by branch at rest
 
 .include leaves.spice
-.include ../../cells/kenab.spice
+.include ../fixture.spice
 
 .lib cornerMOShv.lib mos_tt
 .lib cornerRES.lib res_typ
@@ -10,20 +10,18 @@ kenab supply current by branch at rest
 
 vdd vdd 0 3.3
 iref vdd ibias_meter 10u
-vref ibias_meter ibias 0
 vcm vcm_source 0 1.65
-rcm vcm_source vcm 1k
 vin in_source 0 1.65
-rin in_source in 1k
-vtrim0 trim0 0 3.3
-xdut vdd 0 in out vcm ibias 0 0 trim0 kenab
-cload out 0 10p
+vpd pd_source 0 0
+vtrim1 trim1_source 0 0
+vtrim0 trim0_source 0 3.3
+xdut vdd ibias_meter vcm_source in_source pd_source trim1_source trim0_source in sum sum out kenab_fixture
 
 .control
 set num_threads=1
 op
 let supply_ua = -i(vdd)*1e6
-let reference_ua = i(vref)*1e6
+let reference_ua = i(v.xdut.vref)*1e6
 let tail_ua = @n.xdut.xcore.xfold.xtail.nsg13_hv_nmos[ids]*1e6
 let folding_sources_ua = (@n.xdut.xcore.xfold.xsrc_o.nsg13_hv_pmos[ids] + @n.xdut.xcore.xfold.xsrc_m.nsg13_hv_pmos[ids])*1e6
 let branch_ua = @n.xdut.xcore.xfold.xcas_o.nsg13_hv_pmos[ids]*1e6
