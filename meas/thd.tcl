@@ -129,9 +129,10 @@ proc thd::remove_mean {values} {
     lmap value $values {expr {$value - $mean}}
 }
 
-# Peak amplitude at one DFT bin. The phase index is reduced modulo the
-# length so that the argument of cos and sin stays small on long records.
-proc thd::dft_amplitude {samples bin} {
+# Real and imaginary part of one DFT bin, scaled to peak amplitude. The
+# phase index is reduced modulo the length so that the argument of cos and
+# sin stays small on long records.
+proc thd::dft_bin {samples bin} {
     set length [llength $samples]
     set omega [expr {2.0 * acos(-1.0) / $length}]
     set real 0.0
@@ -143,7 +144,12 @@ proc thd::dft_amplitude {samples bin} {
         set imaginary [expr {$imaginary - $value * sin($angle)}]
         set phase [expr {($phase + $bin) % $length}]
     }
-    expr {2.0 * hypot($real, $imaginary) / $length}
+    list [expr {2.0 * $real / $length}] [expr {2.0 * $imaginary / $length}]
+}
+
+proc thd::dft_amplitude {samples bin} {
+    lassign [dft_bin $samples $bin] real imaginary
+    expr {hypot($real, $imaginary)}
 }
 
 # fundamental first
@@ -160,6 +166,14 @@ proc thd::harmonic_amplitudes {samples periods harmonics} {
 # sign-off tool cannot read, so the ratio is held above 1e-40.
 proc thd::ratio_db {power reference} {
     expr {10.0 * log10(max($power / $reference, 1e-40))}
+}
+
+# level of each harmonic against the fundamental, second harmonic first
+proc thd::harmonic_levels_db {amplitudes} {
+    set fundamental [lindex $amplitudes 0]
+    lmap amplitude [lrange $amplitudes 1 end] {
+        ratio_db [expr {$amplitude ** 2}] [expr {$fundamental ** 2}]
+    }
 }
 
 proc thd::thd_db {amplitudes} {
@@ -190,10 +204,11 @@ proc thd::measure {path freq {harmonics 10}} {
     set fundamental [lindex $amplitudes 0]
     check_fundamental $path output $out $fundamental
 
+    set levels [harmonic_levels_db $amplitudes]
     set figures [dict create \
         thd_db [thd_db $amplitudes] \
-        hd2_db [ratio_db [expr {[lindex $amplitudes 1] ** 2}] [expr {$fundamental ** 2}]] \
-        hd3_db [ratio_db [expr {[lindex $amplitudes 2] ** 2}] [expr {$fundamental ** 2}]] \
+        hd2_db [lindex $levels 0] \
+        hd3_db [lindex $levels 1] \
         amplitude $fundamental]
 
     set ref [dict get $record ref]
@@ -201,14 +216,30 @@ proc thd::measure {path freq {harmonics 10}} {
         set ref [lrange $ref 0 end-1]
         set ref_fundamental [dft_amplitude [remove_mean $ref] $periods]
         check_fundamental $path reference $ref $ref_fundamental
-        dict set figures gain [expr {$fundamental / $ref_fundamental}]
+        dict set figures gain [signed_gain [remove_mean $out] [remove_mean $ref] $periods]
     }
+    dict set figures levels $levels
     return $figures
+}
+
+# Gain of an inverting stage: positive where the output's fundamental lies
+# more than 90 deg from the reference's, negative for a non-inverting one.
+proc thd::signed_gain {out ref bin} {
+    lassign [dft_bin $out $bin] out_real out_imaginary
+    lassign [dft_bin $ref $bin] ref_real ref_imaginary
+    set magnitude [expr {hypot($out_real, $out_imaginary) / hypot($ref_real, $ref_imaginary)}]
+    if {$out_real * $ref_real + $out_imaginary * $ref_imaginary < 0} {
+        return $magnitude
+    }
+    expr {-$magnitude}
 }
 
 proc thd::format_figures {figures} {
     set lines {}
     dict for {name value} $figures {
+        if {$name eq "levels"} {
+            continue
+        }
         if {[string match *_db $name]} {
             lappend lines [format "%s = %.4f" $name $value]
         } else {

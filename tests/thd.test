@@ -109,6 +109,20 @@ test harmonics-5 {interharmonics are not read as harmonics} -body {
     figures interharmonic.txt
 } -match near -result {{-60 0.05} {-60 0.05} {< -120} {1.0 1e-3}}
 
+set all_amplitudes {1e-3 6e-4 4e-4 2.5e-4 1.6e-4 1e-4 6e-5 4e-5 2.5e-5}
+set all_power 0.0
+foreach amplitude $all_amplitudes {
+    set all_power [expr {$all_power + $amplitude ** 2}]
+}
+
+test harmonics-6 {each harmonic from 2 to 10 at its own level} -body {
+    dict get [thd::measure [case all_harmonics.txt] 200e3] levels
+} -match near -result [lmap amplitude $all_amplitudes {list [db $amplitude] 0.01}]
+
+test harmonics-7 {thd sums harmonics 2 to 10} -body {
+    dict get [thd::measure [case all_harmonics.txt] 200e3] thd_db
+} -match near -result [list [list [expr {10.0 * log10($all_power)}] 0.001]]
+
 # gain
 
 test gain-1 {inverting gain against the reference column} -body {
@@ -122,6 +136,14 @@ test gain-2 {output and reference swapped} -body {
 test gain-3 {no gain without a reference column} -body {
     dict exists [thd::measure [case harmonics.txt] 200e3] gain
 } -result 0
+
+test gain-4 {an inverted output with 60 deg of lag keeps a positive gain} -body {
+    dict get [thd::measure [case gain_lagging.txt] 200e3] gain
+} -match near -result [list [list [expr {1.0 / 1.1}] 1e-4]]
+
+test gain-5 {an output that is not inverted reads a negative gain} -body {
+    dict get [thd::measure [case gain_noninverting.txt] 200e3] gain
+} -match near -result [list [list [expr {-1.0 / 1.1}] 1e-4]]
 
 # ngspice record
 
@@ -141,12 +163,12 @@ proc ngspice_record {deck record} {
     file join $folder $record
 }
 
-test ngspice-1 {rc divider from ngspice is clean and has the expected gain} -body {
+test ngspice-1 {rc divider from ngspice is clean, and its gain reads negative because it does not invert} -body {
     set record [ngspice_record rc.cir rc.txt]
     set figures [thd::measure $record 200e3]
     set pole [expr {2 * acos(-1.0) * 200e3 * 1e3 * 1e-9}]
     list [expr {[dict get $figures thd_db] < -100}] \
-        [expr {abs([dict get $figures gain] * sqrt(1 + $pole ** 2) - 1) < 1e-3}]
+        [expr {abs([dict get $figures gain] * sqrt(1 + $pole ** 2) + 1) < 1e-3}]
 } -cleanup {
     file delete -force [file dirname $record]
 } -result {1 1}

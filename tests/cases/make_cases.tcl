@@ -69,12 +69,23 @@ tone_record swapped.txt 4 1.65 {{1 1.0 0.3} {2 3e-4 -0.7} {3 1e-3 1.1} {5 1e-4 2
 tone_record bin11.txt 4 1.65 {{1 1.0 0.2} {3 1e-3 0.5} {11 1e-2 1.3}}
 tone_record interharmonic.txt 4 1.65 {{1 1.0 0.4} {2 1e-3 -1.2} {0.75 1e-2 0.9} {2.5 1e-2 0.1}}
 
+# every harmonic from 2 to 10 at its own level
+set tones {{1 1.0 0.3}}
+foreach order {2 3 4 5 6 7 8 9 10} amplitude {1e-3 6e-4 4e-4 2.5e-4 1.6e-4 1e-4 6e-5 4e-5 2.5e-5} {
+    lappend tones [list $order $amplitude [expr {0.7 * $order}]]
+}
+tone_record all_harmonics.txt 4 1.65 $tones
+
 # gain, output inverted
 set driver {{1 -1.0 0.3} {2 1e-3 0.8}}
 set source {{1 1.1 0.3}}
 pair_record gain.txt 1.65 $driver 0.9 $source
 pair_record gain_swapped.txt 0.9 $source 1.65 $driver
 pair_record grid.txt 1.65 $driver 0.9 $source [expr {0.5 / ($freq * $points)}]
+
+# an inverted output lagging by 60 deg, and an output that is not inverted
+pair_record gain_lagging.txt 1.65 {{1 -1.0 -0.747}} 0.9 $source
+pair_record gain_noninverting.txt 1.65 {{1 1.0 0.3}} 0.9 $source
 
 # records that must be refused
 tone_record fractional.txt 5.5 1.65 {{1 1.0 0.3}}
