@@ -3,6 +3,7 @@ kenab drive: 2 Vpp at 200 kHz into 10 pF, gain -1
 .include fixture.spice
 .param vdd=3.3
 .param trim1_code=0 trim0_code=1
+.param pd_hold=0
 .options method=gear reltol=1e-4
 
 vdd vdd 0 {vdd}
@@ -10,7 +11,7 @@ iref vdd ibias_meter 10u
 vcm vcm_source 0 {vdd/2}
 * the 1 kohm source and rin divide, so the source swings 1.1 V for 1 V at the output
 vin in_source 0 sin({vdd/2} 1.1 200k)
-vpd pd_source 0 0
+vpd pd_source 0 {pd_hold*vdd}
 vtrim1 trim1_source 0 {trim1_code*vdd}
 vtrim0 trim0_source 0 {trim0_code*vdd}
 
@@ -18,16 +19,30 @@ xdut vdd ibias_meter vcm_source in_source pd_source trim1_source trim0_source in
 
 .control
 set num_threads=1
+* a record left by an earlier run must not stand in for this one
+shell rm -f drive.txt
+
 * two settling periods, then five periods for the dft
 tran 2n 35u 10u
 linearize
-wrdata drive.txt v(out) v(in)
 meas tran out_max max v(out)
 meas tran out_min min v(out)
 let supply = -i(vdd)
 meas tran idd_avg avg supply
 let idd_drive_ua = idd_avg*1e6
 print idd_drive_ua
+
+* the thd measurement finds no record where the driver is dead or railed
+meas tran out_mean avg v(out)
+meas tran vcm_mean avg v(vcm_source)
+meas tran in_mean avg v(in_source)
+let ideal_mean = vcm_mean - (in_mean - vcm_mean)/1.1
+let alive = (abs(out_mean - ideal_mean) lt 0.02) * (idd_avg gt 200e-6)
+if alive = 1
+  wrdata drive.txt v(out) v(in)
+else
+  echo "drive: the output missed its mean level or the supply current stayed low, so no record is written"
+end
 .endc
 
 .end

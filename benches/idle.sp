@@ -2,23 +2,26 @@ kenab idle: supply current at rest, at each trim code and in power-down
 
 .include fixture.spice
 .param vdd=3.3
+.param pd_hold=0
+.param away=0.5
 .options method=gear reltol=1e-4
 
 vdd vdd 0 {vdd}
 iref vdd ibias_meter 10u
 vcm vcm_source 0 {vdd/2}
-vin in_source 0 {vdd/2}
+* at rest to 30 us, then the output is sent 0.5 V above vcm to show that the driver inverts
+vin in_source 0 pwl(0 {vdd/2} 30u {vdd/2} 30.01u {vdd/2 - away*1.1})
 
-* code 01 to 10 us, then 00, 10, 11, then power-down from 25 us
+* code 01 to 10 us, then 00, 10, 11, then power-down from 25 us to 30 us
 vtrim0 trim0_source 0 pwl(0 {vdd} 10u {vdd} 10.01u 0 15u 0 15.01u 0 20u 0 20.01u {vdd})
 vtrim1 trim1_source 0 pwl(0 0 15u 0 15.01u {vdd})
-vpd pd_source 0 pwl(0 0 25u 0 25.01u {vdd})
+vpd pd_source 0 pwl(0 {pd_hold*vdd} 25u {pd_hold*vdd} 25.01u {vdd} 30u {vdd} 30.01u {pd_hold*vdd})
 
 xdut vdd ibias_meter vcm_source in_source pd_source trim1_source trim0_source in sum sum out kenab_fixture
 
 .control
 set num_threads=1
-tran 1n 30u 0 10n
+tran 1n 35u 0 10n
 let supply = -i(vdd)
 let reference = i(v.xdut.vref)
 meas tran idd avg supply from=9u to=10u
@@ -29,16 +32,31 @@ meas tran idd_11 avg supply from=24u to=25u
 meas tran idd_pd avg supply from=29u to=30u
 meas tran iref_pd avg reference from=29u to=30u
 meas tran out_rest avg v(out) from=9u to=10u
-let idd_ua = idd*1e6
-let iref_ua = iref*1e6
-let idd_less_reference_ua = (idd - iref)*1e6
-let idd_code00_ua = (idd_00 - iref)*1e6
-let idd_code01_ua = (idd - iref)*1e6
-let idd_code10_ua = (idd_10 - iref)*1e6
-let idd_code11_ua = (idd_11 - iref)*1e6
-let idd_pd_ua = idd_pd*1e6
-let idd_pd_less_reference_ua = (idd_pd - iref_pd)*1e6
-print idd_ua iref_ua idd_less_reference_ua idd_code00_ua idd_code01_ua idd_code10_ua idd_code11_ua idd_pd_ua idd_pd_less_reference_ua
+
+* alive at rest and inverting after the input step, or no figure is printed
+meas tran vcm_rest avg v(vcm_source) from=9u to=10u
+meas tran in_rest avg v(in_source) from=9u to=10u
+meas tran out_away avg v(out) from=34u to=35u
+meas tran in_away avg v(in_source) from=34u to=35u
+meas tran idd_away avg supply from=34u to=35u
+let ideal_rest = vcm_rest - (in_rest - vcm_rest)/1.1
+let ideal_away = vcm_rest - (in_away - vcm_rest)/1.1
+let ok_rest = (abs(out_rest - ideal_rest) lt 0.02) * (idd gt 200e-6)
+let ok_away = (abs(out_away - ideal_away) lt 0.02) * (idd_away gt 200e-6)
+if ok_rest * ok_away = 0
+  echo "idle: the output missed its ideal level or the supply current stayed low, so no figure is printed"
+else
+  let idd_ua = idd*1e6
+  let iref_ua = iref*1e6
+  let idd_less_reference_ua = (idd - iref)*1e6
+  let idd_code00_ua = (idd_00 - iref)*1e6
+  let idd_code01_ua = (idd - iref)*1e6
+  let idd_code10_ua = (idd_10 - iref)*1e6
+  let idd_code11_ua = (idd_11 - iref)*1e6
+  let idd_pd_ua = idd_pd*1e6
+  let idd_pd_less_reference_ua = (idd_pd - iref_pd)*1e6
+  print idd_ua iref_ua idd_less_reference_ua idd_code00_ua idd_code01_ua idd_code10_ua idd_code11_ua idd_pd_ua idd_pd_less_reference_ua
+end
 .endc
 
 .end

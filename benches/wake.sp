@@ -30,7 +30,9 @@ meas tran end_start avg v(out) from=21u to=22u
 meas tran idd_start avg supply from=21u to=22u
 meas tran end_wake avg v(out) from=47u to=48u
 meas tran idd_wake avg supply from=47u to=48u
-meas tran supply_90 when v(vdd)=2.97 rise=1
+let rail = v(vdd)
+let level_90 = 0.9*rail[length(rail) - 1]
+meas tran supply_90 when v(vdd)=$&level_90 rise=1
 
 * settled means within 1 mV of its end, 20 mV of the ideal level, with the amplifier drawing current
 let ok_start = (abs(end_start - ideal) lt 0.02) * (idd_start gt 200e-6)
