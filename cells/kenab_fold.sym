@@ -50,3 +50,4 @@ T {mirror_n} 115 53 0 1 0.2 0.2 {}
 T {@symname} -55 -20 0 0 0.3 0.3 {}
 T {@name} 125 -160 0 0 0.2 0.2 {}
 T {folded cascode} -50 10 0 0 0.2 0.2 {}
+T {typed out by cells/kenab_fold_sym.py} -110 115 0 0 0.15 0.15 {hide=instance}

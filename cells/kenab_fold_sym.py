@@ -31,5 +31,6 @@ for name, d, side, v in pins:
               f'B 5 {W + 17.5} {v - 2.5} {W + 22.5} {v + 2.5} {{name={name} dir={d}}}',
               f'T {{{name}}} {W - 5} {v - 7} 0 1 0.2 0.2 {{}}']
 o += ['T {@symname} -55 -20 0 0 0.3 0.3 {}', f'T {{@name}} {W + 5} {-H - 20} 0 0 0.2 0.2 {{}}',
-      'T {folded cascode} -50 10 0 0 0.2 0.2 {}']
+      'T {folded cascode} -50 10 0 0 0.2 0.2 {}',
+      'T {typed out by cells/kenab_fold_sym.py} -110 115 0 0 0.15 0.15 {hide=instance}']
 print("\n".join(o))
