@@ -1,7 +1,7 @@
 XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
 LEAVES := kenab_bias kenab_fold kenab_ab kenab_comp kenab_fb
 NETLISTS := $(LEAVES:%=build/netlist/%.spice)
-BENCHES := loop drive step idle wake
+BENCHES := loop drive step idle offset wake
 CONFIG := signoff/kenab.toml
 
 .PHONY: all typical netlists schematics blocks test tcltest signoff clean
@@ -35,7 +35,6 @@ blocks: netlists
 	  if grep -qiE '^error|no such vector|failed' build/blocks/$$name.log; then echo "$$name: ngspice reported an error, see build/blocks/$$name.log" >&2; exit 1; fi; \
 	  echo "$$name:"; grep -E '^[a-z_0-9]+ += ' build/blocks/$$name.log | grep -v '^Doing'; \
 	done
-	tclsh meas/thd.tcl -freq 200e3 build/blocks/ab_hd3.txt
 
 tcltest:
 	tclsh tests/all.tcl
