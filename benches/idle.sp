@@ -46,13 +46,14 @@ let ok_away = (abs(out_away - ideal_away) lt 0.02) * (idd_away gt 200e-6)
 if ok_rest * ok_away = 0
   echo "idle: the output missed its ideal level or the supply current stayed low, so no figure is printed"
 else
+  * the figures at each trim code include the 10 uA reference, as the quiescent row does
   let idd_ua = idd*1e6
   let iref_ua = iref*1e6
   let idd_less_reference_ua = (idd - iref)*1e6
-  let idd_code00_ua = (idd_00 - iref)*1e6
-  let idd_code01_ua = (idd - iref)*1e6
-  let idd_code10_ua = (idd_10 - iref)*1e6
-  let idd_code11_ua = (idd_11 - iref)*1e6
+  let idd_code00_ua = idd_00*1e6
+  let idd_code01_ua = idd*1e6
+  let idd_code10_ua = idd_10*1e6
+  let idd_code11_ua = idd_11*1e6
   let idd_pd_ua = idd_pd*1e6
   let idd_pd_less_reference_ua = (idd_pd - iref_pd)*1e6
   print idd_ua iref_ua idd_less_reference_ua idd_code00_ua idd_code01_ua idd_code10_ua idd_code11_ua idd_pd_ua idd_pd_less_reference_ua
