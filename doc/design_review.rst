@@ -33,8 +33,8 @@ Findings
    * - R4
      - Drive testbench at slow_hot, 3.0 V. The budget used the wrong load current (the output drives Rf alone, 100 uA to 111 uA peak) and the loop gain at 200 kHz instead of 600 kHz.
      - costs margin on the main figure
-     - Budget corrected, output PMOS sized for a saturation voltage under 0.3 V at 700 uA, an early block run of kenab_ab, THD run at slow_hot in the first cut.
-     - kenab_ab alone (benches/blocks/ab_hd3.sp, ss, 95 C, 3.0 V, 1 V peak into 8.93 kohm and 10 pF, 112 uA peak): open-loop HD3 -72.6 dBc against -45 dBc planned, and THD -65.0 dBc, mostly second harmonic (run 2). Closed loop at slow_hot: THD -96.3 dBc against -66 dBc (run 1).
+     - Budget corrected, output PMOS sized for a saturation voltage under 0.3 V at 700 uA, THD run at slow_hot in the first cut. The early block run of kenab_ab alone was dropped under R12.
+     - The drive testbench, with every block real, at each locked corner (run 2): THD -99.3 dBc at tt, -99.2 dBc at slow_cold, -96.3 dBc at slow_hot, -101.5 dBc at fast_cold and -98.4 dBc at fast_hot, against -66 dBc. The crossings are still listed as not run in signoff/pending.
    * - R5
      - Offset at typical. The headroom fixes gm/Id of the folding sources and mirror, and a mirror large enough for 1.8 mV puts a pole near 66 MHz.
      - costs binding margin or the stretch figure
@@ -43,19 +43,43 @@ Findings
    * - R6
      - Wake testbench at slow_cold with the driver held in power-down. The output follows the input through Rin and Rf and looks settled.
      - measurement wrong on a binding row
-     - Settled means within 1 mV of the end value and within 20 mV of the level that vcm, the input and the resistor ratio give, with the end supply current above 200 uA. Otherwise the measure fails. The testbench runs 22 us, over twice the limit, and times start-up from vdd at 90 %.
+     - Settled means within 1 mV of the end value and within 20 mV of the level that vcm, the input and the resistor ratio give, with the end supply current above 200 uA. Otherwise the measure fails. The testbench runs 22 us, over twice the limit, and times start-up from 90 % of the run's own supply (R11).
      - The wake testbench with pd held high at slow_cold (run 3): the output ends at 0.950 V against 2.000 V, the supply current at 10.0 uA, both measures find nothing and the startup row is not measured, so it fails.
    * - R7
      - Any testbench that asserts pd. Without a path the ideal 10 uA reference drives ibias to tens of volts.
      - measurement wrong, and can fail the start-up run
      - pd pulls ibias to vss through a switch, ibias is fed through its own 0 V source, and power-down current is stated as the reference plus leakage.
      - The wake testbench's pd pulse at every corner converges and wakes within 0.12 us to 0.15 us (run 1). The idle testbench at typical reads 10.0 uA in power-down, the reference and 0.3 nA more.
+   * - R10
+     - Drive, idle and offset with pd held high. The THD, quiescent-current and offset rows each passed a powered-down driver, and only the gain rows failed it. The gain was a magnitude, so a non-inverting output passed the gain rows as well.
+     - measurement wrong on binding rows
+     - The THD measurement gives the signed gain, positive for an inverting output. The drive testbench writes no record for it unless the mean output is within 20 mV of its ideal level and the supply current is above 200 uA. Idle and offset print their figures only if the supply current is above 200 uA and the output, after an input step at the end of the run, lands within 20 mV of its ideal level. Offset checks the change from its rest level instead, because the sample's own offset moves that level. Each of the three has a pd_hold parameter.
+     - With pd held high at tt (run 4), drive reads 10.0 uA and a mean output of 1.650 V, writes no record, and its thd, function_typical and function rows are not measured. Idle reads 10.0 uA and ends at 1.100 V against 2.150 V, prints no idd_ua, and quiescent_current is not measured. Offset reads 10.0 uA in each of its 30 samples, its output moves by -0.550 V against +0.500 V, it prints no vos_mv, and the offset row is not measured. With the non-inverting driver of tests/patches/noninverting_driver.patch (run 5), drive reads a gain of -1.0000 and misses both gain rows, and idle and offset print nothing. The tests gain-4 and gain-5 of tests/thd.test hold the sign of the gain.
+   * - R11
+     - Wake testbench at 3.0 V and 3.6 V. Start-up was timed from a fixed 2.97 V, which is 90 % of 3.3 V only.
+     - wrong figure on a binding row
+     - Start-up is timed from 90 % of the end value of the run's own supply.
+     - startup at every corner. The figure is 0.107 us at tt, 0.106 us at slow_cold and 0.108 us at fast_hot (run 6), where the fixed level gave 0.016 us at slow_cold and 0.183 us at fast_hot.
+   * - R12
+     - benches/blocks/ab_hd3.sp, the open-loop HD3 of kenab_ab behind R4. Ideal sources stood in for kenab_fold, transconductance servos sat on the output gates, and kenab_comp was left out, so the gates lacked their Miller load.
+     - a covering figure that the specification does not accept
+     - The block testbench was dropped, and R4 rests on the drive testbench at every corner, and at the crossings once they are run. benches/blocks/passives.sp drives kenab_fb and kenab_comp alone, each from sources on its own pins, and benches/blocks/supply.sp has sources only on the driver's pins, through the same fixture as the other testbenches, so neither puts an ideal element inside or between blocks.
+     - The drive runs of R4 (run 2). benches/blocks/bias.sp still loads the bias generator with single devices on ideal sources, and stays open under this finding until a headroom testbench of the whole core replaces it.
+   * - R13
+     - A copy of the THD measurement that ignores harmonics 5 to 10 passed every test, and no case put energy into harmonics 4 and 6 to 10.
+     - the main figure's measurement can lose harmonics unseen
+     - The measurement returns the level of each harmonic. tests/cases/all_harmonics.txt puts a different level on each harmonic from 2 to 10, from -60 dBc down to -92 dBc. The test harmonics-6 checks each level to 0.01 dB and harmonics-7 the THD to 0.001 dB.
+     - tests/patches/thd_harmonics_5_to_10.patch, a deliberate test bug, applied to a copy of the project (run 7): harmonics-6 fails with harmonics 5 to 10 at -400 dB, harmonics-7 fails with -58.18 dBc against -57.89 dBc, and the other 31 tests pass. The patch is never applied to the product.
 
 Runs
 ----
 
 1. ``signoff run signoff/kenab.toml``, schematic, all five locked corners, 2026-12-25. The per-corner figures are in build/signoff/kenab/spec after the run.
-2. ``make blocks``, the block testbench benches/blocks/ab_hd3.sp with meas/thd.tcl, schematic of kenab_ab and kenab_bias. A proportional servo of 2 uA/V holds the output at mid-supply. Its loop gain at 600 kHz is about 0.17, so it lowers the third harmonic by about 1.5 dB, and the open-loop figure is at most that much optimistic.
-3. ``signoff sim signoff/kenab.toml wake --corner slow_cold --at pd_hold=1``, schematic.
+2. ``signoff sim signoff/kenab.toml drive --corner CORNER`` at each of the five locked corners, schematic, 2026-12-25.
+3. ``signoff sim signoff/kenab.toml wake --corner slow_cold --at pd_hold=1``, schematic, 2026-12-25.
+4. ``signoff sim signoff/kenab.toml BENCH --corner tt --at pd_hold=1`` for drive, idle and offset (offset with its 30 samples), schematic, 2026-12-25.
+5. The same three testbenches at tt in a copy of the project with tests/patches/noninverting_driver.patch applied by ``patch -p1``, schematic, 2026-12-25.
+6. ``signoff sim signoff/kenab.toml wake --corner CORNER`` at tt, slow_cold and fast_hot, schematic, 2026-12-25. The fixed-level figures come from the previous wake testbench at the same two corners.
+7. ``copy=$(mktemp -d); git archive HEAD | tar -x -C $copy; patch -d $copy -p1 < tests/patches/thd_harmonics_5_to_10.patch; tclsh $copy/tests/all.tcl``, 2026-12-25.
 
 Design failures met in the first cut are kept in doc/notes.

@@ -58,7 +58,7 @@ The operating point of the schematic at tt, 3.3 V, 27 C, code 01, output at rest
 | output pair | 600 | 587.7 |
 | total | 930 | 903.6 |
 
-Each folded branch carries 61.4 uA. With the trim code the total is 695 uA (00), 904 uA (01), 1098 uA (10) and 1289 uA (11), and in power-down it is the 10.0 uA reference and 0.3 nA more. These come from the idle testbench at tt in the same signoff run as the results above.
+Each folded branch carries 61.4 uA. The supply current at each trim code, counted with the 10 uA reference as the quiescent row counts it, is 705 uA (00), 904 uA (01), 1098 uA (10) and 1289 uA (11). At code 11 the driver draws more than the 1.2 mA quiescent limit of the specification. In power-down the supply current is the 10.0 uA reference and 0.3 nA more. These figures come from the idle testbench on the schematic (`signoff sim signoff/kenab.toml idle --corner tt`, 2026-12-25).
 
 ### Bias trim
 
@@ -85,7 +85,7 @@ On a fresh machine with the tools below:
     make        # builds the netlists and runs every testbench at typical, printing its figures
     make test   # runs the Tcl tests, then signoff run signoff/kenab.toml, then prints the open items
 
-`make blocks` runs the block testbenches in benches/blocks (bias generator, passives, supply current by branch, and the open-loop distortion of kenab_ab).
+`make blocks` runs the block testbenches in benches/blocks (bias generator, passives and supply current by branch).
 
 The project needs `signoff`, the sign-off command installed on the machine, with ngspice 45, xschem, Tcl 8.6 with tcltest, GNU make and the IHP SG13G2 kit under $PDK_ROOT. Only a run whose last line is SIGNOFF PASS is signed off. The current verdict is SIGNOFF OPEN, because the items in signoff/pending are still open.
 
