@@ -24,8 +24,8 @@ let difference = v(xdut.vcm) - v(sum)
 meas tran vos avg difference from=4u to=5u
 meas tran out_rest avg v(out) from=4u to=5u
 
-* The sample's own offset moves the output at rest by about 2 vos, so the
-* change after the input step is held to the ideal change instead.
+* the sample's own offset moves the rest level by about 2 vos, so the change
+* after the input step is held to the ideal change instead
 let supply = -i(vdd)
 meas tran idd_rest avg supply from=4u to=5u
 meas tran in_rest avg v(in_source) from=4u to=5u
