@@ -1,6 +1,6 @@
 kenab wake: start-up from a supply ramp, then a power-down pulse
 
-.include ../cells/kenab.spice
+.include fixture.spice
 .param vdd=3.3
 .param pd_hold=0
 .param away=0.5
@@ -8,23 +8,15 @@ kenab wake: start-up from a supply ramp, then a power-down pulse
 
 * supply, reference, vcm and input ramp together from zero in 1 us
 vdd vdd 0 pwl(0 0 1u {vdd})
-vss vss 0 0
 iref vdd ibias_meter pwl(0 0 1u 10u)
-vref ibias_meter ibias 0
 vcm vcm_source 0 pwl(0 0 1u {vdd/2})
-rcm vcm_source vcm 1k
 vin in_source 0 pwl(0 0 1u {vdd/2 - away*1.1})
-rin in_source in 1k
 vtrim1 trim1_source 0 0
-rtrim1 trim1_source trim1 1k
 vtrim0 trim0_source 0 pwl(0 0 1u {vdd})
-rtrim0 trim0_source trim0 1k
 * pd pulse from 22 us to 27 us; pd_hold=1 keeps the driver powered down throughout
 vpd pd_source 0 pwl(0 {pd_hold*vdd} 22u {pd_hold*vdd} 22.01u {vdd} 27u {vdd} 27.01u {pd_hold*vdd})
-rpd pd_source pd 1k
 
-xdut vdd vss in out vcm ibias pd trim1 trim0 kenab
-cload out 0 10p
+xdut vdd ibias_meter vcm_source in_source pd_source trim1_source trim0_source in sum sum out kenab_fixture
 
 .control
 set num_threads=1
@@ -38,7 +30,9 @@ meas tran end_start avg v(out) from=21u to=22u
 meas tran idd_start avg supply from=21u to=22u
 meas tran end_wake avg v(out) from=47u to=48u
 meas tran idd_wake avg supply from=47u to=48u
-meas tran supply_90 when v(vdd)=2.97 rise=1
+let rail = v(vdd)
+let level_90 = 0.9*rail[length(rail) - 1]
+meas tran supply_90 when v(vdd)=$&level_90 rise=1
 
 * settled means within 1 mV of its end, 20 mV of the ideal level, with the amplifier drawing current
 let ok_start = (abs(end_start - ideal) lt 0.02) * (idd_start gt 200e-6)
