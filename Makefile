@@ -4,7 +4,7 @@ NETLISTS := $(LEAVES:%=build/netlist/%.spice)
 BENCHES := loop drive step idle offset wake
 CONFIG := signoff/kenab.toml
 
-.PHONY: all typical netlists schematics blocks test tcltest signoff clean
+.PHONY: all typical netlists schematics blocks crossings test tcltest signoff clean
 
 all: typical
 
@@ -35,6 +35,18 @@ blocks: netlists
 	  if grep -qiE '^error|no such vector|failed' build/blocks/$$name.log; then echo "$$name: ngspice reported an error, see build/blocks/$$name.log" >&2; exit 1; fi; \
 	  echo "$$name:"; grep -E '^[a-z_0-9]+ += ' build/blocks/$$name.log | grep -v '^Doing'; \
 	done
+
+# the crossings outside the locked corners, kept out of CI; every run is recorded, failures too
+CROSSINGS := slow_bcs_hot slow_bcs_cold fast_wcs_cold fast_wcs_hot fast_hot_low fast_cold_low slow_cold_high slow_hot_high
+CROSSING_BENCHES := loop drive step idle wake headroom
+
+crossings: netlists
+	@mkdir -p build/crossings && rm -f build/crossings/failed.txt
+	@status=0; for corner in $(CROSSINGS); do for bench in $(CROSSING_BENCHES); do \
+	  signoff sim benches/crossings.toml $$bench --corner $$corner > build/crossings/$$bench-$$corner.txt 2>&1 \
+	    || { status=1; echo "$$bench at $$corner: signoff sim failed" >> build/crossings/failed.txt; }; \
+	  grep -E '^row ' build/crossings/$$bench-$$corner.txt; \
+	done; done; exit $$status
 
 tcltest:
 	tclsh tests/all.tcl

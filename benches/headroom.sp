@@ -1,37 +1,30 @@
 kenab headroom: saturation margin of every device in the signal path
 
-.include ../cells/kenab.spice
+.include fixture.spice
 .param vdd=3.3
 .param trim1_code=0 trim0_code=1
 .param sink=1m
 .options method=gear reltol=1e-4
 
-vss vss 0 0
 vdd vdd 0 {vdd}
 
 * one driver a condition: output at 0.5 V and vdd - 0.5 V, idle and sinking 1 mA
 * iload pushes its current into out, so the output stage sinks it
-.subckt headroom_fixture vdd vss out level=1.65 load=0
-iref vdd ibias 10u
+.subckt headroom_fixture vdd out level=1.65 load=0
+iref vdd ibias_meter 10u
 vcm vcm_source 0 {vdd/2}
-rcm vcm_source vcm 1k
 vin in_source 0 {vdd/2 + (vdd/2 - level)*1.1}
-rin in_source in 1k
 vpd pd_source 0 0
-rpd pd_source pd 1k
 vtrim1 trim1_source 0 {trim1_code*vdd}
-rtrim1 trim1_source trim1 1k
 vtrim0 trim0_source 0 {trim0_code*vdd}
-rtrim0 trim0_source trim0 1k
-xdut vdd vss in out vcm ibias pd trim1 trim0 kenab
-cload out 0 10p
+xdut vdd ibias_meter vcm_source in_source pd_source trim1_source trim0_source in sum sum out kenab_fixture
 iload 0 out {load}
 .ends headroom_fixture
 
-xlow vdd vss out_low headroom_fixture level=0.5
-xhigh vdd vss out_high headroom_fixture level={vdd-0.5}
-xlowsink vdd vss out_lowsink headroom_fixture level=0.5 load={sink}
-xhighsink vdd vss out_highsink headroom_fixture level={vdd-0.5} load={sink}
+xlow vdd out_low headroom_fixture level=0.5
+xhigh vdd out_high headroom_fixture level={vdd-0.5}
+xlowsink vdd out_lowsink headroom_fixture level=0.5 load={sink}
+xhighsink vdd out_highsink headroom_fixture level={vdd-0.5} load={sink}
 
 .control
 set num_threads=1
@@ -40,7 +33,7 @@ print v(out_low) v(out_high) v(out_lowsink) v(out_highsink)
 
 * master current and the level of the ibias pin, output at rest
 let master_ua = @n.xlow.xdut.xcore.xbias.xm11.nsg13_hv_pmos[ids]*1e6
-let ibias_pin_v = v(xlow.ibias)
+let ibias_pin_v = v(xlow.xdut.ibias)
 print master_ua ibias_pin_v
 
 * vds over vdsat in mV; the pmos values come signed from the model

@@ -9,7 +9,6 @@ T {nmos chain} 60 120 0 0 0.4 0.4 {}
 T {floating pair} 760 -420 0 0 0.4 0.4 {}
 T {replica} 760 40 0 0 0.4 0.4 {}
 T {output pair and clamps} 1560 -420 0 0 0.4 0.4 {}
-T {wire loads} 2460 -280 0 0 0.4 0.4 {}
 
 C {sg13g2_pr/sg13_hv_pmos.sym} 100 -480 0 0 {name=Mcp1 l=0.4u w=14.8u ng=2 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 120 -510 0 1 {name=p1 sig_type=std_logic lab=vdd}
@@ -127,21 +126,6 @@ C {lab_pin.sym} 600 480 0 0 {name=p68 sig_type=std_logic lab=pd}
 C {lab_pin.sym} 640 480 0 1 {name=p69 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 640 510 0 1 {name=p70 sig_type=std_logic lab=vss}
 T {power-down clamp, floating nmos off} 680 520 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 2500 -150 0 0 {name=Cpgp model=cparasitic C=20f spiceprefix=X}
-C {lab_pin.sym} 2500 -180 0 1 {name=p57 sig_type=std_logic lab=gate_p}
-C {lab_pin.sym} 2500 -120 0 1 {name=p58 sig_type=std_logic lab=vss}
-T {estimated wire load} 2600 -160 0 0 0.2 0.2 {}
-
-C {sg13g2_pr/cap_cpara.sym} 2500 0 0 0 {name=Cpo model=cparasitic C=50f spiceprefix=X}
-C {lab_pin.sym} 2500 -30 0 1 {name=p59 sig_type=std_logic lab=out}
-C {lab_pin.sym} 2500 30 0 1 {name=p60 sig_type=std_logic lab=vss}
-T {estimated wire load} 2600 -10 0 0 0.2 0.2 {}
-
-C {sg13g2_pr/cap_cpara.sym} 2500 150 0 0 {name=Cpgn model=cparasitic C=20f spiceprefix=X}
-C {lab_pin.sym} 2500 120 0 1 {name=p61 sig_type=std_logic lab=gate_n}
-C {lab_pin.sym} 2500 180 0 1 {name=p62 sig_type=std_logic lab=vss}
-T {estimated wire load} 2600 140 0 0 0.2 0.2 {}
-
 C {iopin.sym} 2900 -200 0 0 {name=p63 lab=vdd}
 C {iopin.sym} 2900 -160 0 0 {name=p64 lab=vss}
 C {iopin.sym} 2900 -120 0 0 {name=p65 lab=gate_p}

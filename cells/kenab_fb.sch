@@ -125,10 +125,6 @@ m=1
 T {2 kohm unit, l set for 10.00 kohm in five} 730 310 0 0 0.2 0.2 {}
 C {lab_pin.sym} 600 -30 0 0 {name=p3 sig_type=std_logic lab=sum}
 C {lab_pin.sym} 600 350 0 0 {name=p4 sig_type=std_logic lab=out}
-C {sg13g2_pr/cap_cpara.sym} 1100 0 0 0 {name=C1 model=cparasitic C=20f spiceprefix=X}
-T {estimated wire load on sum} 1180 -10 0 0 0.2 0.2 {}
-C {lab_pin.sym} 1100 -30 0 0 {name=p5 sig_type=std_logic lab=sum}
-C {lab_pin.sym} 1100 30 0 0 {name=p6 sig_type=std_logic lab=vss}
 C {iopin.sym} 1400 -40 0 0 {name=p7 lab=in}
 C {iopin.sym} 1400 0 0 0 {name=p8 lab=sum}
 C {iopin.sym} 1400 40 0 0 {name=p9 lab=out}

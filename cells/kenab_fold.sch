@@ -15,63 +15,57 @@ N 200 -470 200 -420 {}
 N 200 -420 200 -370 {}
 N 200 -420 340 -420 {}
 C {lab_wire.sym} 270 -420 0 0 {name=l4 sig_type=std_logic lab=fold_m}
-N 340 -420 340 -400 {}
-C {lab_pin.sym} 340 -340 0 0 {name=l5 sig_type=std_logic lab=vss}
-T {estimated wire load} 355 -340 0 0 0.2 0.2 {}
-C {lab_pin.sym} 160 -340 0 0 {name=l6 sig_type=std_logic lab=vbpc}
-C {lab_pin.sym} 200 -340 0 1 {name=l7 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 160 -340 0 0 {name=l5 sig_type=std_logic lab=vbpc}
+C {lab_pin.sym} 200 -340 0 1 {name=l6 sig_type=std_logic lab=vdd}
 T {short l for the fold-node pole, wide for headroom under gate_p} 90 -350 0 1 0.25 0.25 {}
 N 200 -310 200 -280 {}
-C {lab_pin.sym} 200 -280 0 0 {name=l8 sig_type=std_logic lab=mirror_p}
+C {lab_pin.sym} 200 -280 0 0 {name=l7 sig_type=std_logic lab=mirror_p}
 N 200 -200 200 -170 {}
-C {lab_pin.sym} 200 -200 0 0 {name=l9 sig_type=std_logic lab=mirror_n}
-C {lab_pin.sym} 160 -140 0 0 {name=l10 sig_type=std_logic lab=vbnc}
-C {lab_pin.sym} 200 -140 0 1 {name=l11 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 200 -200 0 0 {name=l8 sig_type=std_logic lab=mirror_n}
+C {lab_pin.sym} 160 -140 0 0 {name=l9 sig_type=std_logic lab=vbnc}
+C {lab_pin.sym} 200 -140 0 1 {name=l10 sig_type=std_logic lab=vss}
 T {cascode, 65 uA, wide for a low vdsat over the mirror} 90 -150 0 1 0.25 0.25 {}
 N 200 -110 200 -70 {}
 N 200 -70 200 -30 {}
-C {lab_wire.sym} 200 -70 0 0 {name=l12 sig_type=std_logic lab=bot_m}
-C {lab_pin.sym} 200 0 0 0 {name=l13 sig_type=std_logic lab=vss}
+C {lab_wire.sym} 200 -70 0 0 {name=l11 sig_type=std_logic lab=bot_m}
+C {lab_pin.sym} 200 0 0 0 {name=l12 sig_type=std_logic lab=vss}
 T {40 um2, l of 1u lowers gm/id to 10 for offset} 90 -10 0 1 0.25 0.25 {}
 N 200 30 200 80 {}
-C {lab_pin.sym} 1180 -500 0 1 {name=l14 sig_type=std_logic lab=vbp}
-C {lab_pin.sym} 1140 -500 0 0 {name=l15 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 1180 -500 0 1 {name=l13 sig_type=std_logic lab=vbp}
+C {lab_pin.sym} 1140 -500 0 0 {name=l14 sig_type=std_logic lab=vdd}
 N 1140 -560 1140 -530 {}
 T {twin of the mirror branch} 1260 -510 0 0 0.25 0.25 {}
 N 1140 -470 1140 -420 {}
 N 1140 -420 1140 -370 {}
 N 1140 -420 1000 -420 {}
-C {lab_wire.sym} 1070 -420 0 0 {name=l16 sig_type=std_logic lab=fold_o}
-N 1000 -420 1000 -400 {}
-C {lab_pin.sym} 1000 -340 0 1 {name=l17 sig_type=std_logic lab=vss}
-T {estimated wire load} 985 -340 0 1 0.2 0.2 {}
-C {lab_pin.sym} 1180 -340 0 1 {name=l18 sig_type=std_logic lab=vbpc}
-C {lab_pin.sym} 1140 -340 0 0 {name=l19 sig_type=std_logic lab=vdd}
+C {lab_wire.sym} 1070 -420 0 0 {name=l15 sig_type=std_logic lab=fold_o}
+C {lab_pin.sym} 1180 -340 0 1 {name=l16 sig_type=std_logic lab=vbpc}
+C {lab_pin.sym} 1140 -340 0 0 {name=l17 sig_type=std_logic lab=vdd}
 T {twin of the mirror branch} 1260 -350 0 0 0.25 0.25 {}
 N 1140 -310 1140 -280 {}
-C {lab_pin.sym} 1140 -280 0 1 {name=l20 sig_type=std_logic lab=gate_p}
+C {lab_pin.sym} 1140 -280 0 1 {name=l18 sig_type=std_logic lab=gate_p}
 N 1140 -200 1140 -170 {}
-C {lab_pin.sym} 1140 -200 0 1 {name=l21 sig_type=std_logic lab=gate_n}
-C {lab_pin.sym} 1180 -140 0 1 {name=l22 sig_type=std_logic lab=vbnc}
-C {lab_pin.sym} 1140 -140 0 0 {name=l23 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 1140 -200 0 1 {name=l19 sig_type=std_logic lab=gate_n}
+C {lab_pin.sym} 1180 -140 0 1 {name=l20 sig_type=std_logic lab=vbnc}
+C {lab_pin.sym} 1140 -140 0 0 {name=l21 sig_type=std_logic lab=vss}
 T {twin of the mirror branch} 1260 -150 0 0 0.25 0.25 {}
 N 1140 -110 1140 -70 {}
 N 1140 -70 1140 -30 {}
-C {lab_wire.sym} 1140 -70 0 0 {name=l24 sig_type=std_logic lab=bot_o}
-C {lab_pin.sym} 1140 0 0 1 {name=l25 sig_type=std_logic lab=vss}
+C {lab_wire.sym} 1140 -70 0 0 {name=l22 sig_type=std_logic lab=bot_o}
+C {lab_pin.sym} 1140 0 0 1 {name=l23 sig_type=std_logic lab=vss}
 T {twin of the mirror branch} 1260 -10 0 0 0.25 0.25 {}
 N 1140 30 1140 80 {}
 N 200 80 1140 80 {}
-C {lab_pin.sym} 200 80 0 0 {name=l26 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 200 80 0 0 {name=l24 sig_type=std_logic lab=vss}
 N 240 0 300 0 {}
 N 300 0 1100 0 {}
 N 200 -200 300 -200 {}
 N 300 -200 300 0 {}
-C {lab_pin.sym} 500 -260 0 0 {name=l27 sig_type=std_logic lab=inn}
-C {lab_pin.sym} 540 -260 0 1 {name=l28 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 500 -260 0 0 {name=l25 sig_type=std_logic lab=inn}
+C {lab_pin.sym} 540 -260 0 1 {name=l26 sig_type=std_logic lab=vss}
 T {matched to inp} 440 -270 0 1 0.25 0.25 {}
-C {lab_pin.sym} 780 -260 0 1 {name=l29 sig_type=std_logic lab=inp}
-C {lab_pin.sym} 740 -260 0 0 {name=l30 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 780 -260 0 1 {name=l27 sig_type=std_logic lab=inp}
+C {lab_pin.sym} 740 -260 0 0 {name=l28 sig_type=std_logic lab=vss}
 T {gm/id near 16 at 45 uA, 64 um2 for offset} 840 -270 0 0 0.25 0.25 {}
 N 540 -290 540 -420 {}
 N 540 -420 340 -420 {}
@@ -82,11 +76,11 @@ N 740 -230 740 -200 {}
 N 540 -200 640 -200 {}
 N 640 -200 740 -200 {}
 N 640 -200 640 -160 {}
-C {lab_wire.sym} 580 -200 0 0 {name=l31 sig_type=std_logic lab=tail}
-C {lab_pin.sym} 600 -130 0 0 {name=l32 sig_type=std_logic lab=vbn}
-C {lab_pin.sym} 640 -130 0 1 {name=l33 sig_type=std_logic lab=vss}
+C {lab_wire.sym} 580 -200 0 0 {name=l29 sig_type=std_logic lab=tail}
+C {lab_pin.sym} 600 -130 0 0 {name=l30 sig_type=std_logic lab=vbn}
+C {lab_pin.sym} 640 -130 0 1 {name=l31 sig_type=std_logic lab=vss}
 N 640 -100 640 -70 {}
-C {lab_pin.sym} 640 -70 0 1 {name=l34 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 640 -70 0 1 {name=l32 sig_type=std_logic lab=vss}
 T {9 units of the vbn diode, 90 uA tail} 730 -140 0 0 0.25 0.25 {}
 C {iopin.sym} 1620 -500 0 0 {name=p1 lab=vdd}
 C {iopin.sym} 1620 -460 0 0 {name=p2 lab=vss}
@@ -186,15 +180,5 @@ w=40u
 ng=4
 m=1
 model=sg13_hv_nmos
-spiceprefix=X
-}
-C {sg13g2_pr/cap_cpara.sym} 340 -370 0 0 {name=cpf1
-model=cparasitic
-C=20f
-spiceprefix=X
-}
-C {sg13g2_pr/cap_cpara.sym} 1000 -370 0 1 {name=cpf2
-model=cparasitic
-C=20f
 spiceprefix=X
 }

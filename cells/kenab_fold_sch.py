@@ -27,8 +27,6 @@ def mos(kind, name, col, y, flip, w, l, ng):
     gate = (col - 40, y) if flip == 0 else (col + 40, y)
     return gate
 
-def cap(name, x, y, flip):
-    devs[name] = f"C {{sg13g2_pr/cap_cpara.sym}} {x} {y} 0 {flip} {{name={name}\nmodel=cparasitic\nC=20f\nspiceprefix=X\n}}"
 
 line("v {xschem version=3.4.7 file_version=1.2}")
 line("G {}")
@@ -71,17 +69,13 @@ for col, flip, sfx in ((CM, 0, "m"), (CO, 1, "o")):
     lab(col, Y_SRC, "vdd", right=(flip == 0))
     wire(col, Y_VDD, col, Y_SRC - 30)
     text(why("src"), rx, Y_SRC - 10, SZ, flip=rf)
-    # fold node, its wire load hanging on the inside
+    # fold node
     fold = "fold_" + sfx
     cx = col + inward * 140
     wire(col, Y_SRC + 30, col, Y_FOLD)
     wire(col, Y_FOLD, col, Y_CAS - 30)
     wire(col, Y_FOLD, cx, Y_FOLD)
     labw(col + inward * 70, Y_FOLD, fold)
-    wire(cx, Y_FOLD, cx, Y_FOLD + 20)
-    cap("cpf1" if sfx == "m" else "cpf2", cx, Y_FOLD + 50, 0 if flip == 0 else 1)
-    lab(cx, Y_FOLD + 80, "vss", right=(flip == 1))
-    text("estimated wire load", cx + inward * 15, Y_FOLD + 80, flip=(0 if flip == 0 else 1))
     # PMOS cascode
     g = mos("pmos", "cas_" + sfx, col, Y_CAS, flip, "160u", "0.5u", 16)
     lab(*g, "vbpc", right=(flip == 1))
@@ -155,7 +149,7 @@ for i, (p, kind) in enumerate(ports):
     line(f"C {{{kind}.sym}} {CO + 480} {-500 + 40 * i} 0 0 {{name=p{i + 1} lab={p}}}")
 
 for name in ("tail", "inp", "inn", "src_m", "src_o", "cas_m", "cas_o", "ncas_m", "ncas_o",
-             "bot_m", "bot_o", "cpf1", "cpf2"):
+             "bot_m", "bot_o"):
     line(devs.pop(name))
 assert not devs
 sys.stdout.write("\n".join(out) + "\n")
