@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan of Kenab was reviewed before any design work by reviewers who had no part in it and were given only the specification and the plan. They worked concrete cases through it by hand, and each finding below names the case that fails. The plan was fixed before the first cut was drawn. This table keeps each finding with its fix and the test or run that now covers it.
+The plan of Kenab was reviewed before any design work by reviewers who had no part in it and were given only the specification and the plan. They worked concrete cases through it by hand, and each finding below names the case that fails. The plan was fixed before the first cut was drawn, and R1 to R7 come from that review. The first cut was then reviewed by simulation of its schematic at the five locked corners, at mismatch samples and at crossings outside the locked corners, which gave R8 to R15. This table keeps each finding with its fix and the test or run that now covers it.
 
 Findings
 --------
@@ -50,6 +50,11 @@ Findings
      - measurement wrong, and can fail the start-up run
      - pd pulls ibias to vss through a switch, ibias is fed through its own 0 V source, and power-down current is stated as the reference plus leakage.
      - The wake testbench's pd pulse at every corner converges and wakes within 0.12 us to 0.15 us (run 1). The idle testbench at typical reads 10.0 uA in power-down, the reference and 0.3 nA more.
+   * - R8
+     - Output at 0.5 V at ff, 95 C, 3.0 V and 3.6 V. The PMOS cascode of the folded output branch kept 56 mV over its saturation voltage, and went into triode (-11 mV and -17 mV) with the output sinking 1 mA, because gate_p then rises to 0.55 V below vdd. The mirror-branch cascode kept 42 mV, and the NMOS mirror bottoms 92 mV at ss, -40 C, 3.0 V.
+     - the first row to break after layout
+     - The vbp family at a third of its current density (folding sources 330 um), PMOS cascodes at 160 um with the triode M17 at 4 um, output PMOS at 240 um, NMOS cascodes at 40 um with the triode M16 at 1.7 um. doc/notes/fold-cascode-headroom.md gives the reasons.
+     - The headroom testbench prints vds - vdss of every signal-path device at 0.5 V and vdd - 0.5 V, idle and sinking 1 mA. doc/headroom.rst holds the table at ss, -40 C, 3.0 V, ff, 95 C, 3.6 V and ff, 95 C, 3.0 V, with 109 mV least (run 8). The project's own row headroom holds at least 100 mV at 3.0 V and 3.6 V at every locked corner.
    * - R10
      - Drive, idle and offset with pd held high. The THD, quiescent-current and offset rows each passed a powered-down driver, and only the gain rows failed it. The gain was a magnitude, so a non-inverting output passed the gain rows as well.
      - measurement wrong on binding rows
@@ -64,12 +69,22 @@ Findings
      - benches/blocks/ab_hd3.sp, the open-loop HD3 of kenab_ab behind R4. Ideal sources stood in for kenab_fold, transconductance servos sat on the output gates, and kenab_comp was left out, so the gates lacked their Miller load.
      - a covering figure that the specification does not accept
      - The block testbench was dropped, and R4 rests on the drive testbench at every corner, and at the crossings once they are run. benches/blocks/passives.sp drives kenab_fb and kenab_comp alone, each from sources on its own pins, and benches/blocks/supply.sp has sources only on the driver's pins, through the same fixture as the other testbenches, so neither puts an ideal element inside or between blocks.
-     - The drive runs of R4 (run 2). benches/blocks/bias.sp still loads the bias generator with single devices on ideal sources, and stays open under this finding until a headroom testbench of the whole core replaces it.
+     - The drive runs of R4 (run 2). benches/blocks/bias.sp, which loaded the bias generator with single devices on ideal sources, was removed. The headroom testbench (benches/headroom.sp) on the whole driver now prints the saturation margins, the master current and the ibias level in its place.
    * - R13
      - A copy of the THD measurement that ignores harmonics 5 to 10 passed every test, and no case put energy into harmonics 4 and 6 to 10.
      - the main figure's measurement can lose harmonics unseen
      - The measurement returns the level of each harmonic. tests/cases/all_harmonics.txt puts a different level on each harmonic from 2 to 10, from -60 dBc down to -92 dBc. The test harmonics-6 checks each level to 0.01 dB and harmonics-7 the THD to 0.001 dB.
      - tests/patches/thd_harmonics_5_to_10.patch, a deliberate test bug, applied to a copy of the project (run 7): harmonics-6 fails with harmonics 5 to 10 at -400 dB, harmonics-7 fails with -58.18 dBc against -57.89 dBc, and the other 31 tests pass. The patch is never applied to the product.
+   * - R14
+     - Drive at 2 MHz. THD rises to -73.3 dBc at tt and -69.8 dBc at slow_hot, mostly third harmonic from the input stage's limited transconductance, so a model with only a cubic output term reads optimistic there.
+     - none for the rows; it decides whether the model's THD sweep to 2 MHz is true
+     - The model carries the input stage's slew as well as the cubic output term.
+     - Not covered yet. The model and its THD sweep, with the transistor points at 200 kHz, 1 MHz and 2 MHz beside it, are not built, and stand in signoff/pending.
+   * - R15
+     - A sampled run of a testbench with several copies of the driver draws a different die for each copy, so a sampled loop testbench would split Tian's two injections over two dies.
+     - a sampled stability figure would be wrong
+     - A sampled stability run uses one copy a draw, or fixed draws written into both copies.
+     - Nothing samples the loop testbench. The two sampled rows (offset and quiescent_current_mismatch) run the offset and idle testbenches, each with one driver.
 
 Runs
 ----
@@ -81,5 +96,6 @@ Runs
 5. The same three testbenches at tt in a copy of the project with tests/patches/noninverting_driver.patch applied by ``patch -p1``, schematic, 2026-12-25.
 6. ``signoff sim signoff/kenab.toml wake --corner CORNER`` at tt, slow_cold and fast_hot, schematic, 2026-12-25. The fixed-level figures come from the previous wake testbench at the same two corners.
 7. ``copy=$(mktemp -d); git archive HEAD | tar -x -C $copy; patch -d $copy -p1 < tests/patches/thd_harmonics_5_to_10.patch; tclsh $copy/tests/all.tcl``, 2026-12-25.
+8. ``signoff sim signoff/kenab.toml headroom --corner slow_cold``, the same at fast_hot, and ``--corner fast_hot --at vdd=3.0``, schematic, 2026-12-25.
 
 Design failures met in the first cut are kept in doc/notes.
