@@ -44,6 +44,15 @@ xlow_o vdd out_low_o drive loop_open level=0.5
 xmid_o vdd out_mid_o drive loop_open level={vdd/2}
 xhigh_o vdd out_high_o drive loop_open level={vdd-0.5}
 
+* at ss, -40 C, 3.0 V with bcs passives gmin and source stepping fail on all nine copies, and the
+* transient op that ngspice falls back to never settles the 1 GH break, so the levels are given as hints
+.nodeset v(out_low_v)=0.5 v(out_low_i)=0.5 v(out_low_o)=0.5
+.nodeset v(out_mid_v)={vdd/2} v(out_mid_i)={vdd/2} v(out_mid_o)={vdd/2}
+.nodeset v(out_high_v)={vdd-0.5} v(out_high_i)={vdd-0.5} v(out_high_o)={vdd-0.5}
+.nodeset v(xlow_v.sum)={vdd/2} v(xlow_i.sum)={vdd/2} v(xlow_o.sum)={vdd/2}
+.nodeset v(xmid_v.sum)={vdd/2} v(xmid_i.sum)={vdd/2} v(xmid_o.sum)={vdd/2}
+.nodeset v(xhigh_v.sum)={vdd/2} v(xhigh_i.sum)={vdd/2} v(xhigh_o.sum)={vdd/2}
+
 .control
 set num_threads=1
 
@@ -61,12 +70,29 @@ foreach group low mid high
 end
 
 op
+* a copy off its level has no true operating point, so no figure is printed
+* the targets are set again, because each op starts a plot of its own
+let supply = v(vdd)
+let low_target = 0.5
+let mid_target = supply/2
+let high_target = supply - 0.5
+let level_error = 0
+foreach group low mid high
+  foreach kind v i o
+    let level_error = level_error + (abs(v(out_{$group}_{$kind}) - {$group}_target) gt 0.005)
+  end
+end
+if level_error > 0
+  echo "loop: an output missed its level by more than 5 mV, so no figure is printed"
+else
+
 let out_low_v = v(out_low_v)
 let out_mid_v = v(out_mid_v)
 let out_high_v = v(out_high_v)
 let out_low_o = v(out_low_o)
 let out_high_o = v(out_high_o)
 print out_low_v out_mid_v out_high_v out_low_o out_high_o
+
 
 ac dec 40 1 2g
 
@@ -124,6 +150,7 @@ print pm_broken_mid_deg
 noise v(out_mid_o) vac lin 1 100k 100k
 let noise_nv = inoise_spectrum*1e9
 print noise_nv
+end
 .endc
 
 .end
