@@ -4,7 +4,7 @@ NETLISTS := $(LEAVES:%=build/netlist/%.spice)
 BENCHES := loop drive step idle wake
 CONFIG := signoff/kenab.toml
 
-.PHONY: all typical netlists schematics blocks test tcltest signoff clean
+.PHONY: all typical netlists schematics blocks test tcltest signoff clean layout layout-png core-netlist
 
 all: typical
 
@@ -46,6 +46,30 @@ signoff: netlists
 test: tcltest signoff
 	@echo "open items (signoff/pending):"
 	@cat signoff/pending
+
+# schematic of the drawn core for LVS: the leaves with their subcircuit lines restored, then kenab_core.
+# The leaves' estimated wire loads (cparasitic) are left out, because the extracted layout carries its own.
+core-netlist: build/netlist/kenab_core.spice
+
+build/netlist/kenab_core.spice: $(NETLISTS) cells/kenab_core.spice
+	sed -e 's/^\*\*\.subckt /.subckt /' -e 's/^\*\*\.ends$$/.ends/' -e '/^\.end$$/d' -e '/ cparasitic /d' $(NETLISTS) > $@.tmp
+	cat cells/kenab_core.spice >> $@.tmp
+	@test $$(grep -c '^\.subckt ' $@.tmp) -eq 6 || { echo "$@: expected six subcircuits" >&2; rm -f $@.tmp; exit 1; }
+	mv $@.tmp $@
+
+# the drawn core; device sizes are read from the leaf netlists when the script runs
+MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
+
+layout: build/layout/kenab_core.gds
+
+build/layout/kenab_core.gds: layout/kenab_core.tcl $(NETLISTS)
+	@mkdir -p $(@D)
+	rm -f $@
+	magic -dnull -noconsole -rcfile $(MAGICRC) layout/kenab_core.tcl < /dev/null > build/layout/magic.log 2>&1 || { tail -20 build/layout/magic.log >&2; exit 1; }
+	@test -s $@ || { echo "$@: magic wrote no GDS, see build/layout/magic.log" >&2; tail -20 build/layout/magic.log >&2; exit 1; }
+
+layout-png: build/layout/kenab_core.gds
+	$(PYTHON_EXE) layout/kenab_core_png.py build/layout/kenab_core.gds doc/kenab_core_layout.png
 
 clean:
 	rm -rf build
