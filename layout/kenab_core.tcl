@@ -595,6 +595,7 @@ proc track_gap {width} {
 # vertical placement, devices and pins, row by row from the bottom
 
 set row_bottom 0.0
+set resistor_blocks {}
 set channels {}
 set row_index 0
 set sum_label ""
@@ -705,6 +706,9 @@ foreach placed_groups $placed_rows {
                     set sum_label [list $sum_left [expr {$cy + $contact_y - 0.08}] $sum_right [expr {$cy + $contact_y + 0.08}]]
                     paint_rect metal1 {*}$sum_label
                 }
+                set body_x [expr {($nx - 1) / 2.0 * ($w + 0.48) + $w / 2.0 + 0.2}]
+                set body_y [expr {$l / 2.0 + 0.45 + 0.2}]
+                lappend resistor_blocks [list [expr {$cx - $body_x}] [expr {$cy - $body_y}] [expr {$cx + $body_x}] [expr {$cy + $body_y}]]
                 set ring_x [expr {$cx - $width / 2.0 + 0.46}]
                 set ring_y [expr {$cy + $height / 2.0 - 0.46}]
                 via1_on_bar $ring_x $ring_y
@@ -877,8 +881,59 @@ foreach net $ports {
     port make $port_index
 }
 
+# EXTBlock over the rppd bodies
+#
+# Magic's GDS output leaves EXTBlock (111/0) out, and without it an rppd is plain
+# poly. The blocks are written here as a small GDS of their own and read back
+# read-only, so that Magic writes them unchanged.
+
+proc gds_record {type data} {
+    return [binary format S [expr {[string length $data] + 4}]][binary format H4 $type]$data
+}
+
+proc gds_string {text} {
+    if {[string length $text] % 2} {append text \0}
+    return $text
+}
+
+proc write_block_gds {path cell layer rects} {
+    set stamp [binary format S12 {126 1 1 0 0 0 126 1 1 0 0 0}]
+    set data [gds_record 0002 [binary format S 600]]
+    append data [gds_record 0102 $stamp]
+    append data [gds_record 0206 [gds_string extblock]]
+    # database unit 1 nm, user unit 1 um
+    append data [gds_record 0305 [binary format H16H16 3E4189374BC6A7EF 3944B82FA09B5A53]]
+    append data [gds_record 0502 $stamp]
+    append data [gds_record 0606 [gds_string $cell]]
+    foreach rect $rects {
+        # outwards onto the 5 nm grid
+        lassign $rect x1 y1 x2 y2
+        set x1 [expr {int(floor($x1 * 200.0)) * 5}]
+        set y1 [expr {int(floor($y1 * 200.0)) * 5}]
+        set x2 [expr {int(ceil($x2 * 200.0)) * 5}]
+        set y2 [expr {int(ceil($y2 * 200.0)) * 5}]
+        append data [gds_record 0800 ""]
+        append data [gds_record 0D02 [binary format S $layer]]
+        append data [gds_record 0E02 [binary format S 0]]
+        append data [gds_record 1003 [binary format I10 [list $x1 $y1 $x2 $y1 $x2 $y2 $x1 $y2 $x1 $y1]]]
+        append data [gds_record 1100 ""]
+    }
+    append data [gds_record 0700 ""]
+    append data [gds_record 0400 ""]
+    set handle [open $path wb]
+    puts -nonewline $handle $data
+    close $handle
+}
+
+write_block_gds build/layout/kenab_core_extblock.gds kenab_core_extblock 111 $resistor_blocks
+gds readonly true
+gds read build/layout/kenab_core_extblock.gds
+load $top_cell -silent
+box 0um 0um 0um 0um
+getcell kenab_core_extblock child 0 0 parent 0 0
+
 # every device sits in the top cell, and no device holds another
-set placed [cellname list childinst $top_cell]
+set placed [lsearch -all -inline -not [cellname list childinst $top_cell] kenab_core_extblock*]
 if {[llength $placed] != $instance_count} {
     error "[llength $placed] instances in $top_cell, $instance_count generated"
 }
