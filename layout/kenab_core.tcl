@@ -583,13 +583,13 @@ set output_row 1
 
 proc track_width {row net} {
     global power_nets output_row
-    if {$net in $power_nets && $row == $output_row} {return 4.0}
+    if {$net in $power_nets && $row == $output_row} {return 10.0}
     if {$net in {vdd vss}} {return 1.0}
     return 0.3
 }
 
 proc track_gap {width} {
-    return [expr {$width >= 1.0 ? 0.7 : 0.35}]
+    return [expr {$width >= 1.0 ? 1.0 : 0.35}]
 }
 
 # vertical placement, devices and pins, row by row from the bottom
@@ -809,12 +809,11 @@ foreach net $spine_nets {
     dict set spine_x $net [list [expr {$x + 0.15}] 0.3]
     set x [expr {$x + 0.7}]
 }
-set x [expr {$x + 0.7}]
+set x [expr {$x + 1.0}]
 foreach net $power_nets {
-    dict set spine_x $net [list [expr {$x + 4.0}] 8.0]
-    set x [expr {$x + 9.0}]
+    dict set spine_x $net [list [expr {$x + 5.0}] 10.0]
+    set x [expr {$x + 11.0}]
 }
-set core_width [expr {$x - 0.7}]
 
 # tracks, drops and vias
 set spine_span [dict create]
