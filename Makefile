@@ -1,10 +1,10 @@
 XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
 LEAVES := kenab_bias kenab_fold kenab_ab kenab_comp kenab_fb
 NETLISTS := $(LEAVES:%=build/netlist/%.spice)
-BENCHES := loop drive step idle wake
+BENCHES := loop drive step idle offset wake
 CONFIG := signoff/kenab.toml
 
-.PHONY: all typical netlists schematics blocks test tcltest signoff clean layout layout-png core-netlist
+.PHONY: all typical netlists schematics blocks crossings test tcltest signoff clean layout layout-png core-netlist
 
 all: typical
 
@@ -35,10 +35,26 @@ blocks: netlists
 	  if grep -qiE '^error|no such vector|failed' build/blocks/$$name.log; then echo "$$name: ngspice reported an error, see build/blocks/$$name.log" >&2; exit 1; fi; \
 	  echo "$$name:"; grep -E '^[a-z_0-9]+ += ' build/blocks/$$name.log | grep -v '^Doing'; \
 	done
-	tclsh meas/thd.tcl -freq 200e3 build/blocks/ab_hd3.txt
+
+# the crossings outside the locked corners, kept out of CI; every run is recorded, failures too
+CROSSINGS := slow_bcs_hot slow_bcs_cold fast_wcs_cold fast_wcs_hot fast_hot_low fast_cold_low slow_cold_high slow_hot_high
+CROSSING_BENCHES := loop drive step idle wake headroom
+
+crossings: netlists
+	@mkdir -p build/crossings && rm -f build/crossings/failed.txt
+	@status=0; for corner in $(CROSSINGS); do for bench in $(CROSSING_BENCHES); do \
+	  signoff sim benches/crossings.toml $$bench --corner $$corner > build/crossings/$$bench-$$corner.txt 2>&1 \
+	    || { status=1; echo "$$bench at $$corner: signoff sim failed" >> build/crossings/failed.txt; }; \
+	  grep -E '^row ' build/crossings/$$bench-$$corner.txt; \
+	done; done; exit $$status
 
 tcltest:
 	tclsh tests/all.tcl
+
+# LU.b and the wide-metal spacing rules on the drawn core
+.PHONY: rules
+rules:
+	tclsh layout/rules.tcl build/layout/kenab_core.gds kenab_core
 
 signoff: netlists
 	signoff run $(CONFIG)
@@ -47,12 +63,11 @@ test: tcltest signoff
 	@echo "open items (signoff/pending):"
 	@cat signoff/pending
 
-# schematic of the drawn core for LVS: the leaves with their subcircuit lines restored, then kenab_core.
-# The leaves' estimated wire loads (cparasitic) are left out, because the extracted layout carries its own.
+# schematic of the drawn core for LVS: the leaves with their subcircuit lines restored, then kenab_core
 core-netlist: build/netlist/kenab_core.spice
 
 build/netlist/kenab_core.spice: $(NETLISTS) cells/kenab_core.spice
-	sed -e 's/^\*\*\.subckt /.subckt /' -e 's/^\*\*\.ends$$/.ends/' -e '/^\.end$$/d' -e '/ cparasitic /d' $(NETLISTS) > $@.tmp
+	sed -e 's/^\*\*\.subckt /.subckt /' -e 's/^\*\*\.ends$$/.ends/' -e '/^\.end$$/d' $(NETLISTS) > $@.tmp
 	cat cells/kenab_core.spice >> $@.tmp
 	@test $$(grep -c '^\.subckt ' $@.tmp) -eq 6 || { echo "$@: expected six subcircuits" >&2; rm -f $@.tmp; exit 1; }
 	mv $@.tmp $@

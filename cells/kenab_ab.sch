@@ -9,9 +9,8 @@ T {nmos chain} 60 120 0 0 0.4 0.4 {}
 T {floating pair} 760 -420 0 0 0.4 0.4 {}
 T {replica} 760 40 0 0 0.4 0.4 {}
 T {output pair and clamps} 1560 -420 0 0 0.4 0.4 {}
-T {wire loads} 2460 -280 0 0 0.4 0.4 {}
 
-C {sg13g2_pr/sg13_hv_pmos.sym} 100 -480 0 0 {name=Mcp1 l=0.4u w=19.7u ng=2 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 100 -480 0 0 {name=Mcp1 l=0.4u w=14.8u ng=2 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 120 -510 0 1 {name=p1 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 80 -480 0 0 {name=p2 sig_type=std_logic lab=cp1}
 C {lab_pin.sym} 120 -480 0 1 {name=p3 sig_type=std_logic lab=vdd}
@@ -34,7 +33,7 @@ C {lab_pin.sym} 120 -240 0 1 {name=p11 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 120 -210 0 1 {name=p12 sig_type=std_logic lab=vss}
 T {2.5 units of vbn, 25 uA chain} 300 -250 0 0 0.2 0.2 {}
 
-C {sg13g2_pr/sg13_hv_pmos.sym} 100 240 0 0 {name=Mcns l=1u w=25u ng=3 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 100 240 0 0 {name=Mcns l=1u w=75u ng=9 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 120 210 0 1 {name=p13 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 80 240 0 0 {name=p14 sig_type=std_logic lab=vbp}
 C {lab_pin.sym} 120 240 0 1 {name=p15 sig_type=std_logic lab=vdd}
@@ -93,12 +92,12 @@ C {lab_pin.sym} 1620 -300 0 1 {name=p43 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 1620 -270 0 1 {name=p44 sig_type=std_logic lab=gate_p}
 T {power-down clamp, output pmos off} 1800 -310 0 0 0.2 0.2 {}
 
-C {sg13g2_pr/sg13_hv_pmos.sym} 1600 -100 0 0 {name=Moutp l=0.4u w=320u ng=32 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1600 -100 0 0 {name=Moutp l=0.4u w=240u ng=24 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 1620 -130 0 1 {name=p45 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 1580 -100 0 0 {name=p46 sig_type=std_logic lab=gate_p}
 C {lab_pin.sym} 1620 -100 0 1 {name=p47 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 1620 -70 0 1 {name=p48 sig_type=std_logic lab=out}
-T {minimum l, w/l 800 holds vsd,sat under 0.3 V at 700 uA} 1800 -110 0 0 0.2 0.2 {}
+T {minimum l, w/l 600 holds vsd,sat under 0.3 V at 700 uA and lifts gate_p for the fold} 1800 -110 0 0 0.2 0.2 {}
 N 1620 -70 1620 70 {lab=out}
 
 C {sg13g2_pr/sg13_hv_nmos.sym} 1600 100 0 0 {name=Moutn l=0.45u w=135u ng=16 m=1 model=sg13_hv_nmos spiceprefix=X}
@@ -127,21 +126,6 @@ C {lab_pin.sym} 600 480 0 0 {name=p68 sig_type=std_logic lab=pd}
 C {lab_pin.sym} 640 480 0 1 {name=p69 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 640 510 0 1 {name=p70 sig_type=std_logic lab=vss}
 T {power-down clamp, floating nmos off} 680 520 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 2500 -150 0 0 {name=Cpgp model=cparasitic C=20f spiceprefix=X}
-C {lab_pin.sym} 2500 -180 0 1 {name=p57 sig_type=std_logic lab=gate_p}
-C {lab_pin.sym} 2500 -120 0 1 {name=p58 sig_type=std_logic lab=vss}
-T {estimated wire load} 2600 -160 0 0 0.2 0.2 {}
-
-C {sg13g2_pr/cap_cpara.sym} 2500 0 0 0 {name=Cpo model=cparasitic C=50f spiceprefix=X}
-C {lab_pin.sym} 2500 -30 0 1 {name=p59 sig_type=std_logic lab=out}
-C {lab_pin.sym} 2500 30 0 1 {name=p60 sig_type=std_logic lab=vss}
-T {estimated wire load} 2600 -10 0 0 0.2 0.2 {}
-
-C {sg13g2_pr/cap_cpara.sym} 2500 150 0 0 {name=Cpgn model=cparasitic C=20f spiceprefix=X}
-C {lab_pin.sym} 2500 120 0 1 {name=p61 sig_type=std_logic lab=gate_n}
-C {lab_pin.sym} 2500 180 0 1 {name=p62 sig_type=std_logic lab=vss}
-T {estimated wire load} 2600 140 0 0 0.2 0.2 {}
-
 C {iopin.sym} 2900 -200 0 0 {name=p63 lab=vdd}
 C {iopin.sym} 2900 -160 0 0 {name=p64 lab=vss}
 C {iopin.sym} 2900 -120 0 0 {name=p65 lab=gate_p}

@@ -27,8 +27,6 @@ def mos(kind, name, col, y, flip, w, l, ng):
     gate = (col - 40, y) if flip == 0 else (col + 40, y)
     return gate
 
-def cap(name, x, y, flip):
-    devs[name] = f"C {{sg13g2_pr/cap_cpara.sym}} {x} {y} 0 {flip} {{name={name}\nmodel=cparasitic\nC=20f\nspiceprefix=X\n}}"
 
 line("v {xschem version=3.4.7 file_version=1.2}")
 line("G {}")
@@ -52,9 +50,9 @@ SZ = 0.25                    # size of the reason texts
 text("typed out by cells/kenab_fold_sch.py", -150, -700, 0.3)
 
 REASON = {
-    "src": "11 units of the vbp diode, 110 uA",
-    "cas": "short l keeps the fold-node pole high",
-    "ncas": "cascode, 65 uA, low vdsat",
+    "src": "11 units of the vbp diode, 110 uA, wide for a low vdsat",
+    "cas": "short l for the fold-node pole, wide for headroom under gate_p",
+    "ncas": "cascode, 65 uA, wide for a low vdsat over the mirror",
     "bot": "40 um2, l of 1u lowers gm/id to 10 for offset",
 }
 # vdd rail
@@ -66,24 +64,20 @@ for col, flip, sfx in ((CM, 0, "m"), (CO, 1, "o")):
     rf = 1 if sfx == "m" else 0              # left side: right-aligned towards the device
     why = (lambda k: REASON[k]) if sfx == "m" else (lambda k: "twin of the mirror branch")
     # folding source
-    g = mos("pmos", "src_" + sfx, col, Y_SRC, flip, "110u", "1u", 10)
+    g = mos("pmos", "src_" + sfx, col, Y_SRC, flip, "330u", "1u", 30)
     lab(*g, "vbp", right=(flip == 1))
     lab(col, Y_SRC, "vdd", right=(flip == 0))
     wire(col, Y_VDD, col, Y_SRC - 30)
     text(why("src"), rx, Y_SRC - 10, SZ, flip=rf)
-    # fold node, its wire load hanging on the inside
+    # fold node
     fold = "fold_" + sfx
     cx = col + inward * 140
     wire(col, Y_SRC + 30, col, Y_FOLD)
     wire(col, Y_FOLD, col, Y_CAS - 30)
     wire(col, Y_FOLD, cx, Y_FOLD)
     labw(col + inward * 70, Y_FOLD, fold)
-    wire(cx, Y_FOLD, cx, Y_FOLD + 20)
-    cap("cpf1" if sfx == "m" else "cpf2", cx, Y_FOLD + 50, 0 if flip == 0 else 1)
-    lab(cx, Y_FOLD + 80, "vss", right=(flip == 1))
-    text("estimated wire load", cx + inward * 15, Y_FOLD + 80, flip=(0 if flip == 0 else 1))
     # PMOS cascode
-    g = mos("pmos", "cas_" + sfx, col, Y_CAS, flip, "40u", "0.5u", 4)
+    g = mos("pmos", "cas_" + sfx, col, Y_CAS, flip, "160u", "0.5u", 16)
     lab(*g, "vbpc", right=(flip == 1))
     lab(col, Y_CAS, "vdd", right=(flip == 0))
     text(why("cas"), rx, Y_CAS - 10, SZ, flip=rf)
@@ -95,7 +89,7 @@ for col, flip, sfx in ((CM, 0, "m"), (CO, 1, "o")):
     wire(col, Y_BOTN, col, Y_NCAS - 30)
     lab(col, Y_BOTN, botn, right=(flip == 1))
     # NMOS cascode
-    g = mos("nmos", "ncas_" + sfx, col, Y_NCAS, flip, "20u", "0.5u", 2)
+    g = mos("nmos", "ncas_" + sfx, col, Y_NCAS, flip, "40u", "0.5u", 4)
     lab(*g, "vbnc", right=(flip == 1))
     lab(col, Y_NCAS, "vss", right=(flip == 0))
     text(why("ncas"), rx, Y_NCAS - 10, SZ, flip=rf)
@@ -155,7 +149,7 @@ for i, (p, kind) in enumerate(ports):
     line(f"C {{{kind}.sym}} {CO + 480} {-500 + 40 * i} 0 0 {{name=p{i + 1} lab={p}}}")
 
 for name in ("tail", "inp", "inn", "src_m", "src_o", "cas_m", "cas_o", "ncas_m", "ncas_o",
-             "bot_m", "bot_o", "cpf1", "cpf2"):
+             "bot_m", "bot_o"):
     line(devs.pop(name))
 assert not devs
 sys.stdout.write("\n".join(out) + "\n")
