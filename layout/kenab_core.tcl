@@ -161,6 +161,23 @@ proc abba_units {first second unit} {
     return $units
 }
 
+# two rows of alternating units, the second row starting with the other device,
+# with about ten units a device
+proc checker_units {first second flip} {
+    set ng [dict get [device_item $first] ng]
+    if {[dict get [device_item $second] ng] != $ng} {error "$first and $second differ in fingers"}
+    for {set unit [expr {max(1, int(ceil($ng / 10.0)))}]} {$unit <= $ng} {incr unit} {
+        if {$ng % $unit == 0 && ($ng / $unit) % 2 == 0} break
+    }
+    if {$unit > $ng} {error "$first has $ng fingers, which do not split over two rows"}
+    set units {}
+    set pair [expr {$flip ? [list $second $first] : [list $first $second]}]
+    for {set index 0} {$index < $ng / $unit / 2} {incr index} {
+        foreach key $pair {lappend units [list mos $key $unit]}
+    }
+    return $units
+}
+
 # MOS units
 
 set contact_pitch_extra 0.38
@@ -222,10 +239,11 @@ proc class_ab_row {} {
         [group mos {{mos ab.Mrpn all} {mos ab.Mcps all} {mos ab.Mcln all} {mos ab.Mclabn all}}]]
 }
 
-proc folding_row {} {
+# folding sources cross-coupled over two rows, a cascode beside each
+proc folding_row {flip cascode} {
     set units [list {dummy fold.src_m 1}]
-    set units [concat $units [abba_units fold.src_m fold.src_o 1]]
-    lappend units {dummy fold.src_m 1} {mos fold.cas_m all} {mos fold.cas_o all}
+    set units [concat $units [checker_units fold.src_m fold.src_o $flip]]
+    lappend units {dummy fold.src_m 1} [list mos $cascode all]
     return [list [group mos $units]]
 }
 
@@ -274,7 +292,8 @@ set rows [list \
     [miller_row] \
     [output_row] \
     [class_ab_row] \
-    [folding_row] \
+    [folding_row 0 fold.cas_m] \
+    [folding_row 1 fold.cas_o] \
     [mirror_row] \
     [feedback_row] \
     [pair_row fold.inp fold.inn] \
@@ -943,6 +962,7 @@ foreach cell [cellname list children $top_cell] {
 load $top_cell -silent
 select top cell
 lassign [box values] x1 y1 x2 y2
+puts "row widths: [lmap width $row_widths {format %.1f $width}]"
 puts [format "kenab_core: %d devices, %.1f um x %.1f um, %.0f um2" $instance_count \
     [expr {$x2 - $x1}] [expr {$y2 - $y1}] [expr {($x2 - $x1) * ($y2 - $y1)}]]
 gds write build/layout/kenab_core.gds
