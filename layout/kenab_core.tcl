@@ -1,10 +1,3 @@
-# kenab_core drawn from the kit's device generators, with channel routing
-#
-# Every device row has a routing channel above it. Each terminal rises on metal2 to a
-# metal3 track of its net in that channel, and nets that leave a row run on metal4
-# spines in a band at the right-hand side. Sizes and nets are read from the leaf
-# netlists in build/netlist when the script runs.
-
 units microns
 drc off
 load kenab_core -silent
@@ -51,7 +44,6 @@ dict for {cell top_nets} $instances {
                 }
             }
             set model [lindex $nets end]
-            if {$model eq "cparasitic"} continue
             set mapped {}
             foreach net [lrange $nets 0 end-1] {
                 if {[dict exists $port_map $net]} {
@@ -122,10 +114,6 @@ proc fingers_of {key count} {
             if {$ng % 2} {error "$key has $ng fingers, which do not split in two"}
             return [expr {$ng / 2}]
         }
-        quarter {
-            if {$ng % 4} {error "$key has $ng fingers, which do not split in four"}
-            return [expr {$ng / 4}]
-        }
         default {return $count}
     }
 }
@@ -181,7 +169,6 @@ proc checker_units {first second flip} {
 # MOS units
 
 set contact_pitch_extra 0.38
-set tie_gap 1.0
 set row_base 2.02
 
 proc mos_unit {spec} {
@@ -259,7 +246,12 @@ proc feedback_row {} {
     return [list \
         [group mos {{mos fold.tail all}}] \
         [group rarray {}] \
-        [group mos {{dummy fold.inp 12}}]]
+        [group mos [list [pair_dummy]]]]
+}
+
+# a dummy row across the input pair, above or below it
+proc pair_dummy {} {
+    return [list dummy fold.inp [expr {[dict get [device_item fold.inp] ng] + 4}]]
 }
 
 proc pair_row {first second} {
@@ -270,7 +262,7 @@ proc bias_small_row {} {
     return [list \
         [group mos {{mos bias.M5 all} {mos bias.M8 all} {mos bias.M13 all} {mos bias.M19 all} {mos bias.M15 all} {mos bias.M16 all}}] \
         [group mos {{mos bias.M21 all} {mos bias.M24 all} {mos bias.M25 all} {mos bias.M26 all}}] \
-        [group mos {{dummy fold.inp 12}}]]
+        [group mos [list [pair_dummy]]]]
 }
 
 proc bias_mirror_row {} {
@@ -309,7 +301,6 @@ set rows [list \
 # loaded again after each one.
 
 set instance_count 0
-set instance_names {}
 
 # The generator names a cell by a short hash of its parameters, and two different
 # devices can meet on one name, where the second is drawn into the first. A tag
@@ -332,7 +323,7 @@ proc free_cell_name {generator params} {
 }
 
 proc generate {generator name params} {
-    global top_cell instance_count instance_names
+    global top_cell instance_count
     lassign [free_cell_name $generator $params] cell trial
     load $top_cell -silent
     # apart from the others, since the same cell may not be placed twice on one spot
@@ -346,7 +337,6 @@ proc generate {generator name params} {
         error "device $name was drawn as [instance list celldef $name], not $cell"
     }
     incr instance_count
-    lappend instance_names $name
     select cell $name
     lassign [box values] x1 y1 x2 y2
     return [list [expr {$x2 - $x1}] [expr {$y2 - $y1}]]
@@ -506,11 +496,6 @@ foreach group_records $row_records {
             dict set group_item diffusion_right $x
             set right [expr {$x + 1.0}]
             if {[dict get $group_item ring]} {set right [expr {$right + 0.2}]}
-            if {[lindex [dict get $first model] 0] eq "sg13_hv_pmos"} {
-                dict set group_item well 1
-            } else {
-                dict set group_item well 0
-            }
         } else {
             set left_edge $cursor
             set x $cursor
@@ -520,7 +505,6 @@ foreach group_records $row_records {
                 lappend placed_units $unit
             }
             set right $x
-            dict set group_item well 0
         }
         dict set group_item units $placed_units
         dict set group_item left $left_edge
