@@ -1,5 +1,3 @@
-"""Draws the kenab_core GDS into a small PNG for the documentation."""
-
 import sys
 
 import klayout.db as db
