@@ -1,6 +1,5 @@
 import sys
 
-import klayout.db as db
 import klayout.lay as lay
 
 # layers shown, drawn bottom first: (layer, datatype, colour)
@@ -25,7 +24,6 @@ def main(gds_path, png_path, width=900):
     view.set_config("text-visible", "false")
     index = view.load_layout(gds_path, True)
     view.max_hier()
-    layout = view.cellview(index).layout()
     for layer, datatype, colour in SHOWN:
         node = lay.LayerPropertiesNode()
         node.source = f"{layer}/{datatype}@{index + 1}"
