@@ -77,7 +77,7 @@ MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 
 layout: build/layout/kenab_core.gds
 
-build/layout/kenab_core.gds: layout/kenab_core.tcl $(NETLISTS)
+build/layout/kenab_core.gds: layout/kenab_core.tcl $(NETLISTS) cells/kenab_core.spice
 	@mkdir -p $(@D)
 	rm -f $@
 	magic -dnull -noconsole -rcfile $(MAGICRC) layout/kenab_core.tcl < /dev/null > build/layout/magic.log 2>&1 || { tail -20 build/layout/magic.log >&2; exit 1; }

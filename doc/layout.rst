@@ -1,7 +1,7 @@
 Layout of kenab_core
 ====================
 
-kenab_core, the five leaves with the feedback network, is drawn by one Magic Tcl script, layout/kenab_core.tcl. Every device comes from the kit's generators (sg13_hv_nmos, sg13_hv_pmos, rppd and cap_cmim), with its length, finger width and finger count read from the leaf netlists in build/netlist when the script runs, so that a resized leaf needs only ``make layout``. The script stops if a device of the netlists is not drawn with all its fingers, if a device does not land in the top cell, or if two metal2 drops in one channel come closer than the spacing rule. Finger widths are rounded to 10 nm, which moves the total width of ab.Moutn (135 um in 16 fingers) by 0.03 %.
+kenab_core, the five leaves with the feedback network, is drawn by one Magic Tcl script, layout/kenab_core.tcl. Every device comes from the kit's generators (sg13_hv_nmos, sg13_hv_pmos, rppd and cap_cmim), with its length, finger width and finger count read from the leaf netlists in build/netlist when the script runs, so that a resized leaf needs only ``make layout``. The script stops if a device of the netlists is not drawn with all its fingers, if a device does not land in the top cell, or if two metal2 drops in one channel come closer than the spacing rule. Finger widths are rounded to 10 nm, which moves no total width by more than 0.04 % (ab.Mcns, 75 um in 9 fingers).
 
 .. image:: kenab_core_layout.png
    :width: 45 %

@@ -296,13 +296,13 @@ set rows [list \
 
 # device placement
 #
-# Units are generated off to the side, measured, and moved to their place. The
+# units are generated off to the side, measured, and moved to their place. The
 # generator leaves the edit cell inside the device it drew, so the top cell is
 # loaded again after each one.
 
 set instance_count 0
 
-# The generator names a cell by a short hash of its parameters, and two different
+# the generator names a cell by a short hash of its parameters, and two different
 # devices can meet on one name, where the second is drawn into the first. A tag
 # parameter that the generator ignores is varied until the name is free.
 set cell_signatures [dict create]
