@@ -3,12 +3,13 @@ LEAVES := kenab_bias kenab_fold kenab_ab kenab_comp kenab_fb
 NETLISTS := $(LEAVES:%=build/netlist/%.spice)
 BENCHES := loop drive step idle offset wake
 CONFIG := signoff/kenab.toml
+CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all typical netlists schematics blocks crossings test tcltest signoff clean layout layout-png core-netlist
+.PHONY: all typical netlists schematics blocks crossings test tcltest rules signoff clean layout layout-png core-netlist
 
 all: typical
 
-netlists: $(NETLISTS)
+netlists: $(NETLISTS) build/netlist/kenab_core.spice
 
 # xschem exits 1 without a netlist where HOME has no .xschem folder
 build/netlist/%.spice: cells/%.sch cells/%.sym
@@ -22,8 +23,9 @@ schematics:
 	python3 cells/kenab_fold_sch.py > cells/kenab_fold.sch
 	python3 cells/kenab_fold_sym.py > cells/kenab_fold.sym
 
-typical: netlists
+typical: netlists layout
 	@for bench in $(BENCHES); do signoff sim $(CONFIG) $$bench --corner tt || exit 1; done
+	signoff sim signoff/kenab_headroom.toml headroom --corner tt
 
 # block testbenches, plain ngspice decks that load the kit's models themselves
 blocks: netlists
@@ -40,10 +42,12 @@ blocks: netlists
 CROSSINGS := slow_bcs_hot slow_bcs_cold fast_wcs_cold fast_wcs_hot fast_hot_low fast_cold_low slow_cold_high slow_hot_high
 CROSSING_BENCHES := loop drive step idle wake headroom
 
-crossings: netlists
+# the headroom testbench reads device names, so it runs on the schematic; the others on the extracted layout
+crossings: netlists layout
 	@mkdir -p build/crossings && rm -f build/crossings/failed.txt
 	@status=0; for corner in $(CROSSINGS); do for bench in $(CROSSING_BENCHES); do \
-	  signoff sim benches/crossings.toml $$bench --corner $$corner > build/crossings/$$bench-$$corner.txt 2>&1 \
+	  view=; [ $$bench = headroom ] && view=--schematic; \
+	  signoff sim benches/crossings.toml $$bench --corner $$corner $$view > build/crossings/$$bench-$$corner.txt 2>&1 \
 	    || { status=1; echo "$$bench at $$corner: signoff sim failed" >> build/crossings/failed.txt; }; \
 	  grep -E '^row ' build/crossings/$$bench-$$corner.txt; \
 	done; done; exit $$status
@@ -52,14 +56,14 @@ tcltest:
 	tclsh tests/all.tcl
 
 # LU.b and the wide-metal spacing rules on the drawn core
-.PHONY: rules
-rules:
+rules: layout
 	tclsh layout/rules.tcl build/layout/kenab_core.gds kenab_core
 
-signoff: netlists
-	signoff run $(CONFIG)
+# every configuration is run whole, and a failed one fails the target after the rest have run
+signoff: netlists layout
+	@status=0; for config in $(CONFIGS); do signoff run $$config || status=1; done; exit $$status
 
-test: tcltest signoff
+test: tcltest rules signoff
 	@echo "open items (signoff/pending):"
 	@cat signoff/pending
 
@@ -84,7 +88,7 @@ build/layout/kenab_core.gds: layout/kenab_core.tcl $(NETLISTS) cells/kenab_core.
 	@test -s $@ || { echo "$@: magic wrote no GDS, see build/layout/magic.log" >&2; tail -20 build/layout/magic.log >&2; exit 1; }
 
 layout-png: build/layout/kenab_core.gds
-	$(PYTHON_EXE) layout/kenab_core_png.py build/layout/kenab_core.gds doc/kenab_core_layout.png
+	$${PYTHON_EXE:-python3} layout/kenab_core_png.py build/layout/kenab_core.gds doc/kenab_core_layout.png
 
 clean:
 	rm -rf build

@@ -1,7 +1,6 @@
 * kenab testbench fixture: the driver with its source resistances, reference meter and load
 * kenab_core keeps sum and inn apart, so a deck joins them by giving one node to both ports
-
-.include ../cells/kenab_core.spice
+* the sign-off supplies kenab_core, extracted from its layout or as its schematic, so no deck includes it
 
 .subckt kenab_fixture vdd ibias_meter vcm_source in_source pd_source trim1_source trim0_source in sum inn out
 vss vss 0 0

@@ -10,51 +10,51 @@ T {floating pair} 760 -420 0 0 0.4 0.4 {}
 T {replica} 760 40 0 0 0.4 0.4 {}
 T {output pair and clamps} 1560 -420 0 0 0.4 0.4 {}
 
-C {sg13g2_pr/sg13_hv_pmos.sym} 100 -480 0 0 {name=Mcp1 l=0.4u w=14.8u ng=2 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 100 -480 0 0 {name=Mcp1 l=0.4u w=16u ng=2 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 120 -510 0 1 {name=p1 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 80 -480 0 0 {name=p2 sig_type=std_logic lab=cp1}
 C {lab_pin.sym} 120 -480 0 1 {name=p3 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 120 -450 0 1 {name=p4 sig_type=std_logic lab=cp1}
-T {copies the output pmos, sets its quiescent current} 300 -490 0 0 0.2 0.2 {}
+T {copies the output pmos, sets its quiescent current; 8 um fingers, as in the whole loop} 300 -490 0 0 0.2 0.2 {}
 N 120 -450 120 -390 {lab=cp1}
 
-C {sg13g2_pr/sg13_hv_pmos.sym} 100 -360 0 0 {name=Mcp2 l=0.4u w=12.3u ng=2 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 100 -360 0 0 {name=Mcp2 l=0.4u w=16u ng=2 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 120 -390 0 1 {name=p5 sig_type=std_logic lab=cp1}
 C {lab_pin.sym} 80 -360 0 0 {name=p6 sig_type=std_logic lab=abp}
 C {lab_pin.sym} 120 -360 0 1 {name=p7 sig_type=std_logic lab=cp1}
 C {lab_pin.sym} 120 -330 0 1 {name=p8 sig_type=std_logic lab=abp}
-T {copies the floating pmos at 25 uA} 300 -370 0 0 0.2 0.2 {}
+T {same fingers as the floating pmos, at about 29 uA} 300 -370 0 0 0.2 0.2 {}
 N 120 -330 120 -270 {lab=abp}
 
-C {sg13g2_pr/sg13_hv_nmos.sym} 100 -240 0 0 {name=Mcps l=2u w=10u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 100 -240 0 0 {name=Mcps l=2u w=11.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 120 -270 0 1 {name=p9 sig_type=std_logic lab=abp}
 C {lab_pin.sym} 80 -240 0 0 {name=p10 sig_type=std_logic lab=vbn}
 C {lab_pin.sym} 120 -240 0 1 {name=p11 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 120 -210 0 1 {name=p12 sig_type=std_logic lab=vss}
-T {2.5 units of vbn, 25 uA chain} 300 -250 0 0 0.2 0.2 {}
+T {2.9 units of vbn, about 29 uA chain, trimmed for 895 uA at rest} 300 -250 0 0 0.2 0.2 {}
 
-C {sg13g2_pr/sg13_hv_pmos.sym} 100 240 0 0 {name=Mcns l=1u w=75u ng=9 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 100 240 0 0 {name=Mcns l=1u w=76.7u ng=9 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 120 210 0 1 {name=p13 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 80 240 0 0 {name=p14 sig_type=std_logic lab=vbp}
 C {lab_pin.sym} 120 240 0 1 {name=p15 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 120 270 0 1 {name=p16 sig_type=std_logic lab=abn}
-T {2.5 units of vbp, 25 uA chain} 300 230 0 0 0.2 0.2 {}
+T {2.6 units of vbp, about 26 uA chain, trimmed for 895 uA at rest} 300 230 0 0 0.2 0.2 {}
 N 120 270 120 330 {lab=abn}
 
-C {sg13g2_pr/sg13_hv_nmos.sym} 100 360 0 0 {name=Mcn2 l=0.45u w=11.1u ng=2 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 100 360 0 0 {name=Mcn2 l=0.45u w=15u ng=2 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 120 330 0 1 {name=p17 sig_type=std_logic lab=abn}
 C {lab_pin.sym} 80 360 0 0 {name=p18 sig_type=std_logic lab=abn}
 C {lab_pin.sym} 120 360 0 1 {name=p19 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 120 390 0 1 {name=p20 sig_type=std_logic lab=cn1}
-T {copies the floating nmos at 25 uA} 300 350 0 0 0.2 0.2 {}
+T {same fingers as the floating nmos, at about 26 uA} 300 350 0 0 0.2 0.2 {}
 N 120 390 120 450 {lab=cn1}
 
-C {sg13g2_pr/sg13_hv_nmos.sym} 100 480 0 0 {name=Mcn1 l=0.45u w=8.3u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 100 480 0 0 {name=Mcn1 l=0.45u w=7.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 120 450 0 1 {name=p21 sig_type=std_logic lab=cn1}
 C {lab_pin.sym} 80 480 0 0 {name=p22 sig_type=std_logic lab=cn1}
 C {lab_pin.sym} 120 480 0 1 {name=p23 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 120 510 0 1 {name=p24 sig_type=std_logic lab=vss}
-T {copies the output nmos, sets its quiescent current} 300 470 0 0 0.2 0.2 {}
+T {copies the output nmos, sets its quiescent current; one 7.5 um finger, as in the whole loop} 300 470 0 0 0.2 0.2 {}
 
 C {sg13g2_pr/sg13_hv_pmos.sym} 800 -300 0 0 {name=Mabp l=0.4u w=16u ng=2 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 820 -330 0 1 {name=p25 sig_type=std_logic lab=gate_p}
@@ -64,7 +64,7 @@ C {lab_pin.sym} 820 -270 0 1 {name=p28 sig_type=std_logic lab=gate_n}
 T {floating pair, half the 65 uA branch
 bulk on source matches the chain} 1000 -320 0 0 0.2 0.2 {}
 
-C {sg13g2_pr/sg13_hv_nmos.sym} 800 -150 0 0 {name=Mabn l=0.45u w=14.4u ng=2 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 800 -150 0 0 {name=Mabn l=0.45u w=15u ng=2 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 820 -180 0 1 {name=p29 sig_type=std_logic lab=gate_p}
 C {lab_pin.sym} 780 -150 0 0 {name=p30 sig_type=std_logic lab=abn}
 C {lab_pin.sym} 820 -150 0 1 {name=p31 sig_type=std_logic lab=vss}
@@ -78,7 +78,7 @@ C {lab_pin.sym} 820 150 0 1 {name=p35 sig_type=std_logic lab=mirror_p}
 C {lab_pin.sym} 820 180 0 1 {name=p36 sig_type=std_logic lab=mirror_n}
 T {replica of the floating pmos in the mirror branch} 1000 140 0 0 0.2 0.2 {}
 
-C {sg13g2_pr/sg13_hv_nmos.sym} 800 300 0 0 {name=Mrpn l=0.45u w=14.4u ng=2 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 800 300 0 0 {name=Mrpn l=0.45u w=15u ng=2 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 820 270 0 1 {name=p37 sig_type=std_logic lab=mirror_p}
 C {lab_pin.sym} 780 300 0 0 {name=p38 sig_type=std_logic lab=abn}
 C {lab_pin.sym} 820 300 0 1 {name=p39 sig_type=std_logic lab=vss}
@@ -92,20 +92,20 @@ C {lab_pin.sym} 1620 -300 0 1 {name=p43 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 1620 -270 0 1 {name=p44 sig_type=std_logic lab=gate_p}
 T {power-down clamp, output pmos off} 1800 -310 0 0 0.2 0.2 {}
 
-C {sg13g2_pr/sg13_hv_pmos.sym} 1600 -100 0 0 {name=Moutp l=0.4u w=240u ng=24 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1600 -100 0 0 {name=Moutp l=0.4u w=240u ng=30 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 1620 -130 0 1 {name=p45 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 1580 -100 0 0 {name=p46 sig_type=std_logic lab=gate_p}
 C {lab_pin.sym} 1620 -100 0 1 {name=p47 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 1620 -70 0 1 {name=p48 sig_type=std_logic lab=out}
-T {minimum l, w/l 600 holds vsd,sat under 0.3 V at 700 uA and lifts gate_p for the fold} 1800 -110 0 0 0.2 0.2 {}
+T {minimum l, w/l 600 holds vsd,sat under 0.3 V at 700 uA and lifts gate_p for the fold; 30 fingers of 8 um} 1800 -110 0 0 0.2 0.2 {}
 N 1620 -70 1620 70 {lab=out}
 
-C {sg13g2_pr/sg13_hv_nmos.sym} 1600 100 0 0 {name=Moutn l=0.45u w=135u ng=16 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1600 100 0 0 {name=Moutn l=0.45u w=135u ng=18 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 1620 70 0 1 {name=p49 sig_type=std_logic lab=out}
 C {lab_pin.sym} 1580 100 0 0 {name=p50 sig_type=std_logic lab=gate_n}
 C {lab_pin.sym} 1620 100 0 1 {name=p51 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 1620 130 0 1 {name=p52 sig_type=std_logic lab=vss}
-T {minimum l, 600 uA at 2 uA a square} 1800 90 0 0 0.2 0.2 {}
+T {minimum l, 600 uA at 2 uA a square; 18 fingers of 7.5 um} 1800 90 0 0 0.2 0.2 {}
 
 C {sg13g2_pr/sg13_hv_nmos.sym} 1600 300 0 0 {name=Mcln l=0.45u w=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 1620 270 0 1 {name=p53 sig_type=std_logic lab=gate_n}

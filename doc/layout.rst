@@ -1,7 +1,7 @@
 Layout of kenab_core
 ====================
 
-kenab_core, the five leaves with the feedback network, is drawn by one Magic Tcl script, layout/kenab_core.tcl. Every device comes from the kit's generators (sg13_hv_nmos, sg13_hv_pmos, rppd and cap_cmim), with its length, finger width and finger count read from the leaf netlists in build/netlist when the script runs, so that a resized leaf needs only ``make layout``. The script stops if a device of the netlists is not drawn with all its fingers, if a device does not land in the top cell, or if two metal2 drops in one channel come closer than the spacing rule. Finger widths are rounded to 10 nm, which moves no total width by more than 0.04 % (ab.Mcns, 75 um in 9 fingers).
+kenab_core, the five leaves with the feedback network, is drawn by one Magic Tcl script, layout/kenab_core.tcl. Every device comes from the kit's generators (sg13_hv_nmos, sg13_hv_pmos, rppd and cap_cmim), with its length, finger width and finger count read from the leaf netlists in build/netlist when the script runs, so that a resized leaf needs only ``make layout``. The script stops if a device of the netlists is not drawn with all its fingers, if a device does not land in the top cell, or if two metal2 drops in one channel come closer than the spacing rule. Finger widths are rounded to 10 nm, which moves no total width by more than 0.03 % (ab.Mcns, 76.7 um in 9 fingers). The drawn core measures 40695 um2 (figure kenab_core.area_um2 of ``signoff run signoff/kenab_core.toml``, 2026-12-25).
 
 .. image:: kenab_core_layout.png
    :width: 45 %
@@ -22,7 +22,7 @@ The devices stand in rows, each with a routing channel above it. Every terminal 
    * - Miller
      - R1, C1, C2 and R2 of kenab_comp, each half mirrored about the middle, below the output pair
    * - output
-     - the two class-AB loops mirrored about the output pair (Mabp, Mcp2, Mcp1, Moutp, then Moutn, Mcn1, Mcn2, Mabn), each chain beside its output device
+     - the two class-AB loops mirrored about the output pair (Mabp, Mcp2, Mcp1, Moutp, then Moutn, Mcn1, Mcn2, Mabn), each chain beside its output device. Within each loop every finger has one width and one orientation: 8 um for Mcp1, Mcp2, Mabp, Mrpp and Moutp (2, 2, 2, 2 and 30 fingers, l = 0.4 um), 7.5 um for Mcn1, Mcn2, Mabn, Mrpn and Moutn (1, 2, 2, 2 and 18 fingers, l = 0.45 um), so that the quiescent current follows the finger counts
    * - class-AB
      - the replica pair Mrpp and Mrpn, Mcns, Mcps and the power-down clamps
    * - folding (two rows)
@@ -68,12 +68,22 @@ Every port is labelled on metal in the top cell, in the order of cells/kenab_cor
    * - sum
      - metal1 strap between the sum ends of Rin5 and Rf1
 
-The sum node is the most sensitive node of the loop (review finding R9), so it has no track of its own, and the strap lies at the top of the feedback array below the input pair. inn rises from the gate bars of the pair halves to the channels of the two pair rows and to a short spine. In ``signoff extract signoff/kenab_core.toml kenab_core`` of this revision, the wiring capacitance of sum is 1.0 fF and that of inn is 27.4 fF, 9.6 fF of it to vss, 8.6 fF to the tail and 4.7 fF to vcm.
+The sum node is the most sensitive node of the loop (review finding R9), so it has no track of its own, and the strap lies at the top of the feedback array below the input pair. inn rises from the gate bars of the pair halves to the channels of the two pair rows and to a short spine. In the extracted netlist of ``signoff run signoff/kenab_core.toml`` of 2026-12-25 (build/signoff/kenab_core/netlists/kenab_core.spice, its Cw capacitors summed), the wiring capacitance of sum is 1.0 fF and that of inn is 27.4 fF, 9.6 fF of it to vss, 8.6 fF to the tail and 4.7 fF to vcm.
 
 Sign-off
 --------
 
-signoff/kenab_core.toml judges the drawn core on its own, at tt, slow_hot and fast_cold with the values of the locked corners. Its one row is the open-loop unity-gain frequency of benches/core.sp, which breaks the loop between sum and inn with 1 GH and loads out with 10 pF, with the output at mid-supply. In ``signoff run signoff/kenab_core.toml`` of this revision, on the extracted layout, DRC finds no error, LVS matches, and the row reads 64.9 MHz at tt, 49.2 MHz at slow_hot and 84.4 MHz at fast_cold against the specification's 30 MHz. The open-loop DC gain in the same runs is 102.0 dB, 100.4 dB and 103.7 dB.
+signoff/kenab_core.toml judges the drawn core on its own, at tt, slow_hot and fast_cold with the values of the locked corners. Its one row is the open-loop unity-gain frequency of benches/core.sp, which breaks the loop between sum and inn with 1 GH and loads out with 10 pF, with the output at mid-supply. In ``signoff run signoff/kenab_core.toml`` of 2026-12-25, on the extracted layout, DRC finds no error, LVS matches, the verdict is SIGNOFF PASS, and the row reads 64.7 MHz at tt, 49.0 MHz at slow_hot and 84.3 MHz at fast_cold against the specification's 30 MHz. The open-loop DC gain in the same runs is 102.1 dB, 100.4 dB and 103.8 dB.
+
+Rule script and planted layout faults
+-------------------------------------
+
+``make rules`` runs the project's own rule script, layout/rules.tcl with layout/rules.py, on build/layout/kenab_core.gds. On 2026-12-25 it printed lu_b_max_um = 12.500 (margin 7.500 um to the 20 um of LU.b) and wide-metal margins of 0.010 um (Metal2), 0.110 um (Metal3) and 0.760 um (Metal4); Metal1, Metal5 and TopMetal2 have no line that the wide-metal rules judge.
+
+Two patches of layout/kenab_core.tcl, each marked as a deliberate test bug in its first lines, were run through ``make rules`` on a copy of the project on 2026-12-25:
+
+- tests/faults/output_nmos_ring_removed.patch deletes all four substrate strips of the ring around the output NMOS. The rule script reports LU.b broken, 22.137 um from an N+ area of the output row to the nearest tie. It is the [[fault]] output_nmos_ring_removed of signoff/kenab.toml.
+- tests/faults/output_nmos_strip_removed.patch deletes only the south strip. The largest distance stays 12.500 um, because the strip under the row and the other three sides still lie within 20 um of every N+ area, so the rule script passes it. This is a listed miss: LU.b, which asks only for a tie within 20 um, does not require a closed ring, and no rule of the script checks that the ring is closed. It is not a [[fault]] entry.
 
 Traps met
 ---------

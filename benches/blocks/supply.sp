@@ -1,6 +1,7 @@
 kenab supply current by branch at rest
 
 .include leaves.spice
+.include ../../cells/kenab_core.spice
 .include ../fixture.spice
 
 .lib cornerMOShv.lib mos_tt
