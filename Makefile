@@ -5,7 +5,7 @@ BENCHES := loop drive step idle offset wake
 CONFIG := signoff/kenab.toml
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all typical netlists schematics blocks crossings test tcltest rules signoff clean layout layout-png core-netlist
+.PHONY: all typical netlists schematics blocks crossings results-schematic test tcltest rules signoff clean layout layout-png core-netlist
 
 all: typical
 
@@ -50,6 +50,20 @@ crossings: netlists layout
 	  signoff sim benches/crossings.toml $$bench --corner $$corner $$view > build/crossings/$$bench-$$corner.txt 2>&1 \
 	    || { status=1; echo "$$bench at $$corner: signoff sim failed" >> build/crossings/failed.txt; }; \
 	  grep -E '^row ' build/crossings/$$bench-$$corner.txt; \
+	done; done; exit $$status
+
+# every testbench at the five locked corners on the schematic of kenab_core, for the README's
+# schematic column; the sign-off run gives the extracted column
+LOCKED_CORNERS := tt slow_cold slow_hot fast_cold fast_hot
+
+results-schematic: netlists
+	@mkdir -p build/results/schematic && rm -f build/results/schematic/*
+	@status=0; for bench in $(BENCHES); do for corner in $(LOCKED_CORNERS); do \
+	  signoff sim $(CONFIG) $$bench --corner $$corner --schematic > build/results/schematic/$$bench-$$corner.txt 2>&1 \
+	    || { status=1; echo "$$bench at $$corner: signoff sim failed" >> build/results/schematic/failed.txt; }; \
+	  cp build/signoff/kenab.sim.$$bench/spec/values.csv build/results/schematic/$$bench-$$corner.csv 2>/dev/null \
+	    || { status=1; echo "$$bench at $$corner: no values.csv" >> build/results/schematic/failed.txt; }; \
+	  grep -E '^row ' build/results/schematic/$$bench-$$corner.txt; \
 	done; done; exit $$status
 
 tcltest:

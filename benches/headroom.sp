@@ -4,6 +4,7 @@ kenab headroom: saturation margin of every device in the signal path
 .param vdd=3.3
 .param trim1_code=0 trim0_code=1
 .param sink=1m
+.param pd_hold=0
 .options method=gear reltol=1e-4
 
 vdd vdd 0 {vdd}
@@ -14,7 +15,7 @@ vdd vdd 0 {vdd}
 iref vdd ibias_meter 10u
 vcm vcm_source 0 {vdd/2}
 vin in_source 0 {vdd/2 + (vdd/2 - level)*1.1}
-vpd pd_source 0 0
+vpd pd_source 0 {pd_hold*vdd}
 vtrim1 trim1_source 0 {trim1_code*vdd}
 vtrim0 trim0_source 0 {trim0_code*vdd}
 xdut vdd ibias_meter vcm_source in_source pd_source trim1_source trim0_source in sum sum out kenab_fixture
@@ -30,6 +31,13 @@ xhighsink vdd out_highsink headroom_fixture level={vdd-0.5} load={sink}
 set num_threads=1
 op
 print v(out_low) v(out_high) v(out_lowsink) v(out_highsink)
+
+* each driver alive and on its level, or no margin is judged: a dead driver's devices sit far
+* from saturation and would read as wide margins
+let supply = -i(vdd)
+let on_low = (abs(v(out_low) - 0.5) lt 0.02) * (abs(v(out_lowsink) - 0.5) lt 0.02)
+let on_high = (abs(v(out_high) - v(vdd) + 0.5) lt 0.02) * (abs(v(out_highsink) - v(vdd) + 0.5) lt 0.02)
+let alive = on_low * on_high * (supply gt 800e-6)
 
 * master current and the level of the ibias pin, output at rest
 let master_ua = @n.xlow.xdut.xcore.xbias.xm11.nsg13_hv_pmos[ids]*1e6
@@ -65,7 +73,11 @@ foreach case low high lowsink highsink
 end
 let headroom_mv = worst*1e3
 echo "least margin at $worst_at"
-print headroom_mv
+if alive = 1
+  print headroom_mv
+else
+  echo "headroom: an output missed its level or the supply current stayed low, so no figure is printed"
+end
 .endc
 
 .end

@@ -34,7 +34,10 @@ meas tran idd_pd avg supply from=29u to=30u
 meas tran iref_pd avg reference from=29u to=30u
 meas tran out_rest avg v(out) from=9u to=10u
 
-* alive at rest and inverting after the input step, or no figure is printed
+* alive at rest and inverting after the input step, or no figure is printed; a mismatch
+* sample's own offset moves both levels by about 2 vos, so the change after the step is held to
+* 20 mV of the ideal change, and the rest level to 50 mV of its ideal (an offset of 25 mV,
+* over eight sigma of the untrimmed offset)
 meas tran vcm_rest avg v(vcm_source) from=9u to=10u
 meas tran in_rest avg v(in_source) from=9u to=10u
 meas tran out_away avg v(out) from=34u to=35u
@@ -42,10 +45,10 @@ meas tran in_away avg v(in_source) from=34u to=35u
 meas tran idd_away avg supply from=34u to=35u
 let ideal_rest = vcm_rest - (in_rest - vcm_rest)/1.1
 let ideal_away = vcm_rest - (in_away - vcm_rest)/1.1
-let ok_rest = (abs(out_rest - ideal_rest) lt 0.02) * (idd gt 200e-6)
-let ok_away = (abs(out_away - ideal_away) lt 0.02) * (idd_away gt 200e-6)
+let ok_rest = (abs(out_rest - ideal_rest) lt 0.05) * (idd gt 200e-6)
+let ok_away = (abs(out_away - out_rest - (ideal_away - ideal_rest)) lt 0.02) * (idd_away gt 200e-6)
 if ok_rest * ok_away = 0
-  echo "idle: the output missed its ideal level or the supply current stayed low, so no figure is printed"
+  echo "idle: the output missed its ideal level or change, or the supply current stayed low, so no figure is printed"
 else
   * the figures at each trim code include the 10 uA reference, as the quiescent row does
   let idd_ua = idd*1e6

@@ -55,10 +55,15 @@ Findings
      - the first row to break after layout
      - The vbp family at a third of its current density (folding sources 330 um), PMOS cascodes at 160 um with the triode M17 at 4 um, output PMOS at 240 um, NMOS cascodes at 40 um with the triode M16 at 1.7 um. doc/notes/fold-cascode-headroom.md gives the reasons.
      - The headroom testbench prints vds - vdss of every signal-path device at 0.5 V and vdd - 0.5 V, idle and sinking 1 mA. doc/headroom.rst holds the table at ss, -40 C, 3.0 V, ff, 95 C, 3.6 V and ff, 95 C, 3.0 V, with 109 mV least (run 8). The project's own row headroom holds at least 100 mV at 3.0 V and 3.6 V at every locked corner.
+   * - R9
+     - Loop testbench at fast_cold after layout. Each 100 fF of wiring on sum costs about 5 deg of phase margin, and sum has the least margin at fast_cold, so a sum node routed across the core could take phase_margin_low under 55 deg.
+     - the first binding row to break after layout
+     - In layout/kenab_core.tcl the sum ends of Rin5 and Rf1 are adjacent at the top of the feedback array, below the input pair, and are joined by a short metal1 strap that carries the sum label; inn rises from the pair's gate bars to the pair rows' own channels and a short spine. doc/layout.rst describes the floorplan.
+     - The extracted netlist of ``signoff run signoff/kenab_core.toml`` (run 9) holds 1.0 fF of wiring on sum and 27.4 fF on inn. The loop testbench reads phase_margin_low 61.6 deg at fast_cold on the extracted core (run 10) against 65.1 deg on the schematic (run 11).
    * - R10
      - Drive, idle and offset with pd held high. The THD, quiescent-current and offset rows each passed a powered-down driver, and only the gain rows failed it. The gain was a magnitude, so a non-inverting output passed the gain rows as well.
      - measurement wrong on binding rows
-     - The THD measurement gives the signed gain, positive for an inverting output. The drive testbench writes no record for it unless the mean output is within 20 mV of its ideal level and the supply current is above 200 uA. Idle and offset print their figures only if the supply current is above 200 uA and the output, after an input step at the end of the run, lands within 20 mV of its ideal level. Offset checks the change from its rest level instead, because the sample's own offset moves that level. Each of the three has a pd_hold parameter.
+     - The THD measurement gives the signed gain, positive for an inverting output. The drive testbench writes no record for it unless the mean output is within 20 mV of its ideal level and the supply current is above 200 uA. Idle and offset print their figures only if the supply current is above 200 uA and the output's change after an input step at the end of the run is within 20 mV of the ideal change, which a sample's own offset does not move; idle also holds the rest level within 50 mV of its ideal. (Idle first held both levels to 20 mV, which failed a live mismatch sample at slow_cold whose offset moved the output 21.6 mV; run 12.) Each of the three has a pd_hold parameter.
      - With pd held high at tt (run 4), drive reads 10.0 uA and a mean output of 1.650 V, writes no record, and its thd, function_typical and function rows are not measured. Idle reads 10.0 uA and ends at 1.100 V against 2.150 V, prints no idd_ua, and quiescent_current is not measured. Offset reads 10.0 uA in each of its 30 samples, its output moves by -0.550 V against +0.500 V, it prints no vos_mv, and the offset row is not measured. With the non-inverting driver of tests/patches/noninverting_driver.patch (run 5), drive reads a gain of -1.0000 and misses both gain rows, and idle and offset print nothing. The tests gain-4 and gain-5 of tests/thd.test hold the sign of the gain.
    * - R11
      - Wake testbench at 3.0 V and 3.6 V. Start-up was timed from a fixed 2.97 V, which is 90 % of 3.3 V only.
@@ -96,6 +101,10 @@ Runs
 5. The same three testbenches at tt in a copy of the project with tests/patches/noninverting_driver.patch applied by ``patch -p1``, schematic, 2026-12-25.
 6. ``signoff sim signoff/kenab.toml wake --corner CORNER`` at tt, slow_cold and fast_hot, schematic, 2026-12-25. The fixed-level figures come from the previous wake testbench at the same two corners.
 7. ``copy=$(mktemp -d); git archive HEAD | tar -x -C $copy; patch -d $copy -p1 < tests/patches/thd_harmonics_5_to_10.patch; tclsh $copy/tests/all.tcl``, 2026-12-25.
-8. ``signoff sim signoff/kenab.toml headroom --corner slow_cold``, the same at fast_hot, and ``--corner fast_hot --at vdd=3.0``, schematic, 2026-12-25.
+8. ``signoff sim signoff/kenab.toml headroom --corner slow_cold``, the same at fast_hot, and ``--corner fast_hot --at vdd=3.0``, schematic, 2026-12-25. The table in doc/headroom.rst has since been made again from ``signoff sim signoff/kenab_headroom.toml headroom`` at slow_cold and fast_hot, after the class-AB loops were given equal finger widths, with the same least margin, 109 mV.
+9. ``signoff run signoff/kenab_core.toml``, extracted layout, tt, slow_hot and fast_cold, 2026-12-25: SIGNOFF PASS. The wiring capacitances are the sums of the Cw capacitors on sum and inn in build/signoff/kenab_core/netlists/kenab_core.spice.
+10. ``signoff sim signoff/kenab.toml loop --corner fast_cold``, extracted layout, 2026-12-25.
+11. ``make results-schematic``, every testbench at the five locked corners on the schematic of kenab_core, 2026-12-25.
+12. ``signoff sim signoff/kenab.toml idle --corner slow_cold --schematic``, 2026-12-25, before and after the idle testbench's guard was changed; then ``signoff sim signoff/kenab.toml idle --corner tt --at pd_hold=1 --samples 0`` on the extracted layout, which prints no idd_ua, so quiescent_current is not measured.
 
 Design failures met in the first cut are kept in doc/notes.

@@ -13,7 +13,8 @@ vdd vdd 0 3.3
 iref vdd ibias_meter 10u
 vcm vcm_source 0 1.65
 vin in_source 0 1.65
-vpd pd_source 0 0
+.param pd_hold=0
+vpd pd_source 0 {pd_hold*3.3}
 vtrim1 trim1_source 0 0
 vtrim0 trim0_source 0 3.3
 xdut vdd ibias_meter vcm_source in_source pd_source trim1_source trim0_source in sum sum out kenab_fixture
@@ -29,7 +30,13 @@ let branch_ua = @n.xdut.xcore.xfold.xcas_o.nsg13_hv_pmos[ids]*1e6
 let chains_ua = (@n.xdut.xcore.xab.xmcp1.nsg13_hv_pmos[ids] + @n.xdut.xcore.xab.xmcns.nsg13_hv_pmos[ids])*1e6
 let output_ua = @n.xdut.xcore.xab.xmoutp.nsg13_hv_pmos[ids]*1e6
 let bias_generator_ua = supply_ua - reference_ua - folding_sources_ua - chains_ua - output_ua
-print supply_ua reference_ua bias_generator_ua folding_sources_ua tail_ua branch_ua chains_ua output_ua
+* a dead driver, or one off its level, gives no figures
+let alive = (abs(v(out) - 1.65) lt 0.02) * (supply_ua gt 200)
+if alive = 1
+  print supply_ua reference_ua bias_generator_ua folding_sources_ua tail_ua branch_ua chains_ua output_ua
+else
+  echo "supply: failed, the output is off mid-supply or the supply current is low, so no figure is printed"
+end
 .endc
 
 .end

@@ -1,0 +1,88 @@
+"""Types out the table of doc/crossings.rst from the logs that ``make crossings`` leaves.
+
+usage: python3 doc/crossings_table.py build/crossings, from the project's root
+
+Each log BENCH-CORNER.txt holds the output of ``signoff sim benches/crossings.toml BENCH --corner
+CORNER``, whose lines 'row NAME, met: VALUE UNIT (LIMIT) at CORNER ...' give the figures. A log
+with no row line, and failed.txt if present, are printed as failed runs under the table.
+"""
+import glob
+import os
+import re
+import sys
+import tomllib
+
+ROW = re.compile(r"^row (\w+), (met|missed)(?: on the schematic)?: (\S+) (.*?) ?\((.+?)\) at (\S+)")
+NOT_MEASURED = re.compile(r"^row (\w+), (.*)$")
+
+
+BENCHES = ["loop", "drive", "step", "idle", "wake", "headroom"]
+
+
+def order(path):
+    """Logs in the order of the testbenches in make crossings, then of their names."""
+    bench = os.path.basename(path).split("-", 1)[0]
+    return (BENCHES.index(bench) if bench in BENCHES else len(BENCHES), path)
+
+
+def main(args):
+    if len(args) != 1:
+        sys.exit(__doc__)
+    folder = args[0]
+    logs = sorted(glob.glob(os.path.join(folder, "*-*.txt")), key=order)
+    if not logs:
+        sys.exit(f"{folder}: no logs of make crossings")
+    with open("benches/crossings.toml", "rb") as handle:
+        corners = [corner["name"] for corner in tomllib.load(handle)["corner"]]
+    rows, figures, failed = [], {}, []
+    for path in logs:
+        bench, corner = os.path.basename(path)[:-4].split("-", 1)
+        if corner not in corners:
+            sys.exit(f"{path}: {corner} is not a corner of benches/crossings.toml")
+        found = False
+        with open(path) as log:
+            for line in log:
+                match = ROW.match(line)
+                if match:
+                    name, status, value, unit, limit, _ = match.groups()
+                    text = f"{value} {unit}".strip() + ("" if status == "met" else " (missed)")
+                elif NOT_MEASURED.match(line):
+                    name, rest = NOT_MEASURED.match(line).groups()
+                    text, limit = f"not measured ({rest})", ""
+                else:
+                    continue
+                found = True
+                if name not in rows:
+                    rows.append(name)
+                    figures[name, "limit"] = f"{limit} {unit}".strip() if limit else ""
+                figures[name, corner] = text
+        if not found:
+            failed.append(f"{bench} at {corner}: the log holds no row line")
+    failed_list = os.path.join(folder, "failed.txt")
+    if os.path.isfile(failed_list):
+        with open(failed_list) as handle:
+            failed += [line.strip() for line in handle if line.strip()]
+    print(".. list-table:: Figures at the crossings, extracted layout (headroom: schematic)")
+    print("   :header-rows: 1")
+    print()
+    print("   * - row")
+    print("     - limit")
+    for corner in corners:
+        print(f"     - {corner}")
+    for name in rows:
+        print(f"   * - {name}")
+        print(f"     - {figures[name, 'limit']}")
+        for corner in corners:
+            print(f"     - {figures.get((name, corner), 'not run')}")
+    print()
+    if failed:
+        print("Failed runs:")
+        print()
+        for line in failed:
+            print(f"- {line}")
+    else:
+        print("No run failed.")
+
+
+if __name__ == "__main__":
+    main(sys.argv[1:])
