@@ -1,10 +1,6 @@
-"""Types out the table of doc/crossings.rst from the logs that ``make crossings`` leaves.
+"""usage: python3 doc/crossings_table.py build/crossings, from the project's root
 
-usage: python3 doc/crossings_table.py build/crossings, from the project's root
-
-Each log BENCH-CORNER.txt holds the output of ``signoff sim benches/crossings.toml BENCH --corner
-CORNER``, whose lines 'row NAME, met: VALUE UNIT (LIMIT) at CORNER ...' give the figures. A log
-with no row line, and failed.txt if present, are printed as failed runs under the table.
+The folder holds the logs BENCH-CORNER.txt that make crossings writes, and failed.txt if a run failed.
 """
 import glob
 import os

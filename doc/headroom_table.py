@@ -1,8 +1,6 @@
-"""Types out the headroom table of doc/headroom.rst from the run logs of benches/headroom.sp.
+"""usage: python3 doc/headroom_table.py 'COLUMN TITLE=RUN.LOG' ...
 
-usage: python3 doc/headroom_table.py 'COLUMN TITLE=RUN.LOG' ...
-Each log holds lines 'CASE xLEAF.xDEVICE MARGIN_MV' from the testbench; the table gives the least
-margin of the four cases for each device, with the case that sets it.
+Each log is a run.log of benches/headroom.sp, whose lines 'CASE xLEAF.xDEVICE MARGIN_MV' give the margins.
 """
 import sys
 

@@ -1,12 +1,7 @@
-"""Types out the README's table of results from the figures of two kinds of run.
+"""usage: python3 doc/results_table.py SCHEMATIC_DIR LAYOUT_CSV, from the project's root
 
-usage: python3 doc/results_table.py SCHEMATIC_DIR LAYOUT_CSV
-
-SCHEMATIC_DIR holds the values.csv of each testbench at each locked corner on the schematic, as
-``make results-schematic`` leaves them in build/results/schematic. LAYOUT_CSV is the values.csv of
-``signoff run signoff/kenab.toml`` (build/signoff/kenab/spec/values.csv), whose figures come from
-the extracted layout. The rows and limits are read from signoff/kenab.toml and the files it
-includes. A row with no figure in a run is printed as not run in that column.
+SCHEMATIC_DIR is build/results/schematic of make results-schematic, and LAYOUT_CSV is
+build/signoff/kenab/spec/values.csv of signoff run signoff/kenab.toml (extracted layout).
 """
 import csv
 import glob

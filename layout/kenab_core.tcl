@@ -730,7 +730,8 @@ foreach placed_groups $placed_rows {
                 set bottom_x [expr {$cx - $side * 6.0}]
 
                 # top plate: TopMetal1 out past the plate edge, then down
-                paint_rect metal6 [expr {$plate_x - 2.0}] [expr {$cy + 9.0}] [expr {$plate_x + 2.0}] [expr {$landing + 1.2}]
+                # the strip starts 3 um inside the plate's top edge (0.8 um in from the cell's), so it lands on a plate of any size
+                paint_rect metal6 [expr {$plate_x - 2.0}] [expr {$cy + $height / 2.0 - 3.82}] [expr {$plate_x + 2.0}] [expr {$landing + 1.2}]
                 paint_rect metal5 [expr {$plate_x - 1.5}] [expr {$landing - 1.0}] [expr {$plate_x + 1.5}] [expr {$landing + 1.0}]
                 via_at 5 [expr {$plate_x - 0.45}] [expr {$landing - 0.45}] [expr {$plate_x + 0.45}] [expr {$landing + 0.45}]
 
