@@ -24,17 +24,17 @@ Findings
      - Typical and fast_cold. The phase budget left out the nulling resistors' own poles and the output devices' gate capacitance, and was 7 deg to 10 deg optimistic.
      - blocks both phase-margin rows with 1 um output devices
      - Output pair at minimum length, Rz near 2 kohm a half, every term in the phase budget.
-     - phase_margin_low and phase_margin_high at every corner: 66.9 deg worst (fast_cold) and 69.8 deg worst (fast_hot) (run 1).
+     - phase_margin_low and phase_margin_high at every corner: 66.9 deg worst (fast_cold) and 69.8 deg worst (fast_hot) on the first cut's schematic (run 1), and 61.6 deg (fast_cold) and 64.4 deg (fast_hot) on the extracted core (run 13).
    * - R3
      - Loop testbench at slow_hot. The unity-gain frequency is the abs(A) = 1 crossing, which the output pole pulls below gm1/(2 pi Cm).
      - blocks the row with 1 um output devices
      - Output pair at 600 uA and minimum length, Cm 1.8 pF, tail 90 uA.
-     - unity_gain_frequency: 50.1 MHz at slow_hot against 30 MHz (run 1).
+     - unity_gain_frequency: 50.1 MHz at slow_hot against 30 MHz on the first cut's schematic (run 1), and 49.0 MHz at slow_hot on the extracted core (run 13).
    * - R4
      - Drive testbench at slow_hot, 3.0 V. The budget used the wrong load current (the output drives Rf alone, 100 uA to 111 uA peak) and the loop gain at 200 kHz instead of 600 kHz.
      - costs margin on the main figure
      - Budget corrected, output PMOS sized for a saturation voltage under 0.3 V at 700 uA, THD run at slow_hot in the first cut. The early block run of kenab_ab alone was dropped under R12.
-     - The drive testbench, with every block real, at each locked corner (run 2): THD -99.3 dBc at tt, -99.2 dBc at slow_cold, -96.3 dBc at slow_hot, -101.5 dBc at fast_cold and -98.4 dBc at fast_hot, against -66 dBc. The crossings are still listed as not run in signoff/pending.
+     - The drive testbench, with every block real, at each locked corner (run 2): THD -99.3 dBc at tt, -99.2 dBc at slow_cold, -96.3 dBc at slow_hot, -101.5 dBc at fast_cold and -98.4 dBc at fast_hot, against -66 dBc. On the extracted core the worst is -96.8 dBc at slow_hot (run 13), and at the crossings -97.2 dBc at fast_hot_low (doc/crossings.rst).
    * - R5
      - Offset at typical. The headroom fixes gm/Id of the folding sources and mirror, and a mirror large enough for 1.8 mV puts a pole near 66 MHz.
      - costs binding margin or the stretch figure
@@ -106,5 +106,6 @@ Runs
 10. ``signoff sim signoff/kenab.toml loop --corner fast_cold``, extracted layout, 2026-12-25.
 11. ``make results-schematic``, every testbench at the five locked corners on the schematic of kenab_core, 2026-12-25.
 12. ``signoff sim signoff/kenab.toml idle --corner slow_cold --schematic``, 2026-12-25, before and after the idle testbench's guard was changed; then ``signoff sim signoff/kenab.toml idle --corner tt --at pd_hold=1 --samples 0`` on the extracted layout, which prints no idd_ua, so quiescent_current is not measured.
+13. ``signoff run signoff/kenab.toml`` in the CI run of 2026-12-25 (.ci/run on a clean clone), extracted layout, all five locked corners.
 
 Design failures met in the first cut are kept in doc/notes.

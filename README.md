@@ -24,45 +24,52 @@ The first stage is an NMOS-input folded cascode with a wide-swing cascode bias a
 
 ## Results
 
-Every figure below comes from the schematic (xschem leaves with estimated wire loads, no layout yet), in the run `signoff run signoff/kenab.toml` of this revision on 2026-12-25. Typical is tt, 3.3 V, 27 C. The worst figure is taken over the five locked corners (tt, slow_cold, slow_hot, fast_cold, fast_hot).
+The table below is typed out by doc/results_table.py from two runs. The schematic column is the worst figure of ``make results-schematic`` (every testbench at the five locked corners on the schematic of kenab_core). The extracted columns come from ``signoff run signoff/kenab.toml`` in the CI run of 2026-12-25 (.ci/run on a clean clone), which judges every row on the netlist extracted from the drawn core (doc/layout.rst). Both runs were made on the circuits, testbenches and configurations of this revision. Typical is tt, 3.3 V, 27 C; the worst figure is the one nearest its limit over the five locked corners (tt, slow_cold, slow_hot, fast_cold, fast_hot), or over the corners a row names. The margin is the extracted worst figure's distance to its limit.
 
-| row | limit | typical | worst | worst at | status |
-| --- | --- | --- | --- | --- | --- |
-| open-loop DC gain, output at 0.5 V | at least 80 dB | 95.5 dB | 87.7 dB | fast_hot | met |
-| open-loop DC gain, output at vdd - 0.5 V | at least 80 dB | 97.9 dB | 90.9 dB | fast_hot | met |
-| phase margin, output at 0.5 V | at least 55 deg | 70.9 deg | 66.9 deg | fast_cold | met |
-| phase margin, output at vdd - 0.5 V | at least 55 deg | 73.2 deg | 69.8 deg | fast_hot | met |
-| open-loop unity-gain frequency | at least 30 MHz | 65.8 MHz | 50.1 MHz | slow_hot | met |
-| THD, 2 Vpp, 200 kHz | at most -66 dBc | -99.3 dBc | -96.3 dBc | slow_hot | met |
-| settling of the 1 V step to 1 mV | at most 150 ns | 37.7 ns | 48.0 ns | slow_hot | met |
-| quiescent supply current | at most 1200 uA | 903.6 uA | (typical only) | tt | met |
-| gain magnitude at typical | 0.99 to 1.01 | 0.99996 | (typical only) | tt | met |
-| gain magnitude | 0.99 to 1.01 | 0.99996 | 0.99993 | fast_hot | met |
-| start-up from the supply ramp | at most 10 us | 0.11 us | 0.18 us | fast_hot | met |
-| model against transistors, 0.1 % settling | at most 15 % | | | | not built |
-| offset sigma, 30 samples (stretch) | under 3 mV | 2.84 mV | (typical only) | tt | met |
-| input noise at 100 kHz (stretch) | under 30 nV/rtHz | 20.7 nV/rtHz | 24.7 nV/rtHz | slow_hot | met |
+| row | limit | schematic, worst | extracted, typical | extracted, worst | worst at | margin | status |
+| --- | --- | --- | --- | --- | --- | --- | --- |
+| dc_gain_low | at least 80 dB | 97.753 (slow_hot) | 99.296 | 97.754 | slow_hot | 17.754 dB | met |
+| dc_gain_high | at least 80 dB | 97.306 (fast_hot) | 101.57 | 97.74 | fast_hot | 17.74 dB | met |
+| phase_margin_low | at least 55 deg | 65.087 (fast_cold) | 65.816 | 61.573 | fast_cold | 6.573 deg | met |
+| phase_margin_high | at least 55 deg | 67.674 (fast_hot) | 68.249 | 64.416 | fast_hot | 9.4159 deg | met |
+| unity_gain_frequency | at least 30 MHz | 49.591 (slow_hot) | 64.666 | 49.021 | slow_hot | 19.021 MHz | met |
+| thd | at most -66 dBc | -97.014 (slow_hot) | -99.718 | -96.812 | slow_hot | 30.812 dBc | met |
+| settling | at most 150 ns | 45.65 (slow_hot) | 33.864 | 43.271 | slow_hot | 106.73 ns | met |
+| quiescent_current | at most 1200 uA | 894.8 (tt) | 894.66 | 894.66 | tt | 305.34 uA | met |
+| function_typical | 0.99 to 1.01 | 0.99997 (tt) | 0.99997 | 0.99997 | tt | 0.009975 | met |
+| function | 0.99 to 1.01 | 0.99996 (slow_hot) | 0.99997 | 0.99996 | slow_hot | 0.009963 | met |
+| startup | at most 10 us | 0.10825 (fast_hot) | 0.10799 | 0.10958 | slow_hot | 9.8904 us | met |
+| model_agreement | at most 15 % | not run | not run | not run |  |  | no figure |
+| offset (stretch) | at most 3 mV | 2.8216 (tt, sigma of 30 samples) | 1.9704 | 1.9704 | tt, sigma of 30 samples | 1.0296 mV | met |
+| noise (stretch) | at most 30 nV/rtHz | 24.912 (slow_hot) | 20.619 | 24.654 | slow_hot | 5.3463 nV/rtHz | met |
+| quiescent_current_mismatch | at most 1200 uA | 962.71 (tt sample 21) | 30 samples, 858.68 to 971.82 | 971.82 | tt sample 11 | 228.18 uA | met |
 
-The model row is open because the SystemVerilog model and the layout do not exist yet. signoff/pending lists it with every other part of the specification that is not built, and `make test` prints that list.
+The model row has no figure because the SystemVerilog model and its testbench are not built yet; signoff/pending lists it with every other part of the specification that is not built, and ``make test`` prints that list. quiescent_current_mismatch is a row of the project's own: the supply current at rest of 30 fixed-seed mismatch samples at tt, each within the quiescent limit, so that the spread of the class-AB current is printed in every run.
+
+The untrimmed offset reads lower on the extracted core than on the schematic. The extracted netlist holds one instance a finger, and the kit's model draws its width and length deviations (3 nm) once for each instance, without scaling them by area, so a device drawn as many fingers gets less of that part. This reading of the model code was not separated by a run of its own.
+
+The project's own row headroom (signoff/kenab_headroom.toml) holds every signal-path device at least 100 mV above its saturation voltage, with the output at 0.5 V and vdd - 0.5 V, idle and sinking 1 mA; the least margin is 109 mV at slow_cold (doc/headroom.rst, schematic, because the testbench reads device names that extraction renumbers). signoff/kenab_core.toml judges the drawn core alone: zero DRC errors in the kit's deck, an LVS match, and its open-loop unity-gain frequency after extraction (doc/layout.rst).
+
+The crossings outside the locked corners (slow transistors with fast passives and the reverse, fast at 3.0 V, slow at 3.6 V) are run by ``make crossings``, outside CI; doc/crossings.rst holds the figures.
 
 ### Supply current at typical
 
-The operating point of the schematic at tt, 3.3 V, 27 C, code 01, output at rest, from benches/blocks/supply.sp in `make blocks`, against the budget of the plan.
+The operating point of the schematic at tt, 3.3 V, 27 C, code 01, output at rest, from benches/blocks/supply.sp in ``make blocks`` (2026-12-25), against the budget of the plan.
 
 | branch | planned (uA) | simulated (uA) |
 | --- | --- | --- |
 | reference (ibias) | 10 | 10.0 |
-| bias generator | 50 | 40.7 |
-| folding sources (the 91.2 uA tail returns through them) | 220 | 214.0 |
-| class-AB chains | 50 | 51.1 |
-| output pair | 600 | 587.7 |
-| total | 930 | 903.6 |
+| bias generator | 50 | 41.0 |
+| folding sources (the 91.7 uA tail returns through them) | 220 | 214.7 |
+| class-AB chains | 50 | 55.8 |
+| output pair | 600 | 573.3 |
+| total | 930 | 894.8 |
 
-Each folded branch carries 61.4 uA. The supply current at each trim code, counted with the 10 uA reference as the quiescent row counts it, is 705 uA (00), 904 uA (01), 1098 uA (10) and 1289 uA (11). At code 11 the driver draws more than the 1.2 mA quiescent limit of the specification. In power-down the supply current is the 10.0 uA reference and 0.3 nA more. These figures come from the idle testbench on the schematic (`signoff sim signoff/kenab.toml idle --corner tt`, 2026-12-25).
+Each folded branch carries 61.5 uA. The supply current at each trim code, counted with the 10 uA reference as the quiescent row counts it, is 698 uA (00), 895 uA (01), 1087 uA (10) and 1276 uA (11) on the extracted core (the idle testbench at tt in the CI run of 2026-12-25), and 698, 895, 1087 and 1276.5 uA on the schematic (``make results-schematic``). At code 11 the driver draws more than the 1.2 mA quiescent limit of the specification. In power-down the supply current is the 10.0 uA reference and 0.5 nA more.
 
 ### Bias trim
 
-The trim pins scale the master bias current, and every row of the loop, step and drive testbenches still holds at codes 00 and 11 at slow_hot, fast_cold and fast_hot (`signoff sim signoff/kenab.toml BENCH --corner CORNER --at trim1_code=N --at trim0_code=N`, schematic). The worst figures there are 81.7 dB of gain with the output at 0.5 V (fast_hot, code 11), 65.3 deg of phase margin (fast_cold, code 11), 38.8 MHz of unity-gain frequency, 59.7 ns of settling and -94.4 dBc of THD (all three at slow_hot, code 00).
+The trim pins scale the master bias current. Every row of the loop, step and drive testbenches still holds at codes 00 and 11 at slow_hot, fast_cold and fast_hot on the extracted core (``signoff sim signoff/kenab.toml BENCH --corner CORNER --at trim1_code=N --at trim0_code=N``, run in a copy of the project at this revision, 2026-12-25). The worst figures there are 94.9 dB of open-loop gain with the output at vdd - 0.5 V (fast_hot, code 11), 60.0 deg of phase margin (fast_cold, code 11), 38.1 MHz of unity-gain frequency, 53.3 ns of settling and -94.8 dBc of THD (all three at slow_hot, code 00), and a gain of 0.99996.
 
 ## Ports of kenab
 
@@ -72,7 +79,7 @@ The trim pins scale the master bias current, and every row of the loop, step and
 | in | input | signal input, gain -1 to out; the specification drives it through 1 kohm |
 | vcm | input | mid-supply reference for the non-inverting input |
 | out | output | drives the 10 pF sampling capacitor |
-| ibias | input | 10 uA sunk from a source tied to vdd; the pin sits at 1.67 V at tt and 1.84 V at slow_cold (benches/headroom.sp, schematic) |
+| ibias | input | 10 uA sunk from a source tied to vdd; the pin sits at 1.67 V at tt and 1.84 V at slow_cold (``signoff sim signoff/kenab_headroom.toml headroom``, schematic, 2026-12-25) |
 | pd | input | power-down, active high. The output floats, ibias is pulled to vss so that the reference keeps its path, and the supply current falls to the reference plus leakage |
 | trim1, trim0 | input | static bias trim, master current (3 + code)/4 of nominal, code 01 nominal |
 
@@ -82,20 +89,25 @@ cells/kenab_core.spice has sum and inn as separate ports so that a testbench can
 
 On a fresh machine with the tools below:
 
-    make        # builds the netlists and runs every testbench at typical, printing its figures
-    make test   # runs the Tcl tests, then signoff run signoff/kenab.toml, then prints the open items
+    make        # builds the netlists and the layout, and runs every testbench at typical on the extracted core, printing its figures
+    make test   # runs the Tcl tests and the rule script, then signoff run of every configuration in signoff/, then prints the open items
 
-`make blocks` runs the block testbenches in benches/blocks (passives and supply current by branch).
+Longer runs, outside CI, whose results are recorded in doc/: ``make crossings`` (doc/crossings.rst), ``make results-schematic`` (the schematic column above), ``make blocks`` (the block testbenches in benches/blocks: passives and supply current by branch). ``make layout`` writes build/layout/kenab_core.gds, ``make layout-png`` draws doc/kenab_core_layout.png from it, and ``make rules`` runs the project's own LU.b and wide-metal spacing script on it.
 
-The project needs `signoff`, the sign-off command installed on the machine, with ngspice 45, xschem, Tcl 8.6 with tcltest, GNU make and the IHP SG13G2 kit under $PDK_ROOT. Only a run whose last line is SIGNOFF PASS is signed off. The current verdict is SIGNOFF OPEN, because the items in signoff/pending are still open.
+The project needs ``signoff``, the sign-off command installed on the machine, which judges every row, the layout's DRC and LVS, and the planted faults; only a run whose last line is SIGNOFF PASS is signed off. It needs as well ngspice 45, xschem, Magic, KLayout's Python module with numpy (.ci/run installs both into a virtual environment where ``${PYTHON_EXE:-python3}`` lacks them), Python 3.11, Tcl 8.6 with tcltest, GNU make and the IHP SG13G2 kit under $PDK_ROOT. In the CI run of 2026-12-25 on a clean clone, .ci/run took 8.4 minutes and passed. ``signoff run signoff/kenab.toml`` ended in SIGNOFF OPEN, because the model, its row, the THD sweep and the datasheet in signoff/pending are still open, with every other row met on the extracted core and the faults check passing with its three planted faults. ``signoff run signoff/kenab_core.toml`` and ``signoff run signoff/kenab_headroom.toml`` ended in SIGNOFF PASS.
 
 ## Layout of the repository
 
 | folder | contents |
 | --- | --- |
 | cells | the five xschem leaves with their symbols, and the two SPICE levels above them. kenab_bias.sch, kenab_fold.sch and kenab_fold.sym are typed out by the Python scripts beside them (kenab_bias_sch.py, kenab_fold_sch.py, kenab_fold_sym.py) |
-| benches | the ngspice testbenches that signoff runs, and benches/blocks with the block testbenches |
+| benches | the ngspice testbenches that signoff runs, the fixture that they share, crossings.toml for ``make crossings``, and benches/blocks with the block testbenches |
 | meas | thd.tcl, the THD measurement run after the drive testbench |
-| tests | tcltest tests of the measurement, with their input records in tests/cases |
-| signoff | the locked limits, the configuration and the pending list |
-| doc | design_review.rst and the notes on design failures in doc/notes |
+| layout | kenab_core.tcl, the Magic script that draws the core; rules.tcl and rules.py, the project's own rule script; kenab_core_png.py, which draws the layout plot |
+| tests | tcltest tests of the measurement and of the rule script, with their inputs in tests/cases; tests/faults holds the planted faults that signoff applies, tests/patches the deliberate test bugs of the measurement tests |
+| signoff | the locked limits, the configurations (kenab.toml, kenab_core.toml, kenab_headroom.toml) and the pending list |
+| doc | design_review.rst, layout.rst, headroom.rst, crossings.rst, the notes on design failures in doc/notes, the layout plot, and the scripts that type out the tables of this page and of doc/ |
+
+![kenab_core layout](doc/kenab_core_layout.png)
+
+The plot is drawn by layout/kenab_core_png.py from build/layout/kenab_core.gds of this revision.
