@@ -42,15 +42,16 @@ def main(args):
                 if match:
                     name, status, value, unit, limit, _ = match.groups()
                     text = f"{value} {unit}".strip() + ("" if status == "met" else " (missed)")
-                elif NOT_MEASURED.match(line):
-                    name, rest = NOT_MEASURED.match(line).groups()
-                    text, limit = f"not measured ({rest})", ""
+                elif unmeasured := NOT_MEASURED.match(line):
+                    name, rest = unmeasured.groups()
+                    text, limit = rest, ""
                 else:
                     continue
                 found = True
                 if name not in rows:
                     rows.append(name)
-                    figures[name, "limit"] = f"{limit} {unit}".strip() if limit else ""
+                if limit and not figures.get((name, "limit")):
+                    figures[name, "limit"] = f"{limit} {unit}".strip()
                 figures[name, corner] = text
         if not found:
             failed.append(f"{bench} at {corner}: the log holds no row line")
@@ -67,7 +68,7 @@ def main(args):
         print(f"     - {corner}")
     for name in rows:
         print(f"   * - {name}")
-        print(f"     - {figures[name, 'limit']}")
+        print(f"     - {figures.get((name, 'limit'), '')}")
         for corner in corners:
             print(f"     - {figures.get((name, corner), 'not run')}")
     print()

@@ -95,20 +95,21 @@ def main(args):
         name = spec["name"] + (" (stretch)" if spec.get("stretch") else "")
         unit = spec.get("unit", "")
         cells = [name, limit_text(spec)]
-        if judged(spec, schematic.get(spec["name"], [])):
-            where, value = worst(spec, judged(spec, schematic[spec["name"]]))
+        found = judged(spec, schematic.get(spec["name"], []))
+        if found:
+            where, value = worst(spec, found)
             cells.append(f"{figure(value)} ({where})")
         else:
             cells.append("not run")
-        if judged(spec, layout.get(spec["name"], [])):
-            found = judged(spec, layout[spec["name"]])
-            typical = [value for where, value in found if corner_of(where) == "tt"]
+        found = judged(spec, layout.get(spec["name"], []))
+        if found:
             where, value = worst(spec, found)
             left = margin(spec, value)
             if "samples" in spec and "statistic" not in spec:
                 values = [value for _, value in found]
                 typical_text = f"{len(values)} samples, {figure(min(values))} to {figure(max(values))}"
             else:
+                typical = [value for where, value in found if corner_of(where) == "tt"]
                 typical_text = figure(typical[0]) if typical else "not run"
             cells += [typical_text, figure(value), where,
                       f"{figure(left)} {unit}".strip(), "met" if left >= 0 else "missed"]
