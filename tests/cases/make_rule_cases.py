@@ -41,6 +41,10 @@ class Case:
             y = (bottom + top) / 2
             self.box(CONT, x - 0.08, y - 0.08, x + 0.08, y + 0.08)
 
+    def beside(self, layer, width, length, space, neighbour):
+        self.box(layer, 0, 0, width, length)
+        self.box(layer, width + space, 0, width + space + neighbour, length)
+
     def n_active(self, left, bottom, right, top):
         self.box(ACTIV, left, bottom, right, top)
 
@@ -119,34 +123,29 @@ def wide_metal_cases():
     for name, layer, space in (("m1e_fail", METAL1, 0.20), ("m1e_pass", METAL1, 0.24),
                                ("m2e_fail", METAL2, 0.22), ("m2e_pass", METAL2, 0.26)):
         case = Case(name)
-        case.box(layer, 0, 0, 0.5, 5)
-        case.box(layer, 0.5 + space, 0, 0.7 + space, 5)
+        case.beside(layer, 0.5, 5, space, 0.2)
         cases.append(case)
 
     # a 12 um plate beside a 12 um long line
     for name, space in (("m1f_fail", 0.55), ("m1f_pass", 0.65)):
         case = Case(name)
-        case.box(METAL1, 0, 0, 12, 12)
-        case.box(METAL1, 12 + space, 0, 12.2 + space, 12)
+        case.beside(METAL1, 12, 12, space, 0.2)
         cases.append(case)
 
     # one wide pair a layer, each with its own space
     case = Case("mn_layers")
     for layer, space in ((METAL3, 0.30), (METAL4, 0.32), (METAL5, 0.34)):
-        case.box(layer, 0, 0, 0.5, 5)
-        case.box(layer, 0.5 + space, 0, 0.7 + space, 5)
+        case.beside(layer, 0.5, 5, space, 0.2)
     cases.append(case)
 
     # a 6 um TopMetal2 line beside a 2 um one over 60 um
     for name, space in (("tm2_fail", 4.9), ("tm2_pass", 5.1)):
         case = Case(name)
-        case.box(TOPMETAL2, 0, 0, 6, 60)
-        case.box(TOPMETAL2, 6 + space, 0, 8 + space, 60)
+        case.beside(TOPMETAL2, 6, 60, space, 2)
         cases.append(case)
 
     case = Case("tm2_inductor")
-    case.box(TOPMETAL2, 0, 0, 6, 60)
-    case.box(TOPMETAL2, 10.9, 0, 12.9, 60)
+    case.beside(TOPMETAL2, 6, 60, 4.9, 2)
     case.box(IND, -1, -1, 14, 61)
     cases.append(case)
 
