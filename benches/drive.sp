@@ -1,16 +1,18 @@
-kenab drive: 2 Vpp at 200 kHz into 10 pF, gain -1
+kenab drive: 2 Vpp at 200 kHz into 10 pF, gain -1, other frequencies by the parameter freq
 
 .include fixture.spice
 .param vdd=3.3
 .param trim1_code=0 trim0_code=1
 .param pd_hold=0
+.param freq=200k
+.csparam freq={freq}
 .options method=gear reltol=1e-4
 
 vdd vdd 0 {vdd}
 iref vdd ibias_meter 10u
 vcm vcm_source 0 {vdd/2}
 * the 1 kohm source and rin divide, so the source swings 1.1 V for 1 V at the output
-vin in_source 0 sin({vdd/2} 1.1 200k)
+vin in_source 0 sin({vdd/2} 1.1 {freq})
 vpd pd_source 0 {pd_hold*vdd}
 vtrim1 trim1_source 0 {trim1_code*vdd}
 vtrim0 trim0_source 0 {trim0_code*vdd}
@@ -22,8 +24,11 @@ set num_threads=1
 * a record left by an earlier run must not stand in for this one
 shell rm -f drive.txt
 
-* two settling periods, then five periods for the dft
-tran 2n 35u 10u
+* two settling periods, then five periods for the dft, 2500 points a period
+let step_time = 1/(2500*freq)
+let stop_time = 7/freq
+let start_time = 2/freq
+tran $&step_time $&stop_time $&start_time
 linearize
 meas tran out_max max v(out)
 meas tran out_min min v(out)

@@ -13,3 +13,21 @@ rtrim0 trim0_source trim0 1k
 xcore vdd vss in sum inn out vcm ibias pd trim1 trim0 kenab_core
 cload out 0 10p
 .ends kenab_fixture
+
+* each copy holds its own output level through the input's DC level
+.subckt loop_copy vdd inn sum out level=1.65
+iref vdd ibias_meter 10u
+vcm vcm_source 0 {vdd/2}
+vin in_source 0 {vdd/2 + (vdd/2 - level)*1.1}
+vpd pd_source 0 0
+vtrim1 trim1_source 0 {trim1_code*vdd}
+vtrim0 trim0_source 0 {trim0_code*vdd}
+xdut vdd ibias_meter vcm_source in_source pd_source trim1_source trim0_source in sum inn out kenab_fixture
+.ends loop_copy
+
+* tian double injection at the sum-inn cut, one copy a run, so that a mismatch sample is one die
+.subckt loop_tian vdd out level=1.65 vprobe_ac=0 inject_ac=0
+xcopy vdd inn sum out loop_copy level={level}
+vprobe inn sum dc 0 ac {vprobe_ac}
+iinject 0 inn dc 0 ac {inject_ac}
+.ends loop_tian

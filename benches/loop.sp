@@ -5,26 +5,9 @@ kenab loop gain, phase margin, unity-gain frequency and noise
 .param trim1_code=0 trim0_code=1
 .options method=gear reltol=1e-4
 
-* each copy holds its own output level through the input's DC level
-.subckt loop_copy vdd inn sum out level=1.65
-iref vdd ibias_meter 10u
-vcm vcm_source 0 {vdd/2}
-vin in_source 0 {vdd/2 + (vdd/2 - level)*1.1}
-vpd pd_source 0 0
-vtrim1 trim1_source 0 {trim1_code*vdd}
-vtrim0 trim0_source 0 {trim0_code*vdd}
-xdut vdd ibias_meter vcm_source in_source pd_source trim1_source trim0_source in sum inn out kenab_fixture
-.ends loop_copy
-
 vdd vdd 0 {vdd}
 
-* tian double injection at the sum-inn cut, one copy a run
-.subckt loop_tian vdd out level=1.65 vprobe_ac=0 inject_ac=0
-xcopy vdd inn sum out loop_copy level={level}
-vprobe inn sum dc 0 ac {vprobe_ac}
-iinject 0 inn dc 0 ac {inject_ac}
-.ends loop_tian
-
+* tian double injection at each output level, loop_tian in fixture.spice
 xlow_v vdd out_low_v loop_tian level=0.5 vprobe_ac=1
 xlow_i vdd out_low_i loop_tian level=0.5 inject_ac=1
 xmid_v vdd out_mid_v loop_tian level={vdd/2} vprobe_ac=1
@@ -55,6 +38,8 @@ xhigh_o vdd out_high_o drive loop_open level={vdd-0.5}
 
 .control
 set num_threads=1
+* a record left by an earlier run must not stand in for this one
+shell rm -f loop_open.txt
 
 * the input levels assume 10 kohm resistors, so one correction step puts each output on its level
 op
@@ -102,6 +87,7 @@ let gain_high = v(out_high_o)/v(xhigh_o.inn)
 let gain_low_mag = db(gain_low)
 let gain_mid_mag = db(gain_mid)
 let gain_high_mag = db(gain_high)
+wrdata loop_open.txt gain_low gain_mid gain_high
 meas ac gain_low_db find gain_low_mag at=1
 meas ac gain_mid_db find gain_mid_mag at=1
 meas ac gain_high_db find gain_high_mag at=1

@@ -18,7 +18,10 @@ xdut vdd ibias_meter vcm_source in_source pd_source trim1_source trim0_source in
 
 .control
 set num_threads=1
+* a record left by an earlier run must not stand in for this one
+shell rm -f step.txt
 tran 0.1n 6u 1.5u 0.5n
+wrdata step.txt v(out) v(in_source)
 let rail = v(vdd)
 let mid = rail[0]/2
 let supply = -i(vdd)
