@@ -106,3 +106,20 @@ layout-png: build/layout/kenab_core.gds
 
 clean:
 	rm -rf build
+
+# real-number model of the driver in Icarus, and its THD sweep
+MODEL_SOURCES := model/kenab_text.sv model/kenab.sv model/kenab_tb.sv
+PARAMS ?= tests/cases/model_typical.txt
+CORNER ?= tt
+RUN ?= model on $(PARAMS) at $(shell git describe --always --dirty)
+
+.PHONY: model-build thd-sweep
+
+model-build: build/model/kenab_tb.vvp
+
+build/model/kenab_tb.vvp: $(MODEL_SOURCES)
+	@mkdir -p $(@D)
+	iverilog -g2012 -o $@ $(MODEL_SOURCES)
+
+thd-sweep: model-build
+	tclsh model/thd_sweep.tcl -params $(PARAMS) -corner $(CORNER) -run "$(RUN)" -out doc/thd_sweep.rst

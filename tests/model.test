@@ -1,0 +1,332 @@
+package require tcltest 2.5
+namespace import ::tcltest::*
+configure {*}$argv
+
+set root [file dirname [file dirname [file normalize [info script]]]]
+set cases [file join $root tests cases]
+source [file join $root meas thd.tcl]
+
+proc case {name} {
+    file join $::cases $name
+}
+
+# expected values are {value tolerance} pairs
+proc near_match {expected actual} {
+    if {[llength $expected] != [llength $actual]} {
+        return 0
+    }
+    foreach pair $expected value $actual {
+        lassign $pair want tolerance
+        if {![string is double -strict $value] || abs($value - $want) > $tolerance} {
+            return 0
+        }
+    }
+    return 1
+}
+customMatch near near_match
+
+# one build for the file; a failed build fails every run below
+close [file tempfile scratch kenab_model]
+file delete $scratch
+file mkdir $scratch
+set image [file join $scratch kenab_tb.vvp]
+set sources [lmap name {kenab_text.sv kenab.sv kenab_tb.sv} {file join $root model $name}]
+set build_failure ""
+if {[catch {exec iverilog -g2012 -o $image {*}$sources 2>@1} message]} {
+    set build_failure $message
+}
+
+# exit status and output of one testbench run
+proc simulate {args} {
+    if {$::build_failure ne ""} {
+        error "the model did not build: $::build_failure"
+    }
+    set status [catch {exec vvp -n $::image {*}$args 2>@1} output options]
+    if {$status != 0 && [lindex [dict get $options -errorcode] 0] ne "CHILDSTATUS"} {
+        error "vvp did not run: $output"
+    }
+    list $status $output
+}
+
+# the figures of a run that must pass; a line with an equals sign that is not one fails it
+proc figures {output} {
+    set figures [dict create]
+    foreach line [split $output \n] {
+        if {[string first = $line] < 0} {
+            continue
+        }
+        if {![regexp {^(\w+) = (\S+)$} $line -> name value] || ![string is double -strict $value]} {
+            error "unparsed line: $line"
+        }
+        dict set figures $name $value
+    }
+    return $figures
+}
+
+proc read_rows {path} {
+    set channel [open $path r]
+    set rows {}
+    foreach line [split [read $channel] \n] {
+        if {[string trim $line] eq ""} {
+            continue
+        }
+        set fields [regexp -all -inline {\S+} $line]
+        if {[llength $fields] != 4} {
+            close $channel
+            error "$path: unparsed line: $line"
+        }
+        lappend rows $fields
+    }
+    close $channel
+    return $rows
+}
+
+# step runs are kept for the file, because several tests read each
+proc step_run {name} {
+    if {![info exists ::step_runs($name)]} {
+        set record [file join $::scratch step_[file rootname $name].txt]
+        lassign [simulate +params=[case $name] +mode=step +record=$record] status output
+        if {$status != 0} {
+            error "step run on $name failed: $output"
+        }
+        set ::step_runs($name) [list [figures $output] [read_rows $record]]
+    }
+    return $::step_runs($name)
+}
+
+proc step_rows {name} {
+    lindex [step_run $name] 1
+}
+
+# output at the record row nearest a time, as {time out}
+proc sample {rows time} {
+    set index [expr {round(($time - [lindex $rows 0 0]) / ([lindex $rows 1 0] - [lindex $rows 0 0]))}]
+    lrange [lindex $rows $index] 0 1
+}
+
+proc params {name} {
+    set channel [open [case $name] r]
+    set values [dict create]
+    foreach line [split [read $channel] \n] {
+        regsub {#.*} $line {} line
+        if {[llength $line] == 2} {
+            dict set values {*}$line
+        }
+    }
+    close $channel
+    return $values
+}
+
+set pi [expr {acos(-1.0)}]
+set rs 1e3
+set rin 10e3
+set rf 10e3
+set beta [expr {($rs + $rin) / ($rs + $rin + $rf)}]
+
+# mid-supply and the two source levels of the step testbench
+proc levels {vdd} {
+    set mid [expr {$vdd / 2}]
+    set low [expr {$mid + ($mid - 1.15) * 1.1}]
+    set high [expr {$mid + ($mid - 2.15) * 1.1}]
+    list $mid $low $high
+}
+
+proc closed_loop_gain {a0} {
+    set loop [expr {$a0 * $::beta}]
+    expr {-($::rf / ($::rs + $::rin)) * $loop / (1 + $loop)}
+}
+
+# step response
+
+test one-pole-1 {closed-loop step settles with the pole at w1 (1 + a0 beta)} -body {
+    set p [params model_one_pole.txt]
+    set rows [step_rows model_one_pole.txt]
+    lassign [levels [dict get $p vdd]] mid low high
+    set a0 [dict get $p a0]
+    set tau [expr {1.0 / (2 * $pi * [dict get $p p1_hz] * (1 + $a0 * $beta))}]
+    set gain [closed_loop_gain $a0]
+    set final [expr {$mid + $gain * ($high - $mid)}]
+    set change [expr {$gain * ($high - $low)}]
+
+    # the 1 ns ramp of the source scales the exponential tail by (tau/ramp)(exp(ramp/tau) - 1)
+    set ramp 1e-9
+    set scale [expr {$tau / $ramp * (exp($ramp / $tau) - 1)}]
+    lmap after {1 3} {
+        lassign [sample $rows [expr {2e-6 + $ramp + $after * $tau}]] time out
+        set expected [expr {-$change * $scale * exp(-($time - 2e-6) / $tau)}]
+        expr {($out - $final) / $expected}
+    }
+} -match near -result {{1 0.01} {1 0.01}}
+
+test dc-gain-1 {closed-loop gain is -(Rf/(Rs+Rin)) a0 beta/(1 + a0 beta)} -body {
+    set p [params model_low_gain.txt]
+    set rows [step_rows model_low_gain.txt]
+    lassign [levels [dict get $p vdd]] mid low high
+    set out_low [lindex [sample $rows 1.99e-6] 1]
+    set out_high [lindex [sample $rows 3.99e-6] 1]
+    set gain [expr {($out_high - $out_low) / ($high - $low)}]
+    list [expr {$gain / [closed_loop_gain [dict get $p a0]]}] [expr {$gain / (-$rf / ($rs + $rin))}]
+} -match near -result {{1 1e-5} {0.9905 0.0002}}
+
+# steepest slope between record rows, in V/us, over a window
+proc steepest {rows from to sign} {
+    set steepest 0.0
+    set previous {}
+    foreach row $rows {
+        lassign $row time out
+        if {$time < $from || $time > $to} {
+            continue
+        }
+        if {$previous ne ""} {
+            lassign $previous time_before out_before
+            set slope [expr {$sign * ($out - $out_before) / ($time - $time_before) / 1e6}]
+            set steepest [expr {max($steepest, $slope)}]
+        }
+        set previous $row
+    }
+    return $steepest
+}
+
+test slew-1 {rising output slews at slew_rise} -body {
+    steepest [step_rows model_slew.txt] 2e-6 4e-6 1
+} -match near -result {{10 0.2}}
+
+test slew-2 {falling output slews at slew_fall} -body {
+    steepest [step_rows model_slew.txt] 4e-6 6e-6 -1
+} -match near -result {{20 0.4}}
+
+# Exact DC point of the loop with the cubic term: u (1 + a0 beta) + a0 beta a3 u^3
+# = (1 + a0 beta) u0, with u0 the linear output change, and the output moves
+# by a3 u^3/(1 + a0 beta) from its linear value.
+proc cubic_shift {a0 a3 linear} {
+    set loop [expr {$a0 * $::beta}]
+    set u $linear
+    for {set iteration 0} {$iteration < 50} {incr iteration} {
+        set residual [expr {$u * (1 + $loop) + $loop * $a3 * $u ** 3 - (1 + $loop) * $linear}]
+        set u [expr {$u - $residual / (1 + $loop + 3 * $loop * $a3 * $u ** 2)}]
+    }
+    expr {$a3 * $u ** 3 / (1 + $loop)}
+}
+
+test cubic-1 {cubic term shifts the DC output by a3 u^3 over the loop gain} -body {
+    set p [params model_cubic.txt]
+    set rows [step_rows model_cubic.txt]
+    lassign [levels [dict get $p vdd]] mid low high
+    set gain [closed_loop_gain [dict get $p a0]]
+    lmap time {1.99e-6 3.99e-6} level [list $low $high] {
+        set linear [expr {$gain * ($level - $mid)}]
+        set out [lindex [sample $rows $time] 1]
+        expr {($out - $mid - $linear) / [cubic_shift [dict get $p a0] [dict get $p a3_per_v2] $linear]}
+    }
+} -match near -result {{1 0.05} {1 0.05}}
+
+# While the output slews down, the source rests at 2.2 V and the current into Rf,
+# (out - 2.2 V)/21 kohm, adds to that of the 10 pF, by 50 uA at most at 1.15 V.
+test load-1 {load current peak of the falling step} -body {
+    set peak [dict get [lindex [step_run model_slew.txt] 0] load_peak_ua]
+    list [expr {$peak > 0.999 * 10e-12 * 20e6 * 1e6}] [expr {$peak < 10e-12 * 20e6 * 1e6 + 1.05 / 21e3 * 1e6}]
+} -result {1 1}
+
+# sine
+
+test sine-1 {sine record is read at exactly the reported frequency} -body {
+    set record [file join $scratch sine.txt]
+    lassign [simulate +params=[case model_typical.txt] +mode=sine +freq=2e6 +record=$record] status output
+    set figures [figures $output]
+    set freq [dict get $figures frequency_hz]
+    set samples [dict get $figures samples_per_period]
+    set periods [dict get $figures record_periods]
+    set steps [expr {$samples * [dict get $figures steps_per_sample]}]
+    set measured [thd::measure $record $freq]
+    list $status \
+        [expr {$freq * $steps * [dict get $figures time_step_s]}] \
+        [expr {[llength [read_rows $record]] - $samples * $periods - 1}] \
+        [dict get $measured gain] \
+        [catch {thd::measure $record 2e6}]
+} -match near -result {{0 0} {1 1e-12} {0 0} {1 0.01} {1 0}}
+
+# sweep script
+
+proc sweep {args} {
+    if {$::build_failure ne ""} {
+        error "the model did not build: $::build_failure"
+    }
+    set script [file join $::root model thd_sweep.tcl]
+    set status [catch {exec [info nameofexecutable] $script -sim $::image {*}$args 2>@1} output options]
+    if {$status != 0 && [lindex [dict get $options -errorcode] 0] ne "CHILDSTATUS"} {
+        error "the sweep did not run: $output"
+    }
+    list $status $output
+}
+
+proc read_text {path} {
+    set channel [open $path r]
+    set text [read $channel]
+    close $channel
+    return $text
+}
+
+test sweep-1 {one point measured and written into the table} -body {
+    set table [file join $scratch sweep_one.rst]
+    lassign [sweep -params [case model_typical.txt] -corner tt -run "test run" -out $table \
+        -work [file join $scratch sweep_one] -start 2e6 -points 1] status output
+    set text [read_text $table]
+    list $status \
+        [regexp {\n   \* - 1992\.9847\n     - -\d+\.\d\d\n     - -\d+\.\d\d\n     - -\d+\.\d\d\n     - 0\.99\d+\n     -\n} $text] \
+        [regexp {\n   \* - run\n     - test run\n} $text] \
+        [regexp {\n   \* - a0\n     - 92000\n} $text]
+} -result {0 1 1 1}
+
+test sweep-2 {failed points are written as failed, and the sweep exits non-zero} -body {
+    set table [file join $scratch sweep_failed.rst]
+    lassign [sweep -params [case model_missing.txt] -corner tt -run "test run" -out $table \
+        -work [file join $scratch sweep_failed]] status output
+    set text [read_text $table]
+    list $status [regexp -all {\n     - failed\n} $text] [regexp -all {parameter z_hz is missing} $text]
+} -result {1 12 12}
+
+# refusals
+
+# status, whether the message names the problem and the place, and whether no figure was printed
+proc refusal {name words} {
+    set path [case $name]
+    lassign [simulate +params=$path +mode=step +record=[file join $::scratch refused.txt]] status output
+    set named 1
+    foreach word [list $path {*}$words] {
+        if {[string first $word $output] < 0} {
+            set named 0
+        }
+    }
+    list [expr {$status != 0}] $named [expr {[string first = $output] < 0}]
+}
+
+test refuse-1 {missing parameter file} -body {
+    refusal model_nothere.txt {"cannot open"}
+} -result {1 1 1}
+
+test refuse-2 {missing parameter} -body {
+    refusal model_missing.txt {"parameter z_hz is missing"}
+} -result {1 1 1}
+
+test refuse-3 {repeated parameter} -body {
+    refusal model_repeated.txt {"line 5:" "a0 repeated" "line 4"}
+} -result {1 1 1}
+
+test refuse-4 {unknown parameter} -body {
+    refusal model_unknown.txt {"line 5:" "unknown parameter 'gain_db'"}
+} -result {1 1 1}
+
+test refuse-5 {garbled value} -body {
+    refusal model_garbled.txt {"line 5:" "'7O0'" "not a finite number"}
+} -result {1 1 1}
+
+test refuse-6 {unknown mode and a sine without its frequency} -body {
+    set record [file join $scratch refused.txt]
+    lmap run [list +mode=ramp +mode=sine] {
+        lassign [simulate +params=[case model_typical.txt] $run +record=$record] status output
+        list [expr {$status != 0}] [regexp {unknown mode|\+freq= is missing} $output]
+    }
+} -result {{1 1} {1 1}}
+
+file delete -force $scratch
+cleanupTests
