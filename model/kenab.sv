@@ -28,8 +28,10 @@ module kenab_model
         dt = ($realtime - last_tick) / 1s;
         last_tick = $realtime;
 
+        // the cubic term bends the dominant pole's leak, so it shapes the gain at low
+        // frequency and fades above the pole, where the miller integrator sets the gain
         e = vinp - vinn;
-        drive = 2*pi*p1_hz*(a0*e - x1);
+        drive = 2*pi*p1_hz*(a0*e - x1 + a3*x1**3);
         slew = drive >= 0 ? slew_rise : slew_fall;
         x1 = x1 + dt*slew*$tanh(drive/slew);
 
@@ -43,7 +45,7 @@ module kenab_model
         x2 = x2 + (1 - $exp(-2*pi*p2_hz*dt))*(x1 - x2);
         u = x2 + (p2_hz/z_hz)*(x1 - x2);
 
-        vout = vmid + u + a3*u**3;
+        vout = vmid + u;
         if (vout < 0)
             vout = 0;
         if (vout > vdd)

@@ -84,7 +84,7 @@ module kenab_tb;
                 if ($abs(current) > peak)
                     peak = $abs(current);
                 if ((k - start) % every == 0)
-                    $fwrite(channel, " %.8e  %.8e  %.8e  %.8e \n", t, v_out, t, v_in);
+                    $fwrite(channel, " %.8e  %.8e  %.8e  %.8e \n", t, v_out, t, sine ? v_in : v_src);
             end
             previous = v_out;
 

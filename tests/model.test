@@ -195,15 +195,15 @@ test slew-2 {falling output slews at slew_fall} -body {
     steepest [step_rows model_slew.txt] 4e-6 6e-6 -1
 } -match near -result {{20 0.4}}
 
-# Exact DC point of the loop with the cubic term: u (1 + a0 beta) + a0 beta a3 u^3
-# = (1 + a0 beta) u0, with u0 the linear output change, and the output moves
-# by a3 u^3/(1 + a0 beta) from its linear value.
+# Exact DC point of the loop with the cubic term in the dominant pole's leak:
+# u (1 + a0 beta) - a3 u^3 = (1 + a0 beta) u0, with u0 the linear output change,
+# and the output moves by a3 u^3/(1 + a0 beta) from its linear value.
 proc cubic_shift {a0 a3 linear} {
     set loop [expr {$a0 * $::beta}]
     set u $linear
     for {set iteration 0} {$iteration < 50} {incr iteration} {
-        set residual [expr {$u * (1 + $loop) + $loop * $a3 * $u ** 3 - (1 + $loop) * $linear}]
-        set u [expr {$u - $residual / (1 + $loop + 3 * $loop * $a3 * $u ** 2)}]
+        set residual [expr {$u * (1 + $loop) - $a3 * $u ** 3 - (1 + $loop) * $linear}]
+        set u [expr {$u - $residual / (1 + $loop - 3 * $a3 * $u ** 2)}]
     }
     expr {$a3 * $u ** 3 / (1 + $loop)}
 }
