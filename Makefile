@@ -107,13 +107,10 @@ layout-png: build/layout/kenab_core.gds
 clean:
 	rm -rf build
 
-# real-number model of the driver in Icarus, and its THD sweep
+# real-number model of the driver in Icarus
 MODEL_SOURCES := model/kenab_text.sv model/kenab.sv model/kenab_tb.sv
-PARAMS ?= tests/cases/model_typical.txt
-CORNER ?= tt
-RUN ?= model on $(PARAMS) at $(shell git describe --always --dirty)
 
-.PHONY: model-build thd-sweep
+.PHONY: model-build model-parameters thd-sweep thd-points thd-compare
 
 model-build: build/model/kenab_tb.vvp
 
@@ -121,5 +118,52 @@ build/model/kenab_tb.vvp: $(MODEL_SOURCES)
 	@mkdir -p $(@D)
 	iverilog -g2012 -o $@ $(MODEL_SOURCES)
 
-thd-sweep: model-build
-	tclsh model/thd_sweep.tcl -params $(PARAMS) -corner $(CORNER) -run "$(RUN)" -out doc/thd_sweep.rst
+# the model's parameters fitted to the drawn core by the model testbench, one corner at a time
+# because every run of a bench shares one folder. signoff sim holds model_agreement to every corner
+# it is given, where the sign-off judges it at tt alone, so its exit status is not read here and a
+# run counts as made when it printed the model's figures and wrote the parameter file.
+SWEEP_CORNERS := tt slow_hot
+
+model-parameters: model-build netlists layout
+	@mkdir -p build/model
+	@for corner in $(SWEEP_CORNERS); do \
+	  rm -f build/model/parameters-$$corner.txt; \
+	  signoff sim $(CONFIG) model --corner $$corner > build/model/model-$$corner.txt 2>&1; \
+	  grep -E '^(model|row) ' build/model/model-$$corner.txt; \
+	  grep -q "^model $$corner: settle_error_pct=" build/model/model-$$corner.txt \
+	    || { echo "model at $$corner: no figures, see build/model/model-$$corner.txt" >&2; exit 1; }; \
+	  cp build/signoff/kenab.sim.model/spec/model/$$corner/model_parameters.txt build/model/parameters-$$corner.txt || exit 1; \
+	done
+
+# THD of the model from 10 kHz to 2 MHz, the two corners side by side; every point is recorded, failures too
+thd-sweep: model-parameters
+	@pids=; for corner in $(SWEEP_CORNERS); do \
+	  tclsh model/thd_sweep.tcl -params build/model/parameters-$$corner.txt -corner $$corner \
+	    -run "signoff sim $(CONFIG) model --corner $$corner on the extracted core, $$(date +%F)" \
+	    -out doc/thd_sweep_$$corner.rst > build/model/thd-$$corner.log 2>&1 & pids="$$pids $$!"; \
+	done; status=0; for pid in $$pids; do wait $$pid || status=1; done; \
+	cat $(SWEEP_CORNERS:%=build/model/thd-%.log); exit $$status
+
+# the extracted transistors at 200 kHz, 1 MHz and 2 MHz beside the model's sweep, outside CI
+THD_POINTS := tt tt_1mhz tt_2mhz slow_hot slow_hot_1mhz slow_hot_2mhz
+
+thd-points: netlists layout
+	@mkdir -p build/thd_points && rm -f build/thd_points/*
+	@status=0; for corner in $(THD_POINTS); do \
+	  signoff sim benches/thd_points.toml drive --corner $$corner > build/thd_points/$$corner.txt 2>&1 \
+	    || { status=1; echo "drive at $$corner: signoff sim failed" >> build/thd_points/failed.txt; }; \
+	  grep -E '^drive ' build/thd_points/$$corner.txt; \
+	done; exit $$status
+
+# the table of both, from the records of thd-sweep and thd-points
+POINT_FREQ_tt := 200e3
+POINT_FREQ_tt_1mhz := 1e6
+POINT_FREQ_tt_2mhz := 2e6
+POINT_FREQ_slow_hot := 200e3
+POINT_FREQ_slow_hot_1mhz := 1e6
+POINT_FREQ_slow_hot_2mhz := 2e6
+
+thd-compare:
+	tclsh model/thd_compare.tcl $(foreach corner,$(SWEEP_CORNERS),-model $(corner)=build/model/thd/$(corner)/sweep.txt) \
+	  $(foreach point,$(THD_POINTS),-point $(point):$(POINT_FREQ_$(point)):build/thd_points/$(point).txt) \
+	  -out doc/thd_points.rst

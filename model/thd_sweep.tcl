@@ -3,14 +3,17 @@ source [file join $root meas thd.tcl]
 
 namespace eval sweep {
     variable usage "usage: tclsh model/thd_sweep.tcl -params FILE -corner NAME -run TEXT -out FILE\
-        ?-sim IMAGE? ?-work FOLDER? ?-start HZ? ?-stop HZ? ?-points N?"
+        ?-sim IMAGE? ?-work FOLDER? ?-start HZ? ?-stop HZ? ?-points N? ?-extra {HZ ...}?"
+
+    # 500 samples a period put 10 kHz, 200 kHz, 1 MHz and 2 MHz on whole 10 ps steps
+    variable samples 500
     variable parameter_names {vdd vmid a0 p1_hz p2_hz z_hz slew_rise_v_per_us slew_fall_v_per_us a3_per_v2}
 }
 
 proc sweep::parse_arguments {arguments} {
     variable usage
     set options [dict create -params "" -corner "" -run "" -out "" \
-        -sim build/model/kenab_tb.vvp -work "" -start 10e3 -stop 2e6 -points 12]
+        -sim build/model/kenab_tb.vvp -work "" -start 10e3 -stop 2e6 -points 12 -extra {200e3 1e6}]
     if {[llength $arguments] % 2 != 0} {
         error "options come in pairs\n$usage"
     }
@@ -29,6 +32,11 @@ proc sweep::parse_arguments {arguments} {
         set value [dict get $options $name]
         if {![string is double -strict $value] || !($value > 0 && $value < 1e12)} {
             error "$name must be a frequency in Hz, not '$value'"
+        }
+    }
+    foreach value [dict get $options -extra] {
+        if {![string is double -strict $value] || !($value > 0 && $value < 1e12)} {
+            error "-extra takes frequencies in Hz, not '$value'"
         }
     }
     set points [dict get $options -points]
@@ -83,13 +91,14 @@ proc sweep::reason {output} {
 # Runs the model at one frequency and measures its record. Returns the
 # figures of the run with those of the measurement, or raises an error.
 proc sweep::point {options freq index} {
+    variable samples
     set work [dict get $options -work]
     set record [file join $work thd_$index.txt]
     set log [file join $work thd_$index.log]
     file delete $record $log
 
     set command [list vvp -n [dict get $options -sim] +params=[dict get $options -params] \
-        +mode=sine +freq=$freq +record=$record]
+        +mode=sine +freq=$freq +samples=$samples +record=$record]
     set status [catch {exec {*}$command 2>@1} output]
     set channel [open $log w]
     puts $channel $output
@@ -181,6 +190,20 @@ proc sweep::write_table {options parameters settings rows} {
     close $channel
 }
 
+# plain rows for the plots and the comparison with the transistors, a failed point as failed
+proc sweep::write_data {path rows} {
+    set channel [open $path w]
+    foreach row $rows {
+        lassign $row freq thd hd2 hd3 gain
+        if {$thd eq "failed"} {
+            puts $channel [format "%.9g failed" $freq]
+        } else {
+            puts $channel [format "%.9g %.4f %.4f %.4f %.8f" $freq $thd $hd2 $hd3 $gain]
+        }
+    }
+    close $channel
+}
+
 proc sweep::main {arguments} {
     if {[catch {parse_arguments $arguments} options]} {
         puts stderr "thd_sweep.tcl: $options"
@@ -193,7 +216,8 @@ proc sweep::main {arguments} {
     set settings [dict create]
     set failed 0
     set index 0
-    foreach freq [frequencies [dict get $options -start] [dict get $options -stop] [dict get $options -points]] {
+    set sweep [frequencies [dict get $options -start] [dict get $options -stop] [dict get $options -points]]
+    foreach freq [lsort -real -unique [concat $sweep [dict get $options -extra]]] {
         incr index
         if {[catch {point $options $freq $index} figures]} {
             # the cell holds the first line, shortened
@@ -222,6 +246,7 @@ proc sweep::main {arguments} {
     }
 
     write_table $options $parameters $settings $rows
+    write_data [file join [dict get $options -work] sweep.txt] $rows
     if {$failed > 0} {
         puts stderr "thd_sweep.tcl: $failed of [llength $rows] points failed, see [dict get $options -out]"
         exit 1

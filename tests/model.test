@@ -269,10 +269,10 @@ proc read_text {path} {
 test sweep-1 {one point measured and written into the table} -body {
     set table [file join $scratch sweep_one.rst]
     lassign [sweep -params [case model_typical.txt] -corner tt -run "test run" -out $table \
-        -work [file join $scratch sweep_one] -start 2e6 -points 1] status output
+        -work [file join $scratch sweep_one] -start 2e6 -points 1 -extra {}] status output
     set text [read_text $table]
     list $status \
-        [regexp {\n   \* - 1992\.9847\n     - -\d+\.\d\d\n     - -\d+\.\d\d\n     - -\d+\.\d\d\n     - 0\.99\d+\n     -\n} $text] \
+        [regexp {\n   \* - 2000\.0000\n     - -\d+\.\d\d\n     - -\d+\.\d\d\n     - -\d+\.\d\d\n     - 0\.99\d+\n     -\n} $text] \
         [regexp {\n   \* - run\n     - test run\n} $text] \
         [regexp {\n   \* - a0\n     - 92000\n} $text]
 } -result {0 1 1 1}
@@ -283,7 +283,7 @@ test sweep-2 {failed points are written as failed, and the sweep exits non-zero}
         -work [file join $scratch sweep_failed]] status output
     set text [read_text $table]
     list $status [regexp -all {\n     - failed\n} $text] [regexp -all {parameter z_hz is missing} $text]
-} -result {1 12 12}
+} -result {1 14 14}
 
 # refusals
 

@@ -1,0 +1,136 @@
+"""usage: python3 doc/datasheet_table.py RUN_DIR RUN_TEXT, from the project's root
+
+RUN_DIR is build/signoff/kenab of signoff run signoff/kenab.toml, whose spec folder holds every
+testbench's run at each locked corner on the extracted core. RUN_TEXT names that run in the table's
+caption. The table replaces the lines between the two marker comments of doc/datasheet.rst.
+"""
+import csv
+import os
+import re
+import sys
+
+CORNERS = ["tt", "slow_cold", "slow_hot", "fast_cold", "fast_hot"]
+DATASHEET = "doc/datasheet.rst"
+BEGIN = ".. electrical characteristics, typed out by doc/datasheet_table.py"
+END = ".. end of the electrical characteristics"
+
+# parameter, condition, bench, figure printed by the bench, unit, format, limit of the specification
+CHARACTERISTICS = [
+    ("Open-loop DC gain", "out at 0.5 V", "loop", "gain_low_db", "dB", ".1f", "80 min"),
+    ("Open-loop DC gain", "out at vdd/2", "loop", "gain_mid_db", "dB", ".1f", ""),
+    ("Open-loop DC gain", "out at vdd - 0.5 V", "loop", "gain_high_db", "dB", ".1f", "80 min"),
+    ("Unity-gain frequency", "open loop, out at vdd/2", "loop", "ugf_mhz", "MHz", ".1f", "30 min"),
+    ("Phase margin", "out at 0.5 V", "loop", "pm_low_deg", "deg", ".1f", "55 min"),
+    ("Phase margin", "out at vdd/2", "loop", "pm_mid_deg", "deg", ".1f", ""),
+    ("Phase margin", "out at vdd - 0.5 V", "loop", "pm_high_deg", "deg", ".1f", "55 min"),
+    ("Loop crossover", "out at vdd/2", "loop", "crossover_mid_mhz", "MHz", ".1f", ""),
+    ("Input noise density", "100 kHz, .noise", "loop", "noise_nv", "nV/rtHz", ".1f", "30 max (stretch)"),
+    ("Gain, out over the in pin", "2 Vpp, 200 kHz", "drive", "gain", "", ".5f", "0.99 to 1.01"),
+    ("THD", "2 Vpp, 200 kHz", "drive", "thd_db", "dBc", ".1f", "-66 max"),
+    ("Second harmonic", "2 Vpp, 200 kHz", "drive", "hd2_db", "dBc", ".1f", ""),
+    ("Third harmonic", "2 Vpp, 200 kHz", "drive", "hd3_db", "dBc", ".1f", ""),
+    ("Supply current", "2 Vpp, 200 kHz", "drive", "idd_drive_ua", "uA", ".0f", ""),
+    ("Settling to 1 mV", "out 1.15 V to 2.15 V", "step", "settle_ns", "ns", ".1f", "150 max"),
+    ("Settling to 1 mV", "out 2.15 V to 1.15 V", "step", "settle_fall_ns", "ns", ".1f", ""),
+    ("Slew rate, rising", "20 % to 80 % of the 1 V step", "step", "slew_rise_v_us", "V/us", ".1f", ""),
+    ("Slew rate, falling", "80 % to 20 % of the 1 V step", "step", "slew_fall_v_us", "V/us", ".1f", ""),
+    ("Supply current at rest", "code 01, reference included", "idle", "idd_ua", "uA", ".0f", "1200 max at tt"),
+    ("Supply current at rest", "code 00", "idle", "idd_code00_ua", "uA", ".0f", ""),
+    ("Supply current at rest", "code 10", "idle", "idd_code10_ua", "uA", ".0f", ""),
+    ("Supply current at rest", "code 11", "idle", "idd_code11_ua", "uA", ".0f", ""),
+    ("Supply current in power-down", "pd high, reference included", "idle", "idd_pd_ua", "uA", ".2f", ""),
+    ("Start-up time", "supply ramp of 1 us, from 90 %", "wake", "startup_us", "us", ".3f", "10 max"),
+    ("Wake-up time", "from pd's falling edge", "wake", "wake_us", "us", ".3f", ""),
+    ("Model settling against transistors", "1 V step, 0.1 %", "model", "settle_error_pct", "%", ".1f", "15 max at tt"),
+    ("Phase margin of the model's loop", "fitted poles and zero", "model", "pm_deg", "deg", ".1f", ""),
+]
+
+FIGURE = re.compile(r"^\s*([a-z_][a-z_0-9]*)\s+=\s+(\S+)\s*$")
+
+
+def printed(path):
+    """Every 'name = number' line of a run's log."""
+    if not os.path.isfile(path):
+        sys.exit(f"{path}: missing; the run of this corner left no log")
+    figures = {}
+    with open(path) as handle:
+        for line in handle:
+            match = FIGURE.match(line)
+            if match:
+                try:
+                    figures[match[1]] = float(match[2])
+                except ValueError:
+                    continue
+    return figures
+
+
+def log_of(run_dir, bench, corner):
+    folder = os.path.join(run_dir, "spec", bench, corner)
+    for name in ("run.log", "command.log"):
+        path = os.path.join(folder, name)
+        if os.path.isfile(path):
+            return path
+    sys.exit(f"{folder}: no run.log or command.log; run signoff run signoff/kenab.toml first")
+
+
+def offset_sigma(run_dir):
+    path = os.path.join(run_dir, "spec", "values.csv")
+    if not os.path.isfile(path):
+        sys.exit(f"{path}: missing")
+    with open(path, newline="") as handle:
+        for record in csv.DictReader(handle):
+            if record["row"] == "offset":
+                return record["where"], float(record["value"])
+    sys.exit(f"{path}: no offset row")
+
+
+def item(first, text):
+    return ("   * - " if first else "     - ") + text if text else ("   * -" if first else "     -")
+
+
+def table(run_dir, run_text):
+    logs = {}
+    lines = [BEGIN, "", f".. list-table:: Electrical characteristics on the extracted core, {run_text}",
+             "   :header-rows: 1", "   :widths: 26 26 9 9 9 8 13", ""]
+    for index, cell in enumerate(["parameter", "condition", "min", "typ", "max", "unit", "specification"]):
+        lines.append(item(index == 0, cell))
+    for parameter, condition, bench, name, unit, form, limit in CHARACTERISTICS:
+        corners = ["tt"] if bench == "model" and name == "settle_error_pct" else CORNERS
+        values = {}
+        for corner in corners:
+            key = (bench, corner)
+            if key not in logs:
+                logs[key] = printed(log_of(run_dir, bench, corner))
+            if name not in logs[key]:
+                sys.exit(f"{log_of(run_dir, bench, corner)}: no figure {name}")
+            values[corner] = logs[key][name]
+        low, high = min(values.values()), max(values.values())
+        cells = [parameter, condition, format(low, form), format(values["tt"], form), format(high, form), unit, limit]
+        if len(corners) == 1:
+            cells[2] = cells[4] = ""
+        for index, cell in enumerate(cells):
+            lines.append(item(index == 0, cell))
+    where, sigma = offset_sigma(run_dir)
+    for index, cell in enumerate(["Input offset, sigma", where.replace("tt, ", "tt, untrimmed, "), "",
+                                  f"{sigma:.2f}", "", "mV", "3 max (stretch)"]):
+        lines.append(item(index == 0, cell))
+    lines += ["", END]
+    return lines
+
+
+def main(args):
+    if len(args) != 2:
+        sys.exit(__doc__)
+    run_dir, run_text = args
+    with open(DATASHEET) as handle:
+        text = handle.read().split("\n")
+    if BEGIN not in text or END not in text:
+        sys.exit(f"{DATASHEET}: the marker comments of the table are missing")
+    start, stop = text.index(BEGIN), text.index(END)
+    text[start:stop + 1] = table(run_dir, run_text)
+    with open(DATASHEET, "w") as handle:
+        handle.write("\n".join(text))
+
+
+if __name__ == "__main__":
+    main(sys.argv[1:])
