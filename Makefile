@@ -106,3 +106,39 @@ layout-png: build/layout/kenab_core.gds
 
 clean:
 	rm -rf build
+
+# datasheet curves in doc/plots, from runs of their own on the extracted core, one simulation at a time
+PLOT_RUNS := build/plots/runs.txt
+PLOT_SUPPLIES := 3.0 3.3 3.6
+PLOT_THD_CORNERS := tt tt_1mhz tt_2mhz slow_hot slow_hot_1mhz slow_hot_2mhz
+plot_empty :=
+plot_comma := ,
+plot_list = $(subst $(plot_empty) $(plot_empty),$(plot_comma),$(strip $(1)))
+PLOT_LOOP := $(CONFIG) loop --corner tt
+PLOT_STEP := $(CONFIG) step --corner tt
+PLOT_IDLE := $(CONFIG) idle --corner tt --samples 0 --at vdd=$(call plot_list,$(PLOT_SUPPLIES))
+PLOT_OFFSET := $(CONFIG) offset --corner tt --samples 30
+PLOT_THD := benches/thd_points.toml drive --corner $(call plot_list,$(PLOT_THD_CORNERS))
+# the model's records, when given: MODEL_STEP (model_step.txt or its run folder), THD_MODEL (frequency_hz thd_db)
+MODEL_STEP ?=
+THD_MODEL ?=
+
+.PHONY: plots
+
+plots: netlists layout
+	@command -v gnuplot > /dev/null || apt-get install -y gnuplot-nox \
+	  || { echo "plots: gnuplot is missing and apt-get could not install gnuplot-nox" >&2; exit 1; }
+	@mkdir -p build/plots && rm -f $(PLOT_RUNS)
+	@run() { name=$$1; shift; echo "signoff sim $$*"; \
+	  signoff sim "$$@" -j 1 --out build/plots/$$name > build/plots/$$name.log 2>&1 \
+	    || { echo "plots: signoff sim $$* failed, see build/plots/$$name.log" >&2; exit 1; }; }; \
+	run loop $(PLOT_LOOP); run step $(PLOT_STEP); run idle $(PLOT_IDLE); run offset $(PLOT_OFFSET); run thd $(PLOT_THD)
+	@{ echo "loop build/plots/loop/spec/loop/tt signoff sim $(PLOT_LOOP)"; \
+	  echo "step build/plots/step/spec/step/tt signoff sim $(PLOT_STEP)"; \
+	  for vdd in $(PLOT_SUPPLIES); do echo "idle build/plots/idle/spec/idle/tt_vdd_$$vdd signoff sim $(PLOT_IDLE)"; done; \
+	  echo "offset build/plots/offset/spec/offset signoff sim $(PLOT_OFFSET)"; \
+	  for corner in $(PLOT_THD_CORNERS); do echo "thd build/plots/thd/spec/drive/$$corner signoff sim $(PLOT_THD)"; done; \
+	  if [ -n "$(MODEL_STEP)" ]; then echo "model_step $(MODEL_STEP)"; fi; \
+	  if [ -n "$(THD_MODEL)" ]; then echo "thd_model $(THD_MODEL)"; fi; \
+	} > $(PLOT_RUNS)
+	tclsh doc/plots.tcl $(PLOT_RUNS) doc/plots build/plots/gnuplot
