@@ -4,6 +4,9 @@ NETLISTS := $(LEAVES:%=build/netlist/%.spice)
 BENCHES := loop drive step idle offset wake
 CONFIG := signoff/kenab.toml
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+empty :=
+space := $(empty) $(empty)
+comma := ,
 
 .PHONY: all typical netlists schematics blocks crossings results-schematic test tcltest rules signoff clean layout layout-png core-netlist
 
@@ -148,12 +151,10 @@ thd-sweep: model-parameters
 THD_POINTS := tt tt_1mhz tt_2mhz slow_hot slow_hot_1mhz slow_hot_2mhz
 
 thd-points: netlists layout
-	@mkdir -p build/thd_points && rm -f build/thd_points/*
-	@status=0; for corner in $(THD_POINTS); do \
-	  signoff sim benches/thd_points.toml drive --corner $$corner > build/thd_points/$$corner.txt 2>&1 \
-	    || { status=1; echo "drive at $$corner: signoff sim failed" >> build/thd_points/failed.txt; }; \
-	  grep -E '^drive ' build/thd_points/$$corner.txt; \
-	done; exit $$status
+	@rm -rf build/thd_points && mkdir -p build/thd_points
+	signoff sim benches/thd_points.toml drive --corner $(subst $(space),$(comma),$(THD_POINTS)) -j 1 --out build/thd_points/run \
+	  > build/thd_points/drive.log 2>&1 || { cat build/thd_points/drive.log >&2; exit 1; }
+	@grep -E '^drive ' build/thd_points/drive.log
 
 # the table of both, from the records of thd-sweep and thd-points
 POINT_FREQ_tt := 200e3
@@ -165,5 +166,39 @@ POINT_FREQ_slow_hot_2mhz := 2e6
 
 thd-compare:
 	tclsh model/thd_compare.tcl $(foreach corner,$(SWEEP_CORNERS),-model $(corner)=build/model/thd/$(corner)/sweep.txt) \
-	  $(foreach point,$(THD_POINTS),-point $(point):$(POINT_FREQ_$(point)):build/thd_points/$(point).txt) \
+	  $(foreach point,$(THD_POINTS),-point $(point):$(POINT_FREQ_$(point)):build/thd_points/drive.log) \
 	  -out doc/thd_points.rst
+
+# datasheet curves in doc/plots, from runs of their own on the extracted core, one simulation at a time
+PLOT_RUNS := build/plots/runs.txt
+PLOT_SUPPLIES := 3.0 3.3 3.6
+plot_list = $(subst $(space),$(comma),$(strip $(1)))
+PLOT_LOOP := $(CONFIG) loop --corner tt
+PLOT_STEP := $(CONFIG) step --corner tt
+PLOT_MODEL := $(CONFIG) model --corner tt
+PLOT_IDLE := $(CONFIG) idle --corner tt --samples 0 --at vdd=$(call plot_list,$(PLOT_SUPPLIES))
+PLOT_OFFSET := $(CONFIG) offset --corner tt --samples 30
+PLOT_THD := benches/thd_points.toml drive --corner $(call plot_list,$(THD_POINTS))
+# the model's step from its own run here, and its THD sweep at tt from make thd-sweep
+MODEL_STEP ?= build/plots/model/spec/model/tt/model_step.txt
+THD_MODEL ?= build/model/thd/tt/sweep.txt
+
+.PHONY: plots
+
+plots: netlists layout thd-points
+	@command -v gnuplot > /dev/null || apt-get install -y gnuplot-nox \
+	  || { echo "plots: gnuplot is missing and apt-get could not install gnuplot-nox" >&2; exit 1; }
+	@mkdir -p build/plots && rm -f $(PLOT_RUNS)
+	@run() { name=$$1; shift; echo "signoff sim $$*"; \
+	  signoff sim "$$@" -j 1 --out build/plots/$$name > build/plots/$$name.log 2>&1 \
+	    || { echo "plots: signoff sim $$* failed, see build/plots/$$name.log" >&2; exit 1; }; }; \
+	run loop $(PLOT_LOOP); run step $(PLOT_STEP); run model $(PLOT_MODEL); run idle $(PLOT_IDLE); run offset $(PLOT_OFFSET)
+	@{ echo "loop build/plots/loop/spec/loop/tt signoff sim $(PLOT_LOOP)"; \
+	  echo "step build/plots/step/spec/step/tt signoff sim $(PLOT_STEP)"; \
+	  for vdd in $(PLOT_SUPPLIES); do echo "idle build/plots/idle/spec/idle/tt_vdd_$$vdd signoff sim $(PLOT_IDLE)"; done; \
+	  echo "offset build/plots/offset/spec/offset signoff sim $(PLOT_OFFSET)"; \
+	  for corner in $(THD_POINTS); do echo "thd build/thd_points/run/spec/drive/$$corner signoff sim $(PLOT_THD)"; done; \
+	  if [ -n "$(MODEL_STEP)" ]; then echo "model_step $(MODEL_STEP) signoff sim $(PLOT_MODEL)"; fi; \
+	  if [ -n "$(THD_MODEL)" ]; then echo "thd_model $(THD_MODEL) make thd-sweep"; fi; \
+	} > $(PLOT_RUNS)
+	tclsh doc/plots.tcl $(PLOT_RUNS) doc/plots build/plots/gnuplot
