@@ -27,7 +27,7 @@ schematics:
 	python3 cells/kenab_fold_sym.py > cells/kenab_fold.sym
 
 typical: netlists layout
-	@for bench in $(BENCHES); do signoff sim $(CONFIG) $$bench --corner tt || exit 1; done
+	@for bench in $(BENCHES) model; do signoff sim $(CONFIG) $$bench --corner tt || exit 1; done
 	signoff sim signoff/kenab_headroom.toml headroom --corner tt
 
 # block testbenches, plain ngspice decks that load the kit's models themselves

@@ -83,8 +83,8 @@ Findings
    * - R14
      - Drive at 2 MHz. THD rises to -73.3 dBc at tt and -69.8 dBc at slow_hot, mostly third harmonic from the input stage's limited transconductance, so a model with only a cubic output term reads optimistic there.
      - none for the rows; it decides whether the model's THD sweep to 2 MHz is true
-     - The model carries the input stage's slew as well as the cubic output term.
-     - Not covered yet. The model and its THD sweep, with the transistor points at 200 kHz, 1 MHz and 2 MHz beside it, are not built, and stand in signoff/pending.
+     - The model carries the input stage's slew as a tanh limit on the rate of its dominant pole, beside its cubic term.
+     - The model's THD sweep at tt and slow_hot with the extracted transistors at 200 kHz, 1 MHz and 2 MHz beside it (run 14, doc/thd_points.rst). With the slew term the model reads 3.5 dB to 4.3 dB pessimistic at 2 MHz and within 1.4 dB at 1 MHz. Below 1 MHz it reads optimistic, by 29 dB to 30 dB at 200 kHz, because it carries no second harmonic (doc/model.rst).
    * - R15
      - A sampled run of a testbench with several copies of the driver draws a different die for each copy, so a sampled loop testbench would split Tian's two injections over two dies.
      - a sampled stability figure would be wrong
@@ -107,5 +107,6 @@ Runs
 11. ``make results-schematic``, every testbench at the five locked corners on the schematic of kenab_core, 2026-12-25.
 12. ``signoff sim signoff/kenab.toml idle --corner slow_cold --schematic``, 2026-12-25, before and after the idle testbench's guard was changed; then ``signoff sim signoff/kenab.toml idle --corner tt --at pd_hold=1 --samples 0`` on the extracted layout, which prints no idd_ua, so quiescent_current is not measured.
 13. ``signoff run signoff/kenab.toml`` in the CI run of 2026-12-25 (.ci/run on a clean clone), extracted layout, all five locked corners.
+14. ``make thd-sweep``, ``make thd-points`` and ``make thd-compare``, extracted layout and model, tt and slow_hot, 2026-12-25.
 
 Design failures met in the first cut are kept in doc/notes.

@@ -163,8 +163,23 @@ proc compare::main {arguments} {
             $difference $note]
     }
 
+    set dates {}
+    foreach path [concat [dict values $models] [lmap point $points {lindex $point 2}]] {
+        if {[file exists $path]} {
+            lappend dates [clock format [file mtime $path] -format %Y-%m-%d -gmt 1]
+        }
+    }
     set lines {}
-    lappend lines ".. list-table:: THD at 2 Vpp, extracted transistors against the model (dBc)" "   :header-rows: 1" ""
+    lappend lines "THD of the transistors beside the model" \
+        "=======================================" ""
+    lappend lines [join [list \
+        "The drive testbench runs the extracted core at 2 Vpp at each point (``make thd-points``," \
+        "``signoff sim benches/thd_points.toml drive``), and the model runs on the parameters fitted to the" \
+        "extracted core at the same corner (``make thd-sweep``, doc/thd_sweep_tt.rst and doc/thd_sweep_slow_hot.rst)." \
+        "Both are measured by meas/thd.tcl over ten harmonics. A negative difference means that the model reads" \
+        "optimistic. This page is written by model/thd_compare.tcl (``make thd-compare``) from the records of" \
+        "runs made on [join [lsort -unique $dates] { and }]."] " "]
+    lappend lines "" ".. list-table:: THD at 2 Vpp, extracted transistors against the model (dBc)" "   :header-rows: 1" ""
     set first 1
     foreach cell {corner "frequency (kHz)" "transistors, THD" "transistors, HD2" "transistors, HD3" \
             "model, THD" "model, HD2" "model, HD3" "model less transistors (dB)" note} {

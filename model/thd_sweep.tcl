@@ -132,7 +132,8 @@ proc sweep::item {first value} {
 proc sweep::write_table {options parameters settings rows} {
     variable parameter_names
     set lines {}
-    lappend lines "THD of the model" "================" ""
+    set title "THD of the model at [dict get $options -corner]"
+    lappend lines $title [string repeat = [string length $title]] ""
     lappend lines [join [list \
         "The model of the driver is run in its testbench with the source at 1.1 V amplitude about half the supply," \
         "so that the output swings 2 Vpp into the 10 pF sampling capacitor." \

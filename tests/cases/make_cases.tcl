@@ -1,4 +1,4 @@
-# The .txt records in this directory are typed out by this script.
+# The records of thd.test in this directory (the .txt files without a prefix of their own) are typed out by this script.
 # rc.cir is run by the ngspice test of thd.test, which makes its record afresh each time.
 # Run it as: tclsh tests/cases/make_cases.tcl
 

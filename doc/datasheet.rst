@@ -1,0 +1,178 @@
+Kenab class-AB ADC driver
+=========================
+
+Kenab is an inverting amplifier of gain -1 that drives the 10 pF sampling capacitor of a SAR converter on IHP SG13G2. It holds THD under -66 dBc at 2 Vpp and 200 kHz from a 3.0 V to 3.6 V supply over -40 C to 95 C, and settles a 1 V step to 1 mV within 150 ns, with a quiescent current under 1.2 mA. It is built from sg13_hv MOS devices, rppd resistors and cap_cmim capacitors, and it carries its own 10 kohm input and feedback resistors.
+
+The first stage is an NMOS-input folded cascode with a wide-swing cascode bias and a high-swing cascode mirror. The output is a class-AB common-source pair whose quiescent current is set by a floating class-AB control in the folded branches (Monticelli, "A quad CMOS single-supply op amp with rail-to-rail output swing", IEEE JSSC, Dec. 1986), with a replica floating source in the mirror branch (Hogervorst et al., "A compact power-efficient 3 V CMOS rail-to-rail input/output operational amplifier for VLSI cell libraries", IEEE JSSC, Dec. 1994). The Miller capacitance is split over the two output gates, each half with an rppd nulling resistor. The output stage draws current from the supply only as the load asks for it, so the current that slews the sampling capacitor does not flow at rest.
+
+Every figure on this page is from the netlist extracted from the drawn core (kenab_core, 40695 um2) in ngspice 45 with the kit's models, unless it says that it comes from the schematic or the model.
+
+Block diagram
+-------------
+
+::
+
+ ibias ────►┌────────────┐ vbn vbnc vbp vbpc ┌────────────┐ gate_p ┌──────────┐
+ pd ───────►│ kenab_bias ├──────────────────►│ kenab_fold ├───────►│ kenab_ab ├──┬──► out
+ trim1:0 ──►│            │        vcm ──────►│ inp        │ gate_n │          │  │
+            │            │              ┌───►│ inn        ├───────►│          │  │
+            │            │              │    │   mirror_p ├───────►│          │  │
+            │            │              │    │   mirror_n ├───────►│          │  │
+            │            │ pd, pdb      │    └────────────┘        │          │  │
+            │            ├──────────────┼─────────────────────────►│          │  │
+            └────────────┘              │                          └──────────┘  │
+                                        │      ┌────────────┐ gate_p, gate_n     │
+                                        │      │ kenab_comp ├────────────────────┤
+                                        │      └────────────┘                    │
+ in ───────►┌──────────┐ sum ───────────┘ (joined in kenab)                      │
+            │ kenab_fb ├◄────────────────────────────────────────────────────────┘
+            └──────────┘
+
+Pins
+----
+
+.. list-table::
+   :header-rows: 1
+   :widths: 14 14 72
+
+   * - pin
+     - direction
+     - function
+   * - vdd
+     - supply
+     - 3.0 V to 3.6 V
+   * - vss
+     - supply
+     - ground
+   * - in
+     - input
+     - signal input into the 10 kohm input resistor; the output is -1 times the input about vcm
+   * - vcm
+     - input
+     - reference for the non-inverting input and the output's centre, vdd/2 from the chip's reference buffer
+   * - out
+     - output
+     - drives the sampling capacitor
+   * - ibias
+     - input
+     - 10 uA reference current sunk by the bias diode, fed from a current source tied to vdd
+   * - pd
+     - input
+     - power-down, active high, a static logic level
+   * - trim1, trim0
+     - input
+     - bias trim, static logic levels; code 01 is nominal
+
+kenab_core, the drawn cell, brings out the inverting input (inn) and the feedback node (sum) as two pins so that a testbench can break the loop between them. kenab joins them, and a chip must join them too.
+
+Operating conditions
+--------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 15 15 15 15
+
+   * - condition
+     - min
+     - typ
+     - max
+     - unit
+   * - supply voltage vdd
+     - 3.0
+     - 3.3
+     - 3.6
+     - V
+   * - junction temperature
+     - -40
+     - 27
+     - 95
+     - C
+   * - vcm
+     -
+     - vdd/2
+     -
+     - V
+   * - reference current into ibias
+     -
+     - 10
+     -
+     - uA
+   * - source resistance at in
+     -
+     - 1
+     -
+     - kohm
+   * - load capacitance at out
+     -
+     - 10
+     -
+     - pF
+   * - output range, open-loop gain of at least 80 dB
+     - 0.5
+     -
+     - vdd - 0.5
+     - V
+
+The five corners at which every figure below is simulated are tt (3.3 V, 27 C), slow_cold (ss, 3.0 V, -40 C), slow_hot (ss, 3.0 V, 95 C), fast_cold (ff, 3.6 V, -40 C) and fast_hot (ff, 3.6 V, 95 C). At the slow corners the resistors and capacitors are at their worst-case corner (wcs), at the fast ones at their best case (bcs). The testbenches feed the input through 1 kohm from a source with 1 ns edges, hold vcm at vdd/2 through 1 kohm and load out with an ideal 10 pF capacitor.
+
+Electrical characteristics
+--------------------------
+
+Minimum and maximum are taken over the five corners, and typical is tt. The specification column gives the limit that the sign-off holds the figure to, at every corner unless it names one.
+
+.. electrical characteristics, typed out by doc/datasheet_table.py
+.. end of the electrical characteristics
+
+Typical performance curves
+--------------------------
+
+The plots are drawn by doc/plots.tcl (``make plots``) from runs on the extracted core at tt, and each one names its run under its title.
+
+.. image:: plots/open_loop.png
+   :width: 80 %
+
+Open-loop gain and phase with the output held at 0.5 V, vdd/2 and vdd - 0.5 V by the loop testbench's 1 GH break, loaded by the feedback network and 10 pF.
+
+.. image:: plots/step.png
+   :width: 80 %
+
+The 1 V output step from 1.15 V to 2.15 V, transistors and model, with the 1 mV band about the end level.
+
+.. image:: plots/thd.png
+   :width: 80 %
+
+THD at 2 Vpp against frequency. The line is the model's sweep at tt (``make thd-sweep``), and the markers are the transistors at tt and slow_hot (``make thd-points``). Below 1 MHz the model reads optimistic, and at 2 MHz pessimistic (doc/model.rst).
+
+.. image:: plots/supply.png
+   :width: 80 %
+
+Supply current at rest, the 10 uA reference included, against the trim code at three supplies.
+
+.. image:: plots/offset.png
+   :width: 80 %
+
+Untrimmed input offset of the 30 fixed-seed mismatch samples at tt.
+
+.. image:: kenab_core_layout.png
+   :width: 60 %
+
+The drawn core, 40695 um2, with the input pair and the feedback network beside the metal4 spines on the right (doc/layout.rst).
+
+Bias trim and power-down
+------------------------
+
+The trim pins scale the master bias current to (3 + code)/4 of its nominal value, so the first stage, the class-AB chains and the quiescent current of the output pair follow the code together. Code 01 is nominal and is the only code at which the quiescent current limit holds: at code 11 the driver draws more than 1.2 mA. The pins are static and must not move while the driver converts.
+
+When pd is high, the bias generator pulls ibias and vbn to vss and vbp and vbpc to vdd, and clamps pull the output gates off, so the output floats and the supply current falls to the 10 uA reference and leakage. The reference keeps its path to vss through the pulled-down ibias node, so that the current source that feeds it does not rise to the supply.
+
+Driving the sampling capacitor
+------------------------------
+
+The driver is specified with an ideal 10 pF capacitor on out, which stands for the sampling capacitor at the end of its acquisition. A 1 V step at the output settles to 1 mV within the settling time of the table, well inside 150 ns at every corner. A larger step slews for longer, about 20 ns more a volt at the slew rate of the table, and was not simulated. The charge that the converter's sampling switch takes at the start of acquisition, and the switch's own resistance, were not simulated, and a chip must check them with its converter. The output pair delivers several milliamperes while it slews, and the output's supply lines are drawn for 10 mA.
+
+The gain of -1 is set by two 10 kohm rppd resistors drawn as interleaved unit segments, so its accuracy follows their matching and not their absolute value. The 1 kohm source of the testbenches and the input resistor divide, so a source that swings 2.2 Vpp gives a 2 Vpp output, and the gain from the in pin to out is the one in the table.
+
+Behavioural model
+-----------------
+
+model/kenab.sv is a real-number, timed SystemVerilog model of the driver for system simulation in Icarus (doc/model.rst). Its parameters are fitted to the drawn core at each corner by the model command bench of the sign-off, and its 0.1 % settling time is held to within 15 % of the transistors' at tt.

@@ -22,6 +22,8 @@ The first stage is an NMOS-input folded cascode with a wide-swing cascode bias a
             └──────────┘
 ```
 
+The datasheet, doc/datasheet.rst, gives the pins, the operating conditions, the electrical characteristics over the five locked corners on the extracted core and the typical performance curves. doc/model.rst describes the real-number SystemVerilog model and how it is fitted to the drawn core.
+
 ## Results
 
 The table below is typed out by doc/results_table.py from two runs. The schematic column is the worst figure of ``make results-schematic`` (every testbench at the five locked corners on the schematic of kenab_core). The extracted columns come from ``signoff run signoff/kenab.toml`` in the CI run of 2026-12-25 (.ci/run on a clean clone), which judges every row on the netlist extracted from the drawn core (doc/layout.rst). Both runs were made on the circuits, testbenches and configurations of this revision. Typical is tt, 3.3 V, 27 C; the worst figure is the one nearest its limit over the five locked corners (tt, slow_cold, slow_hot, fast_cold, fast_hot), or over the corners a row names. The margin is the extracted worst figure's distance to its limit.
@@ -44,7 +46,7 @@ The table below is typed out by doc/results_table.py from two runs. The schemati
 | noise (stretch) | at most 30 nV/rtHz | 24.912 (slow_hot) | 20.619 | 24.654 | slow_hot | 5.3463 nV/rtHz | met |
 | quiescent_current_mismatch | at most 1200 uA | 962.71 (tt sample 21) | 30 samples, 858.68 to 971.82 | 971.82 | tt sample 11 | 228.18 uA | met |
 
-The model row has no figure because the SystemVerilog model and its testbench are not built yet; signoff/pending lists it with every other part of the specification that is not built, and ``make test`` prints that list. quiescent_current_mismatch is a row of the project's own: the supply current at rest of 30 fixed-seed mismatch samples at tt, each within the quiescent limit, so that the spread of the class-AB current is printed in every run.
+model_agreement compares the real-number model with the extracted core: the model command bench fits the model's gain, poles, zero, slew and cubic term to the core at the run's corner and runs both on the same 1 V step (doc/model.rst). It has no schematic column, because the model is fitted to the extracted core alone. quiescent_current_mismatch and model_phase_margin are rows of the project's own. The first holds the supply current at rest of 30 fixed-seed mismatch samples at tt, each within the quiescent limit, so that the spread of the class-AB current is printed in every run. The second holds the phase margin of the model's own loop to the specification's 55 deg at every corner, and catches the Miller capacitors drawn at half area through the model's fitted poles.
 
 The untrimmed offset reads lower on the extracted core than on the schematic. The extracted netlist holds one instance a finger, and the kit's model draws its width and length deviations (3 nm) once for each instance, without scaling them by area, so a device drawn as many fingers gets less of that part. This reading of the model code was not separated by a run of its own.
 
@@ -92,21 +94,22 @@ On a fresh machine with the tools below:
     make        # builds the netlists and the layout, and runs every testbench at typical on the extracted core, printing its figures
     make test   # runs the Tcl tests and the rule script, then signoff run of every configuration in signoff/, then prints the open items
 
-Longer runs, outside CI, whose results are recorded in doc/: ``make crossings`` (doc/crossings.rst), ``make results-schematic`` (the schematic column above), ``make blocks`` (the block testbenches in benches/blocks: passives and supply current by branch). ``make layout`` writes build/layout/kenab_core.gds, ``make layout-png`` draws doc/kenab_core_layout.png from it, and ``make rules`` runs the project's own LU.b and wide-metal spacing script on it.
+Longer runs, outside CI, whose results are recorded in doc/: ``make crossings`` (doc/crossings.rst), ``make results-schematic`` (the schematic column above), ``make blocks`` (the block testbenches in benches/blocks: passives and supply current by branch). ``make layout`` writes build/layout/kenab_core.gds, ``make layout-png`` draws doc/kenab_core_layout.png from it, and ``make rules`` runs the project's own LU.b and wide-metal spacing script on it. ``make thd-sweep`` fits the model to the extracted core at tt and slow_hot and sweeps its THD from 10 kHz to 2 MHz (doc/thd_sweep_tt.rst, doc/thd_sweep_slow_hot.rst, about 15 minutes), ``make thd-points`` runs the extracted transistors at 200 kHz, 1 MHz and 2 MHz at both corners, and ``make thd-compare`` writes the table of both (doc/thd_points.rst). ``make plots`` draws the datasheet's curves in doc/plots from runs of its own and from the sweep (about 10 minutes), and installs Debian's gnuplot-nox where gnuplot is missing. ``make model-build`` compiles the model alone.
 
-The project needs ``signoff``, the sign-off command installed on the machine, which judges every row, the layout's DRC and LVS, and the planted faults; only a run whose last line is SIGNOFF PASS is signed off. It needs as well ngspice 45, xschem, Magic, KLayout's Python module with numpy (.ci/run installs both into a virtual environment where ``${PYTHON_EXE:-python3}`` lacks them), Python 3.11, Tcl 8.6 with tcltest, GNU make and the IHP SG13G2 kit under $PDK_ROOT. In the CI run of 2026-12-25 on a clean clone, .ci/run took 8.4 minutes and passed. ``signoff run signoff/kenab.toml`` ended in SIGNOFF OPEN, because the model, its row, the THD sweep and the datasheet in signoff/pending are still open, with every other row met on the extracted core and the faults check passing with its three planted faults. ``signoff run signoff/kenab_core.toml`` and ``signoff run signoff/kenab_headroom.toml`` ended in SIGNOFF PASS.
+The project needs ``signoff``, the sign-off command installed on the machine, which judges every row, the layout's DRC and LVS, and the planted faults; only a run whose last line is SIGNOFF PASS is signed off. It needs as well ngspice 45, xschem, Magic, Icarus Verilog 13 (iverilog and vvp, for the model), KLayout's Python module with numpy (.ci/run installs both into a virtual environment where ``${PYTHON_EXE:-python3}`` lacks them), Python 3.11, Tcl 8.6 with tcltest, GNU make and the IHP SG13G2 kit under $PDK_ROOT. In the CI run of 2026-12-25 on a clean clone, .ci/run took 8.4 minutes and passed. ``signoff run signoff/kenab.toml`` ended in SIGNOFF OPEN, because the model, its row, the THD sweep and the datasheet in signoff/pending are still open, with every other row met on the extracted core and the faults check passing with its three planted faults. ``signoff run signoff/kenab_core.toml`` and ``signoff run signoff/kenab_headroom.toml`` ended in SIGNOFF PASS.
 
 ## Layout of the repository
 
 | folder | contents |
 | --- | --- |
 | cells | the five xschem leaves with their symbols, and the two SPICE levels above them. kenab_bias.sch, kenab_fold.sch and kenab_fold.sym are typed out by the Python scripts beside them (kenab_bias_sch.py, kenab_fold_sch.py, kenab_fold_sym.py) |
-| benches | the ngspice testbenches that signoff runs, the fixture that they share, crossings.toml for ``make crossings``, and benches/blocks with the block testbenches |
-| meas | thd.tcl, the THD measurement run after the drive testbench |
+| benches | the ngspice testbenches that signoff runs, the fixture that they share, model.tcl with model_loop.sp and model_dc.sp (the model command bench), crossings.toml and thd_points.toml for ``make crossings`` and ``make thd-points``, and benches/blocks with the block testbenches |
+| meas | thd.tcl, the THD measurement run after the drive testbench; settle.tcl and fit.tcl, the settling time and the model's fits, with record.tcl, the record reader they share |
+| model | kenab.sv, the real-number model, with its testbench kenab_tb.sv and the text package kenab_text.sv; thd_sweep.tcl and thd_compare.tcl, the THD sweep and its comparison with the transistors |
 | layout | kenab_core.tcl, the Magic script that draws the core; rules.tcl and rules.py, the project's own rule script; kenab_core_png.py, which draws the layout plot |
-| tests | tcltest tests of the measurement and of the rule script, with their inputs in tests/cases; tests/faults holds the planted faults that signoff applies, tests/patches the deliberate test bugs of the measurement tests |
+| tests | tcltest tests of the measurements, the model, the plots script and the rule script, with their inputs in tests/cases; tests/faults holds the planted faults that signoff applies, tests/patches the deliberate test bugs of the measurement tests |
 | signoff | the locked limits, the configurations (kenab.toml, kenab_core.toml, kenab_headroom.toml) and the pending list |
-| doc | design_review.rst, layout.rst, headroom.rst, crossings.rst, the notes on design failures in doc/notes, the layout plot, and the scripts that type out the tables of this page and of doc/ |
+| doc | datasheet.rst, model.rst, design_review.rst, layout.rst, headroom.rst, crossings.rst, the THD sweep pages, the notes on design failures in doc/notes, the plots in doc/plots with plots.tcl that draws them, the layout plot, and the scripts that type out the tables of this page and of doc/ |
 
 ![kenab_core layout](doc/kenab_core_layout.png)
 
