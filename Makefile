@@ -8,7 +8,7 @@ empty :=
 space := $(empty) $(empty)
 comma := ,
 
-.PHONY: all typical netlists schematics blocks crossings results-schematic test tcltest rules signoff clean layout layout-png core-netlist
+.PHONY: all typical netlists schematics blocks crossings results-schematic test tcltest rules signoff clean layout layout-png core-netlist datasheet
 
 all: typical
 
@@ -103,6 +103,19 @@ build/layout/kenab_core.gds: layout/kenab_core.tcl $(NETLISTS) cells/kenab_core.
 	rm -f $@
 	magic -dnull -noconsole -rcfile $(MAGICRC) layout/kenab_core.tcl < /dev/null > build/layout/magic.log 2>&1 || { tail -20 build/layout/magic.log >&2; exit 1; }
 	@test -s $@ || { echo "$@: magic wrote no GDS, see build/layout/magic.log" >&2; tail -20 build/layout/magic.log >&2; exit 1; }
+
+# the datasheet's table from a sign-off run of signoff/kenab.toml, with the idle testbench at every
+# corner from a run of its own, because the sign-off runs it at tt alone
+SIGNOFF_RUN ?= build/signoff/kenab
+SIGNOFF_RUN_TEXT ?= signoff run signoff/kenab.toml of $(shell date +%F)
+
+datasheet: netlists layout
+	@mkdir -p build/datasheet
+	@test -d $(SIGNOFF_RUN)/spec || { echo "datasheet: $(SIGNOFF_RUN)/spec is missing, run signoff run signoff/kenab.toml first" >&2; exit 1; }
+	signoff sim $(CONFIG) idle --samples 0 -j 5 --corner $(subst $(space),$(comma),$(LOCKED_CORNERS)) --out build/datasheet/idle \
+	  > build/datasheet/idle.log 2>&1 || { cat build/datasheet/idle.log >&2; exit 1; }
+	python3 doc/datasheet_table.py $(SIGNOFF_RUN) "$(SIGNOFF_RUN_TEXT)" \
+	  "idle=build/datasheet/idle=signoff sim $(CONFIG) idle --samples 0 at the five corners, $$(date +%F)"
 
 layout-png: build/layout/kenab_core.gds
 	$${PYTHON_EXE:-python3} layout/kenab_core_png.py build/layout/kenab_core.gds doc/kenab_core_layout.png

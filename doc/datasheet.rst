@@ -82,7 +82,7 @@ Operating conditions
      - 3.3
      - 3.6
      - V
-   * - junction temperature
+   * - temperature
      - -40
      - 27
      - 95
@@ -121,6 +121,215 @@ Electrical characteristics
 Minimum and maximum are taken over the five corners, and typical is tt. The specification column gives the limit that the sign-off holds the figure to, at every corner unless it names one.
 
 .. electrical characteristics, typed out by doc/datasheet_table.py
+
+.. list-table:: Electrical characteristics on the extracted core, signoff run signoff/kenab.toml in the CI run of 2026-12-25 (.ci/run on a clean clone); the idle testbench from signoff sim signoff/kenab.toml idle --samples 0 at the five corners, 2026-12-25
+   :header-rows: 1
+   :widths: 26 26 9 9 9 8 13
+
+   * - parameter
+     - condition
+     - min
+     - typ
+     - max
+     - unit
+     - specification
+   * - Open-loop DC gain
+     - out at 0.5 V
+     - 97.8
+     - 99.3
+     - 101.6
+     - dB
+     - 80 min
+   * - Open-loop DC gain
+     - out at vdd/2
+     - 100.4
+     - 102.1
+     - 103.8
+     - dB
+     -
+   * - Open-loop DC gain
+     - out at vdd - 0.5 V
+     - 97.7
+     - 101.6
+     - 102.4
+     - dB
+     - 80 min
+   * - Unity-gain frequency
+     - open loop, out at vdd/2
+     - 49.0
+     - 64.7
+     - 84.3
+     - MHz
+     - 30 min
+   * - Phase margin
+     - out at 0.5 V
+     - 61.6
+     - 65.8
+     - 69.1
+     - deg
+     - 55 min
+   * - Phase margin
+     - out at vdd/2
+     - 62.7
+     - 66.8
+     - 70.1
+     - deg
+     -
+   * - Phase margin
+     - out at vdd - 0.5 V
+     - 64.4
+     - 68.2
+     - 71.5
+     - deg
+     - 55 min
+   * - Loop crossover
+     - out at vdd/2
+     - 24.7
+     - 32.2
+     - 41.6
+     - MHz
+     -
+   * - Input noise density
+     - 100 kHz, .noise
+     - 16.9
+     - 20.6
+     - 24.7
+     - nV/rtHz
+     - 30 max (stretch)
+   * - Gain, out over the in pin
+     - 2 Vpp, 200 kHz
+     - 0.99996
+     - 0.99997
+     - 0.99998
+     -
+     - 0.99 to 1.01
+   * - THD
+     - 2 Vpp, 200 kHz
+     - -101.6
+     - -99.7
+     - -96.8
+     - dBc
+     - -66 max
+   * - Second harmonic
+     - 2 Vpp, 200 kHz
+     - -102.0
+     - -100.3
+     - -99.2
+     - dBc
+     -
+   * - Third harmonic
+     - 2 Vpp, 200 kHz
+     - -113.0
+     - -109.0
+     - -101.2
+     - dBc
+     -
+   * - Supply current
+     - 2 Vpp, 200 kHz
+     - 811
+     - 900
+     - 1015
+     - uA
+     -
+   * - Settling to 1 mV
+     - out 1.15 V to 2.15 V
+     - 26.9
+     - 33.9
+     - 43.3
+     - ns
+     - 150 max
+   * - Settling to 1 mV
+     - out 2.15 V to 1.15 V
+     - 38.3
+     - 38.4
+     - 47.3
+     - ns
+     -
+   * - Slew rate, rising
+     - 20 % to 80 % of the 1 V step
+     - 41.0
+     - 45.9
+     - 51.3
+     - V/us
+     -
+   * - Slew rate, falling
+     - 80 % to 20 % of the 1 V step
+     - 43.4
+     - 47.4
+     - 50.9
+     - V/us
+     -
+   * - Supply current at rest
+     - code 01, reference included
+     - 806
+     - 895
+     - 1007
+     - uA
+     - 1200 max at tt
+   * - Supply current at rest
+     - code 00
+     - 624
+     - 698
+     - 797
+     - uA
+     -
+   * - Supply current at rest
+     - code 10
+     - 984
+     - 1087
+     - 1211
+     - uA
+     -
+   * - Supply current at rest
+     - code 11
+     - 1161
+     - 1276
+     - 1411
+     - uA
+     -
+   * - Supply current in power-down
+     - pd high, reference included
+     - 10.00
+     - 10.00
+     - 10.01
+     - uA
+     -
+   * - Start-up time
+     - supply ramp of 1 us, from 90 %
+     - 0.107
+     - 0.108
+     - 0.110
+     - us
+     - 10 max
+   * - Wake-up time
+     - from pd's falling edge
+     - 0.218
+     - 0.232
+     - 0.259
+     - us
+     -
+   * - Model settling against transistors
+     - 1 V step, 0.1 %, tt only
+     -
+     - 3.2
+     -
+     - %
+     - 15 max at tt
+   * - Phase margin of the model's loop
+     - fitted poles and zero
+     - 60.5
+     - 65.0
+     - 68.4
+     - deg
+     - 55 min
+   * - Input offset, sigma
+     - tt, untrimmed, sigma of 30 samples
+     -
+     - 1.97
+     -
+     - mV
+     - 3 max (stretch)
+
 .. end of the electrical characteristics
 
 Typical performance curves
@@ -161,7 +370,7 @@ The drawn core, 40695 um2, with the input pair and the feedback network beside t
 Bias trim and power-down
 ------------------------
 
-The trim pins scale the master bias current to (3 + code)/4 of its nominal value, so the first stage, the class-AB chains and the quiescent current of the output pair follow the code together. Code 01 is nominal and is the only code at which the quiescent current limit holds: at code 11 the driver draws more than 1.2 mA. The pins are static and must not move while the driver converts.
+The trim pins scale the master bias current to (3 + code)/4 of its nominal value, so the first stage, the class-AB chains and the quiescent current of the output pair follow the code together. Code 01 is nominal. At tt the quiescent current stays under 1.2 mA at codes 00, 01 and 10, and at code 11 the driver draws more (see the table and the supply plot). Every row of the loop, step and drive testbenches still holds at codes 00 and 11 at slow_hot, fast_cold and fast_hot (the README's section on bias trim names the run). The pins are static and must not move while the driver converts.
 
 When pd is high, the bias generator pulls ibias and vbn to vss and vbp and vbpc to vdd, and clamps pull the output gates off, so the output floats and the supply current falls to the 10 uA reference and leakage. The reference keeps its path to vss through the pulled-down ibias node, so that the current source that feeds it does not rise to the supply.
 
@@ -175,4 +384,4 @@ The gain of -1 is set by two 10 kohm rppd resistors drawn as interleaved unit se
 Behavioural model
 -----------------
 
-model/kenab.sv is a real-number, timed SystemVerilog model of the driver for system simulation in Icarus (doc/model.rst). Its parameters are fitted to the drawn core at each corner by the model command bench of the sign-off, and its 0.1 % settling time is held to within 15 % of the transistors' at tt.
+model/kenab.sv is a real-number, timed SystemVerilog model of the driver for system simulation in Icarus (doc/model.rst). Its parameters are fitted to the drawn core at each corner by the model command bench of the sign-off, and its 0.1 % settling time is held to within 15 % of the transistors' at tt (3.2 % in the CI run of 2026-12-25). Its THD sweep reads pessimistic at 2 MHz and optimistic below 1 MHz, where the transistors' second harmonic leads (doc/thd_points.rst).

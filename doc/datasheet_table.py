@@ -1,8 +1,10 @@
-"""usage: python3 doc/datasheet_table.py RUN_DIR RUN_TEXT, from the project's root
+"""usage: python3 doc/datasheet_table.py RUN_DIR RUN_TEXT [BENCH=DIR=TEXT ...], from the project's root
 
 RUN_DIR is build/signoff/kenab of signoff run signoff/kenab.toml, whose spec folder holds every
-testbench's run at each locked corner on the extracted core. RUN_TEXT names that run in the table's
-caption. The table replaces the lines between the two marker comments of doc/datasheet.rst.
+testbench's run at the corners of its rows on the extracted core. RUN_TEXT names that run in the
+table's caption. BENCH=DIR=TEXT takes that testbench from the out folder DIR of a signoff sim run
+named by TEXT, for a testbench that the sign-off runs at fewer corners. The table replaces the
+lines between the two marker comments of doc/datasheet.rst.
 """
 import csv
 import os
@@ -42,7 +44,7 @@ CHARACTERISTICS = [
     ("Start-up time", "supply ramp of 1 us, from 90 %", "wake", "startup_us", "us", ".3f", "10 max"),
     ("Wake-up time", "from pd's falling edge", "wake", "wake_us", "us", ".3f", ""),
     ("Model settling against transistors", "1 V step, 0.1 %", "model", "settle_error_pct", "%", ".1f", "15 max at tt"),
-    ("Phase margin of the model's loop", "fitted poles and zero", "model", "pm_deg", "deg", ".1f", ""),
+    ("Phase margin of the model's loop", "fitted poles and zero", "model", "pm_deg", "deg", ".1f", "55 min"),
 ]
 
 FIGURE = re.compile(r"^\s*([a-z_][a-z_0-9]*)\s+=\s+(\S+)\s*$")
@@ -64,13 +66,17 @@ def printed(path):
     return figures
 
 
-def log_of(run_dir, bench, corner):
+def figures_of(run_dir, bench, corner):
+    """The figures of a deck's log and of its post script, or of a command's log."""
     folder = os.path.join(run_dir, "spec", bench, corner)
-    for name in ("run.log", "command.log"):
-        path = os.path.join(folder, name)
-        if os.path.isfile(path):
-            return path
-    sys.exit(f"{folder}: no run.log or command.log; run signoff run signoff/kenab.toml first")
+    found = [os.path.join(folder, name) for name in ("run.log", "post.log", "command.log")
+             if os.path.isfile(os.path.join(folder, name))]
+    if not found:
+        sys.exit(f"{folder}: no run.log or command.log; run signoff run signoff/kenab.toml first")
+    figures = {}
+    for path in found:
+        figures.update(printed(path))
+    return folder, figures
 
 
 def offset_sigma(run_dir):
@@ -88,25 +94,34 @@ def item(first, text):
     return ("   * - " if first else "     - ") + text if text else ("   * -" if first else "     -")
 
 
-def table(run_dir, run_text):
+def table(run_dir, run_text, others):
     logs = {}
-    lines = [BEGIN, "", f".. list-table:: Electrical characteristics on the extracted core, {run_text}",
+    caption = run_text + "".join(f"; the {bench} testbench from {text}" for bench, (_, text) in others.items())
+    lines = [BEGIN, "", f".. list-table:: Electrical characteristics on the extracted core, {caption}",
              "   :header-rows: 1", "   :widths: 26 26 9 9 9 8 13", ""]
     for index, cell in enumerate(["parameter", "condition", "min", "typ", "max", "unit", "specification"]):
         lines.append(item(index == 0, cell))
     for parameter, condition, bench, name, unit, form, limit in CHARACTERISTICS:
-        corners = ["tt"] if bench == "model" and name == "settle_error_pct" else CORNERS
+        # the sign-off runs a testbench only at the corners of its rows, so idle runs at tt alone
+        source = others[bench][0] if bench in others else run_dir
+        corners = [corner for corner in CORNERS if os.path.isdir(os.path.join(source, "spec", bench, corner))]
+        if "tt" not in corners:
+            sys.exit(f"{os.path.join(source, 'spec', bench)}: no run at tt")
+        if bench == "model" and name == "settle_error_pct":
+            corners = ["tt"]
         values = {}
         for corner in corners:
             key = (bench, corner)
             if key not in logs:
-                logs[key] = printed(log_of(run_dir, bench, corner))
-            if name not in logs[key]:
-                sys.exit(f"{log_of(run_dir, bench, corner)}: no figure {name}")
-            values[corner] = logs[key][name]
+                logs[key] = figures_of(source, bench, corner)
+            folder, figures = logs[key]
+            if name not in figures:
+                sys.exit(f"{folder}: no figure {name} in its logs")
+            values[corner] = figures[name]
         low, high = min(values.values()), max(values.values())
         cells = [parameter, condition, format(low, form), format(values["tt"], form), format(high, form), unit, limit]
         if len(corners) == 1:
+            cells[1] += ", tt only"
             cells[2] = cells[4] = ""
         for index, cell in enumerate(cells):
             lines.append(item(index == 0, cell))
@@ -119,15 +134,21 @@ def table(run_dir, run_text):
 
 
 def main(args):
-    if len(args) != 2:
+    if len(args) < 2:
         sys.exit(__doc__)
-    run_dir, run_text = args
+    run_dir, run_text = args[:2]
+    others = {}
+    for argument in args[2:]:
+        parts = argument.split("=", 2)
+        if len(parts) != 3 or not all(parts):
+            sys.exit(f"{argument}: expected BENCH=DIR=TEXT\n{__doc__}")
+        others[parts[0]] = (parts[1], parts[2])
     with open(DATASHEET) as handle:
         text = handle.read().split("\n")
     if BEGIN not in text or END not in text:
         sys.exit(f"{DATASHEET}: the marker comments of the table are missing")
     start, stop = text.index(BEGIN), text.index(END)
-    text[start:stop + 1] = table(run_dir, run_text)
+    text[start:stop + 1] = table(run_dir, run_text, others)
     with open(DATASHEET, "w") as handle:
         handle.write("\n".join(text))
 

@@ -67,6 +67,78 @@ The model command bench, benches/model.tcl, is the bench named model of signoff/
 
 The bench prints settle_error_pct, the size of the difference between the model's and the transistors' 0.1 % settling times as a share of the transistors' time, which the specification's row model_agreement holds to 15 % at tt. It also prints the fitted parameters and pm_deg, the phase margin of the model's own loop with the feedback factor 11/21, which the project's row model_phase_margin holds to 55 deg at every corner. With the Miller capacitors at half area (tests/faults/miller_half_area.patch) that margin falls to 25 deg to 36 deg at every corner, and the sign-off's fault miller_half_area_model shows it caught.
 
+.. list-table:: The model against the extracted core, from the model testbench's logs in the CI run of 2026-12-25 (signoff run signoff/kenab.toml)
+   :header-rows: 1
+
+   * - corner
+     - transistors, settling (ns)
+     - model, settling (ns)
+     - difference (%)
+     - model's phase margin (deg)
+     - a0 (dB)
+     - p1 (Hz)
+     - p2 (MHz)
+     - zero (MHz)
+     - rising slew (V/us)
+     - a3 (1/V2)
+   * - tt
+     - 33.86
+     - 34.94
+     - 3.2
+     - 65.0
+     - 102.1
+     - 481
+     - 134.8
+     - -153.9
+     - 49.5
+     - -0.024
+   * - slow_cold
+     - 40.29
+     - 32.24
+     - 20.0
+     - 67.3
+     - 102.2
+     - 473
+     - 185.7
+     - -140.6
+     - 47.4
+     - -0.032
+   * - slow_hot
+     - 43.24
+     - 36.42
+     - 15.8
+     - 68.4
+     - 100.4
+     - 450
+     - 120.7
+     - -138.2
+     - 45.3
+     - -0.039
+   * - fast_cold
+     - 26.91
+     - 30.60
+     - 13.7
+     - 60.5
+     - 103.8
+     - 511
+     - 143.3
+     - -172.4
+     - 54.4
+     - -0.017
+   * - fast_hot
+     - 33.48
+     - 35.98
+     - 7.5
+     - 61.3
+     - 100.6
+     - 578
+     - 99.3
+     - -158.6
+     - 52.6
+     - -0.017
+
+The specification holds the agreement at tt, where the two settling times lie 3.2 % apart. At the other corners they differ by 7.5 % to 20.0 %, so a system simulation at a corner other than tt should take the model's settling time as an estimate within about 20 %. At tt the model's step overshoots its end level by about 2 mV and enters the 1 mV band from above, while the transistors approach from below (doc/plots/step.png), so the close figure at tt does not mean that the two waveforms agree to 1 mV at every moment.
+
 The open-loop gain at DC differs between the two ways of taking it. Tian's loop gain over 11/21 gives 102.1 dB at tt, while the closed-loop sweep gives 100.2 dB (a0_dc_db), because in the closed loop the output works into the 10 kohm feedback resistor at a virtual ground and the amplifier's output resistance, a few kohm at low frequency, divides its gain. The model has no output resistance. It takes a0 from the loop gain, so that its loop and the transistors' cross over alike, and the difference moves the output's DC error by about four parts in a million of the output swing.
 
 The model carries no second-order term, no noise, no supply or bias pins, and no output current limit. The transistors' second harmonic, which leads their distortion at 1 MHz, is in the model only through the difference between its two slew rates.

@@ -41,10 +41,11 @@ The table below is typed out by doc/results_table.py from two runs. The schemati
 | function_typical | 0.99 to 1.01 | 0.99997 (tt) | 0.99997 | 0.99997 | tt | 0.009975 | met |
 | function | 0.99 to 1.01 | 0.99996 (slow_hot) | 0.99997 | 0.99996 | slow_hot | 0.009963 | met |
 | startup | at most 10 us | 0.10825 (fast_hot) | 0.10799 | 0.10958 | slow_hot | 9.8904 us | met |
-| model_agreement | at most 15 % | not run | not run | not run |  |  | no figure |
+| model_agreement | at most 15 % | not run | 3.1738 | 3.1738 | tt | 11.826 % | met |
 | offset (stretch) | at most 3 mV | 2.8216 (tt, sigma of 30 samples) | 1.9704 | 1.9704 | tt, sigma of 30 samples | 1.0296 mV | met |
 | noise (stretch) | at most 30 nV/rtHz | 24.912 (slow_hot) | 20.619 | 24.654 | slow_hot | 5.3463 nV/rtHz | met |
 | quiescent_current_mismatch | at most 1200 uA | 962.71 (tt sample 21) | 30 samples, 858.68 to 971.82 | 971.82 | tt sample 11 | 228.18 uA | met |
+| model_phase_margin | at least 55 deg | not run | 64.967 | 60.531 | fast_cold | 5.5305 deg | met |
 
 model_agreement compares the real-number model with the extracted core: the model command bench fits the model's gain, poles, zero, slew and cubic term to the core at the run's corner and runs both on the same 1 V step (doc/model.rst). It has no schematic column, because the model is fitted to the extracted core alone. quiescent_current_mismatch and model_phase_margin are rows of the project's own. The first holds the supply current at rest of 30 fixed-seed mismatch samples at tt, each within the quiescent limit, so that the spread of the class-AB current is printed in every run. The second holds the phase margin of the model's own loop to the specification's 55 deg at every corner, and catches the Miller capacitors drawn at half area through the model's fitted poles.
 
@@ -96,7 +97,7 @@ On a fresh machine with the tools below:
 
 Longer runs, outside CI, whose results are recorded in doc/: ``make crossings`` (doc/crossings.rst), ``make results-schematic`` (the schematic column above), ``make blocks`` (the block testbenches in benches/blocks: passives and supply current by branch). ``make layout`` writes build/layout/kenab_core.gds, ``make layout-png`` draws doc/kenab_core_layout.png from it, and ``make rules`` runs the project's own LU.b and wide-metal spacing script on it. ``make thd-sweep`` fits the model to the extracted core at tt and slow_hot and sweeps its THD from 10 kHz to 2 MHz (doc/thd_sweep_tt.rst, doc/thd_sweep_slow_hot.rst, about 15 minutes), ``make thd-points`` runs the extracted transistors at 200 kHz, 1 MHz and 2 MHz at both corners, and ``make thd-compare`` writes the table of both (doc/thd_points.rst). ``make plots`` draws the datasheet's curves in doc/plots from runs of its own and from the sweep (about 10 minutes), and installs Debian's gnuplot-nox where gnuplot is missing. ``make model-build`` compiles the model alone.
 
-The project needs ``signoff``, the sign-off command installed on the machine, which judges every row, the layout's DRC and LVS, and the planted faults; only a run whose last line is SIGNOFF PASS is signed off. It needs as well ngspice 45, xschem, Magic, Icarus Verilog 13 (iverilog and vvp, for the model), KLayout's Python module with numpy (.ci/run installs both into a virtual environment where ``${PYTHON_EXE:-python3}`` lacks them), Python 3.11, Tcl 8.6 with tcltest, GNU make and the IHP SG13G2 kit under $PDK_ROOT. In the CI run of 2026-12-25 on a clean clone, .ci/run took 8.4 minutes and passed. ``signoff run signoff/kenab.toml`` ended in SIGNOFF OPEN, because the model, its row, the THD sweep and the datasheet in signoff/pending are still open, with every other row met on the extracted core and the faults check passing with its three planted faults. ``signoff run signoff/kenab_core.toml`` and ``signoff run signoff/kenab_headroom.toml`` ended in SIGNOFF PASS.
+The project needs ``signoff``, the sign-off command installed on the machine, which judges every row, the layout's DRC and LVS, and the planted faults; only a run whose last line is SIGNOFF PASS is signed off. It needs as well ngspice 45, xschem, Magic, Icarus Verilog 13 (iverilog and vvp, for the model), KLayout's Python module with numpy (.ci/run installs both into a virtual environment where ``${PYTHON_EXE:-python3}`` lacks them), Python 3.11, Tcl 8.6 with tcltest, GNU make and the IHP SG13G2 kit under $PDK_ROOT. In the CI run of 2026-12-25 on a clean clone, .ci/run took 10.3 minutes and passed, while a THD sweep of the model ran beside it on the same machine. ``signoff run signoff/kenab.toml`` ended in SIGNOFF PASS, with every row met on the extracted core and the faults check passing with its four planted faults (miller_half_area, miller_half_area_model, cascode_gate_vbp and output_nmos_ring_removed). ``signoff run signoff/kenab_core.toml`` and ``signoff run signoff/kenab_headroom.toml`` ended in SIGNOFF PASS as well. signoff/pending is empty.
 
 ## Layout of the repository
 
