@@ -64,7 +64,7 @@ Findings
      - Drive, idle and offset with pd held high. The THD, quiescent-current and offset rows each passed a powered-down driver, and only the gain rows failed it. The gain was a magnitude, so a non-inverting output passed the gain rows as well.
      - measurement wrong on binding rows
      - The THD measurement gives the signed gain, positive for an inverting output. The drive testbench writes no record for it unless the mean output is within 20 mV of its ideal level and the supply current is above 200 uA. Idle and offset print their figures only if the supply current is above 200 uA and the output's change after an input step at the end of the run is within 20 mV of the ideal change, which a sample's own offset does not move; idle also holds the rest level within 50 mV of its ideal. (Idle first held both levels to 20 mV, which failed a live mismatch sample at slow_cold whose offset moved the output 21.6 mV; run 12.) Each of the three has a pd_hold parameter.
-     - With pd held high at tt (run 4), drive reads 10.0 uA and a mean output of 1.650 V, writes no record, and its thd, function_typical and function rows are not measured. Idle reads 10.0 uA and ends at 1.100 V against 2.150 V, prints no idd_ua, and quiescent_current is not measured. Offset reads 10.0 uA in each of its 30 samples, its output moves by -0.550 V against +0.500 V, it prints no vos_mv, and the offset row is not measured. With the non-inverting driver of tests/patches/noninverting_driver.patch (run 5), drive reads a gain of -1.0000 and misses both gain rows, and idle and offset print nothing. The tests gain-4 and gain-5 of tests/thd.test hold the sign of the gain.
+     - With pd held high at tt (run 4), drive reads 10.0 uA and a mean output of 1.650 V, writes no record, and its thd, function_typical and function rows are not measured. Idle reads 10.0 uA and ends at 1.100 V against 2.150 V, prints no idd_ua, and quiescent_current is not measured. Offset reads 10.0 uA in each of its 30 samples, its output moves by -0.550 V against +0.500 V, it prints no vos_mv, and the offset row is not measured. With the non-inverting driver of tests/patches/noninverting_driver.patch (run 5), drive reads a gain of -1.0000 and misses both gain rows, and idle and offset print nothing. The tests gain-4 and gain-5 of tests/thd.test hold the sign of the gain. The model command bench, whose three decks hold pd low with no parameter of their own, was run with pd tied to vdd in a copy of the project (run 15). Its step deck reports that both steps missed their end level, and the bench stops with no figure, so model_agreement and model_phase_margin are not measured. On that run's records the open-loop fit finds no point with a gain of 100, and the settling measurement refuses a step that falls from 2.2 V to 1.10 V where a rising one was asked.
    * - R11
      - Wake testbench at 3.0 V and 3.6 V. Start-up was timed from a fixed 2.97 V, which is 90 % of 3.3 V only.
      - wrong figure on a binding row
@@ -108,5 +108,6 @@ Runs
 12. ``signoff sim signoff/kenab.toml idle --corner slow_cold --schematic``, 2026-12-25, before and after the idle testbench's guard was changed; then ``signoff sim signoff/kenab.toml idle --corner tt --at pd_hold=1 --samples 0`` on the extracted layout, which prints no idd_ua, so quiescent_current is not measured.
 13. ``signoff run signoff/kenab.toml`` in the CI run of 2026-12-25 (.ci/run on a clean clone), extracted layout, all five locked corners.
 14. ``make thd-sweep``, ``make thd-points`` and ``make thd-compare``, extracted layout and model, tt and slow_hot, 2026-12-25.
+15. ``signoff sim signoff/kenab.toml model --corner tt`` in a copy of the project whose vpd sources in benches/fixture.spice, benches/model_dc.sp and benches/step.sp were set to vdd, extracted layout, 2026-12-25; then fit::open_loop and settle::measure on the records it left.
 
 Design failures met in the first cut are kept in doc/notes.
