@@ -1,6 +1,6 @@
 # Model cubic term acting at every frequency
 
-The first cut of the model added its cubic term to the output, vout = vmid + u + a3 u^3, after both poles. A term there is suppressed only by the loop gain at its harmonic, so its third harmonic rose with frequency as (a3/4)/|T(3f)|. With the test values of tests/cases/model_typical.txt (a3 of 0.02 per V2) the model's THD at 2 Vpp was -59.0 dBc at 2 MHz (model/thd_sweep.tcl on that file, 2026-12-25), against -73.6 dBc on the extracted core at tt (``signoff sim benches/thd_points.toml drive --corner tt_2mhz``, 2026-12-25).
+The first cut of the model added its cubic term to the output, vout = vmid + u + a3 u^3, after both poles. A term there is suppressed only by the loop gain at its harmonic, so its third harmonic rose with frequency as (a3/4)/|T(3f)|. With the test values of tests/cases/model_typical.txt (a3 of 0.02 per V2) the model's THD at 2 Vpp was -59.0 dBc at 1.99 MHz (model/thd_sweep.tcl on that file, 2026-12-25), against -73.6 dBc on the extracted core at tt (``signoff sim benches/thd_points.toml drive --corner tt_2mhz``, 2026-12-25).
 
 The cubic term is fitted to the slow closed-loop transfer, where it is the curvature of the DC gain. Above the dominant pole the Miller integrator alone sets the gain, so that curvature has no hold there.
 
