@@ -1,5 +1,5 @@
 XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
-LEAVES := kenab_bias kenab_fold kenab_ab kenab_comp kenab_fb
+LEAVES := kenab_bias kenab_fold kenab_ab kenab_comp kenab_fb kenab_gain
 NETLISTS := $(LEAVES:%=build/netlist/%.spice)
 BENCHES := loop drive step idle offset wake
 CONFIG := signoff/kenab.toml
@@ -90,7 +90,7 @@ core-netlist: build/netlist/kenab_core.spice
 build/netlist/kenab_core.spice: $(NETLISTS) cells/kenab_core.spice
 	sed -e 's/^\*\*\.subckt /.subckt /' -e 's/^\*\*\.ends$$/.ends/' -e '/^\.end$$/d' $(NETLISTS) > $@.tmp
 	cat cells/kenab_core.spice >> $@.tmp
-	@test $$(grep -c '^\.subckt ' $@.tmp) -eq 6 || { echo "$@: expected six subcircuits" >&2; rm -f $@.tmp; exit 1; }
+	@test $$(grep -c '^\.subckt ' $@.tmp) -eq 7 || { echo "$@: expected seven subcircuits" >&2; rm -f $@.tmp; exit 1; }
 	mv $@.tmp $@
 
 # the drawn core; device sizes are read from the leaf netlists when the script runs

@@ -3,6 +3,7 @@ kenab_core open-loop gain and unity-gain frequency at mid-supply
 .include fixture.spice
 .param vdd=3.3
 .param trim1_code=0 trim0_code=1
+.param gain2_code=0
 .options method=gear reltol=1e-4
 
 vdd vdd 0 {vdd}
@@ -12,9 +13,10 @@ vin in_source 0 {vdd/2}
 vpd pd_source 0 0
 vtrim1 trim1_source 0 {trim1_code*vdd}
 vtrim0 trim0_source 0 {trim0_code*vdd}
+vgain2 gain2_source 0 {gain2_code*vdd}
 
 * 1 gh closes the loop at dc, ac enters inn through 1 f
-xdut vdd ibias_meter vcm_source in_source pd_source trim1_source trim0_source in sum inn out kenab_fixture
+xdut vdd ibias_meter vcm_source in_source pd_source trim1_source trim0_source gain2_source in sum inn out kenab_fixture
 lbreak inn sum 1e9
 cbreak inn drive 1
 vac drive 0 dc 0 ac 1

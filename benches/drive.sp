@@ -3,6 +3,7 @@ kenab drive: 2 Vpp at 200 kHz into 10 pF, gain -1, other frequencies by the para
 .include fixture.spice
 .param vdd=3.3
 .param trim1_code=0 trim0_code=1
+.param gain2_code=0
 .param pd_hold=0
 .param freq=200k
 .csparam freq={freq}
@@ -16,8 +17,9 @@ vin in_source 0 sin({vdd/2} 1.1 {freq})
 vpd pd_source 0 {pd_hold*vdd}
 vtrim1 trim1_source 0 {trim1_code*vdd}
 vtrim0 trim0_source 0 {trim0_code*vdd}
+vgain2 gain2_source 0 {gain2_code*vdd}
 
-xdut vdd ibias_meter vcm_source in_source pd_source trim1_source trim0_source in sum sum out kenab_fixture
+xdut vdd ibias_meter vcm_source in_source pd_source trim1_source trim0_source gain2_source in sum sum out kenab_fixture
 
 .control
 set num_threads=1

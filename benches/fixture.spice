@@ -2,7 +2,7 @@
 * kenab_core keeps sum and inn apart, so a deck joins them by giving one node to both ports
 * the sign-off supplies kenab_core, extracted from its layout or as its schematic, so no deck includes it
 
-.subckt kenab_fixture vdd ibias_meter vcm_source in_source pd_source trim1_source trim0_source in sum inn out
+.subckt kenab_fixture vdd ibias_meter vcm_source in_source pd_source trim1_source trim0_source gain2_source in sum inn out
 vss vss 0 0
 vref ibias_meter ibias 0
 rcm vcm_source vcm 1k
@@ -10,7 +10,8 @@ rin in_source in 1k
 rpd pd_source pd 1k
 rtrim1 trim1_source trim1 1k
 rtrim0 trim0_source trim0 1k
-xcore vdd vss in sum inn out vcm ibias pd trim1 trim0 kenab_core
+rgain2 gain2_source gain2 1k
+xcore vdd vss in sum inn out vcm ibias pd trim1 trim0 gain2 kenab_core
 cload out 0 10p
 .ends kenab_fixture
 
@@ -22,7 +23,8 @@ vin in_source 0 {vdd/2 + (vdd/2 - level)*1.1}
 vpd pd_source 0 0
 vtrim1 trim1_source 0 {trim1_code*vdd}
 vtrim0 trim0_source 0 {trim0_code*vdd}
-xdut vdd ibias_meter vcm_source in_source pd_source trim1_source trim0_source in sum inn out kenab_fixture
+vgain2 gain2_source 0 {gain2_code*vdd}
+xdut vdd ibias_meter vcm_source in_source pd_source trim1_source trim0_source gain2_source in sum inn out kenab_fixture
 .ends loop_copy
 
 * tian double injection at the sum-inn cut, one copy a run, so that a mismatch sample is one die

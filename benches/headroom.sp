@@ -3,6 +3,7 @@ kenab headroom: saturation margin of every device in the signal path
 .include fixture.spice
 .param vdd=3.3
 .param trim1_code=0 trim0_code=1
+.param gain2_code=0
 .param sink=1m
 .param pd_hold=0
 .options method=gear reltol=1e-4
@@ -18,7 +19,8 @@ vin in_source 0 {vdd/2 + (vdd/2 - level)*1.1}
 vpd pd_source 0 {pd_hold*vdd}
 vtrim1 trim1_source 0 {trim1_code*vdd}
 vtrim0 trim0_source 0 {trim0_code*vdd}
-xdut vdd ibias_meter vcm_source in_source pd_source trim1_source trim0_source in sum sum out kenab_fixture
+vgain2 gain2_source 0 {gain2_code*vdd}
+xdut vdd ibias_meter vcm_source in_source pd_source trim1_source trim0_source gain2_source in sum sum out kenab_fixture
 iload 0 out {load}
 .ends headroom_fixture
 

@@ -2,6 +2,7 @@ kenab idle: supply current at rest, at each trim code and in power-down
 
 .include fixture.spice
 .param vdd=3.3
+.param gain2_code=0
 .param pd_hold=0
 .param away=0.5
 .options method=gear reltol=1e-4
@@ -15,10 +16,11 @@ vin in_source 0 pwl(0 {vdd/2} 30u {vdd/2} 30.01u {vdd/2 - away*1.1})
 * code 01 to 10 us, then 00, 10, 11, then power-down from 25 us to 30 us
 * the static pins move in 200 ns, because a 10 ns trim edge stops some mismatch samples with a time step too small
 vtrim0 trim0_source 0 pwl(0 {vdd} 10u {vdd} 10.2u 0 15u 0 15.2u 0 20u 0 20.2u {vdd})
+vgain2 gain2_source 0 {gain2_code*vdd}
 vtrim1 trim1_source 0 pwl(0 0 15u 0 15.2u {vdd})
 vpd pd_source 0 pwl(0 {pd_hold*vdd} 25u {pd_hold*vdd} 25.2u {vdd} 30u {vdd} 30.2u {pd_hold*vdd})
 
-xdut vdd ibias_meter vcm_source in_source pd_source trim1_source trim0_source in sum sum out kenab_fixture
+xdut vdd ibias_meter vcm_source in_source pd_source trim1_source trim0_source gain2_source in sum sum out kenab_fixture
 
 .control
 set num_threads=1

@@ -3,6 +3,7 @@ kenab loop gain, phase margin, unity-gain frequency and noise
 .include fixture.spice
 .param vdd=3.3
 .param trim1_code=0 trim0_code=1
+.param gain2_code=0
 .options method=gear reltol=1e-4
 
 vdd vdd 0 {vdd}

@@ -3,6 +3,7 @@ kenab model: loop gain at mid-supply for the model's open-loop response
 .include fixture.spice
 .param vdd=3.3
 .param trim1_code=0 trim0_code=1
+.param gain2_code=0
 .options method=gear reltol=1e-4
 
 vdd vdd 0 {vdd}

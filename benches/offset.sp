@@ -2,6 +2,7 @@ kenab offset: input offset of one mismatch sample, untrimmed
 
 .include fixture.spice
 .param vdd=3.3
+.param gain2_code=0
 .param pd_hold=0
 .param away=0.5
 .options method=gear reltol=1e-4
@@ -14,8 +15,9 @@ vin in_source 0 pwl(0 {vdd/2} 5u {vdd/2} 5.01u {vdd/2 - away*1.1})
 vpd pd_source 0 {pd_hold*vdd}
 vtrim1 trim1_source 0 0
 vtrim0 trim0_source 0 {vdd}
+vgain2 gain2_source 0 {gain2_code*vdd}
 
-xdut vdd ibias_meter vcm_source in_source pd_source trim1_source trim0_source in sum sum out kenab_fixture
+xdut vdd ibias_meter vcm_source in_source pd_source trim1_source trim0_source gain2_source in sum sum out kenab_fixture
 
 .control
 set num_threads=1

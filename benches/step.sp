@@ -3,6 +3,7 @@ kenab step: 1 V output step from 1.15 V to 2.15 V and back
 .include fixture.spice
 .param vdd=3.3
 .param trim1_code=0 trim0_code=1
+.param gain2_code=0
 .param low_out=1.15 high_out=2.15
 .param low_in={vdd/2 + (vdd/2 - low_out)*1.1} high_in={vdd/2 + (vdd/2 - high_out)*1.1}
 .options method=gear reltol=1e-4
@@ -14,7 +15,8 @@ vin in_source 0 pwl(0 {low_in} 2u {low_in} 2.001u {high_in} 4u {high_in} 4.001u 
 vpd pd_source 0 0
 vtrim1 trim1_source 0 {trim1_code*vdd}
 vtrim0 trim0_source 0 {trim0_code*vdd}
-xdut vdd ibias_meter vcm_source in_source pd_source trim1_source trim0_source in sum sum out kenab_fixture
+vgain2 gain2_source 0 {gain2_code*vdd}
+xdut vdd ibias_meter vcm_source in_source pd_source trim1_source trim0_source gain2_source in sum sum out kenab_fixture
 
 .control
 set num_threads=1

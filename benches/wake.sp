@@ -2,6 +2,7 @@ kenab wake: start-up from a supply ramp, then a power-down pulse
 
 .include fixture.spice
 .param vdd=3.3
+.param gain2_code=0
 .param pd_hold=0
 .param away=0.5
 .options method=gear reltol=1e-4
@@ -13,10 +14,11 @@ vcm vcm_source 0 pwl(0 0 1u {vdd/2})
 vin in_source 0 pwl(0 0 1u {vdd/2 - away*1.1})
 vtrim1 trim1_source 0 0
 vtrim0 trim0_source 0 pwl(0 0 1u {vdd})
+vgain2 gain2_source 0 {gain2_code*vdd}
 * pd pulse from 22 us to 27 us; pd_hold=1 keeps the driver powered down throughout
 vpd pd_source 0 pwl(0 {pd_hold*vdd} 22u {pd_hold*vdd} 22.01u {vdd} 27u {vdd} 27.01u {pd_hold*vdd})
 
-xdut vdd ibias_meter vcm_source in_source pd_source trim1_source trim0_source in sum sum out kenab_fixture
+xdut vdd ibias_meter vcm_source in_source pd_source trim1_source trim0_source gain2_source in sum sum out kenab_fixture
 
 .control
 set num_threads=1

@@ -4,128 +4,143 @@ K {}
 V {}
 S {}
 E {}
-T {rin and rf are the same 2 kohm unit, so the gain tracks over corners} 60 -140 0 0 0.25 0.25 {}
-C {sg13g2_pr/rppd.sym} 100 0 0 0 {name=Rin1
+T {typed out by cells/kenab_fb_sch.py} 60 -220 0 0 0.3 0.3 {}
+T {one chain of equal units, so both gains are ratios of unit counts (6/6 and 8/4) and track over corners} 60 -160 0 0 0.25 0.25 {}
+C {sg13g2_pr/rppd.sym} 100 0 0 0 {name=R1
 w=2u
-l=15.205u
+l=12.625u
 model=rppd
 body=vss
 spiceprefix=X
 b=0
 m=1
 }
-T {2 kohm unit, l set for 10.00 kohm in five} 230 -10 0 0 0.2 0.2 {}
-N 100 30 100 50 {lab=rin1}
-C {lab_pin.sym} 100 30 0 1 {name=p11 sig_type=std_logic lab=rin1}
-C {sg13g2_pr/rppd.sym} 100 80 0 0 {name=Rin2
+C {lab_pin.sym} 100 -30 0 1 {name=l1 sig_type=std_logic lab=in}
+C {lab_pin.sym} 100 30 0 1 {name=l2 sig_type=std_logic lab=n1}
+T {1.667 kohm unit, l set for 20 kohm in twelve} 160 -10 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 100 80 0 0 {name=R2
 w=2u
-l=15.205u
+l=12.625u
 model=rppd
 body=vss
 spiceprefix=X
 b=0
 m=1
 }
-T {2 kohm unit, l set for 10.00 kohm in five} 230 70 0 0 0.2 0.2 {}
-N 100 110 100 130 {lab=rin2}
-C {lab_pin.sym} 100 110 0 1 {name=p12 sig_type=std_logic lab=rin2}
-C {sg13g2_pr/rppd.sym} 100 160 0 0 {name=Rin3
+C {lab_pin.sym} 100 50 0 1 {name=l3 sig_type=std_logic lab=n1}
+C {lab_pin.sym} 100 110 0 1 {name=l4 sig_type=std_logic lab=n2}
+C {sg13g2_pr/rppd.sym} 100 160 0 0 {name=R3
 w=2u
-l=15.205u
+l=12.625u
 model=rppd
 body=vss
 spiceprefix=X
 b=0
 m=1
 }
-T {2 kohm unit, l set for 10.00 kohm in five} 230 150 0 0 0.2 0.2 {}
-N 100 190 100 210 {lab=rin3}
-C {lab_pin.sym} 100 190 0 1 {name=p13 sig_type=std_logic lab=rin3}
-C {sg13g2_pr/rppd.sym} 100 240 0 0 {name=Rin4
+C {lab_pin.sym} 100 130 0 1 {name=l5 sig_type=std_logic lab=n2}
+C {lab_pin.sym} 100 190 0 1 {name=l6 sig_type=std_logic lab=n3}
+C {sg13g2_pr/rppd.sym} 100 240 0 0 {name=R4
 w=2u
-l=15.205u
+l=12.625u
 model=rppd
 body=vss
 spiceprefix=X
 b=0
 m=1
 }
-T {2 kohm unit, l set for 10.00 kohm in five} 230 230 0 0 0.2 0.2 {}
-N 100 270 100 290 {lab=rin4}
-C {lab_pin.sym} 100 270 0 1 {name=p14 sig_type=std_logic lab=rin4}
-C {sg13g2_pr/rppd.sym} 100 320 0 0 {name=Rin5
+C {lab_pin.sym} 100 210 0 1 {name=l7 sig_type=std_logic lab=n3}
+C {lab_pin.sym} 100 270 0 1 {name=l8 sig_type=std_logic lab=tap_b}
+C {sg13g2_pr/rppd.sym} 100 320 0 0 {name=R5
 w=2u
-l=15.205u
+l=12.625u
 model=rppd
 body=vss
 spiceprefix=X
 b=0
 m=1
 }
-T {2 kohm unit, l set for 10.00 kohm in five} 230 310 0 0 0.2 0.2 {}
-C {lab_pin.sym} 100 -30 0 0 {name=p1 sig_type=std_logic lab=in}
-C {lab_pin.sym} 100 350 0 0 {name=p2 sig_type=std_logic lab=sum}
-C {sg13g2_pr/rppd.sym} 600 0 0 0 {name=Rf1
+C {lab_pin.sym} 100 290 0 1 {name=l9 sig_type=std_logic lab=tap_b}
+C {lab_pin.sym} 100 350 0 1 {name=l10 sig_type=std_logic lab=n5}
+C {sg13g2_pr/rppd.sym} 100 400 0 0 {name=R6
 w=2u
-l=15.205u
+l=12.625u
 model=rppd
 body=vss
 spiceprefix=X
 b=0
 m=1
 }
-T {2 kohm unit, l set for 10.00 kohm in five} 730 -10 0 0 0.2 0.2 {}
-N 600 30 600 50 {lab=rf1}
-C {lab_pin.sym} 600 30 0 1 {name=p15 sig_type=std_logic lab=rf1}
-C {sg13g2_pr/rppd.sym} 600 80 0 0 {name=Rf2
+C {lab_pin.sym} 100 370 0 1 {name=l11 sig_type=std_logic lab=n5}
+C {lab_pin.sym} 100 430 0 1 {name=l12 sig_type=std_logic lab=tap_a}
+C {sg13g2_pr/rppd.sym} 400 0 0 0 {name=R7
 w=2u
-l=15.205u
+l=12.625u
 model=rppd
 body=vss
 spiceprefix=X
 b=0
 m=1
 }
-T {2 kohm unit, l set for 10.00 kohm in five} 730 70 0 0 0.2 0.2 {}
-N 600 110 600 130 {lab=rf2}
-C {lab_pin.sym} 600 110 0 1 {name=p16 sig_type=std_logic lab=rf2}
-C {sg13g2_pr/rppd.sym} 600 160 0 0 {name=Rf3
+C {lab_pin.sym} 400 -30 0 1 {name=l13 sig_type=std_logic lab=tap_a}
+C {lab_pin.sym} 400 30 0 1 {name=l14 sig_type=std_logic lab=n7}
+C {sg13g2_pr/rppd.sym} 400 80 0 0 {name=R8
 w=2u
-l=15.205u
+l=12.625u
 model=rppd
 body=vss
 spiceprefix=X
 b=0
 m=1
 }
-T {2 kohm unit, l set for 10.00 kohm in five} 730 150 0 0 0.2 0.2 {}
-N 600 190 600 210 {lab=rf3}
-C {lab_pin.sym} 600 190 0 1 {name=p17 sig_type=std_logic lab=rf3}
-C {sg13g2_pr/rppd.sym} 600 240 0 0 {name=Rf4
+C {lab_pin.sym} 400 50 0 1 {name=l15 sig_type=std_logic lab=n7}
+C {lab_pin.sym} 400 110 0 1 {name=l16 sig_type=std_logic lab=n8}
+C {sg13g2_pr/rppd.sym} 400 160 0 0 {name=R9
 w=2u
-l=15.205u
+l=12.625u
 model=rppd
 body=vss
 spiceprefix=X
 b=0
 m=1
 }
-T {2 kohm unit, l set for 10.00 kohm in five} 730 230 0 0 0.2 0.2 {}
-N 600 270 600 290 {lab=rf4}
-C {lab_pin.sym} 600 270 0 1 {name=p18 sig_type=std_logic lab=rf4}
-C {sg13g2_pr/rppd.sym} 600 320 0 0 {name=Rf5
+C {lab_pin.sym} 400 130 0 1 {name=l17 sig_type=std_logic lab=n8}
+C {lab_pin.sym} 400 190 0 1 {name=l18 sig_type=std_logic lab=n9}
+C {sg13g2_pr/rppd.sym} 400 240 0 0 {name=R10
 w=2u
-l=15.205u
+l=12.625u
 model=rppd
 body=vss
 spiceprefix=X
 b=0
 m=1
 }
-T {2 kohm unit, l set for 10.00 kohm in five} 730 310 0 0 0.2 0.2 {}
-C {lab_pin.sym} 600 -30 0 0 {name=p3 sig_type=std_logic lab=sum}
-C {lab_pin.sym} 600 350 0 0 {name=p4 sig_type=std_logic lab=out}
-C {iopin.sym} 1400 -40 0 0 {name=p7 lab=in}
-C {iopin.sym} 1400 0 0 0 {name=p8 lab=sum}
-C {iopin.sym} 1400 40 0 0 {name=p9 lab=out}
-C {iopin.sym} 1400 80 0 0 {name=p10 lab=vss}
+C {lab_pin.sym} 400 210 0 1 {name=l19 sig_type=std_logic lab=n9}
+C {lab_pin.sym} 400 270 0 1 {name=l20 sig_type=std_logic lab=n10}
+C {sg13g2_pr/rppd.sym} 400 320 0 0 {name=R11
+w=2u
+l=12.625u
+model=rppd
+body=vss
+spiceprefix=X
+b=0
+m=1
+}
+C {lab_pin.sym} 400 290 0 1 {name=l21 sig_type=std_logic lab=n10}
+C {lab_pin.sym} 400 350 0 1 {name=l22 sig_type=std_logic lab=n11}
+C {sg13g2_pr/rppd.sym} 400 400 0 0 {name=R12
+w=2u
+l=12.625u
+model=rppd
+body=vss
+spiceprefix=X
+b=0
+m=1
+}
+C {lab_pin.sym} 400 370 0 1 {name=l23 sig_type=std_logic lab=n11}
+C {lab_pin.sym} 400 430 0 1 {name=l24 sig_type=std_logic lab=out}
+C {iopin.sym} 900 -40 0 0 {name=p1 lab=in}
+C {iopin.sym} 900 0 0 0 {name=p2 lab=tap_a}
+C {iopin.sym} 900 40 0 0 {name=p3 lab=tap_b}
+C {iopin.sym} 900 80 0 0 {name=p4 lab=out}
+C {iopin.sym} 900 120 0 0 {name=p5 lab=vss}

@@ -14,9 +14,12 @@ L 4 60 -50 60 50 {}
 L 4 -80 0 -60 0 {}
 B 5 -82.5 -2.5 -77.5 2.5 {name=in dir=inout}
 T {in} -55 -6 0 0 0.15 0.15 {}
-L 4 0 -70 0 -50 {}
-B 5 -2.5 -72.5 2.5 -67.5 {name=sum dir=inout}
-T {sum} -10 -45 0 0 0.15 0.15 {}
+L 4 -20 -70 -20 -50 {}
+B 5 -22.5 -72.5 -17.5 -67.5 {name=tap_a dir=inout}
+T {tap_a} -35 -45 0 0 0.15 0.15 {}
+L 4 20 -70 20 -50 {}
+B 5 17.5 -72.5 22.5 -67.5 {name=tap_b dir=inout}
+T {tap_b} 5 -45 0 0 0.15 0.15 {}
 L 4 60 0 80 0 {}
 B 5 77.5 -2.5 82.5 2.5 {name=out dir=inout}
 T {out} 55 -6 0 1 0.15 0.15 {}

@@ -1,4 +1,4 @@
-* the five leaves for the block testbenches
+* the six leaves for the block testbenches
 * the netlister leaves .subckt and .ends commented out in the top cell, so both are stated here
 
 .subckt kenab_bias vdd vss ibias pd trim1 trim0 vbn vbnc vbp vbpc pdb
@@ -17,6 +17,10 @@
 .include ../../build/netlist/kenab_comp.spice
 .ends kenab_comp
 
-.subckt kenab_fb in sum out vss
+.subckt kenab_fb in tap_a tap_b out vss
 .include ../../build/netlist/kenab_fb.spice
 .ends kenab_fb
+
+.subckt kenab_gain tap_a tap_b sum gain2 vdd vss
+.include ../../build/netlist/kenab_gain.spice
+.ends kenab_gain

@@ -17,7 +17,8 @@ vin in_source 0 1.65
 vpd pd_source 0 {pd_hold*3.3}
 vtrim1 trim1_source 0 0
 vtrim0 trim0_source 0 3.3
-xdut vdd ibias_meter vcm_source in_source pd_source trim1_source trim0_source in sum sum out kenab_fixture
+vgain2 gain2_source 0 0
+xdut vdd ibias_meter vcm_source in_source pd_source trim1_source trim0_source gain2_source in sum sum out kenab_fixture
 
 .control
 set num_threads=1
