@@ -20,9 +20,10 @@ build/netlist/%.spice: cells/%.sch cells/%.sym
 	xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set undo_type memory' -o $(@D) -N $(@F) $<
 	@grep -q '^\*\*\.subckt $*\b' $@ || { echo "$@: no subcircuit $* in the netlist" >&2; rm -f $@; exit 1; }
 
-# kenab_bias.sch, kenab_fold.sch and kenab_fold.sym are typed out by scripts, and committed
+# kenab_bias.sch, kenab_fold.sch, kenab_fold.sym and kenab_fb.sch are typed out by scripts, and committed
 schematics:
 	python3 cells/kenab_bias_sch.py > cells/kenab_bias.sch
+	python3 cells/kenab_fb_sch.py > cells/kenab_fb.sch
 	python3 cells/kenab_fold_sch.py > cells/kenab_fold.sch
 	python3 cells/kenab_fold_sym.py > cells/kenab_fold.sym
 
