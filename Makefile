@@ -12,7 +12,7 @@ comma := ,
 
 all: typical
 
-netlists: $(NETLISTS) build/netlist/kenab_core.spice
+netlists: $(NETLISTS) build/netlist/kenab_core.spice build/netlist/kenab.spice
 
 # xschem exits 1 without a netlist where HOME has no .xschem folder
 build/netlist/%.spice: cells/%.sch cells/%.sym
@@ -85,8 +85,9 @@ test: tcltest rules signoff
 	@echo "open items (signoff/pending):"
 	@cat signoff/pending
 
-# schematic of the drawn core for LVS: the leaves with their subcircuit lines restored, then kenab_core
-core-netlist: build/netlist/kenab_core.spice
+# schematics of the drawn core and of kenab for LVS: the leaves with their subcircuit lines restored, then
+# kenab_core, and for kenab.spice kenab itself
+core-netlist: build/netlist/kenab_core.spice build/netlist/kenab.spice
 
 build/netlist/kenab_core.spice: $(NETLISTS) cells/kenab_core.spice
 	sed -e 's/^\*\*\.subckt /.subckt /' -e 's/^\*\*\.ends$$/.ends/' -e '/^\.end$$/d' $(NETLISTS) > $@.tmp
@@ -94,15 +95,24 @@ build/netlist/kenab_core.spice: $(NETLISTS) cells/kenab_core.spice
 	@test $$(grep -c '^\.subckt ' $@.tmp) -eq 7 || { echo "$@: expected seven subcircuits" >&2; rm -f $@.tmp; exit 1; }
 	mv $@.tmp $@
 
-# the drawn core; device sizes are read from the leaf netlists when the script runs
+build/netlist/kenab.spice: build/netlist/kenab_core.spice cells/kenab.spice
+	sed -e '/^\.include /d' build/netlist/kenab_core.spice cells/kenab.spice > $@.tmp
+	@test $$(grep -c '^\.subckt ' $@.tmp) -eq 8 || { echo "$@: expected eight subcircuits" >&2; rm -f $@.tmp; exit 1; }
+	mv $@.tmp $@
+
+# kenab_core, and kenab around it, from one script; device sizes are read from the leaf netlists when it runs
 MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 
-layout: build/layout/kenab_core.gds
+layout: build/layout/kenab_core.gds build/layout/kenab.gds
 
 build/layout/kenab_core.gds: layout/kenab_core.tcl $(NETLISTS) cells/kenab_core.spice
 	@mkdir -p $(@D)
-	rm -f $@
+	rm -f $@ build/layout/kenab.gds
 	magic -dnull -noconsole -rcfile $(MAGICRC) layout/kenab_core.tcl < /dev/null > build/layout/magic.log 2>&1 || { tail -20 build/layout/magic.log >&2; exit 1; }
+	@test -s $@ || { echo "$@: magic wrote no GDS, see build/layout/magic.log" >&2; tail -20 build/layout/magic.log >&2; exit 1; }
+	@grep '^kenab_core: ' build/layout/magic.log
+
+build/layout/kenab.gds: build/layout/kenab_core.gds
 	@test -s $@ || { echo "$@: magic wrote no GDS, see build/layout/magic.log" >&2; tail -20 build/layout/magic.log >&2; exit 1; }
 
 # the datasheet's table from a sign-off run of signoff/kenab.toml, with the idle testbench at every
