@@ -9,37 +9,22 @@ proc read_spice {path} {
     set handle [open $path]
     set text [read $handle]
     close $handle
-    regsub -all {\n\+} $text { } text
-    return [split $text \n]
-}
-
-set instances [dict create]
-foreach line [read_spice cells/kenab_core.spice] {
-    if {[regexp {^x\S+\s+(.*\S)\s+(kenab_\S+)\s*$} $line -> nets cell]} {
-        dict set instances $cell $nets
-    }
+    return [split [regsub -all {\n\+} $text { }] \n]
 }
 
 set devices [dict create]
-dict for {cell top_nets} $instances {
+foreach line [read_spice cells/kenab_core.spice] {
+    if {![regexp {^x\S+\s+(.*\S)\s+(kenab_\S+)\s*$} $line -> top_nets cell]} continue
     set leaf [string range $cell 6 end]
     set port_map [dict create]
     foreach line [read_spice build/netlist/$cell.spice] {
         if {[regexp {^\*\*\.subckt\s+\S+\s+(.*\S)} $line -> ports]} {
             foreach port $ports net $top_nets {dict set port_map $port $net}
         } elseif {[regexp {^X(\S+)\s+(.*)$} $line -> name rest]} {
-            set nets {}
+            set nets [lsearch -all -inline -not $rest *=*]
             set params [dict create ng 1]
-            foreach word $rest {
-                if {[regexp {^(\w+)=(.*)$} $word -> key value]} {
-                    dict set params [string tolower $key] [string trimright $value u]
-                } else {
-                    lappend nets $word
-                }
-            }
-            set mapped [lmap net [lrange $nets 0 end-1] {
-                expr {[dict exists $port_map $net] ? [dict get $port_map $net] : $net}
-            }]
+            foreach {- key value} [regexp -all -inline {(\w+)=(\S+?)u?(?:\s|$)} $rest] {dict set params [string tolower $key] $value}
+            set mapped [lmap net [lrange $nets 0 end-1] {expr {[dict exists $port_map $net] ? [dict get $port_map $net] : $net}}]
             dict set devices $leaf.$name [dict merge $params [dict create model [lindex $nets end] nets $mapped]]
         }
     }
@@ -48,39 +33,37 @@ dict for {cell top_nets} $instances {
 # terminals a net has over all devices, resistor bodies left out
 set net_uses [dict create]
 dict for {key item} $devices {
-    set nets [dict get $item nets]
-    if {[dict get $item model] eq "rppd"} {set nets [lrange $nets 0 1]}
-    foreach net $nets {dict incr net_uses $net}
+    foreach net [lrange [dict get $item nets] 0 [expr {[dict get $item model] eq "rppd" ? 1 : 3}]] {dict incr net_uses $net}
 }
 
 # drawing
 
-proc snap {value} {
-    return [format %.3f [expr {round($value * 200.0) / 200.0}]]
-}
+proc snap {value} {return [format %.3f [expr {round($value * 200.0) / 200.0}]]}
 
-proc paint_rect {layer x1 y1 x2 y2} {
-    box [snap $x1]um [snap $y1]um [snap $x2]um [snap $y2]um
+proc set_box {x1 y1 x2 y2} {box [snap $x1]um [snap $y1]um [snap $x2]um [snap $y2]um}
+
+proc paint_rect {layer args} {
+    set_box {*}$args
     paint $layer
 }
 
 # the kit's via procedures read the box in internal units
-proc via_at {level x1 y1 x2 y2} {
-    box [snap $x1]um [snap $y1]um [snap $x2]um [snap $y2]um
+proc via_at {level args} {
+    set_box {*}$args
     units internal
     if {$level == 1} {sg13g2::via1_draw horz} else {sg13g2::via${level}_draw}
     units microns
 }
 
-proc via1_at {x y} {
-    via_at 1 [expr {$x - 0.1}] [expr {$y - 0.1}] [expr {$x + 0.1}] [expr {$y + 0.1}]
+proc around {x y half} {
+    return [list [expr {$x - $half}] [expr {$y - $half}] [expr {$x + $half}] [expr {$y + $half}]]
 }
+
+proc via1_at {x y} {via_at 1 {*}[around $x $y 0.1]}
 
 # every terminal that rises on metal2 to a track: row, net, x, y, drop width
 set pins {}
-proc pin {row net x y {width 0.2}} {
-    lappend ::pins [list $row $net [snap $x] [snap $y] $width]
-}
+proc pin {row net x y {width 0.2}} {lappend ::pins [list $row $net [snap $x] [snap $y] $width]}
 
 # device generation
 #
@@ -107,7 +90,7 @@ proc generate {generator key params} {
 proc place {name cx cy width height} {
     select cell $name
     move to [snap [expr {$cx - $width / 2.0}]]um [snap [expr {$cy - $height / 2.0}]]um
-    select clear
+    return [list [expr {$cx - $width / 2.0}] [expr {$cy - $height / 2.0}] [expr {$cx + $width / 2.0}] [expr {$cy + $height / 2.0}]]
 }
 
 proc tie_strip {kind x1 y1 x2 y2} {
@@ -121,13 +104,9 @@ proc tie_strip {kind x1 y1 x2 y2} {
     }
 }
 
-# MOS group
-#
-# Units stand left to right from x = left, diffusion from y = base upwards, each unit
-# {KEY FINGERS} or {dummy KEY FINGERS}, where FINGERS is a count, all or half. One tie strip
-# runs under the group, or a ring of four strips named NAME around it. Runs of units on one
-# gate net and finger width share a metal1 gate bar. Dummies sit on vss or vdd, their
-# columns strapped on metal1 down to the tie strip.
+# MOS group: units {KEY FINGERS} or {dummy KEY FINGERS} left to right from x = left, diffusion
+# from y = base up, over one tie strip or inside a ring of four. Dummies are strapped on
+# metal1 down to the tie strip, their gates to the source beside them.
 
 set rings [dict create]
 
@@ -135,13 +114,9 @@ proc mos_group {row left base units {ring ""}} {
     global devices rings
     set first [lindex $units 0]
     set x [expr {$left + ($ring ne "" ? 2.4 : 0.0)}]
-    if {[lindex $first 0] ne "dummy" && [dict get $devices [lindex $first 0] l] < 0.5} {
-        set x [expr {$x + 0.95}]
-    }
+    if {[lindex $first 0] ne "dummy" && [dict get $devices [lindex $first 0] l] < 0.5} {set x [expr {$x + 0.95}]}
     set diffusion_left $x
-    set top $base
-    set previous none
-    set bars {}
+    lassign [list $base none {}] top previous bars
     foreach unit $units {
         set dummy [expr {[lindex $unit 0] eq "dummy"}]
         lassign [lrange $unit $dummy end] key count
@@ -153,14 +128,10 @@ proc mos_group {row left base units {ring ""}} {
         set model [dict get $item model]
         set pitch [expr {$l + 0.38}]
         set gate_key [expr {$dummy ? "" : [list [lindex [dict get $item nets] 1] $w]}]
-        if {$previous ne "none"} {
-            set gap [expr {$gate_key ne "" && $gate_key ne $previous && $l < 0.5 ? 1.3 : 0.3}]
-            set x [expr {$x + $gap}]
-        }
+        if {$previous ne "none"} {set x [expr {$x + ($gate_key ne "" && $gate_key ne $previous && $l < 0.5 ? 1.3 : 0.3)}]}
         set width [expr {$nf * $pitch + 0.3}]
         lassign [generate $model $key [list w $w l $l nf $nf conn_gates 1 viagate 0 guard 0 doports 0]] name size_x size_y
-        set cx [expr {$x + $width / 2.0}]
-        set cy [expr {$base + $w / 2.0}]
+        lassign [list [expr {$x + $width / 2.0}] [expr {$base + $w / 2.0}]] cx cy
         place $name $cx $cy $size_x $size_y
         set first_contact [expr {$cx - $nf / 2.0 * $pitch}]
         set gate_y [expr {$cy + $w / 2.0 + 0.22}]
@@ -179,11 +150,7 @@ proc mos_group {row left base units {ring ""}} {
                 pin $row $net [expr {$first_contact + $column * $pitch}] $cy $drop
             }
             set last_gate [expr {$cx + $nf / 2.0 * $pitch - $pitch / 2.0}]
-            if {$gate_key eq $previous} {
-                lset bars end 2 $last_gate
-            } else {
-                lappend bars [list $gate $first_contact $last_gate $gate_y $l]
-            }
+            if {$gate_key eq $previous} {lset bars end 2 $last_gate} else {lappend bars [list $gate $first_contact $last_gate $gate_y $l]}
         }
         set previous $gate_key
         set x [expr {$x + $width}]
@@ -193,13 +160,8 @@ proc mos_group {row left base units {ring ""}} {
     # gate bars; short gates leave no room for a via between the contacts
     foreach bar $bars {
         lassign $bar gate first_contact last_gate gate_y l
-        if {$l < 0.5} {
-            set via_x [expr {$first_contact - 0.6}]
-            set bar_left [expr {$via_x - 0.15}]
-        } else {
-            set via_x [expr {$first_contact + ($l + 0.38) / 2.0}]
-            set bar_left [expr {$via_x - $l / 2.0}]
-        }
+        set via_x [expr {$l < 0.5 ? $first_contact - 0.6 : $first_contact + ($l + 0.38) / 2.0}]
+        set bar_left [expr {$l < 0.5 ? $via_x - 0.15 : $via_x - $l / 2.0}]
         paint_rect metal1 $bar_left [expr {$gate_y - 0.08}] [expr {$last_gate + $l / 2.0}] [expr {$gate_y + 0.08}]
         via1_at $via_x $gate_y
         pin $row $gate $via_x $gate_y
@@ -207,13 +169,7 @@ proc mos_group {row left base units {ring ""}} {
 
     # ties, and the well of a PMOS group on the bulk of its first device
     set pmos [expr {[dict get $devices [lindex $first end-1] model] eq "sg13_hv_pmos"}]
-    set tie_net vss
-    if {$pmos} {
-        set tie_net vdd
-        foreach unit $units {
-            if {[lindex $unit 0] ne "dummy"} {set tie_net [lindex [dict get $devices [lindex $unit 0] nets] 3]; break}
-        }
-    }
+    set tie_net [expr {$pmos ? [lindex [dict get $devices [lindex [lsearch -inline -not -index 0 $units dummy] 0] nets] 3] : "vss"}]
     if {$ring ne ""} {
         set box [list [expr {$diffusion_left - 2.5}] [expr {$x + 0.95}] [expr {$base - 1.4}] [expr {$top + 1.4}]]
         dict set rings $ring $box
@@ -232,9 +188,7 @@ proc mos_group {row left base units {ring ""}} {
         lassign $well well_left well_right well_top
         paint_rect nwell $well_left [expr {$base - 2.02}] $well_right $well_top
     }
-    set top [expr {$top + ($pmos ? 0.99 : 0.37)}]
-    puts [format "row %d: %-14s x %.2f to %.2f, top %.2f" $row [lindex $first end-1] $left $right $top]
-    return [list $left [expr {$base - 2.02}] $right $top]
+    return [list $left [expr {$base - 2.02}] $right [expr {$top + ($pmos ? 0.99 : 0.37)}]]
 }
 
 # one side of a ring around a group
@@ -258,22 +212,17 @@ proc resistor_group {row name left bottom units} {
     global devices resistor_blocks
     set ends {}
     foreach unit $units {
-        if {$unit eq "dummy"} {
-            lappend ends {vss vss}
-        } else {
-            lassign $unit key order
-            set item [dict get $devices $key]
-            set pair [lrange [dict get $item nets] 0 1]
-            lappend ends [expr {$order eq "reversed" ? [lreverse $pair] : $pair}]
-            set w [dict get $item w]
-            set l [dict get $item l]
-        }
+        lassign $unit key order
+        if {$key eq "dummy"} {lappend ends {vss vss}; continue}
+        set pair [lrange [dict get $devices $key nets] 0 1]
+        lappend ends [expr {$order eq "reversed" ? [lreverse $pair] : $pair}]
+        lassign [list [dict get $devices $key w] [dict get $devices $key l]] w l
     }
     set count [llength $units]
     lassign [generate rppd $name [list w $w l $l nx $count bar 0 guard 1 vias 0 doports 0]] name width height
     set cx [expr {$left + $width / 2.0}]
     set cy [expr {$bottom + 0.3 + $height / 2.0}]
-    place $name $cx $cy $width $height
+    set bounds [place $name $cx $cy $width $height]
     set contact_y [expr {$l / 2.0 + 0.28}]
     foreach side {0 1} sign {1 -1} offset [list [expr {-$w / 4.0}] [expr {$w / 4.0}]] {
         set y [expr {$cy + $sign * $contact_y}]
@@ -281,9 +230,7 @@ proc resistor_group {row name left bottom units} {
             set net [lindex $ends $index $side]
             set x [expr {$cx + ($index - ($count - 1) / 2.0) * ($w + 0.48)}]
             set joined [expr {$index + 1 < $count && [lindex $ends [expr {$index + 1}] $side] eq $net && $net ne "vss"}]
-            if {$joined} {
-                paint_rect metal1 [expr {$x - $w / 2.0 + 0.02}] [expr {$y - 0.08}] [expr {$x + $w * 1.5 + 0.46}] [expr {$y + 0.08}]
-            }
+            if {$joined} {paint_rect metal1 [expr {$x - $w / 2.0 + 0.02}] [expr {$y - 0.08}] [expr {$x + $w * 1.5 + 0.46}] [expr {$y + 0.08}]}
             if {$index > 0 && [lindex $ends [expr {$index - 1}] $side] eq $net && $net ne "vss"} continue
             if {$joined && [dict get $::net_uses $net] == 2} continue
             via1_at [expr {$x + $offset}] $y
@@ -293,10 +240,10 @@ proc resistor_group {row name left bottom units} {
     set body_x [expr {($count - 1) / 2.0 * ($w + 0.48) + $w / 2.0 + 0.2}]
     set body_y [expr {$l / 2.0 + 0.65}]
     lappend resistor_blocks [list [expr {$cx - $body_x}] [expr {$cy - $body_y}] [expr {$cx + $body_x}] [expr {$cy + $body_y}]]
-    via1_at [expr {$cx - $width / 2.0 + 0.46}] [expr {$cy + $height / 2.0 - 0.46}]
-    pin $row vss [expr {$cx - $width / 2.0 + 0.46}] [expr {$cy + $height / 2.0 - 0.46}]
-    puts [format "row %d: %-14s x %.2f to %.2f, top %.2f" $row $name $left [expr {$left + $width}] [expr {$cy + $height / 2.0}]]
-    return [list [expr {$cx - $width / 2.0}] [expr {$cy - $height / 2.0}] [expr {$cx + $width / 2.0}] [expr {$cy + $height / 2.0}]]
+    lassign $bounds x1 - - y2
+    via1_at [expr {$x1 + 0.46}] [expr {$y2 - 0.46}]
+    pin $row vss [expr {$x1 + 0.46}] [expr {$y2 - 0.46}]
+    return $bounds
 }
 
 # a Miller capacitor, its top plate led out on TopMetal1 on the side given (-1 left, 1 right)
@@ -305,7 +252,7 @@ proc capacitor {row left bottom key side} {
     lassign [generate cap_cmim $key [list w [dict get $item w] l [dict get $item l]]] name width height
     set cx [expr {$left + $width / 2.0}]
     set cy [expr {$bottom + 0.3 + $height / 2.0}]
-    place $name $cx $cy $width $height
+    set bounds [place $name $cx $cy $width $height]
     lassign [dict get $item nets] plate bottom_plate
     set landing [expr {$cy + $height / 2.0 + 2.4}]
     set plate_x [expr {$cx + $side * 6.0}]
@@ -314,18 +261,15 @@ proc capacitor {row left bottom key side} {
     # the strip starts 3 um inside the plate's top edge, so it lands on a plate of any size
     paint_rect metal6 [expr {$plate_x - 2.0}] [expr {$cy + $height / 2.0 - 3.82}] [expr {$plate_x + 2.0}] [expr {$landing + 1.2}]
     paint_rect metal5 [expr {$plate_x - 1.5}] [expr {$landing - 1.0}] [expr {$plate_x + 1.5}] [expr {$landing + 1.0}]
-    via_at 5 [expr {$plate_x - 0.45}] [expr {$landing - 0.45}] [expr {$plate_x + 0.45}] [expr {$landing + 0.45}]
+    via_at 5 {*}[around $plate_x $landing 0.45]
     paint_rect metal5 [expr {$bottom_x - 1.5}] [expr {$cy + $height / 2.0 - 0.5}] [expr {$bottom_x + 1.5}] [expr {$landing + 1.0}]
     foreach x [list $plate_x $bottom_x] net [list $plate $bottom_plate] {
-        paint_rect metal4 [expr {$x - 0.8}] [expr {$landing - 0.8}] [expr {$x + 0.8}] [expr {$landing + 0.8}]
-        paint_rect metal3 [expr {$x - 0.8}] [expr {$landing - 0.8}] [expr {$x + 0.8}] [expr {$landing + 0.8}]
-        foreach level {4 3 2} {
-            via_at $level [expr {$x - 0.3}] [expr {$landing - 0.3}] [expr {$x + 0.3}] [expr {$landing + 0.3}]
-        }
+        paint_rect metal4 {*}[around $x $landing 0.8]
+        paint_rect metal3 {*}[around $x $landing 0.8]
+        foreach level {4 3 2} {via_at $level {*}[around $x $landing 0.3]}
         pin $row $net $x $landing
     }
-    puts [format "row %d: %-14s x %.2f to %.2f, top %.2f" $row $key $left [expr {$left + $width}] [expr {$landing + 1.2}]]
-    return [list [expr {$cx - $width / 2.0}] [expr {$cy - $height / 2.0}] [expr {$cx + $width / 2.0}] [expr {$cy + $height / 2.0}]]
+    return $bounds
 }
 
 # floorplan, rows from the bottom; every group's left edge and diffusion base are given
@@ -369,18 +313,13 @@ set pair_high [mos_group 6 66.01 161.4 {{dummy fold.inp 2} {fold.inp half} {fold
 
 # bias: PMOS beside the pair, NMOS above, mirror units spread evenly about each array's middle
 proc centred_units {keys} {
-    set left {}
-    set middle {}
-    set right {}
+    lassign {} left middle
     foreach key $keys {
         set count [dict get $::devices $key ng]
-        for {set index 0} {$index < $count / 2} {incr index} {
-            lappend left [list $key 1]
-            set right [linsert $right 0 [list $key 1]]
-        }
+        lappend left {*}[lrepeat [expr {$count / 2}] [list $key 1]]
         if {$count % 2} {lappend middle [list $key 1]}
     }
-    return [concat $left $middle $right]
+    return [concat $left $middle [lreverse $left]]
 }
 mos_group 6 11.77 161.4 [concat {{dummy bias.M11 1}} [centred_units {bias.M11 bias.M12 bias.M14}] {{dummy bias.M11 1}} \
     {{bias.M17 all} {bias.M18 all} {bias.M20 all} {bias.M22 all} {bias.M23 all}}]
@@ -421,8 +360,7 @@ set spines {ibias trim0 trim1 pd pdb vbnc vbn gain2 in inn vcm vbp fold_m tail f
 set spine_at [dict create]
 set x $band_left
 foreach entry $spines {
-    lassign $entry net width
-    if {$width eq ""} {set width 0.3}
+    lassign [concat $entry 0.3] net width
     if {$width >= 1.0} {set x [expr {$x + 0.75}]}
     dict set spine_at $net [list [expr {$x + $width / 2.0}] $width]
     set x [expr {$x + $width + 0.25}]
@@ -431,15 +369,12 @@ foreach entry $spines {
 # tracks, the drops that rise to them, and the vias onto the spines
 set spine_span [dict create]
 set track_box [dict create]
-foreach {row start tracks} $channels {
-    set y $start
+foreach {row y tracks} $channels {
     foreach entry $tracks {
-        lassign $entry net width
-        if {$width eq ""} {set width 0.3}
+        lassign [concat $entry 0.3] net width
         set row_pins [lsearch -all -inline -index 1 [lsearch -all -inline -index 0 $pins $row] $net]
         if {$row_pins eq ""} {error "row $row: no pin on $net"}
-        set left 1e9
-        set right -1e9
+        lassign {1e9 -1e9} left right
         foreach item $row_pins {
             lassign $item - - pin_x pin_y drop
             set left [expr {min($left, $pin_x - $drop / 2.0 - 0.1)}]
@@ -456,7 +391,6 @@ foreach {row start tracks} $channels {
         dict set track_box $row $net [list $left $y $right [expr {$y + $width}]]
         set y [expr {$y + $width + ($width >= 1.0 ? 1.0 : 0.35)}]
     }
-    puts [format "row %d: channel %.2f to %.2f" $row $start [lindex [dict get $track_box $row $net] 3]]
 }
 
 # sum runs on past the inn gate via, where kenab joins the two
@@ -466,125 +400,95 @@ dict for {row boxes} $track_box {
     dict for {net rect} $boxes {paint_rect metal3 {*}$rect}
 }
 
+# a spine met in one channel still needs the metal4 minimum area
 dict for {net span} $spine_span {
     lassign [dict get $spine_at $net] spine_x spine_width
     set bottom [tcl::mathfunc::min {*}$span]
-    set top [tcl::mathfunc::max {*}$span]
-    # a spine met in one channel still needs the metal4 minimum area
-    if {$top - $bottom < 1.0} {
-        set bottom [expr {($top + $bottom) / 2.0 - 0.5}]
-        set top [expr {$bottom + 1.0}]
-    }
+    set top [expr {max([tcl::mathfunc::max {*}$span], $bottom + 1.0)}]
     dict set spine_span $net [list [expr {$spine_x - $spine_width / 2.0}] $bottom [expr {$spine_x + $spine_width / 2.0}] $top]
     paint_rect metal4 {*}[dict get $spine_span $net]
 }
 
 # ports, labelled on metal in the top cell
-set ports {vdd vss in sum inn out vcm ibias pd trim1 trim0 gain2}
 set index 0
-foreach net $ports {
-    if {$net eq "sum"} {
-        set rect [dict get $track_box 5 sum]
-        set layer metal3
-    } else {
-        set rect [dict get $spine_span $net]
-        set layer metal4
-    }
+foreach net {vdd vss in sum inn out vcm ibias pd trim1 trim0 gain2} {
+    set layer [expr {$net eq "sum" ? "metal3" : "metal4"}]
+    set rect [expr {$net eq "sum" ? [dict get $track_box 5 sum] : [dict get $spine_span $net]}]
     box {*}[lmap value $rect {format %.3fum $value}]
     label $net c $layer
     port make [incr index]
 }
 
-# EXTBlock and fill exclusion
+# EXTBlock and fill exclusion, and kenab
 #
-# Magic's GDS output leaves out EXTBlock (111/0), without which an rppd is plain poly, and
-# it knows no nofill layers (datatype 23). Both are written here as a small GDS of their own
-# and read back read-only, so that Magic copies them into the output unchanged.
+# Magic writes no EXTBlock (111/0), without which an rppd is plain poly, and reads the kit's
+# nofill layers (datatype 23) as its own obstruction types. Both are written as a small GDS
+# of their own and read back read-only, so that Magic copies them into its output unchanged.
+# Only the metal nofill layers are drawn: Magic reads Activ and GatPoly nofill into the
+# active plane, where they replace the devices under them and LVS finds none.
 
 proc gds_record {type data} {
     return [binary format S [expr {[string length $data] + 4}]][binary format H4 $type]$data
 }
 
 proc gds_string {text} {
-    if {[string length $text] % 2} {append text \0}
-    return $text
+    return [expr {[string length $text] % 2 ? "$text\0" : $text}]
 }
 
-proc write_marker_gds {path cell shapes} {
-    set stamp [binary format S12 {126 1 1 0 0 0 126 1 1 0 0 0}]
-    set data [gds_record 0002 [binary format S 600]]
-    append data [gds_record 0102 $stamp]
-    append data [gds_record 0206 [gds_string markers]]
-    # database unit 1 nm, user unit 1 um
-    append data [gds_record 0305 [binary format H16H16 3E4189374BC6A7EF 3944B82FA09B5A53]]
-    append data [gds_record 0502 $stamp]
-    append data [gds_record 0606 [gds_string $cell]]
-    foreach shape $shapes {
-        # outwards onto the 5 nm grid
-        lassign $shape layer datatype x1 y1 x2 y2
-        set x1 [expr {int(floor($x1 * 200.0)) * 5}]
-        set y1 [expr {int(floor($y1 * 200.0)) * 5}]
-        set x2 [expr {int(ceil($x2 * 200.0)) * 5}]
-        set y2 [expr {int(ceil($y2 * 200.0)) * 5}]
-        append data [gds_record 0800 ""]
-        append data [gds_record 0D02 [binary format S $layer]]
-        append data [gds_record 0E02 [binary format S $datatype]]
-        append data [gds_record 1003 [binary format I10 [list $x1 $y1 $x2 $y1 $x2 $y2 $x1 $y2 $x1 $y1]]]
-        append data [gds_record 1100 ""]
-    }
-    append data [gds_record 0700 ""]
-    append data [gds_record 0400 ""]
-    set handle [open $path wb]
-    puts -nonewline $handle $data
-    close $handle
+# a rectangle in nm, outwards onto the 5 nm grid
+proc gds_box {layer datatype rect} {
+    lassign $rect x1 y1 x2 y2
+    set corners [lmap value [list $x1 $y1 $x2 $y1 $x2 $y2 $x1 $y2 $x1 $y1] round [list floor floor ceil floor ceil ceil floor ceil floor floor] {
+        expr {int([tcl::mathfunc::$round [expr {$value * 200.0}]]) * 5}
+    }]
+    return [gds_record 0800 ""][gds_record 0D02 [binary format S $layer]][gds_record 0E02 [binary format S $datatype]][gds_record 1003 [binary format I10 $corners]][gds_record 1100 ""]
 }
 
+set stamp [binary format S12 {126 1 1 0 0 0 126 1 1 0 0 0}]
+set data [gds_record 0002 [binary format S 600]][gds_record 0102 $stamp][gds_record 0206 [gds_string markers]]
+# database unit 1 nm, user unit 1 um
+append data [gds_record 0305 [binary format H16H16 3E4189374BC6A7EF 3944B82FA09B5A53]]
+append data [gds_record 0502 $stamp][gds_record 0606 [gds_string ${core}_markers]]
+foreach rect $resistor_blocks {append data [gds_box 111 0 $rect]}
 set pair [list {*}[lrange $pair_low 0 1] {*}[lrange $pair_high 2 3]]
-set shapes [lmap rect $resistor_blocks {list 111 0 {*}$rect}]
 foreach rect [list $pair $feedback $miller_c1 $miller_c2] {
-    foreach layer {8 10 30 50 67 126 134} {lappend shapes [list $layer 23 {*}$rect]}
+    foreach layer {8 10 30 50 67 126 134} {append data [gds_box $layer 23 $rect]}
 }
-write_marker_gds build/layout/kenab_core_markers.gds kenab_core_markers $shapes
+set handle [open build/layout/${core}_markers.gds wb]
+puts -nonewline $handle $data[gds_record 0700 ""][gds_record 0400 ""]
+close $handle
 gds readonly true
-gds read build/layout/kenab_core_markers.gds
+gds read build/layout/${core}_markers.gds
 load $core -silent
 box 0um 0um 0um 0um
-getcell kenab_core_markers child 0 0 parent 0 0
+getcell ${core}_markers child 0 0 parent 0 0
 
 select top cell
 lassign [box values] x1 y1 x2 y2
 puts [format "kenab_core: %d devices, %.1f um x %.1f um, %.0f um2" $serial [expr {$x2 - $x1}] [expr {$y2 - $y1}] [expr {($x2 - $x1) * ($y2 - $y1)}]]
 gds write build/layout/kenab_core.gds
 
-# kenab: kenab_core with sum joined to inn by a metal3 bridge, and every port labelled
-# again on metal4 of its own. It is added as one more structure to a copy of the core's GDS,
-# because Magic's second write of the same cells, under a parent, lost the rppd implant.
-
-proc gds_box {layer datatype rect} {
-    lassign [lmap value $rect {expr {int(round($value * 1000.0))}}] x1 y1 x2 y2
-    return [gds_record 0800 ""][gds_record 0D02 [binary format S $layer]][gds_record 0E02 [binary format S $datatype]][gds_record 1003 [binary format I10 [list $x1 $y1 $x2 $y1 $x2 $y2 $x1 $y2 $x1 $y1]]][gds_record 1100 ""]
-}
-
+# kenab is one more structure added to a copy of the core's GDS: kenab_core, a metal3 bridge
+# from sum to inn, and every port labelled again on metal4. A second write by Magic of the
+# same cells under a parent lost the implant of the rppd devices.
 set handle [open build/layout/kenab_core.gds rb]
 set library [read $handle]
 close $handle
 if {[string range $library end-3 end] ne [binary format H8 00040400]} {error "kenab_core.gds does not end in ENDLIB"}
-set stamp [binary format S12 {126 1 1 0 0 0 126 1 1 0 0 0}]
 set data [gds_record 0502 $stamp][gds_record 0606 [gds_string kenab]]
 append data [gds_record 0A00 ""][gds_record 1206 [gds_string $core]][gds_record 1003 [binary format I2 {0 0}]][gds_record 1100 ""]
 lassign [dict get $track_box 5 sum] - sum_bottom - sum_top
 lassign [dict get $track_box 5 inn] - inn_bottom - inn_top
-append data [gds_box 30 0 [list [expr {$inn_via - 0.15}] [expr {min($sum_bottom, $inn_bottom)}] [expr {$inn_via + 0.15}] [expr {max($sum_top, $inn_top)}]]]
+append data [gds_box 30 0 [list [expr {$inn_via - 0.15}] $inn_bottom [expr {$inn_via + 0.15}] $sum_top]]
 foreach net {vdd vss in out vcm ibias pd trim1 trim0 gain2} {
     set rect [dict get $spine_span $net]
-    append data [gds_box 50 0 $rect] [gds_box 50 2 $rect]
     lassign [lmap value $rect {expr {int(round($value * 1000.0))}}] x1 y1 x2 y2
+    append data [gds_box 50 0 $rect] [gds_box 50 2 $rect]
     append data [gds_record 0C00 ""][gds_record 0D02 [binary format S 50]][gds_record 1602 [binary format S 25]]
     append data [gds_record 1003 [binary format I2 [list [expr {($x1 + $x2) / 2}] [expr {($y1 + $y2) / 2}]]]]
     append data [gds_record 1906 [gds_string $net]][gds_record 1100 ""]
 }
-append data [gds_record 0700 ""][gds_record 0400 ""]
 set handle [open build/layout/kenab.gds wb]
-puts -nonewline $handle [string range $library 0 end-4]$data
+puts -nonewline $handle [string range $library 0 end-4]$data[gds_record 0700 ""][gds_record 0400 ""]
 close $handle
 quit -noprompt
