@@ -7,9 +7,7 @@ load $core -silent
 
 proc read_spice {path} {
     set handle [open $path]
-    set text [read $handle]
-    close $handle
-    return [split [regsub -all {\n\+} $text { }] \n]
+    return [split [regsub -all {\n\+} [read $handle][close $handle] { }] \n]
 }
 
 set devices [dict create]
@@ -37,7 +35,6 @@ dict for {key item} $devices {
 }
 
 # drawing
-
 proc snap {value} {return [format %.3f [expr {round($value * 200.0) / 200.0}]]}
 
 proc set_box {x1 y1 x2 y2} {box [snap $x1]um [snap $y1]um [snap $x2]um [snap $y2]um}
@@ -55,22 +52,16 @@ proc via_at {level args} {
     units microns
 }
 
-proc around {x y half} {
-    return [list [expr {$x - $half}] [expr {$y - $half}] [expr {$x + $half}] [expr {$y + $half}]]
-}
-
+proc around {x y half} {return [list [expr {$x - $half}] [expr {$y - $half}] [expr {$x + $half}] [expr {$y + $half}]]}
 proc via1_at {x y} {via_at 1 {*}[around $x $y 0.1]}
 
 # every terminal that rises on metal2 to a track: row, net, x, y, drop width
 set pins {}
 proc pin {row net x y {width 0.2}} {lappend ::pins [list $row $net [snap $x] [snap $y] $width]}
 
-# device generation
-#
-# Each device is generated off to the side and moved into place, because one cell may not
-# be placed twice on one spot. The generator names a cell by a short hash of its parameters,
-# and two devices that meet on one hash would share one cell, so every generated cell is
-# renamed to its instance name at once, which leaves the hashed name free for the next.
+# Each device is generated off to the side and moved into place, because one cell may not be
+# placed twice on one spot. The generator names a cell by a hash of its parameters, and two
+# devices on one hash would share a cell, so every new cell is renamed at once.
 
 set serial 0
 proc generate {generator key params} {
@@ -97,11 +88,8 @@ proc tie_strip {kind x1 y1 x2 y2} {
     set diffusion [expr {$kind eq "well" ? "hvnsubdiff" : "hvpsubdiff"}]
     paint_rect $diffusion $x1 $y1 $x2 $y2
     paint_rect ${diffusion}cont [expr {$x1 + 0.07}] [expr {$y1 + 0.07}] [expr {$x2 - 0.07}] [expr {$y2 - 0.07}]
-    if {$x2 - $x1 > $y2 - $y1} {
-        paint_rect metal1 [expr {$x1 + 0.02}] [expr {$y1 + 0.07}] [expr {$x2 - 0.02}] [expr {$y2 - 0.07}]
-    } else {
-        paint_rect metal1 [expr {$x1 + 0.07}] [expr {$y1 + 0.02}] [expr {$x2 - 0.07}] [expr {$y2 - 0.02}]
-    }
+    lassign [expr {$x2 - $x1 > $y2 - $y1 ? {0.02 0.07} : {0.07 0.02}}] along across
+    paint_rect metal1 [expr {$x1 + $along}] [expr {$y1 + $across}] [expr {$x2 - $along}] [expr {$y2 - $across}]
 }
 
 # MOS group: units {KEY FINGERS} or {dummy KEY FINGERS} left to right from x = left, diffusion
@@ -109,7 +97,6 @@ proc tie_strip {kind x1 y1 x2 y2} {
 # metal1 down to the tie strip, their gates to the source beside them.
 
 set rings [dict create]
-
 proc mos_group {row left base units {ring ""}} {
     global devices rings
     set first [lindex $units 0]
@@ -121,11 +108,10 @@ proc mos_group {row left base units {ring ""}} {
         set dummy [expr {[lindex $unit 0] eq "dummy"}]
         lassign [lrange $unit $dummy end] key count
         set item [dict get $devices $key]
-        set ng [dict get $item ng]
+        lassign [dict get $item ng] ng
         set nf [expr {$count eq "all" ? $ng : $count eq "half" ? $ng / 2 : $count}]
-        set l [dict get $item l]
+        lassign [list [dict get $item l] [dict get $item model]] l model
         set w [expr {round(double([dict get $item w]) / $ng * 100.0) / 100.0}]
-        set model [dict get $item model]
         set pitch [expr {$l + 0.38}]
         set gate_key [expr {$dummy ? "" : [list [lindex [dict get $item nets] 1] $w]}]
         if {$previous ne "none"} {set x [expr {$x + ($gate_key ne "" && $gate_key ne $previous && $l < 0.5 ? 1.3 : 0.3)}]}
@@ -171,43 +157,33 @@ proc mos_group {row left base units {ring ""}} {
     set pmos [expr {[dict get $devices [lindex $first end-1] model] eq "sg13_hv_pmos"}]
     set tie_net [expr {$pmos ? [lindex [dict get $devices [lindex [lsearch -inline -not -index 0 $units dummy] 0] nets] 3] : "vss"}]
     if {$ring ne ""} {
-        set box [list [expr {$diffusion_left - 2.5}] [expr {$x + 0.95}] [expr {$base - 1.4}] [expr {$top + 1.4}]]
-        dict set rings $ring $box
-        set tie_x [expr {$x + 0.75}]
-        set right [expr {$x + 1.2}]
+        dict set rings $ring [set box [list [expr {$diffusion_left - 2.5}] [expr {$x + 0.95}] [expr {$base - 1.4}] [expr {$top + 1.4}]]]
+        lassign [list [expr {$x + 0.75}] [expr {$x + 1.2}]] tie_x right
         set well [list [expr {[lindex $box 0] - 0.62}] [expr {[lindex $box 1] + 0.62}] [expr {$top + 2.02}]]
     } else {
-        set right [expr {$x + 1.0}]
+        lassign [list [expr {$x + 0.8}] [expr {$x + 1.0}]] tie_x right
         tie_strip [expr {$pmos ? "well" : "substrate"}] $left [expr {$base - 1.4}] $right [expr {$base - 1.0}]
-        set tie_x [expr {$right - 0.2}]
         set well [list [expr {$left - 0.62}] [expr {$right + 0.62}] [expr {$top + 0.99}]]
     }
     via1_at $tie_x [expr {$base - 1.2}]
     pin $row $tie_net $tie_x [expr {$base - 1.2}]
-    if {$pmos} {
-        lassign $well well_left well_right well_top
-        paint_rect nwell $well_left [expr {$base - 2.02}] $well_right $well_top
-    }
+    lassign $well well_left well_right well_top
+    if {$pmos} {paint_rect nwell $well_left [expr {$base - 2.02}] $well_right $well_top}
     return [list $left [expr {$base - 2.02}] $right [expr {$top + ($pmos ? 0.99 : 0.37)}]]
 }
 
 # one side of a ring around a group
 proc ring_side {name side} {
     lassign [dict get $::rings $name] left right bottom top
-    switch -- $side {
-        south {return [list $left $bottom $right [expr {$bottom + 0.4}]]}
-        north {return [list $left [expr {$top - 0.4}] $right $top]}
-        west {return [list $left $bottom [expr {$left + 0.4}] $top]}
-        east {return [list [expr {$right - 0.4}] $bottom $right $top]}
-    }
+    set sides [list south [list $left $bottom $right [expr {$bottom + 0.4}]] north [list $left [expr {$top - 0.4}] $right $top]]
+    lappend sides west [list $left $bottom [expr {$left + 0.4}] $top] east [list [expr {$right - 0.4}] $bottom $right $top]
+    return [dict get $sides $side]
 }
 
-# rppd units in one guard ring, left to right, each {KEY} with its ends ordered {top bottom},
-# or dummy. Ends that two neighbours share at one side are joined by a metal1 strap in place,
-# and an end rises to the channel unless the strap is all of its net.
+# rppd units in one guard ring, {KEY}, {KEY reversed} or dummy; an end shared with a neighbour is
+# strapped on metal1 in place, and rises to the channel unless the strap is all of its net
 
 set resistor_blocks {}
-
 proc resistor_group {row name left bottom units} {
     global devices resistor_blocks
     set ends {}
@@ -255,8 +231,7 @@ proc capacitor {row left bottom key side} {
     set bounds [place $name $cx $cy $width $height]
     lassign [dict get $item nets] plate bottom_plate
     set landing [expr {$cy + $height / 2.0 + 2.4}]
-    set plate_x [expr {$cx + $side * 6.0}]
-    set bottom_x [expr {$cx - $side * 6.0}]
+    lassign [list [expr {$cx + $side * 6.0}] [expr {$cx - $side * 6.0}]] plate_x bottom_x
 
     # the strip starts 3 um inside the plate's top edge, so it lands on a plate of any size
     paint_rect metal6 [expr {$plate_x - 2.0}] [expr {$cy + $height / 2.0 - 3.82}] [expr {$plate_x + 2.0}] [expr {$landing + 1.2}]
@@ -296,8 +271,7 @@ mos_group 2 59.54 64.9 {{dummy fold.bot_m 2} {fold.bot_m 2} {fold.bot_o 2} {fold
     {dummy fold.bot_m 2} {fold.ncas_m all} {fold.ncas_o all}}
 
 # folding sources in alternating three-finger units over two rows, a cascode beside each
-set sources {}
-foreach index {1 2 3 4 5} {lappend sources {fold.src_m 3} {fold.src_o 3}}
+set sources [concat {*}[lrepeat 5 {{fold.src_m 3} {fold.src_o 3}}]]
 mos_group 3 21.9 91.6 [concat {{dummy fold.src_m 1}} $sources {{dummy fold.src_m 1} {fold.cas_m all}}]
 mos_group 4 21.9 111.2 [concat {{dummy fold.src_m 1}} [lreverse $sources] {{dummy fold.src_m 1} {fold.cas_o all}}]
 
@@ -328,15 +302,9 @@ mos_group 7 43.46 186.6 [concat {{dummy bias.M1 1}} [centred_units {bias.M1 bias
 mos_group 7 63.62 186.6 {{bias.M5 all} {bias.M8 all} {bias.M13 all} {bias.M19 all} {bias.M15 all} {bias.M16 all}}
 mos_group 7 81.46 186.6 {{bias.M21 all} {bias.M24 all} {bias.M25 all} {bias.M26 all}}
 
-# ties around the output pair: one strip a side, so that each can be left out on its own
-tie_strip substrate {*}[ring_side moutn south]
-tie_strip substrate {*}[ring_side moutn west]
-tie_strip substrate {*}[ring_side moutn north]
-tie_strip substrate {*}[ring_side moutn east]
-tie_strip well {*}[ring_side moutp south]
-tie_strip well {*}[ring_side moutp west]
-tie_strip well {*}[ring_side moutp north]
-tie_strip well {*}[ring_side moutp east]
+# ties around the output pair, one strip a side
+foreach side {south west north east} {tie_strip substrate {*}[ring_side moutn $side]}
+foreach side {south west north east} {tie_strip well {*}[ring_side moutp $side]}
 
 # channel tracks from the bottom of each channel, {NET WIDTH} where not 0.3 um; the pair's
 # channels mirror each other, so that fold_m and fold_o see the same neighbours
@@ -355,8 +323,6 @@ set channels {
 set band_left 90.0
 set spines {ibias trim0 trim1 pd pdb vbnc vbn gain2 in inn vcm vbp fold_m tail fold_o vbpc
     gate_n abn abp gate_p mirror_p {vss 2} {vdd 2} {out 2}}
-
-# spine positions
 set spine_at [dict create]
 set x $band_left
 foreach entry $spines {
@@ -367,8 +333,7 @@ foreach entry $spines {
 }
 
 # tracks, the drops that rise to them, and the vias onto the spines
-set spine_span [dict create]
-set track_box [dict create]
+lassign {} spine_span track_box
 foreach {row y tracks} $channels {
     foreach entry $tracks {
         lassign [concat $entry 0.3] net width
@@ -396,9 +361,7 @@ foreach {row y tracks} $channels {
 # sum runs on past the inn gate via, where kenab joins the two
 set inn_via [lindex [lsearch -all -inline -index 1 [lsearch -all -inline -index 0 $pins 5] inn] 0 2]
 dict set track_box 5 sum [lreplace [dict get $track_box 5 sum] 2 2 [expr {$inn_via + 0.5}]]
-dict for {row boxes} $track_box {
-    dict for {net rect} $boxes {paint_rect metal3 {*}$rect}
-}
+dict for {row boxes} $track_box {dict for {net rect} $boxes {paint_rect metal3 {*}$rect}}
 
 # a spine met in one channel still needs the metal4 minimum area
 dict for {net span} $spine_span {
@@ -410,7 +373,6 @@ dict for {net span} $spine_span {
 }
 
 # ports, labelled on metal in the top cell
-set index 0
 foreach net {vdd vss in sum inn out vcm ibias pd trim1 trim0 gain2} {
     set layer [expr {$net eq "sum" ? "metal3" : "metal4"}]
     set rect [expr {$net eq "sum" ? [dict get $track_box 5 sum] : [dict get $spine_span $net]}]
@@ -419,21 +381,13 @@ foreach net {vdd vss in sum inn out vcm ibias pd trim1 trim0 gain2} {
     port make [incr index]
 }
 
-# EXTBlock and fill exclusion, and kenab
-#
-# Magic writes no EXTBlock (111/0), without which an rppd is plain poly, and reads the kit's
-# nofill layers (datatype 23) as its own obstruction types. Both are written as a small GDS
-# of their own and read back read-only, so that Magic copies them into its output unchanged.
-# Only the metal nofill layers are drawn: Magic reads Activ and GatPoly nofill into the
-# active plane, where they replace the devices under them and LVS finds none.
+# Magic writes no EXTBlock (111/0), without which an rppd is plain poly, so the blocks and the
+# fill exclusion (datatype 23) go into a small GDS read back read-only, which Magic copies out
+# unchanged. Only the metal nofill layers are drawn: Magic reads Activ and GatPoly nofill into
+# its active plane, where they replace the devices under them and LVS finds none.
 
-proc gds_record {type data} {
-    return [binary format S [expr {[string length $data] + 4}]][binary format H4 $type]$data
-}
-
-proc gds_string {text} {
-    return [expr {[string length $text] % 2 ? "$text\0" : $text}]
-}
+proc gds_record {type data} {return [binary format SH4 [expr {[string length $data] + 4}] $type]$data}
+proc gds_string {text} {return [expr {[string length $text] % 2 ? "$text\0" : $text}]}
 
 # a rectangle in nm, outwards onto the 5 nm grid
 proc gds_box {layer datatype rect} {
@@ -454,9 +408,13 @@ set pair [list {*}[lrange $pair_low 0 1] {*}[lrange $pair_high 2 3]]
 foreach rect [list $pair $feedback $miller_c1 $miller_c2] {
     foreach layer {8 10 30 50 67 126 134} {append data [gds_box $layer 23 $rect]}
 }
-set handle [open build/layout/${core}_markers.gds wb]
-puts -nonewline $handle $data[gds_record 0700 ""][gds_record 0400 ""]
-close $handle
+proc write_file {path data} {
+    set handle [open $path wb]
+    puts -nonewline $handle $data
+    close $handle
+}
+write_file build/layout/${core}_markers.gds $data[gds_record 0700 ""][gds_record 0400 ""]
+
 gds readonly true
 gds read build/layout/${core}_markers.gds
 load $core -silent
@@ -468,12 +426,10 @@ lassign [box values] x1 y1 x2 y2
 puts [format "kenab_core: %d devices, %.1f um x %.1f um, %.0f um2" $serial [expr {$x2 - $x1}] [expr {$y2 - $y1}] [expr {($x2 - $x1) * ($y2 - $y1)}]]
 gds write build/layout/kenab_core.gds
 
-# kenab is one more structure added to a copy of the core's GDS: kenab_core, a metal3 bridge
-# from sum to inn, and every port labelled again on metal4. A second write by Magic of the
-# same cells under a parent lost the implant of the rppd devices.
+# kenab goes into a copy of the core's GDS as one more structure, because a second write by
+# Magic of the same cells under a parent lost the rppd implant
 set handle [open build/layout/kenab_core.gds rb]
-set library [read $handle]
-close $handle
+set library [read $handle][close $handle]
 if {[string range $library end-3 end] ne [binary format H8 00040400]} {error "kenab_core.gds does not end in ENDLIB"}
 set data [gds_record 0502 $stamp][gds_record 0606 [gds_string kenab]]
 append data [gds_record 0A00 ""][gds_record 1206 [gds_string $core]][gds_record 1003 [binary format I2 {0 0}]][gds_record 1100 ""]
@@ -484,11 +440,8 @@ foreach net {vdd vss in out vcm ibias pd trim1 trim0 gain2} {
     set rect [dict get $spine_span $net]
     lassign [lmap value $rect {expr {int(round($value * 1000.0))}}] x1 y1 x2 y2
     append data [gds_box 50 0 $rect] [gds_box 50 2 $rect]
-    append data [gds_record 0C00 ""][gds_record 0D02 [binary format S 50]][gds_record 1602 [binary format S 25]]
-    append data [gds_record 1003 [binary format I2 [list [expr {($x1 + $x2) / 2}] [expr {($y1 + $y2) / 2}]]]]
-    append data [gds_record 1906 [gds_string $net]][gds_record 1100 ""]
+    append data [gds_record 0C00 ""][gds_record 0D02 [binary format S 50]][gds_record 1602 [binary format S 25]] \
+        [gds_record 1003 [binary format I2 [list [expr {($x1 + $x2) / 2}] [expr {($y1 + $y2) / 2}]]]] [gds_record 1906 [gds_string $net]][gds_record 1100 ""]
 }
-set handle [open build/layout/kenab.gds wb]
-puts -nonewline $handle [string range $library 0 end-4]$data[gds_record 0700 ""][gds_record 0400 ""]
-close $handle
+write_file build/layout/kenab.gds [string range $library 0 end-4]$data[gds_record 0700 ""][gds_record 0400 ""]
 quit -noprompt
