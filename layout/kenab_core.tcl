@@ -96,7 +96,6 @@ proc tie_strip {kind x1 y1 x2 y2} {
 # from y = base up, over one tie strip or inside a ring of four. Dummies are strapped on
 # metal1 down to the tie strip, their gates to the source beside them.
 
-set rings [dict create]
 proc mos_group {row left base units {ring ""}} {
     global devices rings
     set first [lindex $units 0]
@@ -183,7 +182,6 @@ proc ring_side {name side} {
 # rppd units in one guard ring, {KEY}, {KEY reversed} or dummy; an end shared with a neighbour is
 # strapped on metal1 in place, and rises to the channel unless the strap is all of its net
 
-set resistor_blocks {}
 proc resistor_group {row name left bottom units} {
     global devices resistor_blocks
     set ends {}
@@ -338,7 +336,6 @@ foreach {row y tracks} $channels {
     foreach entry $tracks {
         lassign [concat $entry 0.3] net width
         set row_pins [lsearch -all -inline -index 1 [lsearch -all -inline -index 0 $pins $row] $net]
-        if {$row_pins eq ""} {error "row $row: no pin on $net"}
         lassign {1e9 -1e9} left right
         foreach item $row_pins {
             lassign $item - - pin_x pin_y drop
@@ -347,15 +344,19 @@ foreach {row y tracks} $channels {
             paint_rect metal2 [expr {$pin_x - $drop / 2.0}] [expr {$pin_y - 0.1}] [expr {$pin_x + $drop / 2.0}] [expr {$y + $width}]
             via_at 2 [expr {$pin_x - $drop / 2.0}] [expr {$y + 0.05}] [expr {$pin_x + $drop / 2.0}] [expr {$y + $width - 0.05}]
         }
-        if {[dict exists $spine_at $net]} {
+        if {$row_pins ne "" && [dict exists $spine_at $net]} {
             lassign [dict get $spine_at $net] spine_x spine_width
             set right [expr {$spine_x + $spine_width / 2.0 + 0.1}]
             via_at 3 [expr {$spine_x - $spine_width / 2.0}] [expr {$y + 0.05}] [expr {$spine_x + $spine_width / 2.0}] [expr {$y + $width - 0.05}]
             dict lappend spine_span $net $y [expr {$y + $width}]
         }
-        dict set track_box $row $net [list $left $y $right [expr {$y + $width}]]
+        if {$row_pins ne ""} {dict set track_box $row $net [list $left $y $right [expr {$y + $width}]]}
         set y [expr {$y + $width + ($width >= 1.0 ? 1.0 : 0.35)}]
     }
+}
+
+foreach item $pins {
+    if {![dict exists $track_box {*}[lrange $item 0 1]]} {error "row [lindex $item 0]: no track for [lindex $item 1]"}
 }
 
 # sum runs on past the inn gate via, where kenab joins the two
