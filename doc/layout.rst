@@ -1,94 +1,223 @@
-Layout of kenab_core
-====================
+Layout of kenab_core and kenab
+==============================
 
-kenab_core, the five leaves with the feedback network, is drawn by one Magic Tcl script, layout/kenab_core.tcl. Every device comes from the kit's generators (sg13_hv_nmos, sg13_hv_pmos, rppd and cap_cmim), with its length, finger width and finger count read from the leaf netlists in build/netlist when the script runs, so that a resized leaf needs only ``make layout``. The script stops if a device of the netlists is not drawn with all its fingers, if a device does not land in the top cell, or if two metal2 drops in one channel come closer than the spacing rule. Finger widths are rounded to 10 nm, which moves no total width by more than 0.03 % (ab.Mcns, 76.7 um in 9 fingers). The drawn core measures 40695 um2 (figure kenab_core.area_um2 of ``signoff run signoff/kenab_core.toml``, 2026-12-25).
+kenab_core, the six leaves with the feedback chain and the tap switches, is drawn by one Magic Tcl script, layout/kenab_core.tcl, which also writes kenab, the driver as a chip places it. Every device comes from the kit's generators (sg13_hv_nmos, sg13_hv_pmos, rppd and cap_cmim). Its length, finger width, finger count and terminal nets are read from the leaf netlists in build/netlist when the script runs, so a resized or patched leaf is drawn as it stands after ``make netlists layout``. Finger widths are rounded to 10 nm. The script reads as the floorplan: each group of devices is placed at a left edge and a diffusion base written in the script, and each routing channel holds a track list written out in the order that matching needs. The core measures 111.0 um by 203.9 um, 22637 um2 (figure kenab_core.area_um2 of ``signoff run signoff/kenab_core.toml``, 2026-12-25, held to at most 25000 um2 by a goal of that configuration).
 
 .. image:: kenab_core_layout.png
    :width: 45 %
 
-``make layout`` writes build/layout/kenab_core.gds, and ``make layout-png`` draws doc/kenab_core_layout.png from it with layout/kenab_core_png.py. The LVS schematic, build/netlist/kenab_core.spice, is written by ``make core-netlist`` from the leaf netlists and cells/kenab_core.spice.
+``make layout`` writes build/layout/kenab_core.gds and build/layout/kenab.gds, and ``make layout-png`` draws doc/kenab_core_layout.png from the first with layout/kenab_core_png.py. ``make core-netlist`` (part of ``make netlists``) writes the LVS schematics: build/netlist/kenab_core.spice holds the leaf netlists and cells/kenab_core.spice, and build/netlist/kenab.spice holds the same with cells/kenab.spice after them.
 
 Floorplan
 ---------
 
-The devices stand in rows, each with a routing channel above it. Every terminal rises on metal2 to a metal3 track of its net in the channel of its own row, and a net that leaves its row runs on a metal4 spine in a band on the right-hand side. The rows are right-aligned against that band, so the devices that are most sensitive to wiring (the input pair, the feedback array and the tail) sit next to it. The rows, from the bottom:
+The devices stand in eight rows, each with a routing channel above it. A terminal rises on a metal2 drop to a metal3 track of its net in the channel of its own row. A net that leaves its row, and every port, has a metal4 spine in a band on the right, from x = 90 um. The rows, from the bottom, with the diffusion base of each:
 
 .. list-table::
    :header-rows: 1
-   :widths: 22 78
+   :widths: 10 10 80
 
    * - row
+     - base (um)
      - contents
-   * - Miller
-     - R1, C1, C2 and R2 of kenab_comp, each half mirrored about the middle, below the output pair
-   * - output
-     - the two class-AB loops mirrored about the output pair (Mabp, Mcp2, Mcp1, Moutp, then Moutn, Mcn1, Mcn2, Mabn), each chain beside its output device. Within each loop every finger has one width and one orientation: 8 um for Mcp1, Mcp2, Mabp, Mrpp and Moutp (2, 2, 2, 2 and 30 fingers, l = 0.4 um), 7.5 um for Mcn1, Mcn2, Mabn, Mrpn and Moutn (1, 2, 2, 2 and 18 fingers, l = 0.45 um), so that the quiescent current follows the finger counts
-   * - class-AB
-     - the replica pair Mrpp and Mrpn, Mcns, Mcps and the power-down clamps
-   * - folding (two rows)
-     - src_m and src_o in alternating units, the second row starting with the other device, with a dummy at each end; cas_m beside the first row and cas_o beside the second
-   * - mirror
-     - bot_m and bot_o as a b b a in two-finger units with a dummy at each end, then ncas_m and ncas_o
-   * - feedback
-     - the tail, the feedback array and the dummy row below the input pair
-   * - pair (two rows)
-     - inp and inn as a cross-quad of half devices (inp, inn over inn, inp), with a dummy at each end of both rows
-   * - bias
-     - the dummy row above the input pair, the small bias devices and the power-down switches
-   * - bias mirrors
-     - M2, M4, M7 and M10 (l = 2 um) and M1, M3, M6 and M9 (l = 0.5 um) as one-finger units spread evenly about the middle of each array, dummies at both ends
-   * - bias PMOS
-     - M11, M12 and M14 in the same way, then M17, M18, M20, M22 and M23
+   * - 0
+     - 0
+     - R1, C1, C2 and R2 of kenab_comp, below the output pair, each capacitor's top plate led out on TopMetal1 on its outer side
+   * - 1
+     - 39.6
+     - the two class-AB loops mirrored about the output pair: Mabp, Mcp2, Mcp1, Moutp, then Moutn and Mcn1, Mcn2, Mabn. Within each loop every finger has one width and one orientation, 8 um for Mcp1, Mcp2, Mabp, Mrpp and Moutp (l = 0.4 um) and 7.5 um for Mcn1, Mcn2, Mabn, Mrpn and Moutn (l = 0.45 um), so that the quiescent current follows the finger counts
+   * - 2
+     - 64.9
+     - the replica Mrpp, Mcns with the PMOS clamps, Mrpn and Mcps with the NMOS clamps, then the folded mirror: bot_m and bot_o as a b b a in two-finger units between dummies, with ncas_m and ncas_o
+   * - 3, 4
+     - 91.6, 111.2
+     - src_m and src_o in alternating three-finger units, the second row starting with src_o, a one-finger dummy at each end; cas_m beside the first row and cas_o beside the second
+   * - 5
+     - 130.8
+     - the feedback chain, the NMOS and PMOS tap switches with the gain2 inverter, then the lower half of the input pair (dummy, inn, inp, dummy) and half of the tail
+   * - 6
+     - 161.4
+     - the bias PMOS (M11, M12 and M14 as one-finger units spread evenly about the middle between dummies, then M17, M18, M20, M22 and M23), then the upper half of the input pair (dummy, inp, inn, dummy) and the other half of the tail
+   * - 7
+     - 186.6
+     - the bias NMOS: M2, M4, M10 and M7 (l = 2 um) and M1, M3, M9 and M6 (l = 0.5 um) as one-finger units spread evenly about the middle of each array between dummies, then M5, M8, M13, M19, M15, M16 and M21, M24, M25, M26
 
-The feedback array holds twelve rppd units of 2 um by 15.205 um in one guard ring, in the order dummy, Rin1, Rf5, Rf4, Rin2, Rin3, Rf3, Rf2, Rin4, Rin5, Rf1, dummy. The two ends of every unit are wired through the channel, except the sum ends of Rin5 and Rf1, which are adjacent and joined by a short metal1 strap that carries the sum label.
+The input pair is a cross-quad: inn sits left in the lower row and right in the upper one, each half device has a two-finger dummy at both ends, and the tail stands beside each half in the same row. Dummies are shorted devices on vss (NMOS) or vdd (PMOS), their columns strapped on metal1 to the tie strip below them. The sign-off's LVS drops them.
 
-Dummies are shorted devices, gate, source and drain on vss (NMOS) or vdd (PMOS). The sign-off's LVS drops them and reports the 67 devices of the schematic matched.
+The feedback chain is one guard ring of fourteen rppd units of 2 um by 12.625 um, in the order dummy, R1, R2, R7, R8, R9, R10, R3, R4, R5, R6, R11, R12, dummy. The units pair off along the chain, and the pairs of the input side (R1 to R6) and of the output side (R7 to R12) alternate as A B B A A B. The junctions inside a pair, and the two junctions where neighbours meet (R8 with R9, and tap_b between R4 and R5), are metal1 straps at the unit ends, so only in, out, tap_a, tap_b and the two other junctions between pairs rise to the channel. The tap switches stand between the chain and the pair, so the tap_a and tap_b tracks are 44 um and 34 um long.
+
+Channel tracks
+~~~~~~~~~~~~~~
+
+Tracks are 0.3 um wide at 0.65 um pitch, and vdd and vss 1 um wide, each listed from the bottom of its channel. The channels of the two pair rows list the pair's nets in mirrored order, so fold_m and fold_o see the same neighbours (the tail between them, inn beside fold_m and vcm beside fold_o, both gate nets).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 10 90
+
+   * - row
+     - tracks
+   * - 0
+     - zp, zn, gate_p, gate_n, out (2 um), vss
+   * - 1
+     - cp1, abp, gate_p, gate_n, abn, cn1, vdd, out and vss (2 um each)
+   * - 2
+     - pdb, pd, vbp, abp, mirror_p, gate_p, gate_n, mirror_n, abn, vbn, vbnc, bot_m, bot_o, vdd, vss
+   * - 3
+     - mirror_p, vbpc, fold_m, vbp, fold_o, vdd
+   * - 4
+     - gate_p, vbpc, fold_o, vbp, fold_m, vdd
+   * - 5
+     - n2, n10, tap_a, tap_b, gain2b, gain2, in, out, vss, vdd, vbn, vcm, fold_o, tail, fold_m, inn, sum
+   * - 6
+     - inn, fold_m, tail, fold_o, vcm, vbn, vss, vdd, vbp, vbpc, vbnc, pstack, pd, pdb
+   * - 7
+     - ref, ibias, fixed, low0, leg0, low1, leg1, nstack, trim0, trim1, pd, pdb, vbn, vbnc, vbp, vbpc, vss
+
+The spines stand from left to right in the order ibias, trim0, trim1, pd, pdb, vbnc, vbn, gain2, in, inn, vcm, vbp, fold_m, tail, fold_o, vbpc, gate_n, abn, abp, gate_p, mirror_p, each 0.3 um wide at 0.55 um pitch, then vss, vdd and out, 2 um wide. fold_m and fold_o stand on either side of the tail, between vbp and vbpc. A track of a net without a pin in its row is left out, which happens only in a patched leaf, and the script stops if a pin finds no track of its net in its row.
+
+sum and inn
+~~~~~~~~~~~
+
+sum runs on one 0.3 um track, 26 um long, in the channel of row 5, from the sources of the four tap switches to just past the gate via of the lower inn half, where the inn track lies beside it. kenab_core keeps the two apart, so that a testbench can break the loop between them. kenab is kenab_core placed at the origin with one metal3 bridge, 0.3 um wide and 0.95 um long, across the two tracks, and with every port of kenab labelled again on metal4 of its own over the port's spine.
 
 Ties and supplies
 -----------------
 
-Every row of NMOS devices has a substrate tie strip under it, and every PMOS group its own well with a tie strip, so no N+ area outside a well is farther from a tie than the height of its row, about 12 um, against the 20 um of LU.b. The output devices sit in guard rings of four separate strips each (moutn_south, moutn_west, moutn_north, moutn_east, and the same for moutp), which the script draws on lines of their own. Tie strips are 0.4 um wide, because the kit's thick-oxide rule (TGO.f, 0.86 um) fails on the oxide grown around a narrower strip.
+Every NMOS group has a substrate tie strip under it, and every PMOS group its own well with a tie strip on the bulk of its devices, so no N+ area outside a well is farther from a tie than the height of its row. The output devices stand in rings of four separate strips each, drawn on lines of their own after the rows. Tie strips are 0.4 um wide, because the kit's thick-oxide rule (TGO.f, 0.86 um) fails on the oxide grown around a narrower strip.
 
-The supplies and out leave the output row on metal3 tracks 10 um wide and run to the ports on metal4 spines 10 um wide, so that 10 mA of output current loads them with 1 mA per um of width. Each output finger reaches those tracks through a 0.5 um metal2 drop.
+vdd, vss and out are sized for the peak supply current that the step testbench draws, 1.50 mA at fast_cold for the 1 V output step at gain -1 (``signoff sim signoff/kenab.toml step --corner fast_cold --schematic`` in a copy of the project whose step deck adds ``meas tran idd_peak_a max supply``, 2026-12-25, schematic). The same copy gave 1.35 mA at tt and 1.24 mA at slow_hot, and the drive testbench at fast_cold 1.20 mA at gain -1 and 1.33 mA at gain -2. Their tracks in the output row and their spines are 2 um wide, which carries 1.50 mA at 0.75 mA per um. Each output finger reaches those tracks through a 0.5 um metal2 drop. vdd and vss tracks elsewhere are 1 um wide.
 
 Ports
 -----
 
-Every port is labelled on metal in the top cell, in the order of cells/kenab_core.spice.
+Every port is labelled on metal in the top cell of its own cell.
 
 .. list-table::
    :header-rows: 1
 
    * - port
-     - label
+     - kenab_core
+     - kenab
    * - vdd, vss, out
-     - metal4 spine, 10 um wide
-   * - in, inn, vcm, ibias, pd, trim1, trim0
+     - metal4 spine, 2 um wide
+     - metal4 over the core's spine
+   * - in, vcm, ibias, pd, trim1, trim0, gain2
      - metal4 spine, 0.3 um wide
+     - metal4 over the core's spine
+   * - inn
+     - metal4 spine, 0.3 um wide
+     - joined to sum, no port
    * - sum
-     - metal1 strap between the sum ends of Rin5 and Rf1
+     - metal3 track in the channel of row 5
+     - joined to inn, no port
 
-The sum node is the most sensitive node of the loop (review finding R9), so it has no track of its own, and the strap lies at the top of the feedback array below the input pair. inn rises from the gate bars of the pair halves to the channels of the two pair rows and to a short spine. In the extracted netlist of ``signoff run signoff/kenab_core.toml`` of 2026-12-25 (build/signoff/kenab_core/netlists/kenab_core.spice, its Cw capacitors summed), the wiring capacitance of sum is 1.0 fF and that of inn is 27.4 fF, 9.6 fF of it to vss, 8.6 fF to the tail and 4.7 fF to vcm.
+Fill exclusion and densities
+----------------------------
+
+The script draws the kit's fill exclusion (datatype 23) on Metal1 to Metal5, TopMetal1 and TopMetal2 over the input pair, the feedback chain and each Miller capacitor. Activ and GatPoly exclusion (1/23 and 5/23) are not drawn, because Magic reads them into its active plane, where they replace the devices under them, and the sign-off's extraction then finds no resistor in the feedback chain. A chip that fills Activ and GatPoly must keep that fill off these areas by its own means.
+
+The densities of kenab_core alone, from the kit's deck (``$PYTHON_EXE $PDK_ROOT/ihp-sg13g2/libs.tech/klayout/tech/drc/run_drc.py --path=build/layout/kenab_core.gds --topcell=kenab_core --density_only``, 2026-12-25, over the cell's extent of 22637 um2), are below every minimum of the deck. They are figures that the chip's fill must raise around the cell.
+
+.. list-table::
+   :header-rows: 1
+
+   * - layer
+     - density
+     - kit's range
+   * - Activ
+     - 14.10 %
+     - 35 % to 55 %
+   * - GatPoly
+     - 8.89 %
+     - at least 15 %
+   * - Metal1
+     - 5.37 %
+     - 35 % to 60 %
+   * - Metal2
+     - 7.91 %
+     - 35 % to 60 %
+   * - Metal3
+     - 9.98 %
+     - 35 % to 60 %
+   * - Metal4
+     - 5.16 %
+     - 35 % to 60 %
+   * - Metal5
+     - 5.95 %
+     - 35 % to 60 %
+   * - TopMetal1
+     - 5.26 %
+     - 25 % to 70 %
+   * - TopMetal2
+     - 0 %
+     - 25 % to 70 %
 
 Sign-off
 --------
 
-signoff/kenab_core.toml judges the drawn core on its own, at tt, slow_hot and fast_cold with the values of the locked corners. Its one row is the open-loop unity-gain frequency of benches/core.sp, which breaks the loop between sum and inn with 1 GH and loads out with 10 pF, with the output at mid-supply. In ``signoff run signoff/kenab_core.toml`` of 2026-12-25, on the extracted layout, DRC finds no error, LVS matches, the verdict is SIGNOFF PASS, and the row reads 64.7 MHz at tt, 49.0 MHz at slow_hot and 84.3 MHz at fast_cold against the specification's 30 MHz. The open-loop DC gain in the same runs is 102.1 dB, 100.4 dB and 103.8 dB.
+signoff/kenab_core.toml judges kenab_core and kenab, at tt, slow_hot and fast_cold with the values of the locked corners. Both cells must pass the kit's DRC deck and LVS against their schematics, and kenab_core must meet its area goal and its one row, the open-loop unity-gain frequency of benches/core.sp, which breaks the loop between sum and inn with 1 GH and loads out with 10 pF. In ``signoff run signoff/kenab_core.toml`` of 2026-12-25, on the extracted layout, DRC finds no error in either cell, LVS matches both, and the verdict is SIGNOFF PASS.
+
+.. list-table::
+   :header-rows: 1
+
+   * - figure
+     - tt
+     - slow_hot
+     - fast_cold
+   * - open-loop unity-gain frequency (MHz, at least 30)
+     - 64.3
+     - 48.6
+     - 83.9
+   * - open-loop DC gain at mid-supply (dB)
+     - 102.1
+     - 100.4
+     - 103.8
+
+The wiring capacitance of the nets near the loop's input, from the extracted netlists of the same run (build/signoff/kenab_core/netlists/kenab_core.spice and kenab.spice, their Cw capacitors summed), is given below. The join of sum and inn in kenab adds 0.07 fF, which at the 5 deg per 100 fF of the sum node costs no measurable phase margin.
+
+.. list-table::
+   :header-rows: 1
+
+   * - net
+     - wiring capacitance (fF)
+   * - sum
+     - 16.3 (4.5 to vss, 3.5 to tap_b, 3.1 to gain2, 2.9 to tap_a)
+   * - inn
+     - 15.8 (8.2 to vss, 3.5 to fold_m, 3.0 to vcm)
+   * - sum and inn joined, in kenab
+     - 32.2
+   * - tap_a
+     - 14.9
+   * - tap_b
+     - 14.7
+   * - fold_m
+     - 170.2
+   * - fold_o
+     - 172.6, 1.4 % above fold_m
+   * - tail
+     - 18.7 (8.4 to fold_o, 7.6 to fold_m)
+
+The loop testbench on the extracted core (``signoff sim signoff/kenab.toml loop --corner fast_cold``, gain2_code = 0, 2026-12-25) gives a low-level phase margin of 58.7 deg against the specification's 55 deg, and 62.4 deg on the schematic in the same way with ``--schematic``. With gain2_code = 1 the testbench printed no figure on the schematic or on the extracted core, because an output level missed its target by more than 5 mV.
 
 Rule script and planted layout faults
 -------------------------------------
 
-``make rules`` runs the project's own rule script, layout/rules.tcl with layout/rules.py, on build/layout/kenab_core.gds. On 2026-12-25 it printed lu_b_max_um = 12.500 (margin 7.500 um to the 20 um of LU.b) and wide-metal margins of 0.010 um (Metal2), 0.110 um (Metal3) and 0.760 um (Metal4); Metal1, Metal5 and TopMetal2 have no line that the wide-metal rules judge.
+``make rules`` runs the project's own rule script, layout/rules.tcl with layout/rules.py, on build/layout/kenab_core.gds. On 2026-12-25 it printed lu_b_max_um = 12.500 (margin 7.500 um to the 20 um of LU.b) and wide-metal margins of 0.010 um (Metal2), 0.110 um (Metal3), 0.760 um (Metal4) and 1.760 um (Metal5, M5.f). Metal1 and TopMetal2 have no line that the wide-metal rules judge.
 
-Two patches of layout/kenab_core.tcl, each marked as a deliberate test bug in its first lines, were run through ``make rules`` on a copy of the project on 2026-12-25:
+Two patches of layout/kenab_core.tcl, each marked as a deliberate test bug in its first lines, were run through ``make netlists layout`` and ``make rules`` in copies of the project on 2026-12-25:
 
-- tests/faults/output_nmos_ring_removed.patch deletes all four substrate strips of the ring around the output NMOS. The rule script reports LU.b broken, 22.137 um from an N+ area of the output row to the nearest tie. It is the [[fault]] output_nmos_ring_removed of signoff/kenab.toml.
-- tests/faults/output_nmos_strip_removed.patch deletes only the south strip. The largest distance stays 12.500 um, because the strip under the row and the other three sides still lie within 20 um of every N+ area, so the rule script passes it. This is a listed miss: LU.b, which asks only for a tie within 20 um, does not require a closed ring, and no rule of the script checks that the ring is closed. It is not a [[fault]] entry.
+- tests/faults/output_nmos_ring_removed.patch leaves out all four substrate strips of the ring around the output NMOS. The rule script reports LU.b broken, 20.840 um from an N+ area of Moutn to the nearest tie. It is the [[fault]] output_nmos_ring_removed of signoff/kenab.toml.
+- tests/faults/output_nmos_strip_removed.patch leaves out only the south strip. The largest distance stays 12.500 um, because the other three strips and the strips of the neighbouring groups still lie within 20 um of every N+ area, so the rule script passes it. This is a listed miss: LU.b asks only for a tie within 20 um and not for a closed ring, and no rule of the script checks that the ring is closed. It is not a [[fault]] entry.
+
+The schematic faults tests/faults/miller_half_area.patch and tests/faults/cascode_gate_vbp.patch were applied in copies in the same way, and ``make netlists layout`` drew each patched core.
 
 Traps met
 ---------
 
-- The generator names each cell after a short hash of its parameters, and two different devices can meet on one name (a 5 um two-finger NMOS and a 1 um one-finger NMOS of the same length did), the second being drawn into the first. The script varies a parameter that the generator ignores until the name is free.
+- The generator names each cell after a short hash of its parameters, and two devices can meet on one name, the second being drawn into the first. Every new cell is renamed to its instance name at once, which leaves the hashed name free. The 130 devices are 130 cells, and LVS matches every one, including the four tap switches of two equal sizes.
 - The kit's via procedures read the box in internal units, so the script switches units around each call.
-- Magic writes no EXTBlock (111/0) over rppd, and without it the resistor reads as plain poly. The script writes the blocks as a small GDS of their own and reads it back read-only, so that Magic copies it into the output unchanged.
+- Magic writes no EXTBlock (111/0) over rppd, and without it the resistor reads as plain poly. The script writes the blocks and the fill exclusion as a small GDS of their own and reads it back read-only, so that Magic copies it into the output unchanged.
+- Magic reads the kit's Activ and GatPoly nofill layers as types of its active plane, which replace the devices under them (doc/notes/nofill-active-plane.md).
+- A second GDS write of the same cells under the kenab parent lost the pSD implant of the rppd devices, and DRC and LVS failed on kenab alone. kenab is written as one more structure appended to a copy of kenab_core.gds (doc/notes/kenab-second-write.md).
 - A cell may not be placed twice on one spot, so each device is generated off to the side and then moved to its place.
