@@ -317,11 +317,12 @@ set channels {
     7 192.8 {ref ibias fixed low0 leg0 low1 leg1 nstack trim0 trim1 pd pdb vbn vbnc vbp vbpc {vss 1}}
 }
 
-# metal4 spines from the left edge of the band, fold_m and fold_o on either side of the tail
+# metal4 spines from the left edge of the band, fold_m and fold_o on either side of the tail;
+# inn rises over the pair, between the gate vias of its two halves, to keep the sum node short
 set band_left 90.0
-set spines {ibias trim0 trim1 pd pdb vbnc vbn gain2 in inn vcm vbp fold_m tail fold_o vbpc
+set spines {ibias trim0 trim1 pd pdb vbnc vbn gain2 in vcm vbp fold_m tail fold_o vbpc
     gate_n abn abp gate_p mirror_p {vss 2} {vdd 2} {out 2}}
-set spine_at [dict create]
+set spine_at [dict create inn {72.3 0.3}]
 set x $band_left
 foreach entry $spines {
     lassign [concat $entry 0.3] net width
@@ -346,7 +347,7 @@ foreach {row y tracks} $channels {
         }
         if {$row_pins ne "" && [dict exists $spine_at $net]} {
             lassign [dict get $spine_at $net] spine_x spine_width
-            set right [expr {$spine_x + $spine_width / 2.0 + 0.1}]
+            lassign [list [expr {min($left, $spine_x - $spine_width / 2.0 - 0.1)}] [expr {max($right, $spine_x + $spine_width / 2.0 + 0.1)}]] left right
             via_at 3 [expr {$spine_x - $spine_width / 2.0}] [expr {$y + 0.05}] [expr {$spine_x + $spine_width / 2.0}] [expr {$y + $width - 0.05}]
             dict lappend spine_span $net $y [expr {$y + $width}]
         }
