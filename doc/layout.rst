@@ -1,7 +1,7 @@
 Layout of kenab_core and kenab
 ==============================
 
-kenab_core, the six leaves with the feedback chain and the tap switches, is drawn by one Magic Tcl script, layout/kenab_core.tcl, which also writes kenab, the driver as a chip places it. Every device comes from the kit's generators (sg13_hv_nmos, sg13_hv_pmos, rppd and cap_cmim). Its length, finger width, finger count and terminal nets are read from the leaf netlists in build/netlist when the script runs, so a resized or patched leaf is drawn as it stands after ``make netlists layout``. Finger widths are rounded to 10 nm. The script reads as the floorplan: each group of devices is placed at a left edge and a diffusion base written in the script, and each routing channel holds a track list written out in the order that matching needs. The core measures 111.0 um by 203.9 um, 22637 um2 (figure kenab_core.area_um2 of ``signoff run signoff/kenab_core.toml``, 2026-12-25, held to at most 25000 um2 by a goal of that configuration).
+kenab_core, the six leaves with the feedback chain and the tap switches, is drawn by one Magic Tcl script, layout/kenab_core.tcl, which also writes kenab, the driver as a chip places it. Every device comes from the kit's generators (sg13_hv_nmos, sg13_hv_pmos, rppd and cap_cmim). Its length, finger width, finger count and terminal nets are read from the leaf netlists in build/netlist when the script runs, so a resized or patched leaf is drawn as it stands after ``make netlists layout``. Finger widths are rounded to 10 nm. The script reads as the floorplan: each group of devices is placed at a left edge and a diffusion base written in the script, and each routing channel holds a track list written out in the order that matching needs. The core measures 110.5 um by 203.9 um, 22525 um2 (figure kenab_core.area_um2 of ``signoff run signoff/kenab_core.toml``, 2026-12-25, held to at most 25000 um2 by a goal of that configuration).
 
 .. image:: kenab_core_layout.png
    :width: 45 %
@@ -11,7 +11,7 @@ kenab_core, the six leaves with the feedback chain and the tap switches, is draw
 Floorplan
 ---------
 
-The devices stand in eight rows, each with a routing channel above it. A terminal rises on a metal2 drop to a metal3 track of its net in the channel of its own row. A net that leaves its row, and every port, has a metal4 spine in a band on the right, from x = 90 um. The rows, from the bottom, with the diffusion base of each:
+The devices stand in eight rows, each with a routing channel above it. A terminal rises on a metal2 drop to a metal3 track of its net in the channel of its own row. A net that leaves its row, and every port, has a metal4 spine in a band on the right, from x = 90 um, except inn, whose spine rises over the input pair between the gate vias of its two halves. The rows, from the bottom, with the diffusion base of each:
 
 .. list-table::
    :header-rows: 1
@@ -74,7 +74,7 @@ Tracks are 0.3 um wide at 0.65 um pitch, and vdd and vss 1 um wide, each listed 
    * - 7
      - ref, ibias, fixed, low0, leg0, low1, leg1, nstack, trim0, trim1, pd, pdb, vbn, vbnc, vbp, vbpc, vss
 
-The spines stand from left to right in the order ibias, trim0, trim1, pd, pdb, vbnc, vbn, gain2, in, inn, vcm, vbp, fold_m, tail, fold_o, vbpc, gate_n, abn, abp, gate_p, mirror_p, each 0.3 um wide at 0.55 um pitch, then vss, vdd and out, 2 um wide. fold_m and fold_o stand on either side of the tail, between vbp and vbpc. A track of a net without a pin in its row is left out, which happens only in a patched leaf, and the script stops if a pin finds no track of its net in its row.
+The spines in the band stand from left to right in the order ibias, trim0, trim1, pd, pdb, vbnc, vbn, gain2, in, vcm, vbp, fold_m, tail, fold_o, vbpc, gate_n, abn, abp, gate_p, mirror_p, each 0.3 um wide at 0.55 um pitch, then vss, vdd and out, 2 um wide. fold_m and fold_o stand on either side of the tail, between vbp and vbpc. A track of a net without a pin in its row is left out, which happens only in a patched leaf, and the script stops if a pin finds no track of its net in its row.
 
 sum and inn
 ~~~~~~~~~~~
@@ -106,7 +106,7 @@ Every port is labelled on metal in the top cell of its own cell.
      - metal4 spine, 0.3 um wide
      - metal4 over the core's spine
    * - inn
-     - metal4 spine, 0.3 um wide
+     - metal4 spine over the input pair, 0.3 um wide
      - joined to sum, no port
    * - sum
      - metal3 track in the channel of row 5
@@ -117,7 +117,7 @@ Fill exclusion and densities
 
 The script draws the kit's fill exclusion (datatype 23) on Metal1 to Metal5, TopMetal1 and TopMetal2 over the input pair, the feedback chain and each Miller capacitor. Activ and GatPoly exclusion (1/23 and 5/23) are not drawn, because Magic reads them into its active plane, where they replace the devices under them, and the sign-off's extraction then finds no resistor in the feedback chain. A chip that fills Activ and GatPoly must keep that fill off these areas by its own means.
 
-The densities of kenab_core alone, from the kit's deck (``$PYTHON_EXE $PDK_ROOT/ihp-sg13g2/libs.tech/klayout/tech/drc/run_drc.py --path=build/layout/kenab_core.gds --topcell=kenab_core --density_only``, 2026-12-25, over the cell's extent of 22637 um2), are below every minimum of the deck. They are figures that the chip's fill must raise around the cell.
+The densities of kenab_core alone, from the kit's deck (``$PYTHON_EXE $PDK_ROOT/ihp-sg13g2/libs.tech/klayout/tech/drc/run_drc.py --path=build/layout/kenab_core.gds --topcell=kenab_core --density_only``, 2026-12-25, over the cell's extent of 22525 um2), are below every minimum of the deck. They are figures that the chip's fill must raise around the cell.
 
 .. list-table::
    :header-rows: 1
@@ -126,28 +126,28 @@ The densities of kenab_core alone, from the kit's deck (``$PYTHON_EXE $PDK_ROOT/
      - density
      - kit's range
    * - Activ
-     - 14.10 %
+     - 14.17 %
      - 35 % to 55 %
    * - GatPoly
-     - 8.89 %
+     - 8.93 %
      - at least 15 %
    * - Metal1
-     - 5.37 %
+     - 5.40 %
      - 35 % to 60 %
    * - Metal2
-     - 7.91 %
+     - 7.95 %
      - 35 % to 60 %
    * - Metal3
-     - 9.98 %
+     - 9.91 %
      - 35 % to 60 %
    * - Metal4
-     - 5.16 %
+     - 5.18 %
      - 35 % to 60 %
    * - Metal5
-     - 5.95 %
+     - 5.98 %
      - 35 % to 60 %
    * - TopMetal1
-     - 5.26 %
+     - 5.29 %
      - 25 % to 70 %
    * - TopMetal2
      - 0 %
@@ -168,13 +168,13 @@ signoff/kenab_core.toml judges kenab_core and kenab, at tt, slow_hot and fast_co
    * - open-loop unity-gain frequency (MHz, at least 30)
      - 64.3
      - 48.6
-     - 83.9
+     - 84.0
    * - open-loop DC gain at mid-supply (dB)
      - 102.1
      - 100.4
      - 103.8
 
-The wiring capacitance of the nets near the loop's input, from the extracted netlists of the same run (build/signoff/kenab_core/netlists/kenab_core.spice and kenab.spice, their Cw capacitors summed), is given below. The join of sum and inn in kenab adds 0.07 fF, which at the 5 deg per 100 fF of the sum node costs no measurable phase margin.
+The wiring capacitance of the nets near the loop's input, from the extracted netlists of the same run (build/signoff/kenab_core/netlists/kenab_core.spice and kenab.spice, their Cw capacitors summed), is given below. The join of sum and inn in kenab adds less than 0.01 fF, which at the 5 deg per 100 fF of the sum node costs no measurable phase margin.
 
 .. list-table::
    :header-rows: 1
@@ -184,19 +184,19 @@ The wiring capacitance of the nets near the loop's input, from the extracted net
    * - sum
      - 16.3 (4.5 to vss, 3.5 to tap_b, 3.1 to gain2, 2.9 to tap_a)
    * - inn
-     - 15.8 (8.2 to vss, 3.5 to fold_m, 3.0 to vcm)
+     - 7.9 (7.2 to vss)
    * - sum and inn joined, in kenab
-     - 32.2
+     - 24.2
    * - tap_a
      - 14.9
    * - tap_b
      - 14.7
    * - fold_m
-     - 170.2
+     - 167.4
    * - fold_o
-     - 172.6, 1.4 % above fold_m
+     - 172.0, 2.8 % above fold_m
    * - tail
-     - 18.7 (8.4 to fold_o, 7.6 to fold_m)
+     - 18.4 (8.2 to fold_o, 7.5 to fold_m)
 
 The loop testbench on the extracted core (``signoff sim signoff/kenab.toml loop --corner fast_cold``, gain2_code = 0, 2026-12-25) gives a low-level phase margin of 58.7 deg against the specification's 55 deg, and 62.4 deg on the schematic in the same way with ``--schematic``. With gain2_code = 1 the testbench printed no figure on the schematic or on the extracted core, because an output level missed its target by more than 5 mV.
 

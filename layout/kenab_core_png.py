@@ -17,7 +17,7 @@ SHOWN = [
 ]
 
 
-def main(gds_path, png_path, width=900):
+def main(gds_path, png_path, width=700):
     view = lay.LayoutView()
     view.set_config("background-color", "#ffffff")
     view.set_config("grid-visible", "false")
