@@ -198,7 +198,7 @@ The wiring capacitance of the nets near the loop's input, from the extracted net
    * - tail
      - 18.4 (8.2 to fold_o, 7.5 to fold_m)
 
-The loop testbench on the extracted core (``signoff sim signoff/kenab.toml loop --corner fast_cold``, gain2_code = 0, 2026-12-25) gives a low-level phase margin of 58.7 deg against the specification's 55 deg, and 62.4 deg on the schematic in the same way with ``--schematic``. With gain2_code = 1 the testbench printed no figure on the schematic or on the extracted core, because an output level missed its target by more than 5 mV.
+The loop testbench on the extracted core (``signoff sim signoff/kenab.toml loop --corner fast_cold``, gain2_code = 0, 2026-12-25) gives a low-level phase margin of 59.4 deg (62.5 deg at the high level) against the specification's 55 deg, and 62.4 deg on the schematic in the same way with ``--schematic``. With gain2_code = 1 the testbench printed no figure on the schematic or on the extracted core, because an output level missed its target by more than 5 mV.
 
 Rule script and planted layout faults
 -------------------------------------
