@@ -105,15 +105,14 @@ MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 
 layout: build/layout/kenab_core.gds build/layout/kenab.gds
 
-build/layout/kenab_core.gds: layout/kenab_core.tcl $(NETLISTS) cells/kenab_core.spice
-	@mkdir -p $(@D)
-	rm -f $@ build/layout/kenab.gds
+build/layout/kenab_core.gds build/layout/kenab.gds &: layout/kenab_core.tcl $(NETLISTS) cells/kenab_core.spice
+	@mkdir -p build/layout
+	rm -f build/layout/kenab_core.gds build/layout/kenab.gds
 	magic -dnull -noconsole -rcfile $(MAGICRC) layout/kenab_core.tcl < /dev/null > build/layout/magic.log 2>&1 || { tail -20 build/layout/magic.log >&2; exit 1; }
-	@test -s $@ || { echo "$@: magic wrote no GDS, see build/layout/magic.log" >&2; tail -20 build/layout/magic.log >&2; exit 1; }
+	@for gds in build/layout/kenab_core.gds build/layout/kenab.gds; do \
+	  test -s $$gds || { echo "$$gds: magic wrote no GDS, see build/layout/magic.log" >&2; tail -20 build/layout/magic.log >&2; exit 1; }; \
+	done
 	@grep '^kenab_core: ' build/layout/magic.log
-
-build/layout/kenab.gds: build/layout/kenab_core.gds
-	@test -s $@ || { echo "$@: magic wrote no GDS, see build/layout/magic.log" >&2; tail -20 build/layout/magic.log >&2; exit 1; }
 
 # the datasheet's table from a sign-off run of signoff/kenab.toml, with the idle testbench at every
 # corner from a run of its own, because the sign-off runs it at tt alone
