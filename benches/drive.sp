@@ -1,4 +1,4 @@
-kenab drive: 2 Vpp at 200 kHz into 10 pF, gain -1, other frequencies by the parameter freq
+kenab drive: 2 Vpp at 200 kHz into 10 pF, gain -1 or -2 by gain2_code, other frequencies by the parameter freq
 
 .include fixture.spice
 .param vdd=3.3
@@ -12,8 +12,8 @@ kenab drive: 2 Vpp at 200 kHz into 10 pF, gain -1, other frequencies by the para
 vdd vdd 0 {vdd}
 iref vdd ibias_meter 10u
 vcm vcm_source 0 {vdd/2}
-* the 1 kohm source and rin divide, so the source swings 1.1 V for 1 V at the output
-vin in_source 0 sin({vdd/2} 1.1 {freq})
+* the source swings source_scale (fixture.spice) for 1 V at the output
+vin in_source 0 sin({vdd/2} {source_scale} {freq})
 vpd pd_source 0 {pd_hold*vdd}
 vtrim1 trim1_source 0 {trim1_code*vdd}
 vtrim0 trim0_source 0 {trim0_code*vdd}
@@ -43,7 +43,7 @@ print idd_drive_ua
 meas tran out_mean avg v(out)
 meas tran vcm_mean avg v(vcm_source)
 meas tran in_mean avg v(in_source)
-let ideal_mean = vcm_mean - (in_mean - vcm_mean)/1.1
+let ideal_mean = vcm_mean - (in_mean - vcm_mean)/source_scale
 let alive = (abs(out_mean - ideal_mean) lt 0.02) * (idd_avg gt 200e-6)
 if alive = 1
   wrdata drive.txt v(out) v(in)

@@ -15,7 +15,7 @@ vdd vdd 0 {vdd}
 .subckt headroom_fixture vdd out level=1.65 load=0
 iref vdd ibias_meter 10u
 vcm vcm_source 0 {vdd/2}
-vin in_source 0 {vdd/2 + (vdd/2 - level)*1.1}
+vin in_source 0 {vdd/2 + (vdd/2 - level)*source_scale}
 vpd pd_source 0 {pd_hold*vdd}
 vtrim1 trim1_source 0 {trim1_code*vdd}
 vtrim0 trim0_source 0 {trim0_code*vdd}

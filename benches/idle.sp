@@ -11,7 +11,7 @@ vdd vdd 0 {vdd}
 iref vdd ibias_meter 10u
 vcm vcm_source 0 {vdd/2}
 * at rest to 30 us, then the output is sent 0.5 V above vcm to show that the driver inverts
-vin in_source 0 pwl(0 {vdd/2} 30u {vdd/2} 30.01u {vdd/2 - away*1.1})
+vin in_source 0 pwl(0 {vdd/2} 30u {vdd/2} 30.01u {vdd/2 - away*source_scale})
 
 * code 01 to 10 us, then 00, 10, 11, then power-down from 25 us to 30 us
 * the static pins move in 200 ns, because a 10 ns trim edge stops some mismatch samples with a time step too small
@@ -45,8 +45,8 @@ meas tran in_rest avg v(in_source) from=9u to=10u
 meas tran out_away avg v(out) from=34u to=35u
 meas tran in_away avg v(in_source) from=34u to=35u
 meas tran idd_away avg supply from=34u to=35u
-let ideal_rest = vcm_rest - (in_rest - vcm_rest)/1.1
-let ideal_away = vcm_rest - (in_away - vcm_rest)/1.1
+let ideal_rest = vcm_rest - (in_rest - vcm_rest)/source_scale
+let ideal_away = vcm_rest - (in_away - vcm_rest)/source_scale
 let ok_rest = (abs(out_rest - ideal_rest) lt 0.05) * (idd gt 200e-6)
 let ok_away = (abs(out_away - out_rest - (ideal_away - ideal_rest)) lt 0.02) * (idd_away gt 200e-6)
 if ok_rest * ok_away = 0

@@ -1,4 +1,4 @@
-kenab loop gain, phase margin, unity-gain frequency and noise
+kenab loop gain, phase margin, unity-gain frequency and noise, at gain -1 or -2 by gain2_code
 
 .include fixture.spice
 .param vdd=3.3
@@ -15,6 +15,9 @@ xmid_v vdd out_mid_v loop_tian level={vdd/2} vprobe_ac=1
 xmid_i vdd out_mid_i loop_tian level={vdd/2} inject_ac=1
 xhigh_v vdd out_high_v loop_tian level={vdd-0.5} vprobe_ac=1
 xhigh_i vdd out_high_i loop_tian level={vdd-0.5} inject_ac=1
+
+* closed loop at mid-supply for the noise at the in pin, driven from its 1 kohm source
+xmid_c vdd out_mid_c loop_tian level={vdd/2} source_ac=1
 
 * open loop: 1 GH holds the DC loop, ac enters inn through 1 F
 .subckt loop_open vdd out drive level=1.65
@@ -36,13 +39,14 @@ xhigh_o vdd out_high_o drive loop_open level={vdd-0.5}
 .nodeset v(xlow_v.sum)={vdd/2} v(xlow_i.sum)={vdd/2} v(xlow_o.sum)={vdd/2}
 .nodeset v(xmid_v.sum)={vdd/2} v(xmid_i.sum)={vdd/2} v(xmid_o.sum)={vdd/2}
 .nodeset v(xhigh_v.sum)={vdd/2} v(xhigh_i.sum)={vdd/2} v(xhigh_o.sum)={vdd/2}
+.nodeset v(out_mid_c)={vdd/2} v(xmid_c.sum)={vdd/2}
 
 .control
 set num_threads=1
 * a record left by an earlier run must not stand in for this one
 shell rm -f loop_open.txt
 
-* the input levels assume 10 kohm resistors, so one correction step puts each output on its level
+* the input levels assume ideal resistors, so one correction step puts each output on its level
 op
 let supply = v(vdd)
 let low_target = 0.5
@@ -50,10 +54,12 @@ let mid_target = supply/2
 let high_target = supply - 0.5
 foreach group low mid high
   foreach kind v i o
-    let level = v(x{$group}_{$kind}.xcopy.in_source) + (v(out_{$group}_{$kind}) - {$group}_target)*1.1
+    let level = v(x{$group}_{$kind}.xcopy.in_source) + (v(out_{$group}_{$kind}) - {$group}_target)*source_scale
     alter v.x{$group}_{$kind}.xcopy.vin dc = $&level
   end
 end
+let level = v(xmid_c.xcopy.in_source) + (v(out_mid_c) - mid_target)*source_scale
+alter v.xmid_c.xcopy.vin dc = $&level
 
 op
 * a copy off its level has no true operating point, so no figure is printed
@@ -68,6 +74,7 @@ foreach group low mid high
     let level_error = level_error + (abs(v(out_{$group}_{$kind}) - {$group}_target) gt 0.005)
   end
 end
+let level_error = level_error + (abs(v(out_mid_c) - mid_target) gt 0.005)
 if level_error > 0
   echo "loop: an output missed its level by more than 5 mV, so no figure is printed"
 else
@@ -137,6 +144,20 @@ print pm_broken_mid_deg
 noise v(out_mid_o) vac lin 1 100k 100k
 let noise_nv = inoise_spectrum*1e9
 print noise_nv
+
+* the driver's noise at its in pin: the closed loop's output noise over the gain from the in pin,
+* which holds rin, rf, the tap switch and the amplifier through its noise gain, and the fixture's
+* 1 kohm resistors in series with in and vcm. The share of those two is printed beside it.
+ac lin 1 100k 100k
+let gain_in_pin = abs(v(out_mid_c)/v(xmid_c.xcopy.in))
+set closed_plot = $curplot
+noise v(out_mid_c) v.xmid_c.xcopy.vin lin 1 100k 100k 1
+let source_share = onoise_r.xmid_c.xcopy.xdut.rin
+let vcm_share = onoise_r.xmid_c.xcopy.xdut.rcm
+let fixture_share = sqrt(source_share*source_share + vcm_share*vcm_share)
+let noise_in_nv = onoise_spectrum/{$closed_plot}.gain_in_pin*1e9
+let noise_in_fixture_nv = fixture_share/{$closed_plot}.gain_in_pin*1e9
+print noise_in_nv noise_in_fixture_nv
 end
 .endc
 

@@ -11,7 +11,7 @@ vdd vdd 0 {vdd}
 iref vdd ibias_meter 10u
 vcm vcm_source 0 {vdd/2}
 * at rest to 5 us, then the output is sent 0.5 V above vcm to show that the driver inverts
-vin in_source 0 pwl(0 {vdd/2} 5u {vdd/2} 5.01u {vdd/2 - away*1.1})
+vin in_source 0 pwl(0 {vdd/2} 5u {vdd/2} 5.01u {vdd/2 - away*source_scale})
 vpd pd_source 0 {pd_hold*vdd}
 vtrim1 trim1_source 0 0
 vtrim0 trim0_source 0 {vdd}
@@ -34,7 +34,7 @@ meas tran in_rest avg v(in_source) from=4u to=5u
 meas tran out_away avg v(out) from=7u to=8u
 meas tran in_away avg v(in_source) from=7u to=8u
 meas tran idd_away avg supply from=7u to=8u
-let ideal_change = -(in_away - in_rest)/1.1
+let ideal_change = -(in_away - in_rest)/source_scale
 let alive = (abs(out_away - out_rest - ideal_change) lt 0.02) * (idd_rest gt 200e-6) * (idd_away gt 200e-6)
 if alive = 1
   let vos_mv = vos*1e3

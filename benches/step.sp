@@ -1,11 +1,11 @@
-kenab step: 1 V output step from 1.15 V to 2.15 V and back
+kenab step: 1 V output step from 1.15 V to 2.15 V and back, at gain -1 or -2 by gain2_code
 
 .include fixture.spice
 .param vdd=3.3
 .param trim1_code=0 trim0_code=1
 .param gain2_code=0
 .param low_out=1.15 high_out=2.15
-.param low_in={vdd/2 + (vdd/2 - low_out)*1.1} high_in={vdd/2 + (vdd/2 - high_out)*1.1}
+.param low_in={vdd/2 + (vdd/2 - low_out)*source_scale} high_in={vdd/2 + (vdd/2 - high_out)*source_scale}
 .options method=gear reltol=1e-4
 
 vdd vdd 0 {vdd}
@@ -27,9 +27,11 @@ wrdata step.txt v(out) v(in_source)
 let rail = v(vdd)
 let mid = rail[0]/2
 let supply = -i(vdd)
-* the ideal levels, from vcm, the source level and the resistor ratio
-let ideal_high = mid - (mid + (mid - 2.15)*1.1 - mid)/1.1
-let ideal_low = mid - (mid + (mid - 1.15)*1.1 - mid)/1.1
+* the ideal levels, from vcm, the source levels and the resistor ratio
+meas tran in_high avg v(in_source) from=3.9u to=4u
+meas tran in_low avg v(in_source) from=5.9u to=6u
+let ideal_high = mid - (in_high - mid)/source_scale
+let ideal_low = mid - (in_low - mid)/source_scale
 
 meas tran end_high avg v(out) from=3.9u to=4u
 meas tran end_low avg v(out) from=5.9u to=6u

@@ -11,7 +11,7 @@ kenab wake: start-up from a supply ramp, then a power-down pulse
 vdd vdd 0 pwl(0 0 1u {vdd})
 iref vdd ibias_meter pwl(0 0 1u 10u)
 vcm vcm_source 0 pwl(0 0 1u {vdd/2})
-vin in_source 0 pwl(0 0 1u {vdd/2 - away*1.1})
+vin in_source 0 pwl(0 0 1u {vdd/2 - away*source_scale})
 vtrim1 trim1_source 0 0
 vtrim0 trim0_source 0 pwl(0 0 1u {vdd})
 vgain2 gain2_source 0 {gain2_code*vdd}
@@ -26,7 +26,7 @@ tran 1n 48u 0 5n
 let supply = -i(vdd)
 meas tran vcm_end avg v(vcm_source) from=21u to=22u
 meas tran in_end avg v(in_source) from=21u to=22u
-let ideal = vcm_end - (in_end - vcm_end)/1.1
+let ideal = vcm_end - (in_end - vcm_end)/source_scale
 
 meas tran end_start avg v(out) from=21u to=22u
 meas tran idd_start avg supply from=21u to=22u

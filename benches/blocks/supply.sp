@@ -14,6 +14,7 @@ iref vdd ibias_meter 10u
 vcm vcm_source 0 1.65
 vin in_source 0 1.65
 .param pd_hold=0
+.param gain2_code=0
 vpd pd_source 0 {pd_hold*3.3}
 vtrim1 trim1_source 0 0
 vtrim0 trim0_source 0 3.3
