@@ -5,6 +5,8 @@ kenab idle: supply current at rest, at each trim code and in power-down
 .param gain2_code=0
 .param pd_hold=0
 .param away=0.5
+.param pair_probe=0
+.csparam pair_probe={pair_probe}
 .options method=gear reltol=1e-4
 
 vdd vdd 0 {vdd}
@@ -24,6 +26,12 @@ xdut vdd ibias_meter vcm_source in_source pd_source trim1_source trim0_source ga
 
 .control
 set num_threads=1
+
+* the output pair is probed by its device name, which extraction renumbers, so pair_probe=1 is
+* given with the schematic alone
+if pair_probe = 1
+  save all @n.xdut.xcore.xab.xmoutp.nsg13_hv_pmos[ids]
+end
 tran 1n 35u 0 10n
 let supply = -i(vdd)
 let reference = i(v.xdut.vref)
@@ -63,6 +71,16 @@ else
   let idd_pd_ua = idd_pd*1e6
   let idd_pd_less_reference_ua = (idd_pd - iref_pd)*1e6
   print idd_ua iref_ua idd_less_reference_ua idd_code00_ua idd_code01_ua idd_code10_ua idd_code11_ua idd_pd_ua idd_pd_less_reference_ua
+
+  * output pair at rest, code 01
+  if pair_probe = 1
+    let pair = abs(@n.xdut.xcore.xab.xmoutp.nsg13_hv_pmos[ids])
+    meas tran iout avg pair from=9u to=10u
+    let iout_ua = iout*1e6
+    print iout_ua
+  else
+    echo "idle: the output pair's current is printed with pair_probe=1 on the schematic"
+  end
 end
 .endc
 
