@@ -12,7 +12,7 @@ kenab drive: 2 Vpp at 200 kHz into 10 pF, gain -1 or -2 by gain2_code, other fre
 vdd vdd 0 {vdd}
 iref vdd ibias_meter 10u
 vcm vcm_source 0 {vdd/2}
-* the source swings source_scale (fixture.spice) for 1 V at the output
+* the source swings source_scale for 1 V at the output
 vin in_source 0 sin({vdd/2} {source_scale} {freq})
 vpd pd_source 0 {pd_hold*vdd}
 vtrim1 trim1_source 0 {trim1_code*vdd}

@@ -2,8 +2,8 @@
 * kenab_core keeps sum and inn apart, so a deck joins them by giving one node to both ports
 * the sign-off supplies kenab_core, extracted from its layout or as its schematic, so no deck includes it
 
-* gain -g from gain2_code, rin = 20k/(1 + g) and rf = 20k g/(1 + g); the 1 kohm source and rin divide,
-* so the source moves (21 + g)/(20 g) times the wanted output change (1.1 at gain -1, 0.575 at gain -2)
+* gain -g from gain2_code, with rin = 20k/(1 + g) and rf = 20k g/(1 + g). The 1 kohm source and rin divide,
+* so the source moves (21 + g)/(20 g) times the wanted output change (1.1 at gain -1, 0.575 at gain -2).
 .param closed_gain={1 + gain2_code}
 .param source_scale={(21 + closed_gain)/(20*closed_gain)}
 .csparam closed_gain={closed_gain}
