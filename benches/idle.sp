@@ -79,7 +79,7 @@ else
     let iout_ua = iout*1e6
     print iout_ua
   else
-    echo "idle: the output pair's current is printed with pair_probe=1 on the schematic"
+    echo "idle: the output pair's current is printed on the schematic alone, with pair_probe set to 1"
   end
 end
 .endc
