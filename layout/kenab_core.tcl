@@ -4,11 +4,7 @@ set core kenab_core
 load $core -silent
 
 # leaf netlists
-
-proc read_spice {path} {
-    set handle [open $path]
-    return [split [regsub -all {\n\+} [read $handle][close $handle] { }] \n]
-}
+proc read_spice {path} {return [split [regsub -all {\n\+} [read [set handle [open $path]]][close $handle] { }] \n]}
 
 set devices [dict create]
 foreach line [read_spice cells/kenab_core.spice] {
@@ -29,7 +25,6 @@ foreach line [read_spice cells/kenab_core.spice] {
 }
 
 # terminals a net has over all devices, resistor bodies left out
-set net_uses [dict create]
 dict for {key item} $devices {
     foreach net [lrange [dict get $item nets] 0 [expr {[dict get $item model] eq "rppd" ? 1 : 3}]] {dict incr net_uses $net}
 }
@@ -38,19 +33,10 @@ dict for {key item} $devices {
 proc snap {value} {return [format %.3f [expr {round($value * 200.0) / 200.0}]]}
 
 proc set_box {x1 y1 x2 y2} {box [snap $x1]um [snap $y1]um [snap $x2]um [snap $y2]um}
-
-proc paint_rect {layer args} {
-    set_box {*}$args
-    paint $layer
-}
+proc paint_rect {layer args} {set_box {*}$args; paint $layer}
 
 # the kit's via procedures read the box in internal units
-proc via_at {level args} {
-    set_box {*}$args
-    units internal
-    if {$level == 1} {sg13g2::via1_draw horz} else {sg13g2::via${level}_draw}
-    units microns
-}
+proc via_at {level args} {set_box {*}$args; units internal; sg13g2::via${level}_draw {*}[expr {$level == 1 ? "horz" : ""}]; units microns}
 
 proc around {x y half} {return [list [expr {$x - $half}] [expr {$y - $half}] [expr {$x + $half}] [expr {$y + $half}]]}
 proc via1_at {x y} {via_at 1 {*}[around $x $y 0.1]}
@@ -62,7 +48,6 @@ proc pin {row net x y {width 0.2}} {lappend ::pins [list $row $net [snap $x] [sn
 # Each device is generated off to the side and moved into place, because one cell may not be
 # placed twice on one spot. The generator names a cell by a hash of its parameters, and two
 # devices on one hash would share a cell, so every new cell is renamed at once.
-
 set serial 0
 proc generate {generator key params} {
     global core serial
@@ -86,6 +71,7 @@ proc place {name cx cy width height} {
 
 proc tie_strip {kind x1 y1 x2 y2} {
     set diffusion [expr {$kind eq "well" ? "hvnsubdiff" : "hvpsubdiff"}]
+    lappend ::obstacles [list $x1 $y1 $x2 $y2]
     paint_rect $diffusion $x1 $y1 $x2 $y2
     paint_rect ${diffusion}cont [expr {$x1 + 0.07}] [expr {$y1 + 0.07}] [expr {$x2 - 0.07}] [expr {$y2 - 0.07}]
     lassign [expr {$x2 - $x1 > $y2 - $y1 ? {0.02 0.07} : {0.07 0.02}}] along across
@@ -95,7 +81,6 @@ proc tie_strip {kind x1 y1 x2 y2} {
 # MOS group: units {KEY FINGERS} or {dummy KEY FINGERS} left to right from x = left, diffusion
 # from y = base up, over one tie strip or inside a ring of four. Dummies are strapped on
 # metal1 down to the tie strip, their gates to the source beside them.
-
 proc mos_group {row left base units {ring ""}} {
     global devices rings
     set first [lindex $units 0]
@@ -107,9 +92,8 @@ proc mos_group {row left base units {ring ""}} {
         set dummy [expr {[lindex $unit 0] eq "dummy"}]
         lassign [lrange $unit $dummy end] key count
         set item [dict get $devices $key]
-        lassign [dict get $item ng] ng
+        lassign [list [dict get $item ng] [dict get $item l] [dict get $item model]] ng l model
         set nf [expr {$count eq "all" ? $ng : $count eq "half" ? $ng / 2 : $count}]
-        lassign [list [dict get $item l] [dict get $item model]] l model
         set w [expr {round(double([dict get $item w]) / $ng * 100.0) / 100.0}]
         set pitch [expr {$l + 0.38}]
         set gate_key [expr {$dummy ? "" : [list [lindex [dict get $item nets] 1] $w]}]
@@ -117,7 +101,7 @@ proc mos_group {row left base units {ring ""}} {
         set width [expr {$nf * $pitch + 0.3}]
         lassign [generate $model $key [list w $w l $l nf $nf conn_gates 1 viagate 0 guard 0 doports 0]] name size_x size_y
         lassign [list [expr {$x + $width / 2.0}] [expr {$base + $w / 2.0}]] cx cy
-        place $name $cx $cy $size_x $size_y
+        lappend ::obstacles [place $name $cx $cy $size_x $size_y]
         set first_contact [expr {$cx - $nf / 2.0 * $pitch}]
         set gate_y [expr {$cy + $w / 2.0 + 0.22}]
         if {$dummy} {
@@ -181,7 +165,6 @@ proc ring_side {name side} {
 
 # rppd units in one guard ring, {KEY}, {KEY reversed} or dummy; an end shared with a neighbour is
 # strapped on metal1 in place, and rises to the channel unless the strap is all of its net
-
 proc resistor_group {row name left bottom units} {
     global devices resistor_blocks
     set ends {}
@@ -194,9 +177,10 @@ proc resistor_group {row name left bottom units} {
     }
     set count [llength $units]
     lassign [generate rppd $name [list w $w l $l nx $count bar 0 guard 1 vias 0 doports 0]] name width height
-    set cx [expr {$left + $width / 2.0}]
-    set cy [expr {$bottom + 0.3 + $height / 2.0}]
+    lassign [list [expr {$left + $width / 2.0}] [expr {$bottom + 0.3 + $height / 2.0}]] cx cy
     set bounds [place $name $cx $cy $width $height]
+    # the guard ring's outer edge lies 0.31 um inside the cell's box
+    lappend ::obstacles [lmap value $bounds sign {1 1 -1 -1} {expr {$value + $sign * 0.31}}]
     set contact_y [expr {$l / 2.0 + 0.28}]
     foreach side {0 1} sign {1 -1} offset [list [expr {-$w / 4.0}] [expr {$w / 4.0}]] {
         set y [expr {$cy + $sign * $contact_y}]
@@ -224,8 +208,7 @@ proc resistor_group {row name left bottom units} {
 proc capacitor {row left bottom key side} {
     set item [dict get $::devices $key]
     lassign [generate cap_cmim $key [list w [dict get $item w] l [dict get $item l]]] name width height
-    set cx [expr {$left + $width / 2.0}]
-    set cy [expr {$bottom + 0.3 + $height / 2.0}]
+    lassign [list [expr {$left + $width / 2.0}] [expr {$bottom + 0.3 + $height / 2.0}]] cx cy
     set bounds [place $name $cx $cy $width $height]
     lassign [dict get $item nets] plate bottom_plate
     set landing [expr {$cy + $height / 2.0 + 2.4}]
@@ -237,8 +220,7 @@ proc capacitor {row left bottom key side} {
     via_at 5 {*}[around $plate_x $landing 0.45]
     paint_rect metal5 [expr {$bottom_x - 1.5}] [expr {$cy + $height / 2.0 - 0.5}] [expr {$bottom_x + 1.5}] [expr {$landing + 1.0}]
     foreach x [list $plate_x $bottom_x] net [list $plate $bottom_plate] {
-        paint_rect metal4 {*}[around $x $landing 0.8]
-        paint_rect metal3 {*}[around $x $landing 0.8]
+        foreach layer {metal4 metal3} {paint_rect $layer {*}[around $x $landing 0.8]}
         foreach level {4 3 2} {via_at $level {*}[around $x $landing 0.3]}
         pin $row $net $x $landing
     }
@@ -246,7 +228,6 @@ proc capacitor {row left bottom key side} {
 }
 
 # floorplan, rows from the bottom; every group's left edge and diffusion base are given
-
 # miller capacitors below the output pair
 resistor_group 0 miller_r1 18.0 0.0 {comp.R1}
 set miller_c1 [capacitor 0 22.0 0.0 comp.C1 -1]
@@ -356,9 +337,7 @@ foreach {row y tracks} $channels {
     }
 }
 
-foreach item $pins {
-    if {![dict exists $track_box {*}[lrange $item 0 1]]} {error "row [lindex $item 0]: no track for [lindex $item 1]"}
-}
+foreach item $pins {if {![dict exists $track_box {*}[lrange $item 0 1]]} {error "row [lindex $item 0]: no track for [lindex $item 1]"}}
 
 # sum runs on past the inn gate via, where kenab joins the two
 set inn_via [lindex [lsearch -all -inline -index 1 [lsearch -all -inline -index 0 $pins 5] inn] 0 2]
@@ -368,16 +347,15 @@ dict for {row boxes} $track_box {dict for {net rect} $boxes {paint_rect metal3 {
 # a spine met in one channel still needs the metal4 minimum area
 dict for {net span} $spine_span {
     lassign [dict get $spine_at $net] spine_x spine_width
-    set bottom [tcl::mathfunc::min {*}$span]
-    set top [expr {max([tcl::mathfunc::max {*}$span], $bottom + 1.0)}]
+    lassign [list [tcl::mathfunc::min {*}$span] [tcl::mathfunc::max {*}$span]] bottom top
+    set top [expr {max($top, $bottom + 1.0)}]
     dict set spine_span $net [list [expr {$spine_x - $spine_width / 2.0}] $bottom [expr {$spine_x + $spine_width / 2.0}] $top]
     paint_rect metal4 {*}[dict get $spine_span $net]
 }
 
 # ports, labelled on metal in the top cell
 foreach net {vdd vss in sum inn out vcm ibias pd trim1 trim0 gain2} {
-    set layer [expr {$net eq "sum" ? "metal3" : "metal4"}]
-    set rect [expr {$net eq "sum" ? [dict get $track_box 5 sum] : [dict get $spine_span $net]}]
+    lassign [expr {$net eq "sum" ? [list metal3 [dict get $track_box 5 sum]] : [list metal4 [dict get $spine_span $net]]}] layer rect
     box {*}[lmap value $rect {format %.3fum $value}]
     label $net c $layer
     port make [incr index]
@@ -385,8 +363,30 @@ foreach net {vdd vss in sum inn out vcm ibias pd trim1 trim0 gain2} {
 
 # Magic writes no EXTBlock (111/0), without which an rppd is plain poly, so the blocks and the
 # fill exclusion (datatype 23) go into a small GDS read back read-only, which Magic copies out
-# unchanged. Only the metal nofill layers are drawn: Magic reads Activ and GatPoly nofill into
-# its active plane, where they replace the devices under them and LVS finds none.
+# unchanged. Magic reads Activ and GatPoly nofill into the plane of the devices, where they
+# replace what lies under them, so those two keep 0.2 um off every device, tie and guard ring.
+
+# a rectangle less the grown obstacles, as horizontal slabs
+proc rect_less {rect margin} {
+    lassign $rect left bottom right top
+    set grown [lsort -real -index 0 [lmap box $::obstacles {lmap value $box sign {-1 -1 1 1} {snap [expr {$value + $sign * $margin}]}}]]
+    lassign [list [list $bottom $top] {}] cuts pieces
+    foreach {- low - high} [concat {*}$grown] {
+        lappend cuts [expr {min(max($low, $bottom), $top)}] [expr {min(max($high, $bottom), $top)}]
+    }
+    set cuts [lsort -real -unique $cuts]
+    foreach y1 [lrange $cuts 0 end-1] y2 [lrange $cuts 1 end] {
+        set x $left
+        foreach box $grown {
+            lassign $box x1 low x2 high
+            if {$low >= $y2 || $high <= $y1 || $x1 >= $right || $x2 <= $left} continue
+            if {$x1 > $x} {lappend pieces [list $x $y1 $x1 $y2]}
+            set x [expr {max($x, $x2)}]
+        }
+        if {$x < $right} {lappend pieces [list $x $y1 $right $y2]}
+    }
+    return $pieces
+}
 
 proc gds_record {type data} {return [binary format SH4 [expr {[string length $data] + 4}] $type]$data}
 proc gds_string {text} {return [expr {[string length $text] % 2 ? "$text\0" : $text}]}
@@ -409,12 +409,13 @@ foreach rect $resistor_blocks {append data [gds_box 111 0 $rect]}
 set pair [list {*}[lrange $pair_low 0 1] {*}[lrange $pair_high 2 3]]
 foreach rect [list $pair $feedback $miller_c1 $miller_c2] {
     foreach layer {8 10 30 50 67 126 134} {append data [gds_box $layer 23 $rect]}
+    # 1 nm in, or gds_box rounds a grid value that floating point puts just past it a step out
+    foreach piece [rect_less [lmap value $rect {snap $value}] 0.2] {
+        set piece [lmap value $piece sign {1 1 -1 -1} {expr {$value + $sign * 0.001}}]
+        foreach layer {1 5} {append data [gds_box $layer 23 $piece]}
+    }
 }
-proc write_file {path data} {
-    set handle [open $path wb]
-    puts -nonewline $handle $data
-    close $handle
-}
+proc write_file {path data} {puts -nonewline [set handle [open $path wb]] $data; close $handle}
 write_file build/layout/${core}_markers.gds $data[gds_record 0700 ""][gds_record 0400 ""]
 
 gds readonly true
@@ -430,8 +431,7 @@ gds write build/layout/kenab_core.gds
 
 # kenab goes into a copy of the core's GDS as one more structure, because a second write by
 # Magic of the same cells under a parent lost the rppd implant
-set handle [open build/layout/kenab_core.gds rb]
-set library [read $handle][close $handle]
+set library [read [set handle [open build/layout/kenab_core.gds rb]]][close $handle]
 if {[string range $library end-3 end] ne [binary format H8 00040400]} {error "kenab_core.gds does not end in ENDLIB"}
 set data [gds_record 0502 $stamp][gds_record 0606 [gds_string kenab]]
 append data [gds_record 0A00 ""][gds_record 1206 [gds_string $core]][gds_record 1003 [binary format I2 {0 0}]][gds_record 1100 ""]
