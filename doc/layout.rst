@@ -115,9 +115,56 @@ Every port is labelled on metal in the top cell of its own cell.
 Fill exclusion and densities
 ----------------------------
 
-The script draws the kit's fill exclusion (datatype 23) on Metal1 to Metal5, TopMetal1 and TopMetal2 over the input pair, the feedback chain and each Miller capacitor. Activ and GatPoly exclusion (1/23 and 5/23) are not drawn, because Magic reads them into its active plane, where they replace the devices under them, and the sign-off's extraction then finds no resistor in the feedback chain. A chip that fills Activ and GatPoly must keep that fill off these areas by its own means.
+The script draws the kit's fill exclusion (datatype 23) over three areas, so that a chip's fill cannot land unevenly on the matched devices: the input pair with its tail (both rows and the channel between them), the feedback chain, and each Miller capacitor. On Metal1 to Metal5, TopMetal1 and TopMetal2 the exclusion covers each area whole. On Activ and GatPoly (1/23 and 5/23) it covers each area less the box of every device cell, tie strip and resistor guard ring in it, each box grown by 0.2 um. The script cuts these boxes out of each area as horizontal slabs. Magic reads 1/23 and 5/23 into the plane of diffusion, poly and the resistors, where a shape over a device replaces it and the sign-off's LVS loses the device (see the note Activ and GatPoly fill exclusion hide the devices from extraction), so these two layers must touch no device.
 
-The densities of kenab_core alone, from the kit's deck (``$PYTHON_EXE $PDK_ROOT/ihp-sg13g2/libs.tech/klayout/tech/drc/run_drc.py --path=build/layout/kenab_core.gds --topcell=kenab_core --density_only``, 2026-12-25, over the cell's extent of 22525 um2), are below every minimum of the deck. They are figures that the chip's fill must raise around the cell.
+The areas and their Activ and GatPoly exclusion, read from build/layout/kenab_core.gds with KLayout's Python module after ``make layout`` on 2026-12-25, are given below. 1/23 and 5/23 have the same shapes. They overlap no Activ (1/0), no GatPoly (5/0) and no pSD-covered PolyRes (128/0), and keep at least 0.2 um from each. Every part of an area that they leave out lies within 0.7 um of Activ, GatPoly or PolyRes. In the feedback chain's area the guard ring with the resistors inside it leaves only a frame about 0.1 um wide outside the ring.
+
+.. list-table::
+   :header-rows: 1
+
+   * - area
+     - size (um2)
+     - Activ and GatPoly exclusion (um2)
+   * - input pair and tail
+     - 972.4
+     - 464.1
+   * - feedback chain
+     - 563.7
+     - 11.4
+   * - C1
+     - 657.4
+     - 657.4
+   * - C2
+     - 657.4
+     - 657.4
+
+The kit's fill generator (``klayout -n sg13g2 -zz -r $PDK_ROOT/ihp-sg13g2/libs.tech/klayout/tech/scripts/filler.py -rd output_file=OUT.gds IN.gds`` with PDK=ihp-sg13g2, 2026-12-25) was run on a copy of kenab_core.gds with an EdgeSeal (39/0) frame drawn 20 um outside the cell, because the generator fills only inside EdgeSeal. It placed no fill on any layer over any of the three areas. The same run on the layout before the Activ and GatPoly exclusion was drawn placed Activ and GatPoly fill cells over them, counted below with KLayout, and no metal fill.
+
+.. list-table::
+   :header-rows: 1
+
+   * - area
+     - Activ fill cells, before
+     - GatPoly fill cells, before
+     - either, now
+   * - input pair and tail (in the channel between its rows)
+     - 15
+     - 15
+     - 0
+   * - feedback chain
+     - 0
+     - 0
+     - 0
+   * - C1
+     - 33
+     - 27
+     - 0
+   * - C2
+     - 30
+     - 28
+     - 0
+
+The densities of kenab_core alone, from the kit's deck (``$PYTHON_EXE run_drc.py --path=build/layout/kenab_core.gds --topcell=kenab_core --density_only --density_thr=1`` in $PDK_ROOT/ihp-sg13g2/libs.tech/klayout/tech/drc, 2026-12-25, over the cell's extent of 22525 um2, with the Activ and GatPoly exclusion drawn), are below every minimum of the deck. They are figures that the chip's fill must raise around the cell. The deck counts drawn shapes only, so the exclusion left them as they were.
 
 .. list-table::
    :header-rows: 1
@@ -156,7 +203,7 @@ The densities of kenab_core alone, from the kit's deck (``$PYTHON_EXE $PDK_ROOT/
 Sign-off
 --------
 
-signoff/kenab_core.toml judges kenab_core and kenab, at tt, slow_hot and fast_cold with the values of the locked corners. Both cells must pass the kit's DRC deck and LVS against their schematics, and kenab_core must meet its area goal and its one row, the open-loop unity-gain frequency of benches/core.sp, which breaks the loop between sum and inn with 1 GH and loads out with 10 pF. In ``signoff run signoff/kenab_core.toml`` of 2026-12-25, on the extracted layout, DRC finds no error in either cell, LVS matches both, and the verdict is SIGNOFF PASS.
+signoff/kenab_core.toml judges kenab_core and kenab, at tt, slow_hot and fast_cold with the values of the locked corners. Both cells must pass the kit's DRC deck and LVS against their schematics, and kenab_core must meet its area goal and its one row, the open-loop unity-gain frequency of benches/core.sp, which breaks the loop between sum and inn with 1 GH and loads out with 10 pF. In ``signoff run signoff/kenab_core.toml`` of 2026-12-25, on the extracted layout, DRC finds no error in either cell, LVS matches both, and the verdict is SIGNOFF PASS. The same run repeated with the Activ and GatPoly exclusion drawn, on the same day, gave the same verdict, the same figures below and the same wiring capacitance, and Magic extracted the same 309 devices from each cell (2 cap_cmim, 16 rppd, 115 sg13_hv_nmos and 176 sg13_hv_pmos).
 
 .. list-table::
    :header-rows: 1
@@ -218,6 +265,6 @@ Traps met
 - The generator names each cell after a short hash of its parameters, and two devices can meet on one name, the second being drawn into the first. Every new cell is renamed to its instance name at once, which leaves the hashed name free. The 130 devices are 130 cells, and LVS matches every one, including the four tap switches of two equal sizes.
 - The kit's via procedures read the box in internal units, so the script switches units around each call.
 - Magic writes no EXTBlock (111/0) over rppd, and without it the resistor reads as plain poly. The script writes the blocks and the fill exclusion as a small GDS of their own and reads it back read-only, so that Magic copies it into the output unchanged.
-- Magic reads the kit's Activ and GatPoly nofill layers as types of its active plane, which replace the devices under them (doc/notes/nofill-active-plane.md).
+- Magic reads the kit's Activ and GatPoly nofill layers as types of its active plane, which replace the devices under them, so those two layers are drawn only around the devices (note Activ and GatPoly fill exclusion hide the devices from extraction).
 - A second GDS write of the same cells under the kenab parent lost the pSD implant of the rppd devices, and DRC and LVS failed on kenab alone. kenab is written as one more structure appended to a copy of kenab_core.gds (doc/notes/kenab-second-write.md).
 - A cell may not be placed twice on one spot, so each device is generated off to the side and then moved to its place.
