@@ -266,5 +266,5 @@ Traps met
 - The kit's via procedures read the box in internal units, so the script switches units around each call.
 - Magic writes no EXTBlock (111/0) over rppd, and without it the resistor reads as plain poly. The script writes the blocks and the fill exclusion as a small GDS of their own and reads it back read-only, so that Magic copies it into the output unchanged.
 - Magic reads the kit's Activ and GatPoly nofill layers as types of its active plane, which replace the devices under them, so those two layers are drawn only around the devices (note Activ and GatPoly fill exclusion hide the devices from extraction).
-- A second GDS write of the same cells under the kenab parent lost the pSD implant of the rppd devices, and DRC and LVS failed on kenab alone. kenab is written as one more structure appended to a copy of kenab_core.gds (doc/notes/kenab-second-write.md).
+- A second GDS write of the same cells under the kenab parent lost the pSD implant of the rppd devices, and DRC and LVS failed on kenab alone. kenab is written as one more structure appended to a copy of kenab_core.gds (note kenab written by Magic lost the rppd implant).
 - A cell may not be placed twice on one spot, so each device is generated off to the side and then moved to its place.
