@@ -12,4 +12,4 @@ The kit's model adds a length deviation of 3 nm drawn once for each instance, no
 
 `signoff sim signoff/kenab.toml offset --corner tt --samples 300 -j 2` (seeds 1 to 300, 2026-12-25) reads 2.18 mV on the schematic (with --schematic) and 1.98 mV on the extracted core. The two differ by what the instance split predicts (2.11 mV expected on the schematic from the extracted figure and 0.74 mV), within the sampling error of about 0.09 mV on each figure. The draws of the two netlists are not related seed by seed, because they hold different instances.
 
-The row judges 30 samples, whose sigma scatters widely. Over the ten blocks of 30 consecutive seeds, the schematic reads 1.62 mV to 2.82 mV and the extracted core 1.40 mV to 2.22 mV. Seeds 1 to 30, the ones the sign-off uses, read 2.82 mV on the schematic and 2.22 mV on the extracted core, the highest block of each. From sampling alone, a 30-sample sigma lies within 0.80 to 1.34 times the true sigma with 95 % confidence.
+The row judges 30 samples, whose sigma scatters widely. Over the ten blocks of 30 consecutive seeds, the schematic reads 1.62 mV to 2.82 mV and the extracted core 1.40 mV to 2.22 mV. Seeds 1 to 30, the ones the sign-off uses, read 2.82 mV on the schematic and 2.22 mV on the extracted core, the highest block of each. From sampling alone, a 30-sample sigma lies within 0.74 to 1.26 times the true sigma with 95 % confidence (the chi distribution with 29 degrees of freedom).
