@@ -78,6 +78,23 @@ def figure(value):
     return f"{value:.5g}"
 
 
+# rows judged at gain2_code = 1, printed in the gain -2 columns of the row they repeat at gain -1
+GAIN2_TWINS = {
+    "function_typical": "function_gain2_typical",
+    "function": "function_gain2",
+    "phase_margin_low": "phase_margin_gain2_low",
+    "phase_margin_high": "phase_margin_gain2_high",
+    "thd": "thd_gain2",
+    "settling": "settling_gain2",
+}
+
+
+def worst_text(spec, found):
+    """The worst figure and the corner it was met at, and its margin."""
+    where, value = worst(spec, found)
+    return f"{figure(value)} ({where.replace(' gain2_code=1', '')})", margin(spec, value)
+
+
 def main(args):
     if len(args) != 2:
         sys.exit(__doc__)
@@ -89,32 +106,52 @@ def main(args):
         sys.exit(f"{layout_csv}: missing; run signoff run signoff/kenab.toml first")
     schematic = read_values(schematic_files)
     layout = read_values([layout_csv])
-    print("| row | limit | schematic, worst | extracted, typical | extracted, worst | worst at | margin | status |")
-    print("| --- | --- | --- | --- | --- | --- | --- | --- |")
-    for spec in rows_of("signoff/kenab.toml"):
+    specs = {spec["name"]: spec for spec in rows_of("signoff/kenab.toml")}
+    print("| row | limit | schematic, worst | extracted, typical | extracted, worst | worst at | margin "
+          "| gain -2, schematic worst | gain -2, extracted worst | status |")
+    print("| --- | --- | --- | --- | --- | --- | --- | --- | --- | --- |")
+    for spec in specs.values():
+        if spec["name"] in GAIN2_TWINS.values():
+            continue
         name = spec["name"] + (" (stretch)" if spec.get("stretch") else "")
         unit = spec.get("unit", "")
         cells = [name, limit_text(spec)]
         found = judged(spec, schematic.get(spec["name"], []))
-        if found:
-            where, value = worst(spec, found)
-            cells.append(f"{figure(value)} ({where})")
-        else:
-            cells.append("not run")
+        cells.append(worst_text(spec, found)[0] if found else "not run")
+        met = True
         found = judged(spec, layout.get(spec["name"], []))
         if found:
             where, value = worst(spec, found)
             left = margin(spec, value)
+            met = left >= 0
             if "samples" in spec and "statistic" not in spec:
                 values = [value for _, value in found]
                 typical_text = f"{len(values)} samples, {figure(min(values))} to {figure(max(values))}"
             else:
                 typical = [value for where, value in found if corner_of(where) == "tt"]
                 typical_text = figure(typical[0]) if typical else "not run"
-            cells += [typical_text, figure(value), where,
-                      f"{figure(left)} {unit}".strip(), "met" if left >= 0 else "missed"]
+            cells += [typical_text, figure(value), where, f"{figure(left)} {unit}".strip()]
         else:
-            cells += ["not run", "not run", "", "", "no figure"]
+            met = None
+            cells += ["not run", "not run", "", ""]
+        twin = GAIN2_TWINS.get(spec["name"])
+        if twin is None:
+            cells += ["not a row at gain -2", "not a row at gain -2"]
+        else:
+            twin_spec = specs[twin]
+            limit = "" if limit_text(twin_spec) == limit_text(spec) else f", limit {limit_text(twin_spec)}"
+            for values in (schematic, layout):
+                found = judged(twin_spec, values.get(twin, []))
+                if found:
+                    text, left = worst_text(twin_spec, found)
+                    cells.append(text + limit)
+                    if values is layout and met is not None:
+                        met = met and left >= 0
+                else:
+                    cells.append("not run")
+                    if values is layout:
+                        met = None
+        cells.append("no figure" if met is None else "met" if met else "missed")
         print("| " + " | ".join(cells) + " |")
 
 
