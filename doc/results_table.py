@@ -92,7 +92,7 @@ GAIN2_TWINS = {
 def worst_text(spec, found):
     """The worst figure and the corner it was met at, and its margin."""
     where, value = worst(spec, found)
-    return f"{figure(value)} ({where.replace(' gain2_code=1', '')})", margin(spec, value)
+    return f"{figure(value)} ({re.sub(r' gain2_code=[0-9.]+', '', where)})", margin(spec, value)
 
 
 def main(args):
