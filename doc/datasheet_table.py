@@ -26,8 +26,10 @@ CHARACTERISTICS = [
     ("Phase margin", "out at vdd/2", "loop", "pm_mid_deg", "deg", ".1f", ""),
     ("Phase margin", "out at vdd - 0.5 V", "loop", "pm_high_deg", "deg", ".1f", "55 min"),
     ("Loop crossover", "out at vdd/2", "loop", "crossover_mid_mhz", "MHz", ".1f", ""),
-    ("Input noise density", "100 kHz, .noise", "loop", "noise_nv", "nV/rtHz", ".1f", "30 max (stretch)"),
-    ("Gain, out over the in pin", "2 Vpp, 200 kHz", "drive", "gain", "", ".5f", "0.99 to 1.01"),
+    ("Input noise density, amplifier", "100 kHz, loop broken, .noise", "loop", "noise_nv", "nV/rtHz", ".1f", "30 max (stretch)"),
+    ("Input noise density, driver", "100 kHz at the in pin, closed loop, .noise", "loop", "noise_in_nv", "nV/rtHz", ".1f", ""),
+    ("Input noise density, driver", "share of the testbench's 1 kohm sources", "loop", "noise_in_fixture_nv", "nV/rtHz", ".1f", ""),
+    ("Gain, out over the in pin", "2 Vpp, 200 kHz", "drive", "gain", "", ".5f", "0.99 to 1.01 (gain -1), 1.98 to 2.02 (gain -2)"),
     ("THD", "2 Vpp, 200 kHz", "drive", "thd_db", "dBc", ".1f", "-66 max"),
     ("Second harmonic", "2 Vpp, 200 kHz", "drive", "hd2_db", "dBc", ".1f", ""),
     ("Third harmonic", "2 Vpp, 200 kHz", "drive", "hd3_db", "dBc", ".1f", ""),
@@ -90,6 +92,18 @@ def offset_sigma(run_dir):
     sys.exit(f"{path}: no offset row")
 
 
+def gain2_folders(source, bench):
+    """Corner -> folder name of a testbench's runs at gain2_code = 1, as the sign-off names them."""
+    found = {}
+    folder = os.path.join(source, "spec", bench)
+    for corner in CORNERS:
+        names = [name for name in os.listdir(folder) if re.fullmatch(corner + r"_gain2_code_1(\.0)?", name)] \
+            if os.path.isdir(folder) else []
+        if names:
+            found[corner] = names[0]
+    return found
+
+
 def item(first, text):
     return ("   * - " if first else "     - ") + text if text else ("   * -" if first else "     -")
 
@@ -98,8 +112,9 @@ def table(run_dir, run_text, others):
     logs = {}
     caption = run_text + "".join(f"; the {bench} testbench from {text}" for bench, (_, text) in others.items())
     lines = [BEGIN, "", f".. list-table:: Electrical characteristics on the extracted core, {caption}",
-             "   :header-rows: 1", "   :widths: 26 26 9 9 9 8 13", ""]
-    for index, cell in enumerate(["parameter", "condition", "min", "typ", "max", "unit", "specification"]):
+             "   :header-rows: 1", "   :widths: 24 24 8 8 8 16 7 13", ""]
+    for index, cell in enumerate(["parameter", "condition", "min", "typ", "max", "gain -2: min, typ, max", "unit",
+                                  "specification"]):
         lines.append(item(index == 0, cell))
     for parameter, condition, bench, name, unit, form, limit in CHARACTERISTICS:
         # the sign-off runs a testbench only at the corners of its rows, so idle runs at tt alone
@@ -119,7 +134,21 @@ def table(run_dir, run_text, others):
                 sys.exit(f"{folder}: no figure {name} in its logs")
             values[corner] = figures[name]
         low, high = min(values.values()), max(values.values())
-        cells = [parameter, condition, format(low, form), format(values["tt"], form), format(high, form), unit, limit]
+        gain2 = {}
+        for corner, folder_name in gain2_folders(source, bench).items():
+            key = (bench, folder_name)
+            if key not in logs:
+                logs[key] = figures_of(source, bench, folder_name)
+            folder, figures = logs[key]
+            if name not in figures:
+                sys.exit(f"{folder}: no figure {name} in its logs")
+            gain2[corner] = figures[name]
+        if gain2 and "tt" not in gain2:
+            sys.exit(f"{os.path.join(source, 'spec', bench)}: runs at gain -2 but none at tt")
+        gain2_text = ", ".join(format(value, form) for value in
+                               (min(gain2.values()), gain2["tt"], max(gain2.values()))) if gain2 else "not run"
+        cells = [parameter, condition, format(low, form), format(values["tt"], form), format(high, form), gain2_text,
+                 unit, limit]
         if len(corners) == 1:
             cells[1] += ", tt only"
             cells[2] = cells[4] = ""
@@ -127,7 +156,7 @@ def table(run_dir, run_text, others):
             lines.append(item(index == 0, cell))
     where, sigma = offset_sigma(run_dir)
     for index, cell in enumerate(["Input offset, sigma", where.replace("tt, ", "tt, untrimmed, "), "",
-                                  f"{sigma:.2f}", "", "mV", "3 max (stretch)"]):
+                                  f"{sigma:.2f}", "", "not run", "mV", "3 max (stretch)"]):
         lines.append(item(index == 0, cell))
     lines += ["", END]
     return lines
