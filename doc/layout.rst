@@ -221,7 +221,7 @@ signoff/kenab_core.toml judges kenab_core and kenab, at tt, slow_hot and fast_co
      - 100.4
      - 103.8
 
-The wiring capacitance of the nets near the loop's input, from the extracted netlists of the same run (build/signoff/kenab_core/netlists/kenab_core.spice and kenab.spice, their Cw capacitors summed), is given below. The join of sum and inn in kenab adds less than 0.01 fF, which at the 5 deg per 100 fF of the sum node costs no measurable phase margin.
+The wiring capacitance of the nets near the loop's input, from the extracted netlists of the same run (build/signoff/kenab_core/netlists/kenab_core.spice and kenab.spice, their Cw capacitors summed), is given below. The join of sum and inn in kenab adds 0.002 fF: the joined node of kenab holds 24.188 fF against 16.331 fF and 7.855 fF on sum and inn of kenab_core (``signoff extract signoff/kenab_core.toml kenab kenab_core``, 2026-12-25). The loop testbench in a copy of the project with a capacitor added on sum of every Tian copy (``--corner fast_cold --at cjoin=0,10f``, extracted, 2026-12-25) reads 59.39 deg with none and 58.78 deg with 10 fF, 0.061 deg a femtofarad at gain -1 (68.62 deg and 68.17 deg at gain -2), so the join costs about 0.0001 deg, and the testbenches, which join sum and inn with the core's own wiring on both, already carry all of kenab's capacitance there.
 
 .. list-table::
    :header-rows: 1
@@ -245,7 +245,7 @@ The wiring capacitance of the nets near the loop's input, from the extracted net
    * - tail
      - 18.4 (8.2 to fold_o, 7.5 to fold_m)
 
-The loop testbench on the extracted core (``signoff sim signoff/kenab.toml loop --corner fast_cold``, gain2_code = 0, 2026-12-25) gives a low-level phase margin of 59.4 deg (62.5 deg at the high level) against the specification's 55 deg, and 62.4 deg on the schematic in the same way with ``--schematic``. With gain2_code = 1 the testbench printed no figure on the schematic or on the extracted core, because an output level missed its target by more than 5 mV.
+The loop testbench on the extracted core (``signoff sim signoff/kenab.toml loop --corner fast_cold``, gain2_code = 0, 2026-12-25) gives a low-level phase margin of 59.4 deg (62.5 deg at the high level) against the specification's 55 deg, and 62.4 deg on the schematic in the same way with ``--schematic``. With gain2_code = 1, after the testbenches' levels were scaled by the gain, the same run on the extracted core gives 68.6 deg at the low level and 70.9 deg at the high level (``signoff sim signoff/kenab.toml loop --corner fast_cold --at gain2_code=0,1``, 2026-12-25, which repeated the 59.4 deg at gain2_code = 0). Before the second gain setting the drawn core read 61.6 deg at fast_cold, so the tap switches and their wiring cost 2.2 deg at gain -1.
 
 Rule script and planted layout faults
 -------------------------------------
