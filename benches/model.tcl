@@ -8,10 +8,20 @@ namespace eval model {
     # feedback factor of the network with its 1 kohm source, (1k + 10k)/(1k + 10k + 10k)
     variable beta [expr {11.0 / 21.0}]
 
-    # the output levels of the step, and the window of its rising edge in benches/step.sp
+    # the output levels of the judged step, and the windows of its edges in benches/step.sp
     variable low_out 1.15
     variable high_out 2.15
     variable rise_window {1.9e-6 3.9e-6}
+    variable fall_window {3.9e-6 6e-6}
+
+    # The slew rates come from the 20 % to 80 % slope of the 1.5 V step of benches/model_slew.sp,
+    # which is not judged, and the model's rates are scaled until its own slopes on that step match,
+    # because the tanh of the model is still short of its limit at 80 % of the step.
+    variable slew_low_out 0.9
+    variable slew_high_out 2.4
+    variable slew_rise_window {1.9e-6 3.9e-6}
+    variable slew_fall_window {3.9e-6 5.99e-6}
+    variable slew_rounds 2
 
     # The second pole and the zero are fitted over a decade centred on the loop's crossover,
     # which lies near half the unity-gain frequency, because the closed-loop poles that set the
@@ -91,15 +101,19 @@ proc model::write_parameters {path parameters} {
     close $channel
 }
 
-proc model::run_model {folder parameters record} {
+proc model::build_model {folder} {
     variable root
     set binary [file join $folder kenab_model.vvp]
     set sources [lmap name {kenab_text kenab kenab_tb} {file join $root model $name.sv}]
     if {[catch {exec iverilog -g2012 -o $binary {*}$sources 2>@1} message]} {
         error "iverilog failed on the model: [lindex [split $message \n] 0]"
     }
-    set log [file join $folder model_run.log]
-    if {[catch {exec vvp -n $binary +params=$parameters +mode=step +record=$record > $log 2>@1} message]} {
+    return $binary
+}
+
+proc model::run_model {binary parameters record args} {
+    set log [file rootname $record].log
+    if {[catch {exec vvp -n $binary +params=$parameters +mode=step +record=$record {*}$args > $log 2>@1} message]} {
         error "the model's step run failed: [lindex [split $message \n] 0], see $log"
     }
     if {![file exists $record]} {
@@ -109,21 +123,47 @@ proc model::run_model {folder parameters record} {
 }
 
 # a dead or railed driver also steps and settles, so both levels are held to the ideal
-proc model::check_levels {name settled} {
-    variable low_out
-    variable high_out
+proc model::check_levels {name settled from to} {
     set start [dict get $settled start_v]
     set end [dict get $settled end_v]
-    if {abs($start - $low_out) > 0.02 || abs($end - $high_out) > 0.02} {
+    if {abs($start - $from) > 0.02 || abs($end - $to) > 0.02} {
         error [format "the %s step runs from %.4f V to %.4f V, not from %.2f V to %.2f V within 20 mV" \
-            $name $start $end $low_out $high_out]
+            $name $start $end $from $to]
     }
+}
+
+# 20 % to 80 % slopes of both edges of a 1.5 V step record, V/us
+proc model::slopes {name path} {
+    variable slew_low_out
+    variable slew_high_out
+    variable slew_rise_window
+    variable slew_fall_window
+    set rise [fit::slope $path -window $slew_rise_window]
+    set fall [fit::slope $path -window $slew_fall_window]
+    check_levels "$name rising slew" $rise $slew_low_out $slew_high_out
+    check_levels "$name falling slew" $fall $slew_high_out $slew_low_out
+    list [dict get $rise slope_v_per_us] [dict get $fall slope_v_per_us]
+}
+
+# settling times of both edges of a 1 V step record, ns
+proc model::settling {name path} {
+    variable low_out
+    variable high_out
+    variable rise_window
+    variable fall_window
+    set rise [settle::measure $path -edge rise -window $rise_window]
+    set fall [settle::measure $path -edge fall -window $fall_window]
+    check_levels "$name rising" $rise $low_out $high_out
+    check_levels "$name falling" $fall $high_out $low_out
+    list [dict get $rise settle_ns] [dict get $fall settle_ns]
 }
 
 proc model::main {} {
     variable beta
-    variable rise_window
     variable fit_band
+    variable slew_low_out
+    variable slew_high_out
+    variable slew_rounds
     set folder [environment SIGNOFF_DIR]
     set header [environment SIGNOFF_HEADER]
     set netlist [environment SIGNOFF_NETLIST]
@@ -132,12 +172,13 @@ proc model::main {} {
     # transistor runs
     set loop [simulate model_loop.sp model_loop.txt $folder $header $netlist]
     set step [simulate step.sp step.txt $folder $header $netlist]
+    set slew_step [simulate model_slew.sp model_slew.txt $folder $header $netlist]
     set transfer [simulate model_dc.sp model_dc.txt $folder $header $netlist]
 
     # parameters
     set vmid [expr {$vdd / 2.0}]
     set open [fit::open_loop $loop -band $fit_band]
-    set slew [fit::slew $step]
+    lassign [slopes transistor $slew_step] slope_rise slope_fall
     set cubic [fit::cubic $transfer -centre $vmid]
     set parameters [dict create \
         vdd $vdd \
@@ -146,26 +187,41 @@ proc model::main {} {
         p1_hz [dict get $open p1_hz] \
         p2_hz [dict get $open p2_hz] \
         z_hz [dict get $open z_hz] \
-        slew_rise_v_per_us [dict get $slew slew_rise_v_per_us] \
-        slew_fall_v_per_us [dict get $slew slew_fall_v_per_us] \
+        slew_rise_v_per_us $slope_rise \
+        slew_fall_v_per_us $slope_fall \
         a3_per_v2 [dict get $cubic a3_per_v2]]
     set parameter_file [file join $folder model_parameters.txt]
     write_parameters $parameter_file $parameters
+    set binary [build_model $folder]
 
-    # model on the same step
-    set model_record [run_model $folder $parameter_file [file join $folder model_step.txt]]
-    set transistors [settle::measure $step -edge rise -window $rise_window]
-    set model [settle::measure $model_record -edge rise -window $rise_window]
-    check_levels transistor $transistors
-    check_levels model $model
-    set measured [dict get $transistors settle_ns]
-    set modelled [dict get $model settle_ns]
+    # slew rates scaled until the model's slopes on the 1.5 V step meet the transistors'
+    set slew_record [file join $folder model_slew_step.txt]
+    for {set round 0} {$round < $slew_rounds} {incr round} {
+        run_model $binary $parameter_file $slew_record +low_out=$slew_low_out +high_out=$slew_high_out
+        lassign [slopes model $slew_record] model_rise model_fall
+        dict set parameters slew_rise_v_per_us \
+            [expr {[dict get $parameters slew_rise_v_per_us] * $slope_rise / $model_rise}]
+        dict set parameters slew_fall_v_per_us \
+            [expr {[dict get $parameters slew_fall_v_per_us] * $slope_fall / $model_fall}]
+        write_parameters $parameter_file $parameters
+    }
+    run_model $binary $parameter_file $slew_record +low_out=$slew_low_out +high_out=$slew_high_out
+    lassign [slopes model $slew_record] model_rise model_fall
+    set slope_miss [expr {100.0 * max(abs($model_rise / $slope_rise - 1), abs($model_fall / $slope_fall - 1))}]
+
+    # model on the judged step
+    set model_record [run_model $binary $parameter_file [file join $folder model_step.txt]]
+    lassign [settling transistor $step] measured measured_fall
+    lassign [settling model $model_record] modelled modelled_fall
     set margin [fit::phase_margin [dict get $open a0] [dict get $open p1_hz] \
         [dict get $open p2_hz] [dict get $open z_hz] $beta]
 
     puts [format "settle_error_pct = %.4f" [expr {100.0 * abs($modelled - $measured) / $measured}]]
     puts [format "transistor_settle_ns = %.4f" $measured]
     puts [format "model_settle_ns = %.4f" $modelled]
+    puts [format "settle_error_fall_pct = %.4f" [expr {100.0 * abs($modelled_fall - $measured_fall) / $measured_fall}]]
+    puts [format "transistor_settle_fall_ns = %.4f" $measured_fall]
+    puts [format "model_settle_fall_ns = %.4f" $modelled_fall]
     puts [format "pm_deg = %.4f" [dict get $margin pm_deg]]
     puts [format "crossover_mhz = %.4f" [expr {[dict get $margin crossover_hz] / 1e6}]]
     puts [format "a0_db = %.4f" [dict get $open a0_db]]
@@ -175,8 +231,11 @@ proc model::main {} {
     puts [format "z_mhz = %.6g" [expr {[dict get $open z_hz] / 1e6}]]
     puts [format "ugf_mhz = %.6g" [expr {[dict get $open ugf_hz] / 1e6}]]
     puts [format "fit_phase_rms_deg = %.4f" [dict get $open fit_rms_deg]]
-    puts [format "slew_rise_v_us = %.4f" [dict get $slew slew_rise_v_per_us]]
-    puts [format "slew_fall_v_us = %.4f" [dict get $slew slew_fall_v_per_us]]
+    puts [format "slope_rise_v_us = %.4f" $slope_rise]
+    puts [format "slope_fall_v_us = %.4f" $slope_fall]
+    puts [format "slope_miss_pct = %.4f" $slope_miss]
+    puts [format "slew_rise_v_us = %.4f" [dict get $parameters slew_rise_v_per_us]]
+    puts [format "slew_fall_v_us = %.4f" [dict get $parameters slew_fall_v_per_us]]
     puts [format "a3_per_v2 = %.6g" [dict get $cubic a3_per_v2]]
 }
 

@@ -371,6 +371,69 @@ proc fit::slew {path args} {
         slew_fall_v_per_us [expr {-$fall / $length * 1e-6}]
 }
 
+# Mean slope of one edge between two shares of its step, 20 % and 80 % by
+# default. The levels are the output at the window's ends, so the window must
+# open before the edge and close after it has settled.
+proc fit::slope {path args} {
+    variable least_movement
+
+    set options [parse_options [dict create -window {0 0} -shares {0.2 0.8}] $args]
+    lassign [dict get $options -window] t0 t1
+    lassign [dict get $options -shares] low_share high_share
+    if {!($t1 > $t0)} {
+        error "-window must be a start and a later end time in seconds"
+    }
+    if {!($low_share > 0 && $high_share > $low_share && $high_share < 1)} {
+        error "-shares must be two increasing fractions between 0 and 1"
+    }
+
+    set record [record::read_step $path]
+    set time [dict get $record time]
+    set out [dict get $record out]
+    if {$t0 < [lindex $time 0] || $t1 > [lindex $time end]} {
+        error [format "%s: the window %.4g s to %.4g s lies outside the record" $path $t0 $t1]
+    }
+    set first [record::locate $time $t0]
+    set last [record::locate $time $t1]
+    set start [record::value_at $time $out $t0]
+    set end [record::value_at $time $out $t1]
+    set step [expr {$end - $start}]
+    if {abs($step) <= $least_movement} {
+        error [format "%s: the output moves %.4g V in the window, not more than %g V" \
+            $path $step $least_movement]
+    }
+
+    set crossings {}
+    set index $first
+    foreach share [list $low_share $high_share] {
+        set level [expr {$start + $share * $step}]
+        while {$index < $last && ([lindex $out $index+1] - $level) * $step < 0} {
+            incr index
+        }
+        if {$index >= $last} {
+            error [format "%s: the output never reaches %g %% of its step in the window" \
+                $path [expr {100 * $share}]]
+        }
+        set t_before [lindex $time $index]
+        set t_after [lindex $time $index+1]
+        set v_before [lindex $out $index]
+        set v_after [lindex $out $index+1]
+        if {$v_after == $v_before} {
+            lappend crossings $t_after
+        } else {
+            lappend crossings [expr {$t_before + ($level - $v_before) * ($t_after - $t_before) / ($v_after - $v_before)}]
+        }
+    }
+    lassign $crossings t_low t_high
+
+    dict create \
+        slope_v_per_us [expr {abs($step) * ($high_share - $low_share) / ($t_high - $t_low) * 1e-6}] \
+        start_v $start \
+        end_v $end \
+        low_s $t_low \
+        high_s $t_high
+}
+
 # DC transfer
 
 proc fit::cubic {path args} {

@@ -97,10 +97,17 @@ module kenab_tb;
         $display("load_peak_ua = %.6g", peak*1e6);
     endtask
 
-    // 1 V output step from 1.15 V to 2.15 V at 2 us and back at 4 us
+    // output step from 1.15 V to 2.15 V at 2 us and back at 4 us, other levels by plusargs
     task automatic run_step();
-        low_in = v_cm + (v_cm - 1.15)*1.1;
-        high_in = v_cm + (v_cm - 2.15)*1.1;
+        real low_out, high_out;
+
+        low_out = number_arg("low_out", 1.15);
+        high_out = number_arg("high_out", 2.15);
+        if (!(low_out > 0 && high_out > low_out && high_out < dut.vdd))
+            $fatal(1, "kenab_tb: +low_out=%g and +high_out=%g are not two rising levels between 0 V and vdd",
+                low_out, high_out);
+        low_in = v_cm + (v_cm - low_out)*1.1;
+        high_in = v_cm + (v_cm - high_out)*1.1;
         run(steps_in(1.5e-6, "the record start"), steps_in(6e-6, "the run"),
             steps_in(0.1e-9, "the record interval"));
     endtask
