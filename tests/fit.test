@@ -247,6 +247,31 @@ test slew-8 {bad records and options} -body {
     }
 } -result {1 1 1 1}
 
+# 20 % to 80 % slope
+
+test slope-1 {40 V/us up and 60 V/us down on an uneven grid} -body {
+    lmap window {{0 90e-9} {95e-9 199e-9}} {
+        dict get [fit::slope [case ramp_rise_first.txt] -window $window] slope_v_per_us
+    }
+} -match near -result [list [share 40 1e-6] [share 60 1e-6]]
+
+# after the 1 ns ramp a first-order edge is an exponential, which passes 20 % to 80 % in tau ln 4
+test slope-2 {first-order steps of 5 ns up and 7 ns down} -body {
+    lmap window {{1.9e-6 3.9e-6} {3.9e-6 6e-6}} {
+        dict get [fit::slope [case step_rise_first.txt] -window $window] slope_v_per_us
+    }
+} -match near -result [list [share [expr {0.6 / (5e-9 * log(4)) * 1e-6}] 0.002] \
+    [share [expr {0.6 / (7e-9 * log(4)) * 1e-6}] 0.002]]
+
+test slope-3 {a window outside the record, an output that stands still, bad shares} -body {
+    list \
+        [catch {fit::slope [case ramp_rise_first.txt] -window {0 1e-6}} message] \
+        [string match *outside* $message] \
+        [catch {fit::slope [case ramp_rise_first.txt] -window {40e-9 90e-9}} message] \
+        [string match *moves* $message] \
+        [catch {fit::slope [case ramp_rise_first.txt] -window {0 90e-9} -shares {0.8 0.2}}]
+} -result {1 1 1 1 1}
+
 # DC transfer
 
 test cubic-1 {coefficients of a known polynomial about the mean output} -body {

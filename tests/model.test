@@ -227,6 +227,109 @@ test load-1 {load current peak of the falling step} -body {
     list [expr {$peak > 0.999 * 10e-12 * 20e6 * 1e6}] [expr {$peak < 10e-12 * 20e6 * 1e6 + 1.05 / 21e3 * 1e6}]
 } -result {1 1}
 
+# Closed loop of a0 beta (1 + s/wz)/((1 + s/w1)(1 + s/w2)), normalized to a DC gain of 1:
+# (1 + s/wz) wn^2/(s^2 + 2 zeta wn s + wn^2), with the zero in the denominator as well.
+proc closed_loop {p} {
+    set loop [expr {[dict get $p a0] * $::beta}]
+    set w1 [expr {2 * $::pi * [dict get $p p1_hz]}]
+    set w2 [expr {2 * $::pi * [dict get $p p2_hz]}]
+    set wz [expr {2 * $::pi * [dict get $p z_hz]}]
+    set wn [expr {sqrt($w1 * $w2 * (1 + $loop))}]
+    set zeta [expr {$wn * (1 / $w1 + 1 / $w2 + $loop / $wz) / (2 * (1 + $loop))}]
+    if {!($zeta > 0 && $zeta < 1)} {
+        error "the closed-form response covers 0 < zeta < 1, not $zeta"
+    }
+    list $wn $zeta $wz
+}
+
+# unit step response y + y'/wz of the normalized closed loop
+proc step_response {system t} {
+    lassign $system wn zeta wz
+    if {$t <= 0} {
+        return 0.0
+    }
+    set root [expr {sqrt(1 - $zeta ** 2)}]
+    set wd [expr {$wn * $root}]
+    set decay [expr {exp(-$zeta * $wn * $t)}]
+    set y [expr {1 - $decay * (cos($wd * $t) + $zeta / $root * sin($wd * $t))}]
+    set slope [expr {$wn / $root * $decay * sin($wd * $t)}]
+    expr {$y + $slope / $wz}
+}
+
+# the same through the source's 1 ns ramp, as the mean of the step response over the ramp
+proc ramp_response {system t} {
+    set ramp 1e-9
+    set parts 200
+    set sum 0.0
+    for {set part 0} {$part < $parts} {incr part} {
+        set sum [expr {$sum + [step_response $system [expr {$t - ($part + 0.5) * $ramp / $parts}]]}]
+    }
+    expr {$sum / $parts}
+}
+
+# the rising edge as a share of its step, {time share} from 2 us to 2.3 us
+proc rising_shares {name} {
+    set rows [step_rows $name]
+    set start [lindex [sample $rows 1.99e-6] 1]
+    set end [lindex [sample $rows 3.99e-6] 1]
+    set shares {}
+    foreach row $rows {
+        lassign $row time out
+        if {$time >= 2e-6 && $time <= 2.3e-6} {
+            lappend shares [list $time [expr {($out - $start) / ($end - $start)}]]
+        }
+    }
+    return $shares
+}
+
+# largest or smallest share, with its time from the edge in ns, model and closed form
+proc extreme {name which} {
+    set system [closed_loop [params $name]]
+    set pick [expr {$which eq "max" ? 1 : -1}]
+    set model {0 -Inf}
+    set exact {0 -Inf}
+    foreach point [rising_shares $name] {
+        lassign $point time share
+        set expected [ramp_response $system [expr {$time - 2e-6}]]
+        if {$pick * $share > [lindex $model 1]} {
+            set model [list $time [expr {$pick * $share}]]
+        }
+        if {$pick * $expected > [lindex $exact 1]} {
+            set exact [list $time [expr {$pick * $expected}]]
+        }
+    }
+    lmap pair [list $model $exact] {
+        lassign $pair time share
+        list [expr {($time - 2e-6) * 1e9}] [expr {$pick * $share}]
+    }
+}
+
+# With the second pole at 10 MHz under a 10.5 MHz loop the damping is 0.49 and the step
+# overshoots by 17 %; with the pole halved the damping falls to 0.35 and the overshoot is 31 %.
+test two-pole-1 {overshoot and its time match the closed form of a two-pole loop} -body {
+    lassign [extreme model_two_pole.txt max] model exact
+    list [expr {[lindex $model 1] - [lindex $exact 1]}] [expr {[lindex $model 0] - [lindex $exact 0]}] \
+        [expr {[lindex $exact 1] - 1}]
+} -match near -result {{0 0.002} {0 0.3} {0.17 0.01}}
+
+# The zero at -40 MHz first drives the output the wrong way, by 8.6 % of the step at 3.4 ns,
+# and a model without it never moves below its start level.
+test zero-1 {initial undershoot of a right-half-plane zero matches the closed form} -body {
+    lassign [extreme model_rhp_zero.txt min] model exact
+    list [expr {[lindex $model 1] - [lindex $exact 1]}] [expr {[lindex $model 0] - [lindex $exact 0]}] \
+        [lindex $exact 1]
+} -match near -result {{0 0.002} {0 0.3} {-0.086 0.01}}
+
+test zero-2 {step response with the zero matches the closed form at every record row} -body {
+    set system [closed_loop [params model_rhp_zero.txt]]
+    set worst 0.0
+    foreach point [rising_shares model_rhp_zero.txt] {
+        lassign $point time share
+        set worst [expr {max($worst, abs($share - [ramp_response $system [expr {$time - 2e-6}]]))}]
+    }
+    set worst
+} -match near -result {{0 0.003}}
+
 # sine
 
 test sine-1 {sine record is read at exactly the reported frequency} -body {
@@ -277,13 +380,16 @@ test sweep-1 {one point measured and written into the table} -body {
         [regexp {\n   \* - a0\n     - 92000\n} $text]
 } -result {0 1 1 1}
 
+# the table's note is cut to a length that a long path fills, so the reason is read from the logs
 test sweep-2 {failed points are written as failed, and the sweep exits non-zero} -body {
     set table [file join $scratch sweep_failed.rst]
-    lassign [sweep -params [case model_missing.txt] -corner tt -run "test run" -out $table \
-        -work [file join $scratch sweep_failed]] status output
+    set work [file join $scratch sweep_failed]
+    lassign [sweep -params [case model_missing.txt] -corner tt -run "test run" -out $table -work $work] status output
     set text [read_text $table]
-    list $status [regexp -all {\n     - failed\n} $text] [regexp -all {parameter z_hz is missing} $text]
-} -result {1 14 14}
+    set logs [glob -nocomplain -directory $work thd_*.log]
+    set named [llength [lsearch -all [lmap log $logs {read_text $log}] "*parameter z_hz is missing*"]]
+    list $status [regexp -all {\n     - failed\n} $text] [llength $logs] $named
+} -result {1 14 14 14}
 
 # refusals
 
