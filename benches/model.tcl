@@ -23,6 +23,10 @@ namespace eval model {
     variable slew_fall_window {3.9e-6 5.99e-6}
     variable slew_rounds 2
 
+    # the 0.1 V step of benches/model_small.sp, whose tail sets the doublet
+    variable small_low_out 1.6
+    variable small_high_out 1.7
+
     # The second pole and the zero are fitted over a decade centred on the loop's crossover,
     # which lies near half the unity-gain frequency, because the closed-loop poles that set the
     # settling are decided there. At typical a band from a tenth of the unity-gain frequency up
@@ -145,17 +149,25 @@ proc model::slopes {name path} {
     list [dict get $rise slope_v_per_us] [dict get $fall slope_v_per_us]
 }
 
-# settling times of both edges of a 1 V step record, ns
-proc model::settling {name path} {
+# settling times of both edges of a step record, ns
+proc model::settling {name path {from ""} {to ""}} {
     variable low_out
     variable high_out
     variable rise_window
     variable fall_window
+    if {$from eq ""} {
+        set from $low_out
+        set to $high_out
+    }
     set rise [settle::measure $path -edge rise -window $rise_window]
     set fall [settle::measure $path -edge fall -window $fall_window]
-    check_levels "$name rising" $rise $low_out $high_out
-    check_levels "$name falling" $fall $high_out $low_out
+    check_levels "$name rising" $rise $from $to
+    check_levels "$name falling" $fall $to $from
     list [dict get $rise settle_ns] [dict get $fall settle_ns]
+}
+
+proc model::error_pct {modelled measured} {
+    expr {100.0 * abs($modelled - $measured) / $measured}
 }
 
 proc model::main {} {
@@ -164,6 +176,8 @@ proc model::main {} {
     variable slew_low_out
     variable slew_high_out
     variable slew_rounds
+    variable small_low_out
+    variable small_high_out
     set folder [environment SIGNOFF_DIR]
     set header [environment SIGNOFF_HEADER]
     set netlist [environment SIGNOFF_NETLIST]
@@ -173,6 +187,7 @@ proc model::main {} {
     set loop [simulate model_loop.sp model_loop.txt $folder $header $netlist]
     set step [simulate step.sp step.txt $folder $header $netlist]
     set slew_step [simulate model_slew.sp model_slew.txt $folder $header $netlist]
+    set small_step [simulate model_small.sp model_small.txt $folder $header $netlist]
     set transfer [simulate model_dc.sp model_dc.txt $folder $header $netlist]
 
     # parameters
@@ -190,6 +205,9 @@ proc model::main {} {
         slew_rise_v_per_us $slope_rise \
         slew_fall_v_per_us $slope_fall \
         a3_per_v2 [dict get $cubic a3_per_v2]]
+    set doublet [fit::doublet $small_step $parameters]
+    dict set parameters doublet_zero_hz [dict get $doublet doublet_zero_hz]
+    dict set parameters doublet_pole_hz [dict get $doublet doublet_pole_hz]
     set parameter_file [file join $folder model_parameters.txt]
     write_parameters $parameter_file $parameters
     set binary [build_model $folder]
@@ -213,15 +231,29 @@ proc model::main {} {
     set model_record [run_model $binary $parameter_file [file join $folder model_step.txt]]
     lassign [settling transistor $step] measured measured_fall
     lassign [settling model $model_record] modelled modelled_fall
-    set margin [fit::phase_margin [dict get $open a0] [dict get $open p1_hz] \
-        [dict get $open p2_hz] [dict get $open z_hz] $beta]
 
-    puts [format "settle_error_pct = %.4f" [expr {100.0 * abs($modelled - $measured) / $measured}]]
+    # model on the small step
+    set small_record [run_model $binary $parameter_file [file join $folder model_small_step.txt] \
+        +low_out=$small_low_out +high_out=$small_high_out]
+    lassign [settling "small transistor" $small_step $small_low_out $small_high_out] small small_fall
+    lassign [settling "small model" $small_record $small_low_out $small_high_out] small_model small_model_fall
+
+    set margin [fit::phase_margin [dict get $open a0] [dict get $open p1_hz] \
+        [dict get $open p2_hz] [dict get $open z_hz] $beta \
+        [list [dict get $parameters doublet_zero_hz] [dict get $parameters doublet_pole_hz]]]
+
+    puts [format "settle_error_pct = %.4f" [error_pct $modelled $measured]]
     puts [format "transistor_settle_ns = %.4f" $measured]
     puts [format "model_settle_ns = %.4f" $modelled]
-    puts [format "settle_error_fall_pct = %.4f" [expr {100.0 * abs($modelled_fall - $measured_fall) / $measured_fall}]]
+    puts [format "settle_error_fall_pct = %.4f" [error_pct $modelled_fall $measured_fall]]
     puts [format "transistor_settle_fall_ns = %.4f" $measured_fall]
     puts [format "model_settle_fall_ns = %.4f" $modelled_fall]
+    puts [format "small_error_pct = %.4f" [error_pct $small_model $small]]
+    puts [format "small_error_fall_pct = %.4f" [error_pct $small_model_fall $small_fall]]
+    puts [format "transistor_small_ns = %.4f" $small]
+    puts [format "transistor_small_fall_ns = %.4f" $small_fall]
+    puts [format "model_small_ns = %.4f" $small_model]
+    puts [format "model_small_fall_ns = %.4f" $small_model_fall]
     puts [format "pm_deg = %.4f" [dict get $margin pm_deg]]
     puts [format "crossover_mhz = %.4f" [expr {[dict get $margin crossover_hz] / 1e6}]]
     puts [format "a0_db = %.4f" [dict get $open a0_db]]
@@ -237,6 +269,10 @@ proc model::main {} {
     puts [format "slew_rise_v_us = %.4f" [dict get $parameters slew_rise_v_per_us]]
     puts [format "slew_fall_v_us = %.4f" [dict get $parameters slew_fall_v_per_us]]
     puts [format "a3_per_v2 = %.6g" [dict get $cubic a3_per_v2]]
+    puts [format "doublet_zero_mhz = %.6g" [expr {[dict get $doublet doublet_zero_hz] / 1e6}]]
+    puts [format "doublet_pole_mhz = %.6g" [expr {[dict get $doublet doublet_pole_hz] / 1e6}]]
+    puts [format "tail_miss = %.4f" [dict get $doublet tail_miss]]
+    puts [format "tail_miss_plain = %.4f" [dict get $doublet tail_miss_plain]]
 }
 
 if {[info exists ::argv0] && [info script] eq $::argv0} {

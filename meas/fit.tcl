@@ -224,16 +224,26 @@ proc fit::unity_crossing {path freq magnitude} {
     error [format "%s: |A| never crosses 1 between %g Hz and %g Hz" $path [lindex $freq 0] [lindex $freq end]]
 }
 
-# A negative z_hz is a right-half-plane zero, Inf leaves the zero out.
-proc fit::phase {f p1 p2 z} {
-    expr {atan($f / $z) - atan($f / $p1) - atan($f / $p2)}
+# A negative z_hz is a right-half-plane zero, Inf leaves the zero out. A doublet is {zero pole}.
+proc fit::phase {f p1 p2 z {doublet {}}} {
+    set phase [expr {atan($f / $z) - atan($f / $p1) - atan($f / $p2)}]
+    if {[llength $doublet] == 2} {
+        lassign $doublet zero pole
+        set phase [expr {$phase + atan($f / $zero) - atan($f / $pole)}]
+    }
+    return $phase
 }
 
-proc fit::loop_magnitude {f gain p1 p2 z} {
-    expr {$gain * hypot(1, $f / $z) / (hypot(1, $f / $p1) * hypot(1, $f / $p2))}
+proc fit::loop_magnitude {f gain p1 p2 z {doublet {}}} {
+    set magnitude [expr {$gain * hypot(1, $f / $z) / (hypot(1, $f / $p1) * hypot(1, $f / $p2))}]
+    if {[llength $doublet] == 2} {
+        lassign $doublet zero pole
+        set magnitude [expr {$magnitude * hypot(1, $f / $zero) / hypot(1, $f / $pole)}]
+    }
+    return $magnitude
 }
 
-proc fit::phase_margin {a0 p1_hz p2_hz z_hz beta} {
+proc fit::phase_margin {a0 p1_hz p2_hz z_hz beta {doublet {}}} {
     variable pi
 
     foreach name {a0 p1_hz p2_hz z_hz beta} {
@@ -248,19 +258,24 @@ proc fit::phase_margin {a0 p1_hz p2_hz z_hz beta} {
     if {$z_hz == 0} {
         error "z_hz must not be 0, give Inf for a loop without a zero"
     }
+    foreach value $doublet {
+        if {![string is double -strict $value] || !($value > 0 && [record::finite $value])} {
+            error "the doublet takes a positive zero and pole in Hz, not '$doublet'"
+        }
+    }
 
     set gain [expr {$beta * $a0}]
     set low [expr {min($p1_hz, $p2_hz, abs($z_hz)) * 1e-3}]
-    if {[loop_magnitude $low $gain $p1_hz $p2_hz $z_hz] < 1} {
+    if {[loop_magnitude $low $gain $p1_hz $p2_hz $z_hz $doublet] < 1} {
         error [format "the loop never crosses unity, its gain is %.4g at %.4g Hz" \
-            [loop_magnitude $low $gain $p1_hz $p2_hz $z_hz] $low]
+            [loop_magnitude $low $gain $p1_hz $p2_hz $z_hz $doublet] $low]
     }
 
     # first fall through unity, in steps of a hundredth of a decade
     set limit [expr {1e6 * max($gain * $p1_hz, $p2_hz, abs($z_hz) < Inf ? abs($z_hz) : 0)}]
     set ratio [expr {10 ** 0.01}]
     set high $low
-    while {[loop_magnitude $high $gain $p1_hz $p2_hz $z_hz] >= 1} {
+    while {[loop_magnitude $high $gain $p1_hz $p2_hz $z_hz $doublet] >= 1} {
         set low $high
         set high [expr {$high * $ratio}]
         if {$high > $limit} {
@@ -270,7 +285,7 @@ proc fit::phase_margin {a0 p1_hz p2_hz z_hz beta} {
 
     for {set step 0} {$step < 100} {incr step} {
         set middle [expr {sqrt($low * $high)}]
-        if {[loop_magnitude $middle $gain $p1_hz $p2_hz $z_hz] >= 1} {
+        if {[loop_magnitude $middle $gain $p1_hz $p2_hz $z_hz $doublet] >= 1} {
             set low $middle
         } else {
             set high $middle
@@ -279,7 +294,7 @@ proc fit::phase_margin {a0 p1_hz p2_hz z_hz beta} {
     set crossover [expr {sqrt($low * $high)}]
     dict create \
         crossover_hz $crossover \
-        pm_deg [expr {180 + [phase $crossover $p1_hz $p2_hz $z_hz] * 180 / $pi}]
+        pm_deg [expr {180 + [phase $crossover $p1_hz $p2_hz $z_hz $doublet] * 180 / $pi}]
 }
 
 # slew
@@ -432,6 +447,202 @@ proc fit::slope {path args} {
         end_v $end \
         low_s $t_low \
         high_s $t_high
+}
+
+# doublet
+
+# The model's loop on a step of the source, by the model's own update rule at
+# its time step, with the doublet (1 + s/wzd)/(1 + s/wpd) after the second pole.
+# Returns the output every sample_steps steps from the edge, as a share of the
+# output's linear step.
+proc fit::loop_step {parameters from to length sample_steps dt {doublet {}}} {
+    variable pi
+    foreach name {vdd vmid a0 p1_hz p2_hz z_hz slew_rise_v_per_us slew_fall_v_per_us a3_per_v2} {
+        set $name [dict get $parameters $name]
+    }
+    set slew_rise [expr {$slew_rise_v_per_us * 1e6}]
+    set slew_fall [expr {$slew_fall_v_per_us * 1e6}]
+    set w1 [expr {2 * $pi * $p1_hz}]
+    set decay2 [expr {1 - exp(-2 * $pi * $p2_hz * $dt)}]
+    set lead [expr {$p2_hz / $z_hz}]
+    if {[llength $doublet] == 2} {
+        lassign $doublet zero pole
+        set decay3 [expr {1 - exp(-2 * $pi * $pole * $dt)}]
+        set lead3 [expr {$pole / $zero}]
+    } else {
+        set decay3 0.0
+        set lead3 1.0
+    }
+
+    # the testbench's network, with vcm at vmid
+    set rs 1e3
+    set rin 10e3
+    set rf 10e3
+    set loop [expr {$a0 * ($rs + $rin) / ($rs + $rin + $rf)}]
+    set gain [expr {-$rf / ($rs + $rin) * $loop / (1 + $loop)}]
+    set src_from [expr {$vmid + ($from - $vmid) / $gain}]
+    set src_to [expr {$vmid + ($to - $vmid) / $gain}]
+    set x1 [expr {($from - $vmid)}]
+    set x2 $x1
+    set x3 $x1
+    set out $from
+    set ramp 1e-9
+    set steps [expr {round($length / $dt)}]
+    set shares {}
+    for {set k 0} {$k <= $steps} {incr k} {
+        if {$k % $sample_steps == 0} {
+            lappend shares [expr {($out - $from) / ($to - $from)}]
+        }
+        set t [expr {$k * $dt}]
+        set src [expr {$t < $ramp ? $src_from + ($src_to - $src_from) * $t / $ramp : $src_to}]
+        set sum [expr {($src * $rf + $out * ($rs + $rin)) / ($rs + $rin + $rf)}]
+        set drive [expr {$w1 * ($a0 * ($vmid - $sum) - $x1 + $a3_per_v2 * $x1 ** 3)}]
+        set slew [expr {$drive >= 0 ? $slew_rise : $slew_fall}]
+        set x1 [expr {$x1 + $dt * $slew * tanh($drive / $slew)}]
+        set x2 [expr {$x2 + $decay2 * ($x1 - $x2)}]
+        set u [expr {$x2 + $lead * ($x1 - $x2)}]
+        set x3 [expr {$x3 + $decay3 * ($u - $x3)}]
+        set out [expr {$vmid + $x3 + $lead3 * ($u - $x3)}]
+    }
+    return $shares
+}
+
+# One edge of a small step record as a share of its step, sampled every
+# interval from the start of the input's ramp, with the levels at the window's ends.
+proc fit::edge_shares {path window interval length} {
+    lassign $window t0 t1
+    set record [record::read_step $path]
+    set time [dict get $record time]
+    set out [dict get $record out]
+    set in [dict get $record in]
+    set start [record::value_at $time $out $t0]
+    set end [record::value_at $time $out $t1]
+    set middle [expr {([record::value_at $time $in $t0] + [record::value_at $time $in $t1]) / 2.0}]
+    set index [record::locate $time $t0]
+    set sign [expr {[record::value_at $time $in $t1] > $middle ? 1 : -1}]
+    while {$index < [llength $time] - 1 && $sign * ([lindex $in $index+1] - $middle) < 0} {
+        incr index
+    }
+    if {$index >= [llength $time] - 1} {
+        error "$path: no input edge between [format %.4g $t0] s and [format %.4g $t1] s"
+    }
+    # the source ramps over 1 ns, and the model's run starts where the ramp does
+    set t_edge [expr {[record::interpolate [lindex $in $index] [lindex $time $index] \
+        [lindex $in $index+1] [lindex $time $index+1] $middle] - 0.5e-9}]
+    set shares {}
+    for {set t $t_edge} {$t <= $t_edge + $length + 0.5 * $interval} {set t [expr {$t + $interval}]} {
+        lappend shares [expr {([record::value_at $time $out $t] - $start) / ($end - $start)}]
+    }
+    dict create shares $shares start_v $start end_v $end edge_s $t_edge
+}
+
+# last time, in samples from the edge, at which shares lie outside a band about 1
+proc fit::last_exit {shares band} {
+    set index [expr {[llength $shares] - 1}]
+    if {abs([lindex $shares $index] - 1) > $band} {
+        return $index
+    }
+    while {$index > 0 && abs([lindex $shares $index-1] - 1) <= $band} {
+        incr index -1
+    }
+    if {$index == 0} {
+        return 0.0
+    }
+    set before [expr {abs([lindex $shares $index-1] - 1)}]
+    set after [expr {abs([lindex $shares $index] - 1)}]
+    expr {$index - 1 + ($before - $band) / ($before - $after)}
+}
+
+# asinh, which Tcl 8.6 lacks
+proc fit::stretch {x} {
+    expr {$x < 0 ? -log(-$x + sqrt($x * $x + 1)) : log($x + sqrt($x * $x + 1))}
+}
+
+# The doublet fitted to the tail of a small step: the zero and the pole that
+# bring the model's error closest to the transistors' over both edges, from
+# where the transistors stay within 5 % of their end level. The errors are
+# compared through asinh(error/0.02 %), which is linear in the last 0.02 % of
+# the step and logarithmic above, so that the last millivolts count as much as
+# the first. A grid of 17 by 17 on log scales is refined twice around its best point.
+proc fit::doublet {path parameters args} {
+    set options [parse_options [dict create -rise {1.9e-6 3.9e-6} -fall {3.9e-6 5.99e-6} \
+        -length 80e-9 -zero {2e6 200e6} -ratio {0.667 1.5}] $args]
+    set length [dict get $options -length]
+    set tail_share 0.05
+    set floor 2e-4
+    set dt 10e-12
+    set sample_steps 20
+    set interval [expr {$dt * $sample_steps}]
+
+    set edges {}
+    foreach name {-rise -fall} {
+        set measured [edge_shares $path [dict get $options $name] $interval $length]
+        set shares [dict get $measured shares]
+        set first [expr {round([last_exit $shares $tail_share]) + 1}]
+        if {$first >= [llength $shares] - 5} {
+            error [format "%s: the edge does not come within %g %% of its end level %.4g ns after the input's edge" \
+                $path [expr {100 * $tail_share}] [expr {$length * 1e9}]]
+        }
+        set scaled [lmap share [lrange $shares $first end] {stretch [expr {($share - 1) / $floor}]}]
+        lappend edges [list [dict get $measured start_v] [dict get $measured end_v] $first $scaled]
+    }
+
+    set cost [list apply {{parameters edges floor length sample_steps dt doublet} {
+        set sum 0.0
+        set count 0
+        foreach edge $edges {
+            lassign $edge from to first scaled
+            set model [fit::loop_step $parameters $from $to $length $sample_steps $dt $doublet]
+            foreach share [lrange $model $first end] measured $scaled {
+                if {$share eq "" || $measured eq ""} {
+                    continue
+                }
+                set sum [expr {$sum + ([fit::stretch [expr {($share - 1) / $floor}]] - $measured) ** 2}]
+                incr count
+            }
+        }
+        expr {sqrt($sum / $count)}
+    }} $parameters $edges $floor $length $sample_steps $dt]
+
+    lassign [dict get $options -zero] zero_low zero_high
+    lassign [dict get $options -ratio] ratio_low ratio_high
+    set plain [{*}$cost {}]
+    set best [list $plain 1.0 1.0]
+    set zero_span [expr {log($zero_high / $zero_low)}]
+    set ratio_span [expr {log($ratio_high / $ratio_low)}]
+    set zero_centre [expr {sqrt($zero_low * $zero_high)}]
+    set ratio_centre [expr {sqrt($ratio_low * $ratio_high)}]
+    set half 8
+    for {set round 0} {$round < 3} {incr round} {
+        for {set i -$half} {$i <= $half} {incr i} {
+            for {set j -$half} {$j <= $half} {incr j} {
+                set zero [expr {$zero_centre * exp($i * $zero_span / (2 * $half))}]
+                set ratio [expr {$ratio_centre * exp($j * $ratio_span / (2 * $half))}]
+                set value [{*}$cost [list $zero [expr {$zero * $ratio}]]]
+                if {$value < [lindex $best 0]} {
+                    set best [list $value $zero $ratio]
+                }
+            }
+        }
+        if {[lindex $best 1] == 1.0} {
+            break
+        }
+        set zero_centre [lindex $best 1]
+        set ratio_centre [lindex $best 2]
+        set zero_span [expr {$zero_span / $half}]
+        set ratio_span [expr {$ratio_span / $half}]
+        set half 4
+    }
+    # where no doublet in the grid helps, the zero and the pole are set equal and cancel
+    lassign $best rms zero ratio
+    if {$zero == 1.0} {
+        set zero [expr {sqrt($zero_low * $zero_high)}]
+    }
+    dict create \
+        doublet_zero_hz $zero \
+        doublet_pole_hz [expr {$zero * $ratio}] \
+        tail_miss $rms \
+        tail_miss_plain $plain
 }
 
 # DC transfer

@@ -12,11 +12,12 @@ module kenab_model
     localparam real pi = 3.14159265358979323846;
 
     // slews in V/s
-    real vdd, vmid, a0, p1_hz, p2_hz, z_hz, slew_rise, slew_fall, a3;
+    real vdd, vmid, a0, p1_hz, p2_hz, z_hz, slew_rise, slew_fall, a3, zd_hz, pd_hz;
     bit loaded = 0;
 
     real x1 = 0.0;
     real x2 = 0.0;
+    real x3 = 0.0;
     real last_tick = 0.0;
 
     real dt, e, drive, slew, u;
@@ -45,6 +46,10 @@ module kenab_model
         x2 = x2 + (1 - $exp(-2*pi*p2_hz*dt))*(x1 - x2);
         u = x2 + (p2_hz/z_hz)*(x1 - x2);
 
+        // doublet
+        x3 = x3 + (1 - $exp(-2*pi*pd_hz*dt))*(u - x3);
+        u = x3 + (pd_hz/zd_hz)*(u - x3);
+
         vout = vmid + u;
         if (vout < 0)
             vout = 0;
@@ -53,9 +58,10 @@ module kenab_model
     end
 
     // parameter file
-    localparam int parameter_count = 9;
+    localparam int parameter_count = 11;
     string names[parameter_count] = '{"vdd", "vmid", "a0", "p1_hz", "p2_hz", "z_hz",
-                            "slew_rise_v_per_us", "slew_fall_v_per_us", "a3_per_v2"};
+                            "slew_rise_v_per_us", "slew_fall_v_per_us", "a3_per_v2",
+                            "doublet_zero_hz", "doublet_pole_hz"};
 
     task automatic load(input string path);
         real values[parameter_count];
@@ -108,6 +114,8 @@ module kenab_model
         slew_rise = values[6]*1e6;
         slew_fall = values[7]*1e6;
         a3 = values[8];
+        zd_hz = values[9];
+        pd_hz = values[10];
 
         if (vmid <= 0 || vmid >= vdd)
             $fatal(1, "%s line %0d: vmid must lie between 0 V and vdd", path, lines[1]);

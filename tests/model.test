@@ -5,6 +5,7 @@ configure {*}$argv
 set root [file dirname [file dirname [file normalize [info script]]]]
 set cases [file join $root tests cases]
 source [file join $root meas thd.tcl]
+source [file join $root meas fit.tcl]
 
 proc case {name} {
     file join $::cases $name
@@ -329,6 +330,36 @@ test zero-2 {step response with the zero matches the closed form at every record
     }
     set worst
 } -match near -result {{0 0.003}}
+
+# With the second pole and the zero out of reach, a doublet takes their place in the closed form.
+test doublet-1 {step response with a doublet matches the closed form at every record row} -body {
+    set p [params model_doublet.txt]
+    dict set p p2_hz [dict get $p doublet_pole_hz]
+    dict set p z_hz [dict get $p doublet_zero_hz]
+    set system [closed_loop $p]
+    set worst 0.0
+    foreach point [rising_shares model_doublet.txt] {
+        lassign $point time share
+        set worst [expr {max($worst, abs($share - [ramp_response $system [expr {$time - 2e-6}]]))}]
+    }
+    list $worst [lindex $system 1]
+} -match near -result {{0 0.003} {0.745 0.005}}
+
+test doublet-2 {the doublet fitted to the model's own 0.1 V step is the one it ran with} -body {
+    set p [params model_typical.txt]
+    dict set p doublet_zero_hz 40e6
+    dict set p doublet_pole_hz 44e6
+    set path [file join $scratch doublet_params.txt]
+    set channel [open $path w]
+    dict for {name value} $p {
+        puts $channel "$name $value"
+    }
+    close $channel
+    set record [file join $scratch doublet_step.txt]
+    lassign [simulate +params=$path +mode=step +record=$record +low_out=1.6 +high_out=1.7] status output
+    set fitted [fit::doublet $record $p]
+    list $status [expr {[dict get $fitted doublet_zero_hz] / 40e6}] [expr {[dict get $fitted doublet_pole_hz] / 44e6}]
+} -match near -result {{0 0} {1 0.03} {1 0.03}}
 
 # sine
 
