@@ -1,7 +1,7 @@
 Behavioural model
 =================
 
-model/kenab.sv is a real-number, timed SystemVerilog model of the driver for Icarus Verilog (``iverilog -g2012``). It carries the open-loop DC gain, the dominant and second poles with the compensation zero, the input stage's limited transconductance and a cubic term, and every one of its parameters is read from a file that the model command bench fits to the drawn core at the corner of its run. No constant of the circuit is typed into the model.
+model/kenab.sv is a real-number, timed SystemVerilog model of the driver for Icarus Verilog (``iverilog -g2012``). It carries the open-loop DC gain, the dominant and second poles with the compensation zero, a pole-zero pair (the doublet) for the slow tail of the settling, the input stage's limited transconductance and a cubic term, and every one of its parameters is read from a file that the model command bench fits to the core at the corner of its run. No constant of the circuit is typed into the model.
 
 Equations
 ---------
@@ -14,11 +14,15 @@ The model (module kenab_model) takes the voltages of its two inputs, vinp (vcm) 
    dx1/dt = S tanh(drive / S),   S = slew_rise for drive >= 0, slew_fall below
    dx2/dt = w2 (x1 - x2)
    u      = x2 + (w2 / wz) (x1 - x2)
-   vout   = vmid + u,   held between 0 and vdd
+   dx3/dt = wdp (u - x3)
+   y      = x3 + (wdp / wdz) (u - x3)
+   vout   = vmid + y,   held between 0 and vdd
 
-For small signals x1 is a0 e/(1 + s/w1), the dominant pole, and u is x1 (1 + s/wz)/(1 + s/w2), so the open-loop response is a0 (1 + s/wz)/((1 + s/w1)(1 + s/w2)). A negative zero frequency is a right-half-plane zero. For large signals the rate of x1 is held to the slew rate by the tanh, which is the current of the input pair's tail charging the Miller capacitance. The knee of the tanh lies at an input of S/(a0 w1), the tail current over the pair's transconductance, so the same term sets the distortion that rises above 1 MHz. The cubic term bends the dominant pole's leak, so that the DC gain falls with the output's distance from mid-supply as the transistors' gain does, and fades above the dominant pole, where the Miller integrator alone sets the gain. x1 is held within the rails so that it cannot wind up.
+For small signals x1 is a0 e/(1 + s/w1), the dominant pole, u is x1 (1 + s/wz)/(1 + s/w2), and y is u (1 + s/wdz)/(1 + s/wdp), so the open-loop response is a0 (1 + s/wz)(1 + s/wdz)/((1 + s/w1)(1 + s/w2)(1 + s/wdp)). A negative zero frequency is a right-half-plane zero. The doublet's zero and pole lie close together and are both in the left half-plane, so it leaves the open-loop response almost unchanged and sets the closed loop's slow tail.
 
-x2 is integrated exactly for an input held over one step, and x1 by the forward Euler rule, which at 10 ps moves the loop's closed-loop pole, near 32 MHz, by about 0.1 %.
+For large signals the rate of x1 is held to the slew rate by the tanh, which is the current of the input pair's tail charging the Miller capacitance. The knee of the tanh lies at an input of S/(a0 w1), the tail current over the pair's transconductance, so the same term sets the distortion that rises above 1 MHz. The cubic term bends the dominant pole's leak, so that the DC gain falls with the output's distance from mid-supply as the transistors' gain does. Because it is summed with a0 e, it also acts above the dominant pole, as an input-referred error of a3 x1^3/a0. x1 is held within the rails so that it cannot wind up.
+
+x2 and x3 are integrated exactly for an input held over one step, and x1 by the forward Euler rule, which at 10 ps moves the loop's closed-loop pole, near 32 MHz, by about 0.1 %.
 
 .. list-table:: Parameter file, one ``name value`` pair a line
    :header-rows: 1
@@ -51,140 +55,186 @@ x2 is integrated exactly for an input held over one step, and x1 by the forward 
    * - a3_per_v2
      - 1/V2
      - cubic term: the DC gain is a0 (1 + a3 u^2) to first order at u volts from vmid
+   * - doublet_zero_hz, doublet_pole_hz
+     - Hz
+     - the doublet's zero and pole, both positive; equal values cancel
 
 A missing file, a missing, repeated or unknown name, or a value that is not a finite number stops the model with the file and line named.
 
-The testbench, model/kenab_tb.sv, closes the same network as the driver's testbenches: a source behind 1 kohm, the 10 kohm input and feedback resistors, vcm at vdd/2, and the 10 pF load. The sum node is solved from the network at each step, because the model's output is an ideal voltage. The fitted response already holds the load of the network and the 10 pF, so the load current is computed and its peak printed, and is not fed back. ``+mode=step`` runs the 1.15 V to 2.15 V step of benches/step.sp and writes a record in the layout of ngspice's wrdata, and ``+mode=sine +freq=HZ`` runs a 2 Vpp output sine with a whole number of samples a period.
+The testbench, model/kenab_tb.sv, closes the same network as the driver's testbenches: a source behind 1 kohm, the 10 kohm input and feedback resistors, vcm at vdd/2, and the 10 pF load. The sum node is solved from the network at each step, because the model's output is an ideal voltage. The fitted response already holds the load of the network and the 10 pF, so the load current is computed and its peak printed, and is not fed back. ``+mode=step`` runs the 1.15 V to 2.15 V step of benches/step.sp, or other levels given by ``+low_out=`` and ``+high_out=``, with the edges at 2 us and 4 us, and writes a record in the layout of ngspice's wrdata. ``+mode=sine +freq=HZ`` runs a 2 Vpp output sine with a whole number of samples a period.
 
 Fitting to the transistors
 --------------------------
 
-The model command bench, benches/model.tcl, is the bench named model of signoff/kenab.toml. At the run's corner it simulates the drawn core three times through the sign-off's header and netlist, fits the parameters with meas/fit.tcl, writes them to model_parameters.txt in the run's folder, runs the model on the same step, and measures both steps with meas/settle.tcl.
+The model command bench, benches/model.tcl, is the bench named model of signoff/kenab.toml. At the run's corner it simulates the core five times through the sign-off's header and netlist, fits the parameters with meas/fit.tcl, writes them to model_parameters.txt in the run's folder, and runs the model in Icarus on the same steps as the transistors.
 
 - benches/model_loop.sp takes the loop gain at mid-supply by Tian's double injection at the sum-inn cut and divides it by the network's feedback factor at DC, 11/21. The model is closed by an ideal network, so this response carries the input gate and the wiring on sum, which the 1 GH break of the loop testbench leaves out. a0 and p1 are fitted to the points where the gain is at least 100, and p2 and the zero to a decade centred on the loop's crossover, 0.17 to 1.6 times the unity-gain frequency (doc/notes/model-fit-band.md).
-- benches/step.sp, the settling testbench of the sign-off, gives the slew rates as the steepest change over 2 ns of each edge.
+- benches/model_slew.sp steps the output by 1.5 V, from 0.9 V to 2.4 V and back. The slew rates start from the 20 % to 80 % slope of each edge. The model is then run on the same step and each rate is scaled by the ratio of the transistors' slope to the model's, twice, because the tanh is still short of its limit at 80 % of the step (doc/notes/model-slew-fit-edge.md). The judged step plays no part in the fit.
 - benches/model_dc.sp sweeps the closed loop slowly over 2 Vpp about mid-supply and fits the input difference against the output with a cubic polynomial, vid = c0 + c1 u + c2 u^2 + c3 u^3, and a3 is -c3/c1.
+- benches/model_small.sp steps the output by 0.1 V, from 1.6 V to 1.7 V and back. The doublet is fitted to the tail of both edges, from where the transistors stay within 5 % of their end level up to 80 ns after the edge. meas/fit.tcl runs the model's own update rule for each trial, compares the errors through asinh(error/0.02 %), which weighs the last 0.1 mV as much as the first 5 mV, and searches a grid of 17 by 17 on log scales (zero 2 MHz to 200 MHz, pole 0.667 to 1.5 times the zero), refined twice about its best point (doc/notes/model-small-step-tail.md).
+- benches/step.sp, the settling testbench of the sign-off, gives the 1 V step that is judged.
 
-The bench prints settle_error_pct, the size of the difference between the model's and the transistors' 0.1 % settling times as a share of the transistors' time, which the specification's row model_agreement holds to 15 % at tt. It also prints the fitted parameters and pm_deg, the phase margin of the model's own loop with the feedback factor 11/21, which the project's row model_phase_margin holds to 55 deg at every corner. With the Miller capacitors at half area (tests/faults/miller_half_area.patch) that margin falls to 25 deg to 36 deg at every corner, and the sign-off's fault miller_half_area_model shows it caught.
+The bench measures the 0.1 % settling time of both edges of the 1 V step and of the 0.1 V step, on the transistors and on the model, with meas/settle.tcl. Its figures are listed below. The specification's row model_agreement holds settle_error_pct to 15 % at tt, and the project's row model_phase_margin holds pm_deg to 55 deg at every corner. With the Miller capacitors at half area (tests/faults/miller_half_area.patch) the sign-off's fault miller_half_area_model shows that margin caught.
 
-.. list-table:: The model against the extracted core, from the model testbench's logs in the CI run of 2026-12-25 (signoff run signoff/kenab.toml)
+.. list-table:: Figures of the model command bench
+   :header-rows: 1
+   :widths: 30 10 60
+
+   * - figure
+     - unit
+     - meaning
+   * - settle_error_pct, settle_error_fall_pct
+     - %
+     - size of the difference between the model's and the transistors' settling times of the rising and falling edges of the 1 V step, as a share of the transistors' time
+   * - small_error_pct, small_error_fall_pct
+     - %
+     - the same for the 0.1 V step
+   * - transistor_settle_ns, model_settle_ns, transistor_settle_fall_ns, model_settle_fall_ns, transistor_small_ns, model_small_ns, transistor_small_fall_ns, model_small_fall_ns
+     - ns
+     - the settling times themselves
+   * - pm_deg, crossover_mhz
+     - deg, MHz
+     - phase margin and crossover of the model's own loop with the feedback factor 11/21, doublet included
+   * - a0_db, a0_dc_db
+     - dB
+     - a0 from the loop gain, and the DC gain of the closed-loop sweep
+   * - p1_hz, p2_mhz, z_mhz, ugf_mhz, fit_phase_rms_deg
+     - Hz, MHz, deg
+     - the open-loop fit, the loop's unity-gain frequency over 11/21, and the rms phase error over the fit band
+   * - slope_rise_v_us, slope_fall_v_us, slope_miss_pct
+     - V/us, %
+     - the transistors' 20 % to 80 % slopes of the 1.5 V step, and the larger miss of the model's slopes after scaling
+   * - slew_rise_v_us, slew_fall_v_us, a3_per_v2
+     - V/us, 1/V2
+     - the model's slew rates and cubic term
+   * - doublet_zero_mhz, doublet_pole_mhz, tail_miss, tail_miss_plain
+     - MHz
+     - the doublet, and the rms of the compared errors on the small step's tails with it and without it
+
+.. list-table:: The model against the schematic of kenab_core, from ``signoff sim signoff/kenab.toml model --corner CORNER --schematic`` (2026-12-25)
    :header-rows: 1
 
    * - corner
-     - transistors, settling (ns)
-     - model, settling (ns)
+     - 1 V step, rising, transistors / model (ns)
      - difference (%)
+     - 1 V step, falling, transistors / model (ns)
+     - difference (%)
+     - 0.1 V step, rising / falling difference (%)
      - model's phase margin (deg)
+   * - tt
+     - 32.88 / 32.37
+     - 1.6
+     - 41.84 / 32.27
+     - 22.9
+     - 24.2 / 16.6
+     - 66.6
+   * - slow_hot
+     - 42.26 / 41.23
+     - 2.4
+     - 45.41 / 41.11
+     - 9.5
+     - 0.9 / 0.8
+     - 69.5
+
+.. list-table:: Parameters fitted in the same runs
+   :header-rows: 1
+
+   * - corner
      - a0 (dB)
      - p1 (Hz)
      - p2 (MHz)
      - zero (MHz)
-     - rising slew (V/us)
+     - doublet zero / pole (MHz)
+     - slew rising / falling (V/us)
      - a3 (1/V2)
    * - tt
-     - 33.86
-     - 34.94
-     - 3.2
-     - 65.0
      - 102.1
-     - 481
-     - 134.8
-     - -153.9
-     - 49.5
-     - -0.024
-   * - slow_cold
-     - 40.29
-     - 32.24
-     - 20.0
-     - 67.3
-     - 102.2
-     - 473
-     - 185.7
-     - -140.6
-     - 47.4
-     - -0.032
+     - 478
+     - 135.2
+     - -159.4
+     - 43.3 / 45.8
+     - 47.7 / 48.0
+     - -0.026
    * - slow_hot
-     - 43.24
-     - 36.42
-     - 15.8
-     - 68.4
      - 100.4
-     - 450
-     - 120.7
-     - -138.2
-     - 45.3
-     - -0.039
-   * - fast_cold
-     - 26.91
-     - 30.60
-     - 13.7
-     - 60.5
-     - 103.8
-     - 511
-     - 143.3
-     - -172.4
-     - 54.4
-     - -0.017
-   * - fast_hot
-     - 33.48
-     - 35.98
-     - 7.5
-     - 61.3
-     - 100.6
-     - 578
-     - 99.3
-     - -158.6
-     - 52.6
-     - -0.017
+     - 447
+     - 119.0
+     - -141.7
+     - 44.9 / 47.1
+     - 43.5 / 43.8
+     - -0.040
 
-The specification holds the agreement at tt, where the two settling times lie 3.2 % apart. At the other corners they differ by 7.5 % to 20.0 %, so a system simulation at a corner other than tt should take the model's settling time as an estimate within about 20 %. At tt the model's step overshoots its end level by about 2 mV and enters the 1 mV band from above, while the transistors approach from below (doc/plots/step.png), so the close figure at tt does not mean that the two waveforms agree to 1 mV at every moment.
+The other three locked corners and the extracted core were not run with this revision of the model.
+
+The rising edge of the 1 V step, which the specification judges, agrees within 2.4 % at both corners. The falling edge agrees less well, because the transistors overshoot their end level by about 37 mV at tt as they come out of the falling slew, swing back by about 1 mV and settle from there, while the model leaves the slew without overshoot. That recovery is a large-signal effect of the driver that none of the model's linear terms carries, so a system simulation should take the model's falling settling time as up to about 23 % short at the two corners run. On the 0.1 V step at tt the model lies within 0.45 mV of the transistors from 15 ns after the edge on, but its tail stays about 0.16 mV from its end level near 20 ns after the edge, just outside the 0.1 mV band, where the transistors' tail has entered it. The settling times of so small a step therefore differ by 16 % to 24 % at tt. At slow_hot, where the transistors' tail is slowest, the doublet brings the small step within 1 % and the rising edge of the 1 V step from 11.4 % to 2.4 %.
 
 The open-loop gain at DC differs between the two ways of taking it. Tian's loop gain over 11/21 gives 102.1 dB at tt, while the closed-loop sweep gives 100.2 dB (a0_dc_db), because in the closed loop the output works into the 10 kohm feedback resistor at a virtual ground and the amplifier's output resistance, a few kohm at low frequency, divides its gain. The model has no output resistance. It takes a0 from the loop gain, so that its loop and the transistors' cross over alike, and the difference moves the output's DC error by about four parts in a million of the output swing.
 
-The model carries no second-order term, no noise, no supply or bias pins, and no output current limit. The transistors' second harmonic, which leads their distortion at 1 MHz, is in the model only through the difference between its two slew rates.
+The model carries no noise, no supply or bias pins, no output current limit and no second harmonic of its own.
 
-THD sweep
----------
+Distortion
+----------
 
-``make thd-sweep`` fits the model to the extracted core at tt and slow_hot and runs it at 2 Vpp at twelve frequencies spaced evenly on a log scale from 10 kHz to 2 MHz, and at 200 kHz and 1 MHz, each measured by meas/thd.tcl. A frequency whose run or measurement fails is written into the table as failed. doc/thd_sweep_tt.rst and doc/thd_sweep_slow_hot.rst hold the tables with the parameters and the run, and doc/thd_points.rst sets the extracted transistors at 200 kHz, 1 MHz and 2 MHz beside the model (``make thd-points``, ``make thd-compare``, 2026-12-25).
+Each of the model's two distortion terms was switched off in turn in the parameter files of the runs above, and the model was run at 2 Vpp by model/thd_sweep.tcl at 200 kHz, 1 MHz and 2 MHz and measured by meas/thd.tcl (2026-12-25). The cubic term was switched off with a3 at 0, and the slew with both rates at 1e6 V/us. The transistors' figures are from the drive testbench on the schematic (``signoff sim benches/thd_points.toml drive --corner tt,tt_1mhz,tt_2mhz --schematic``, and the same with slow_hot, 2026-12-25).
 
-.. list-table:: THD at 2 Vpp (dBc), from doc/thd_points.rst
+.. list-table:: Harmonics at 2 Vpp (dBc), model and schematic
    :header-rows: 1
 
    * - corner
      - frequency
-     - transistors
-     - model
-     - model less transistors (dB)
+     - transistors HD2 / HD3
+     - model HD2 / HD3
+     - model HD3 without the cubic term
+     - model HD3 with the cubic term alone
+     - transistors THD / model THD
    * - tt
      - 200 kHz
-     - -99.7
-     - -129.4
-     - -29.7
+     - -101.1 / -107.8
+     - -168.2 / -128.6
+     - -128.9
+     - -140.2
+     - -100.2 / -128.6
    * - tt
      - 1 MHz
-     - -86.3
-     - -87.7
-     - -1.4
+     - -87.9 / -105.5
+     - -126.0 / -86.8
+     - -86.8
+     - -140.2
+     - -87.7 / -86.8
    * - tt
      - 2 MHz
-     - -73.6
-     - -69.4
-     - 4.3
+     - -82.9 / -75.2
+     - -107.4 / -68.5
+     - -68.5
+     - -140.3
+     - -74.5 / -68.5
    * - slow_hot
      - 200 kHz
-     - -96.8
-     - -125.6
-     - -28.8
+     - -100.1 / -100.7
+     - -162.6 / -124.6
+     - -125.0
+     - -134.8
+     - -97.0 / -124.6
    * - slow_hot
      - 1 MHz
-     - -85.3
-     - -84.1
-     - 1.2
+     - -88.4 / -105.6
+     - -120.7 / -83.0
+     - -83.0
+     - -134.8
+     - -87.4 / -83.0
    * - slow_hot
      - 2 MHz
-     - -69.3
-     - -65.7
-     - 3.5
+     - -80.2 / -70.9
+     - -102.0 / -64.6
+     - -64.6
+     - -134.9
+     - -70.3 / -64.6
 
-The model reads optimistic below 1 MHz, by 29 dB to 30 dB at 200 kHz. There the transistors' distortion is their second harmonic (-100.3 dBc at tt), which the model does not carry, with a third harmonic of -109.0 dBc. The model's cubic term, fitted to the DC transfer, fades above the dominant pole and gives -129.4 dBc of third harmonic. Which part of the transistors keeps their third harmonic at 200 kHz was not separated by a run. At 1 MHz the two totals agree within 1.4 dB, but not term by term: the transistors' THD is their second harmonic and the model's is its third, from the input stage's slew. At 2 MHz the input stage's slew leads in both, and the model reads 3.5 dB to 4.3 dB pessimistic, because the tanh curve of the model gives more third harmonic than the input pair at the same share of its tail current. At slow_hot and 2 MHz the model reads -65.7 dBc, above the -66 dBc that the specification asks at 200 kHz, where the transistors give -69.3 dBc. The model's THD is therefore a bound from above at 2 MHz and no guide below 1 MHz, where the drive testbench must be run on the transistors.
+The model's third harmonic comes from the tanh of the input stage at every frequency in the table. The cubic term alone gives -140 dBc at tt and -135 dBc at slow_hot, flat with frequency, and removing it changes the model's third harmonic by less than 0.5 dB. The model's second harmonic comes only from the difference between its two slew rates. With both rates set to their mean it falls below -190 dBc, the floor of the measurement. The transistors' distortion below 2 MHz is mostly their second harmonic, which rises about 20 dB a decade. The model does not carry it, and a term fitted to the DC transfer of the output stage does not reproduce it (doc/notes/model-distortion-terms.md).
+
+The model's THD is therefore no guide below 2 MHz. At 200 kHz it reads about 28 dB optimistic. At 1 MHz its total lies within 4.4 dB of the transistors', but its third harmonic stands where the transistors have their second. At 2 MHz the input stage's slew leads the third harmonic in both, and the model reads 5.7 dB to 6.0 dB pessimistic, because the tanh curve gives more third harmonic than the input pair at the same share of its tail current. At slow_hot and 2 MHz the model reads -64.6 dBc, above the -66 dBc that the specification asks at 200 kHz, where the transistors give -70.3 dBc. The drive testbench must be run on the transistors for any THD figure.
+
+THD sweep
+---------
+
+``make thd-sweep`` fits the model to the extracted core at tt and slow_hot and runs it at 2 Vpp at twelve frequencies spaced evenly on a log scale from 10 kHz to 2 MHz, and at 200 kHz and 1 MHz, each measured by meas/thd.tcl. A frequency whose run or measurement fails is written into the table as failed. doc/thd_sweep_tt.rst and doc/thd_sweep_slow_hot.rst hold the tables with the parameters and the run, and doc/thd_points.rst sets the extracted transistors at 200 kHz, 1 MHz and 2 MHz beside the model (``make thd-points``, ``make thd-compare``). Those three pages were made with the earlier revision of the model, whose slew came from the steepest 2 ns of the judged step and which had no doublet, and were not rerun with this revision. The comparison above, on the schematic, stands in for them at the three frequencies.
