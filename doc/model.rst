@@ -128,6 +128,13 @@ The bench measures the 0.1 % settling time of both edges of the 1 V step and of 
      - 22.9
      - 24.2 / 16.6
      - 66.6
+   * - slow_cold
+     - 39.37 / 39.83
+     - 1.2
+     - 40.43 / 39.82
+     - 1.5
+     - 0.7 / 1.0
+     - 70.4
    * - slow_hot
      - 42.26 / 41.23
      - 2.4
@@ -135,6 +142,20 @@ The bench measures the 0.1 % settling time of both edges of the 1 V step and of 
      - 9.5
      - 0.9 / 0.8
      - 69.5
+   * - fast_cold
+     - 26.84 / 27.52
+     - 2.5
+     - 38.98 / 27.85
+     - 28.6
+     - 16.4 / 9.7
+     - 62.7
+   * - fast_hot
+     - 33.03 / 33.82
+     - 2.4
+     - 47.68 / 33.91
+     - 28.9
+     - 9.9 / 2.5
+     - 62.9
 
 .. list-table:: Parameters fitted in the same runs
    :header-rows: 1
@@ -155,6 +176,14 @@ The bench measures the 0.1 % settling time of both edges of the 1 V step and of 
      - 43.3 / 45.8
      - 47.7 / 48.0
      - -0.026
+   * - slow_cold
+     - 102.2
+     - 470
+     - 181.4
+     - -146.4
+     - 69.2 / 80.6
+     - 42.5 / 42.5
+     - -0.033
    * - slow_hot
      - 100.4
      - 447
@@ -163,10 +192,26 @@ The bench measures the 0.1 % settling time of both edges of the 1 V step and of 
      - 44.9 / 47.1
      - 43.5 / 43.8
      - -0.040
+   * - fast_cold
+     - 103.8
+     - 508
+     - 144.1
+     - -178.7
+     - 53.8 / 58.2
+     - 52.9 / 51.8
+     - -0.021
+   * - fast_hot
+     - 100.6
+     - 574
+     - 101.1
+     - -163.1
+     - 41.8 / 43.7
+     - 53.8 / 53.5
+     - -0.021
 
-The other three locked corners and the extracted core were not run with this revision of the model.
+The extracted core was not run with this revision of the model.
 
-The rising edge of the 1 V step, which the specification judges, agrees within 2.4 % at both corners. The falling edge agrees less well, because the transistors overshoot their end level by about 37 mV at tt as they come out of the falling slew, swing back by about 1 mV and settle from there, while the model leaves the slew without overshoot. That recovery is a large-signal effect of the driver that none of the model's linear terms carries, so a system simulation should take the model's falling settling time as up to about 23 % short at the two corners run. On the 0.1 V step at tt the model lies within 0.45 mV of the transistors from 15 ns after the edge on, but its tail stays about 0.16 mV from its end level near 20 ns after the edge, just outside the 0.1 mV band, where the transistors' tail has entered it. The settling times of so small a step therefore differ by 16 % to 24 % at tt. At slow_hot, where the transistors' tail is slowest, the doublet brings the small step within 1 % and the rising edge of the 1 V step from 11.4 % to 2.4 %.
+The rising edge of the 1 V step, which the specification judges, agrees within 2.5 % at every locked corner. The falling edge agrees less well, because the transistors overshoot their end level as they come out of the falling slew, by 20 mV to 23 mV at the slow corners, 38 mV at tt and 57 mV to 58 mV at the fast corners, and then settle from the other side, while the model leaves the slew with at most 5.1 mV of overshoot. That recovery is a large-signal effect of the driver that none of the model's linear terms carries, so a system simulation should take the model's falling settling time as up to about 29 % short. On the 0.1 V step at tt the model lies within 0.45 mV of the transistors from 15 ns after the edge on, but its tail stays about 0.16 mV from its end level near 20 ns after the edge, just outside the 0.1 mV band, where the transistors' tail has entered it. The settling times of so small a step therefore differ by up to 24 %, at tt and fast_cold. At slow_hot, where the transistors' tail is slowest, the doublet brings the small step within 1 % and the rising edge of the 1 V step from 11.4 % to 2.4 %. The model's rising step overshoots by 1.3 mV against the transistors' 1.5 mV at fast_cold, and by 5.2 mV against 3.4 mV at fast_hot.
 
 The open-loop gain at DC differs between the two ways of taking it. Tian's loop gain over 11/21 gives 102.1 dB at tt, while the closed-loop sweep gives 100.2 dB (a0_dc_db), because in the closed loop the output works into the 10 kohm feedback resistor at a virtual ground and the amplifier's output resistance, a few kohm at low frequency, divides its gain. The model has no output resistance. It takes a0 from the loop gain, so that its loop and the transistors' cross over alike, and the difference moves the output's DC error by about four parts in a million of the output swing.
 
