@@ -42,19 +42,29 @@ blocks: netlists
 	  echo "$$name:"; grep -E '^[a-z_0-9]+ += ' build/blocks/$$name.log | grep -v '^Doing'; \
 	done
 
-# the crossings outside the locked corners, kept out of CI; every run is recorded, failures too
+# the crossings outside the locked corners, kept out of CI; every run is recorded, failures too.
+# The rows of the second gain setting run loop, drive and step at gain -2 as well, and idle, wake and
+# headroom run once more at gain -2. Each crossing is a target of its own, so make -j4 crossings runs
+# four at a time, each run in its own out folder.
 CROSSINGS := slow_bcs_hot slow_bcs_cold fast_wcs_cold fast_wcs_hot fast_hot_low fast_cold_low slow_cold_high slow_hot_high
 CROSSING_BENCHES := loop drive step idle wake headroom
+CROSSING_GAIN2_BENCHES := idle wake headroom
+
+.PHONY: $(CROSSINGS:%=crossing-%)
+
+crossings: $(CROSSINGS:%=crossing-%)
+	@cat /dev/null $(CROSSINGS:%=build/crossings/failed-%.txt) > build/crossings/failed.txt 2>/dev/null || true
+	@if [ -s build/crossings/failed.txt ]; then cat build/crossings/failed.txt >&2; exit 1; fi
 
 # the headroom testbench reads device names, so it runs on the schematic; the others on the extracted layout
-crossings: netlists layout
-	@mkdir -p build/crossings && rm -f build/crossings/failed.txt
-	@status=0; for corner in $(CROSSINGS); do for bench in $(CROSSING_BENCHES); do \
-	  view=; [ $$bench = headroom ] && view=--schematic; \
-	  signoff sim benches/crossings.toml $$bench --corner $$corner $$view > build/crossings/$$bench-$$corner.txt 2>&1 \
-	    || { status=1; echo "$$bench at $$corner: signoff sim failed" >> build/crossings/failed.txt; }; \
-	  grep -E '^row ' build/crossings/$$bench-$$corner.txt; \
-	done; done; exit $$status
+$(CROSSINGS:%=crossing-%): crossing-%: netlists layout
+	@mkdir -p build/crossings && rm -f build/crossings/failed-$*.txt
+	@run() { log=$$1; bench=$$2; shift 2; view=; [ $$bench = headroom ] && view=--schematic; \
+	  signoff sim benches/crossings.toml $$bench --corner $* $$view -j 2 --out build/crossings/run-$$log-$* "$$@" \
+	    > build/crossings/$$log-$*.txt 2>&1 || echo "$$log at $*: signoff sim failed" >> build/crossings/failed-$*.txt; \
+	  grep -E '^row ' build/crossings/$$log-$*.txt; }; \
+	for bench in $(CROSSING_BENCHES); do run $$bench $$bench; done; \
+	for bench in $(CROSSING_GAIN2_BENCHES); do run $${bench}_gain2 $$bench --at gain2_code=1; done
 
 # every testbench at the five locked corners on the schematic of kenab_core, for the README's
 # schematic column; the sign-off run gives the extracted column

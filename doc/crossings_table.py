@@ -12,7 +12,7 @@ ROW = re.compile(r"^row (\w+), (met|missed)(?: on the schematic)?: (\S+) (.*?) ?
 NOT_MEASURED = re.compile(r"^row (\w+), (.*)$")
 
 
-BENCHES = ["loop", "drive", "step", "idle", "wake", "headroom"]
+BENCHES = ["loop", "drive", "step", "idle", "wake", "headroom", "idle_gain2", "wake_gain2", "headroom_gain2"]
 
 
 def order(path):
@@ -25,7 +25,8 @@ def main(args):
     if len(args) != 1:
         sys.exit(__doc__)
     folder = args[0]
-    logs = sorted(glob.glob(os.path.join(folder, "*-*.txt")), key=order)
+    logs = sorted((path for path in glob.glob(os.path.join(folder, "*-*.txt"))
+                   if not os.path.basename(path).startswith("failed-")), key=order)
     if not logs:
         sys.exit(f"{folder}: no logs of make crossings")
     with open("benches/crossings.toml", "rb") as handle:
@@ -48,6 +49,9 @@ def main(args):
                 else:
                     continue
                 found = True
+                # testbenches run once more at gain -2 print the rows of gain -1
+                if bench.endswith("_gain2"):
+                    name += " at gain -2"
                 if name not in rows:
                     rows.append(name)
                 if limit and not figures.get((name, "limit")):
