@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan of Kenab was reviewed before any design work by reviewers who had no part in it and were given only the specification and the plan. They worked concrete cases through it by hand, and each finding below names the case that fails. The plan was fixed before the first cut was drawn, and R1 to R7 come from that review. The first cut was then reviewed by simulation of its schematic at the five locked corners, at mismatch samples and at crossings outside the locked corners, which gave R8 to R15. This table keeps each finding with its fix and the test or run that now covers it.
+The plan of Kenab was reviewed before any design work by reviewers who had no part in it and were given only the specification and the plan. They worked concrete cases through it by hand, and each finding below names the case that fails. The plan was fixed before the first cut was drawn, and R1 to R7 come from that review. The first cut was then reviewed by simulation of its schematic at the five locked corners, at mismatch samples and at crossings outside the locked corners, which gave R8 to R15. The plan of the second gain setting and the fully differential version was reviewed by hand before either was designed (R16 to R19), and the signed-off release with its drawn core and model was reviewed by reading and by runs in copies (R20 to R30). This table keeps each finding with its fix and the test or run that now covers it. R17 to R19 concern the fully differential version, which is not built yet and stands in signoff/pending.
 
 Findings
 --------
@@ -90,6 +90,81 @@ Findings
      - a sampled stability figure would be wrong
      - A sampled stability run uses one copy a draw, or fixed draws written into both copies.
      - Nothing samples the loop testbench. The two sampled rows (offset and quiescent_current_mismatch) run the offset and idle testbenches, each with one driver.
+   * - R16
+     - Gain -1, out at 0.5 V, fast_cold, phase_margin_low. A tap switch sized for a few hundred ohms puts about 165 fF on the tap and on sum, about 8 deg at 5 deg per 100 fF.
+     - breaks a signed-off binding row
+     - The tap switches of kenab_gain are sized for capacitance, an sg13_hv NMOS of 4 um / 0.45 um and a PMOS of 4 um / 0.4 um a switch, because they carry only the input gate's charge and their resistance is outside the gain. The taps and the switch leaf stand beside the input pair. doc/notes/tap-switch-phase-margin.md splits the cost into the switch capacitance (1.8 deg) and its on-resistance (0.9 deg).
+     - phase_margin_low at fast_cold: 62.4 deg on the schematic against 65.1 deg before the change (run 16), and 59.4 deg on the extracted core against 61.6 deg on the core drawn before the change (run 19), 2.2 deg, within the 3 deg allowed. At gain -2, phase_margin_gain2_low reads 70.8 deg on the schematic (run 16) and 68.6 deg on the extracted core (run 19). The extracted wiring is 14.9 fF on tap_a, 14.7 fF on tap_b and 16.3 fF on sum, against 1.0 fF on sum before the change (run 18). Every locked corner is judged in the CI run (run 29).
+   * - R17
+     - kenab_fd at slow_cold with the gate nodes starting at vdd. Sinks whose common-mode range cannot take the whole folding-source current leave both outputs at vss.
+     - a dead driver that the start-up row cannot see
+     - Planned: sinks with range over the whole folding-source current at slow_cold, and a wake testbench that takes the worse of a supply-ramp start and a start with the gate nodes held at vdd.
+     - Not built yet. The fully differential driver stands in signoff/pending, and its startup row is locked with both starts.
+   * - R18
+     - kenab_fd at fast_cold. A common-mode loop at 0.4 gm1 crosses near 32 MHz against an error-load pole at 70 MHz to 100 MHz, and a break in the cmfb line reads its margin about 20 deg high.
+     - a binding stability row unmet and mismeasured
+     - Planned: common-mode transconductance under 0.25 gm1 by degeneration, Tian's method at the sense node, and the two common-mode rows with out_p at 0.5 V and vdd - 0.5 V.
+     - Not built yet. cm_phase_margin_low and cm_phase_margin_high are locked in the fully differential version's limits.
+   * - R19
+     - kenab_fd at slow_hot, 3.0 V. A step of out_p from 1.15 V to 2.15 V with out_n the reverse fixes the common mode away from vcm, and 1 mV on the 2 V difference is twice as strict as the specification.
+     - a locked row that physics fails
+     - Each output steps 1 V in antiphase about vcm, and out_p - out_n settles within 2 mV.
+     - Not built yet. The locked settling row of the fully differential version was changed before it landed.
+   * - R20
+     - An integrator joining sum to inn. Only kenab_core was drawn, and sum was a 0.16 um strap 42 um from the nearest inn metal, so no LVS or extraction saw the join.
+     - the driver as a chip places it was not checked
+     - layout/kenab_core.tcl draws kenab around kenab_core, with sum and inn on neighbouring tracks of one channel joined by a metal3 bridge 0.3 um by 0.95 um. kenab is the second cell of signoff/kenab_core.toml, checked by the kit's DRC and by LVS against build/netlist/kenab.spice.
+     - signoff run signoff/kenab_core.toml: zero DRC errors and an LVS match for both cells (run 18). The joined node of kenab holds 24.188 fF against 16.331 fF and 7.855 fF on sum and inn of kenab_core, so the join adds 0.002 fF (run 21). A copy with 10 fF more on sum reads 0.61 deg less phase margin at fast_cold (run 20), so the join costs about 0.0001 deg.
+   * - R21
+     - Extracted capacitance of the pair's nodes. Tracks ordered by net name coupled fold_o 16.2 fF to the tail against 7.35 fF for fold_m, and the tail stood 38 um from the pair.
+     - matching of the input stage's wiring
+     - The channels of the two pair rows list the pair's nets in mirrored order, the tail stands beside each half of the pair in its own row, and the fold_m and fold_o spines stand on either side of the tail's.
+     - Extracted, fold_m holds 167.4 fF and fold_o 172.0 fF, 2.8 % apart against 5 %, and the tail couples 7.5 fF to fold_m and 8.2 fF to fold_o (run 18, doc/layout.rst).
+   * - R22
+     - The kit's density deck on the drawn core failed every layer, and the cell had no fill exclusion, so chip fill could land unevenly on the matched devices.
+     - matching after chip fill
+     - The kit's fill exclusion (datatype 23) over the input pair with its tail, the feedback chain and the Miller capacitors: whole on Metal1 to TopMetal2, and on Activ and GatPoly as the area less every device, tie strip and guard ring grown by 0.2 um, because Magic reads those two layers into the device plane and LVS would lose the devices under them (doc/notes/nofill-active-plane.md). The densities are recorded as the chip's to meet.
+     - The kit's density deck on kenab_core (run 22): Activ 14.17 %, GatPoly 8.93 %, Metal1 5.40 %, Metal2 7.95 %, Metal3 9.91 %, Metal4 5.18 %, Metal5 5.98 %, TopMetal1 5.29 %, TopMetal2 0 %. The kit's fill generator on a copy placed no fill over the three areas, where before the Activ and GatPoly exclusion it placed up to 63 cells of each over an area (run 22). The same signoff verdict and 309 extracted devices before and after (run 18).
+   * - R23
+     - The layout was 40695 um2 with 35 % empty, on 10 um supply spines for 10 mA, and its 815-line script was a row packer and channel router.
+     - area, and a script that caused R21
+     - layout/kenab_core.tcl is a short script of explicit row coordinates and hand-ordered track lists, 449 lines, with no packer or router. vdd, vss and out are 2 um wide for the 1.50 mA peak that the step testbench draws at fast_cold (doc/layout.rst).
+     - kenab_core measures 22525 um2, held to at most 25000 um2 by a goal of signoff/kenab_core.toml (run 18).
+   * - R24
+     - The model's agreement was judged on the rising edge of the step its slew was fitted to, and the falling edge settled 10.1 % to 25.1 % apart.
+     - the model's one judged figure partly fitted to itself
+     - The slew rates come from the 20 % to 80 % slopes of a 1.5 V step (benches/model_slew.sp) that is not judged, and the model command bench prints the falling edge's agreement (settle_error_fall_pct) beside the rising edge's. doc/notes/model-slew-fit-edge.md.
+     - The model command bench at the five corners on the schematic (run 23): rising 1.2 % to 2.5 %, falling 1.5 % to 28.9 %. On the extracted core at tt the rising edge reads 12.9 % against 15 % and the falling edge 30.9 % (run 23). The falling edge's transistors overshoot by 20 mV to 58 mV coming out of the slew, which no linear term carries (doc/model.rst).
+   * - R25
+     - slow_hot. The transistors' last millivolts decay with a time constant near 4 ns and the model's near 2.5 ns, also on a 0.1 V step.
+     - the model's settling off typical
+     - A doublet fitted at the run's corner to the tail of a 0.1 V transistor step (benches/model_small.sp), in the model, its phase margin and its sweep. doc/notes/model-small-step-tail.md.
+     - At slow_hot on the schematic the small step went from 30.1 % and 28.9 % (rising, falling) to 0.9 % and 0.8 %, and the 1 V rising edge from 11.4 % to 2.4 % (run 23). At tt the small step reads up to 24 % apart, its tail 0.16 mV outside the 0.1 mV band near 20 ns (doc/model.rst). The tests doublet-1 and doublet-2 of tests/model.test hold the doublet's step and its fit.
+   * - R26
+     - A copy of the model without the zero, or with p2 halved, passed every model test, and a sweep test read a note cut at 100 characters.
+     - the model's second pole and zero untested
+     - tests/model.test checks a two-pole step's overshoot against its closed form (two-pole-1), a right-half-plane zero's initial undershoot and whole step (zero-1, zero-2), and the sweep test reads the reason from the logs.
+     - tests/patches/model_p2_halved.patch, a deliberate test bug, fails two-pole-1, zero-1, zero-2 and doublet-2; tests/patches/model_zero_removed.patch fails zero-1, zero-2 and doublet-2 (run 24). Neither patch is applied to the product.
+   * - R27
+     - THD at 200 kHz, tt. The model's third harmonic came from its tanh slew, not its cubic term, and the model had no second harmonic while the transistors' rises 20 dB a decade.
+     - the model page credited the wrong terms
+     - doc/model.rst states which term gives which harmonic, from runs with each term switched off, and that the model carries no second harmonic of its own. A term b2 i_out^2 was tried in a copy and left out, because no DC run gave a usable b2 (doc/notes/model-distortion-terms.md).
+     - Runs of the model at 200 kHz, 1 MHz and 2 MHz with each term off, against the schematic's HD2 and HD3 (run 25, doc/model.rst).
+   * - R28
+     - The offset explanation credited the folding sources with 0.45 times their mismatch and read the 30-sample sigma as exact.
+     - a wrong explanation beside a stretch row
+     - doc/notes/offset-first-cut.md and the README rewritten from runs: the folding sources' gm is 1.59 times the pair's, the kit's 3 nm length deviation drawn once an instance is worth 0.77 mV on the schematic and 0.24 mV on the extracted core, and a 30-sample sigma scatters by about a quarter.
+     - 300 seeds on the schematic and on the extracted core (run 26): 2.18 mV and 1.98 mV, ten blocks of 30 seeds reading 1.62 mV to 2.82 mV and 1.40 mV to 2.22 mV. benches/blocks/offset_gm.sp in ``make blocks`` gives the transconductances and the length-deviation shares.
+   * - R29
+     - The loop testbench's 1 GH break leaves sum open at AC, so the noise figure is the amplifier's without the feedback network.
+     - a figure read as the driver's that is not
+     - The loop testbench prints noise_in_nv, .noise of the closed driver referred to its in pin at 100 kHz, which holds Rin, Rf, the tap switch, the amplifier through its noise gain and the testbench's 1 kohm sources, whose share it prints as noise_in_fixture_nv. noise_nv stays the amplifier's. The datasheet gives both.
+     - At tt on the schematic (run 17): 44.1 nV/rtHz at gain -1 (8.6 of it the testbench's sources) and 31.5 nV/rtHz at gain -2, against 20.8 nV/rtHz for the amplifier; 35.96 to 53.1 nV/rtHz at gain -1 over the five corners. The extracted figures are in the datasheet (run 29).
+   * - R30
+     - Over 400 seeds the supply current is 9.8 sigma from the 1200 uA a sample, so a starved output pair passes the sampled row.
+     - a sampled row that cannot fail
+     - A row of the project's own, quiescent_current_spread, holds sigma/mean of the supply current at rest over the same 30 samples to at most 0.05. The idle testbench prints the output pair's current (iout_ua) where it can probe the device, on the schematic with pair_probe=1. The extracted netlist holds one instance a finger under new names and no net that carries the pair's current alone, so there it prints a line saying so.
+     - quiescent_current_spread: 0.0343 at tt on the schematic (run 28), and the extracted figure in the CI run (run 29). The output pair carries 573.3 uA at tt, 501.9 uA to 628.3 uA over the 30 samples, sigma 27.5 uA (run 28).
 
 Runs
 ----
@@ -109,5 +184,19 @@ Runs
 13. ``signoff run signoff/kenab.toml`` in the CI run of 2026-12-25 (.ci/run on a clean clone), extracted layout, all five locked corners.
 14. ``make thd-sweep``, ``make thd-points`` and ``make thd-compare``, extracted layout and model, tt and slow_hot, 2026-12-25.
 15. ``signoff sim signoff/kenab.toml model --corner tt`` in a copy of the project whose vpd sources in benches/fixture.spice, benches/model_dc.sp and benches/step.sp were set to vdd, extracted layout, 2026-12-25; then fit::open_loop and settle::measure on the records it left.
+
+16. ``signoff sim signoff/kenab.toml loop --corner fast_cold --schematic``, at gain2_code 0 and 1, 2026-12-25; and copies of the schematic netlist with the tap switch replaced, at the same corner (doc/notes/tap-switch-phase-margin.md).
+17. ``make results-schematic``, every testbench at the five locked corners on the schematic of kenab_core with the second gain setting, the gain -2 rows at gain2_code = 1, 2026-12-25.
+18. ``signoff run signoff/kenab_core.toml``, extracted layout of kenab_core and kenab, tt, slow_hot and fast_cold, 2026-12-25: SIGNOFF PASS, before and after the Activ and GatPoly fill exclusion. The wiring capacitances are the sums of the Cw capacitors of its extracted netlists.
+19. ``signoff sim signoff/kenab.toml loop --corner fast_cold --at gain2_code=0,1``, extracted layout, 2026-12-25.
+20. The same in a copy of the project whose benches/fixture.spice adds a capacitor on sum of every Tian copy, ``--at cjoin=0,10f``, extracted layout, 2026-12-25.
+21. ``signoff extract signoff/kenab_core.toml kenab kenab_core``, 2026-12-25.
+22. The kit's density deck (run_drc.py --density_only) and fill generator (filler.py) on build/layout/kenab_core.gds, the latter on a copy with an EdgeSeal frame, 2026-12-25 (doc/layout.rst).
+23. ``signoff sim signoff/kenab.toml model --corner CORNER --schematic`` at the five locked corners, and ``signoff sim signoff/kenab.toml model --corner tt`` on the extracted layout, 2026-12-25.
+24. ``copy=$(mktemp -d); git archive HEAD | tar -x -C $copy; patch -d $copy -p1 < tests/patches/PATCH; tclsh $copy/tests/all.tcl`` for model_p2_halved.patch and model_zero_removed.patch, 2026-12-25.
+25. model/thd_sweep.tcl at 200 kHz, 1 MHz and 2 MHz on parameter files of run 23 at tt and slow_hot with each distortion term switched off, and ``signoff sim benches/thd_points.toml drive --corner tt,tt_1mhz,tt_2mhz --schematic`` and the same at slow_hot, 2026-12-25.
+26. ``signoff sim signoff/kenab.toml offset --corner tt --samples 300 -j 2``, with ``--schematic`` and on the extracted layout, 2026-12-25; ``make blocks`` for benches/blocks/offset_gm.sp.
+27. ``make -j3 crossings``, the eight crossings of benches/crossings.toml at both gains, extracted layout (headroom: schematic), 2026-12-25 (doc/crossings.rst).
+28. ``signoff sim signoff/kenab.toml idle --corner tt --schematic --samples 30 -j 2``, and ``--at pair_probe=1`` for the output pair's current, 2026-12-25.
 
 Design failures met in the first cut are kept in doc/notes.
