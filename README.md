@@ -1,8 +1,10 @@
 # Kenab
 
-Kenab is a class-AB ADC driver for IHP SG13G2. It is an inverting amplifier of gain -1 that drives the 10 pF sampling capacitor of a SAR converter, and its main figure is a THD of -66 dBc or better at 2 Vpp and 200 kHz, from a 3.0 V to 3.6 V supply over -40 C to 95 C. It is built from sg13_hv MOS devices, rppd resistors and cap_cmim capacitors.
+Kenab is a class-AB ADC driver for IHP SG13G2. It is an inverting amplifier of gain -1, or -2 with its gain2 pin high, that drives the 10 pF sampling capacitor of a SAR converter, and its main figure is a THD of -66 dBc or better at 2 Vpp and 200 kHz, from a 3.0 V to 3.6 V supply over -40 C to 95 C. It is built from sg13_hv MOS devices, rppd resistors and cap_cmim capacitors.
 
 The first stage is an NMOS-input folded cascode with a wide-swing cascode bias and a high-swing cascode mirror. The output is a class-AB common-source pair. Its quiescent current is set by a floating class-AB control placed in the folded branches (Monticelli, "A quad CMOS single-supply op amp with rail-to-rail output swing", IEEE JSSC, Dec. 1986), with a replica floating source in the mirror branch (Hogervorst et al., "A compact power-efficient 3 V CMOS rail-to-rail input/output operational amplifier for VLSI cell libraries", IEEE JSSC, Dec. 1994). The Miller capacitance is split over the two output gates, each half with an rppd nulling resistor. The output stage draws current only as the load asks for it, so slewing into 10 pF does not set the quiescent current as it does in a class-A output.
+
+The feedback network is one chain of twelve equal rppd units from in to out, tapped four units from in (tap_b) and six units from out (tap_a). A CMOS switch in kenab_gain joins one tap to sum, tap_a for gain -1 and tap_b for gain -2, so each gain is a ratio of unit counts (6/6 and 8/4) and tracks over corners. The switches sit between the chain and the amplifier's input and carry only the input gate's charge, so their resistance is outside the gain, and they are sized for least capacitance on the taps and sum.
 
 ```
  ibias ────►┌────────────┐ vbn vbnc vbp vbpc ┌────────────┐ gate_p ┌──────────┐
@@ -17,7 +19,12 @@ The first stage is an NMOS-input folded cascode with a wide-swing cascode bias a
                                         │      ┌────────────┐ gate_p, gate_n     │
                                         │      │ kenab_comp ├────────────────────┤
                                         │      └────────────┘                    │
- in ───────►┌──────────┐ sum ───────────┘ (joined in kenab)                      │
+ gain2 ────────────►┌────────────┐ sum  │                                        │
+                    │ kenab_gain ├──────┘ (sum joined to inn in kenab)           │
+               ┌───►│            │                                               │
+               │ ┌─►└────────────┘                                               │
+         tap_a │ │ tap_b                                                         │
+ in ───────►┌──┴─┴─────┐                                                         │
             │ kenab_fb ├◄────────────────────────────────────────────────────────┘
             └──────────┘
 ```
@@ -49,7 +56,7 @@ The table below is typed out by doc/results_table.py from two runs. The schemati
 
 model_agreement compares the real-number model with the extracted core: the model command bench fits the model's gain, poles, zero, slew and cubic term to the core at the run's corner and runs both on the same 1 V step (doc/model.rst). It has no schematic column, because the model is fitted to the extracted core alone. quiescent_current_mismatch and model_phase_margin are rows of the project's own. The first holds the supply current at rest of 30 fixed-seed mismatch samples at tt, each within the quiescent limit, so that the spread of the class-AB current is printed in every run. The second holds the phase margin of the model's own loop to the specification's 55 deg at every corner, and catches the Miller capacitors drawn at half area through the model's fitted poles.
 
-The untrimmed offset reads lower on the extracted core than on the schematic. The extracted netlist holds one instance a finger, and the kit's model draws its width and length deviations (3 nm) once for each instance, without scaling them by area, so a device drawn as many fingers gets less of that part. This reading of the model code was not separated by a run of its own.
+The untrimmed offset comes from the input pair (1.24 mV referred to the input from the kit's threshold coefficients), the NMOS mirror bottoms (1.26 mV, at 0.80 times the pair's gm) and the folding sources (0.56 mV, at 1.59 times the pair's gm), from benches/blocks/offset_gm.sp in ``make blocks`` (schematic, tt). The kit's model also draws a 3 nm length deviation once for each instance, not scaled by area. The schematic holds each device as one instance and the extracted netlist one instance a finger, so this term is worth 0.77 mV on the schematic, 0.61 mV of it in the folding sources, and 0.24 mV on the extracted core. Over seeds 1 to 300 (``signoff sim signoff/kenab.toml offset --corner tt --samples 300 -j 2``, 2026-12-25) the sigma is 2.18 mV on the schematic and 1.98 mV on the extracted core, the difference that the instance split predicts. The row holds the sigma of 30 samples, which scatters widely: over ten blocks of 30 consecutive seeds it reads 1.62 mV to 2.82 mV on the schematic and 1.40 mV to 2.22 mV on the extracted core, and seeds 1 to 30, the sign-off's, are the highest block of each. From sampling alone a 30-sample sigma lies within 0.74 to 1.26 times the true sigma at 95 % confidence. doc/notes/offset-first-cut.md gives the figures.
 
 The project's own row headroom (signoff/kenab_headroom.toml) holds every signal-path device at least 100 mV above its saturation voltage, with the output at 0.5 V and vdd - 0.5 V, idle and sinking 1 mA; the least margin is 109 mV at slow_cold (doc/headroom.rst, schematic, because the testbench reads device names that extraction renumbers). signoff/kenab_core.toml judges the drawn core alone: zero DRC errors in the kit's deck, an LVS match, and its open-loop unity-gain frequency after extraction (doc/layout.rst).
 
@@ -79,14 +86,15 @@ The trim pins scale the master bias current. Every row of the loop, step and dri
 | port | direction | function |
 | --- | --- | --- |
 | vdd, vss | supply | 3.0 V to 3.6 V |
-| in | input | signal input, gain -1 to out; the specification drives it through 1 kohm |
+| in | input | signal input, gain -1 to out, or -2 with gain2 high; the specification drives it through 1 kohm |
 | vcm | input | mid-supply reference for the non-inverting input |
 | out | output | drives the 10 pF sampling capacitor |
 | ibias | input | 10 uA sunk from a source tied to vdd; the pin sits at 1.67 V at tt and 1.84 V at slow_cold (``signoff sim signoff/kenab_headroom.toml headroom``, schematic, 2026-12-25) |
 | pd | input | power-down, active high. The output floats, ibias is pulled to vss so that the reference keeps its path, and the supply current falls to the reference plus leakage |
+| gain2 | input | gain select, static logic level: low for gain -1, high for gain -2. The testbenches drive it through 1 kohm |
 | trim1, trim0 | input | static bias trim, master current (3 + code)/4 of nominal, code 01 nominal |
 
-cells/kenab_core.spice has sum and inn as separate ports so that a testbench can break the loop between them. cells/kenab.spice joins them and is the driver as a chip uses it.
+cells/kenab_core.spice has sum and inn as separate ports so that a testbench can break the loop between them. cells/kenab.spice joins them and is the driver as a chip uses it, and the layout script draws it as a cell of its own around kenab_core, with sum joined to inn by a short wire (doc/layout.rst).
 
 ## Use
 
@@ -95,7 +103,7 @@ On a fresh machine with the tools below:
     make        # builds the netlists and the layout, and runs every testbench at typical on the extracted core, printing its figures
     make test   # runs the Tcl tests and the rule script, then signoff run of every configuration in signoff/, then prints the open items
 
-Longer runs, outside CI, whose results are recorded in doc/: ``make crossings`` (doc/crossings.rst), ``make results-schematic`` (the schematic column above), ``make blocks`` (the block testbenches in benches/blocks: passives and supply current by branch). ``make layout`` writes build/layout/kenab_core.gds, ``make layout-png`` draws doc/kenab_core_layout.png from it, and ``make rules`` runs the project's own LU.b and wide-metal spacing script on it. ``make thd-sweep`` fits the model to the extracted core at tt and slow_hot and sweeps its THD from 10 kHz to 2 MHz (doc/thd_sweep_tt.rst, doc/thd_sweep_slow_hot.rst, about 15 minutes), ``make thd-points`` runs the extracted transistors at 200 kHz, 1 MHz and 2 MHz at both corners, and ``make thd-compare`` writes the table of both (doc/thd_points.rst). ``make plots`` draws the datasheet's curves in doc/plots from runs of its own and from the sweep (about 10 minutes), and installs Debian's gnuplot-nox where gnuplot is missing. ``make model-build`` compiles the model alone.
+Longer runs, outside CI, whose results are recorded in doc/: ``make -j3 crossings`` (doc/crossings.rst, each crossing a target of its own), ``make results-schematic`` (the schematic column above), ``make blocks`` (the block testbenches in benches/blocks: passives, supply current by branch and the offset's sources). ``make layout`` writes build/layout/kenab_core.gds and build/layout/kenab.gds, ``make layout-png`` draws doc/kenab_core_layout.png from the first, and ``make rules`` runs the project's own LU.b and wide-metal spacing script on it. ``make thd-sweep`` fits the model to the extracted core at tt and slow_hot and sweeps its THD from 10 kHz to 2 MHz (doc/thd_sweep_tt.rst, doc/thd_sweep_slow_hot.rst, about 15 minutes), ``make thd-points`` runs the extracted transistors at 200 kHz, 1 MHz and 2 MHz at both corners, and ``make thd-compare`` writes the table of both (doc/thd_points.rst). ``make plots`` draws the datasheet's curves in doc/plots from runs of its own and from the sweep (about 10 minutes), and installs Debian's gnuplot-nox where gnuplot is missing. ``make model-build`` compiles the model alone.
 
 The project needs ``signoff``, the sign-off command installed on the machine, which judges every row, the layout's DRC and LVS, and the planted faults; only a run whose last line is SIGNOFF PASS is signed off. It needs as well ngspice 45, xschem, Magic, Icarus Verilog 13 (iverilog and vvp, for the model), KLayout's Python module with numpy (.ci/run installs both into a virtual environment where ``${PYTHON_EXE:-python3}`` lacks them), Python 3.11, Tcl 8.6 with tcltest, GNU make and the IHP SG13G2 kit under $PDK_ROOT. In the CI run of 2026-12-25 on a clean clone, .ci/run took 10.3 minutes and passed, while a THD sweep of the model ran beside it on the same machine. ``signoff run signoff/kenab.toml`` ended in SIGNOFF PASS, with every row met on the extracted core and the faults check passing with its four planted faults (miller_half_area, miller_half_area_model, cascode_gate_vbp and output_nmos_ring_removed). ``signoff run signoff/kenab_core.toml`` and ``signoff run signoff/kenab_headroom.toml`` ended in SIGNOFF PASS as well. signoff/pending is empty.
 
@@ -103,12 +111,12 @@ The project needs ``signoff``, the sign-off command installed on the machine, wh
 
 | folder | contents |
 | --- | --- |
-| cells | the five xschem leaves with their symbols, and the two SPICE levels above them. kenab_bias.sch, kenab_fold.sch and kenab_fold.sym are typed out by the Python scripts beside them (kenab_bias_sch.py, kenab_fold_sch.py, kenab_fold_sym.py) |
-| benches | the ngspice testbenches that signoff runs, the fixture that they share, model.tcl with model_loop.sp and model_dc.sp (the model command bench), crossings.toml and thd_points.toml for ``make crossings`` and ``make thd-points``, and benches/blocks with the block testbenches |
+| cells | the six xschem leaves with their symbols, and the two SPICE levels above them. kenab_bias.sch, kenab_fold.sch, kenab_fold.sym and kenab_fb.sch are typed out by the Python scripts beside them (kenab_bias_sch.py, kenab_fold_sch.py, kenab_fold_sym.py, kenab_fb_sch.py) |
+| benches | the ngspice testbenches that signoff runs, the fixture that they share, model.tcl with model_loop.sp, model_dc.sp, model_slew.sp and model_small.sp (the model command bench), crossings.toml and thd_points.toml for ``make crossings`` and ``make thd-points``, and benches/blocks with the block testbenches |
 | meas | thd.tcl, the THD measurement run after the drive testbench; settle.tcl and fit.tcl, the settling time and the model's fits, with record.tcl, the record reader they share |
 | model | kenab.sv, the real-number model, with its testbench kenab_tb.sv and the text package kenab_text.sv; thd_sweep.tcl and thd_compare.tcl, the THD sweep and its comparison with the transistors |
-| layout | kenab_core.tcl, the Magic script that draws the core; rules.tcl and rules.py, the project's own rule script; kenab_core_png.py, which draws the layout plot |
-| tests | tcltest tests of the measurements, the model, the plots script and the rule script, with their inputs in tests/cases; tests/faults holds the planted faults that signoff applies, tests/patches the deliberate test bugs of the measurement tests |
+| layout | kenab_core.tcl, the Magic script that draws the core and kenab around it; rules.tcl and rules.py, the project's own rule script; kenab_core_png.py, which draws the layout plot |
+| tests | tcltest tests of the measurements, the model, the plots script and the rule script, with their inputs in tests/cases; tests/faults holds the planted faults that signoff applies, tests/patches the deliberate test bugs of the measurement and model tests |
 | signoff | the locked limits, the configurations (kenab.toml, kenab_core.toml, kenab_headroom.toml) and the pending list |
 | doc | datasheet.rst, model.rst, design_review.rst, layout.rst, headroom.rst, crossings.rst, the THD sweep pages, the notes on design failures in doc/notes, the plots in doc/plots with plots.tcl that draws them, the layout plot, and the scripts that type out the tables of this page and of doc/ |
 
