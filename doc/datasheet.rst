@@ -1,11 +1,11 @@
 Kenab class-AB ADC driver
 =========================
 
-Kenab is an inverting amplifier of gain -1 that drives the 10 pF sampling capacitor of a SAR converter on IHP SG13G2. It holds THD under -66 dBc at 2 Vpp and 200 kHz from a 3.0 V to 3.6 V supply over -40 C to 95 C, and settles a 1 V step to 1 mV within 150 ns, with a quiescent current under 1.2 mA. It is built from sg13_hv MOS devices, rppd resistors and cap_cmim capacitors, and it carries its own 10 kohm input and feedback resistors.
+Kenab is an inverting amplifier of gain -1, or -2 with its gain2 pin high, that drives the 10 pF sampling capacitor of a SAR converter on IHP SG13G2. It holds THD under -66 dBc at 2 Vpp and 200 kHz from a 3.0 V to 3.6 V supply over -40 C to 95 C, and settles a 1 V step to 1 mV within 150 ns, with a quiescent current under 1.2 mA. It is built from sg13_hv MOS devices, rppd resistors and cap_cmim capacitors, and it carries its own feedback network, one tapped chain of twelve 1.667 kohm units between in and out.
 
-The first stage is an NMOS-input folded cascode with a wide-swing cascode bias and a high-swing cascode mirror. The output is a class-AB common-source pair whose quiescent current is set by a floating class-AB control in the folded branches (Monticelli, "A quad CMOS single-supply op amp with rail-to-rail output swing", IEEE JSSC, Dec. 1986), with a replica floating source in the mirror branch (Hogervorst et al., "A compact power-efficient 3 V CMOS rail-to-rail input/output operational amplifier for VLSI cell libraries", IEEE JSSC, Dec. 1994). The Miller capacitance is split over the two output gates, each half with an rppd nulling resistor. The output stage draws current from the supply only as the load asks for it, so the current that slews the sampling capacitor does not flow at rest.
+The first stage is an NMOS-input folded cascode with a wide-swing cascode bias and a high-swing cascode mirror. The output is a class-AB common-source pair whose quiescent current is set by a floating class-AB control in the folded branches (Monticelli, "A quad CMOS single-supply op amp with rail-to-rail output swing", IEEE JSSC, Dec. 1986), with a replica floating source in the mirror branch (Hogervorst et al., "A compact power-efficient 3 V CMOS rail-to-rail input/output operational amplifier for VLSI cell libraries", IEEE JSSC, Dec. 1994). The Miller capacitance is split over the two output gates, each half with an rppd nulling resistor. The output stage draws current from the supply only as the load asks for it, so the current that slews the sampling capacitor does not flow at rest. A CMOS switch joins sum to the chain's tap six units from out (gain -1) or four units from in (gain -2), so each gain is a ratio of unit counts. The switch carries only the input gate's charge, so its resistance is outside the gain.
 
-Every figure on this page is from the netlist extracted from the drawn core (kenab_core, 40695 um2) in ngspice 45 with the kit's models, unless it says that it comes from the schematic or the model.
+Every figure on this page is from the netlist extracted from the drawn core (kenab_core, 22525 um2) in ngspice 45 with the kit's models, unless it says that it comes from the schematic or the model.
 
 Block diagram
 -------------
@@ -24,7 +24,12 @@ Block diagram
                                         │      ┌────────────┐ gate_p, gate_n     │
                                         │      │ kenab_comp ├────────────────────┤
                                         │      └────────────┘                    │
- in ───────►┌──────────┐ sum ───────────┘ (joined in kenab)                      │
+ gain2 ────────────►┌────────────┐ sum  │                                        │
+                    │ kenab_gain ├──────┘ (sum joined to inn in kenab)           │
+               ┌───►│            │                                               │
+               │ ┌─►└────────────┘                                               │
+         tap_a │ │ tap_b                                                         │
+ in ───────►┌──┴─┴─────┐                                                         │
             │ kenab_fb ├◄────────────────────────────────────────────────────────┘
             └──────────┘
 
@@ -46,7 +51,7 @@ Pins
      - ground
    * - in
      - input
-     - signal input into the 10 kohm input resistor; the output is -1 times the input about vcm
+     - signal input into the feedback chain; the output is -1 times the input about vcm, or -2 times with gain2 high
    * - vcm
      - input
      - reference for the non-inverting input and the output's centre, vdd/2 from the chip's reference buffer
@@ -62,8 +67,11 @@ Pins
    * - trim1, trim0
      - input
      - bias trim, static logic levels; code 01 is nominal
+   * - gain2
+     - input
+     - gain select, a static logic level: low for gain -1, high for gain -2
 
-kenab_core, the drawn cell, brings out the inverting input (inn) and the feedback node (sum) as two pins so that a testbench can break the loop between them. kenab joins them, and a chip must join them too.
+kenab_core brings out the inverting input (inn) and the feedback node (sum) as two pins so that a testbench can break the loop between them. kenab, the cell that a chip places, is drawn around kenab_core with the two joined by a short wire, and is checked by DRC and LVS as a cell of its own.
 
 Operating conditions
 --------------------
@@ -365,7 +373,7 @@ Untrimmed input offset of the 30 fixed-seed mismatch samples at tt.
 .. image:: kenab_core_layout.png
    :width: 60 %
 
-The drawn core, 40695 um2, with the input pair and the feedback network beside the metal4 spines on the right (doc/layout.rst).
+The drawn core, 22525 um2, in eight rows from the Miller capacitors at the bottom to the bias generator at the top, with the feedback chain, the tap switches and the input pair in the middle rows beside the metal4 spines on the right (doc/layout.rst).
 
 Bias trim and power-down
 ------------------------
@@ -377,9 +385,9 @@ When pd is high, the bias generator pulls ibias and vbn to vss and vbp and vbpc 
 Driving the sampling capacitor
 ------------------------------
 
-The driver is specified with an ideal 10 pF capacitor on out, which stands for the sampling capacitor at the end of its acquisition. A 1 V step at the output settles to 1 mV within the settling time of the table, well inside 150 ns at every corner. A larger step slews for longer, about 20 ns more a volt at the slew rate of the table, and was not simulated. The charge that the converter's sampling switch takes at the start of acquisition, and the switch's own resistance, were not simulated, and a chip must check them with its converter. The output pair delivers several milliamperes while it slews, and the output's supply lines are drawn for 10 mA.
+The driver is specified with an ideal 10 pF capacitor on out, which stands for the sampling capacitor at the end of its acquisition. A 1 V step at the output settles to 1 mV within the settling time of the table, well inside 150 ns at every corner. A larger step slews for longer, about 20 ns more a volt at the slew rate of the table, and was not simulated. The charge that the converter's sampling switch takes at the start of acquisition, and the switch's own resistance, were not simulated, and a chip must check them with its converter. The driver draws at most 1.50 mA from the supply while a 1 V step slews (fast_cold, schematic), and vdd, vss and out are drawn for that current (doc/layout.rst). A larger step or a load that asks for more current needs its wiring checked.
 
-The gain of -1 is set by two 10 kohm rppd resistors drawn as interleaved unit segments, so its accuracy follows their matching and not their absolute value. The 1 kohm source of the testbenches and the input resistor divide, so a source that swings 2.2 Vpp gives a 2 Vpp output, and the gain from the in pin to out is the one in the table.
+Each gain is set by a ratio of the chain's twelve equal rppd units, drawn interleaved between dummy units, so its accuracy follows their matching and not their absolute value: 10 kohm from in to tap_a and 10 kohm on to out at gain -1, 6.67 kohm and 13.33 kohm at gain -2. The 1 kohm source of the testbenches and the input resistance divide, so a source swing of 1.1 times the output swing gives gain -1 and 0.575 times gives gain -2, and the gain from the in pin to out is the one in the table. At gain -2 the loop's feedback factor falls from 0.52 to 0.37, so its crossover falls and its phase margin rises.
 
 Behavioural model
 -----------------
