@@ -389,6 +389,11 @@ The driver is specified with an ideal 10 pF capacitor on out, which stands for t
 
 Each gain is set by a ratio of the chain's twelve equal rppd units, drawn interleaved between dummy units, so its accuracy follows their matching and not their absolute value: 10 kohm from in to tap_a and 10 kohm on to out at gain -1, 6.67 kohm and 13.33 kohm at gain -2. The 1 kohm source of the testbenches and the input resistance divide, so a source swing of 1.1 times the output swing gives gain -1 and 0.575 times gives gain -2, and the gain from the in pin to out is the one in the table. At gain -2 the loop's feedback factor falls from 0.52 to 0.37, so its crossover falls and its phase margin rises.
 
+Noise
+-----
+
+The table gives two noise densities at 100 kHz, both from .noise of the loop testbench. The amplifier's figure (noise_nv) is the noise of kenab_core with the loop broken between sum and inn by 1 GH, referred to inn, so it holds the transistors and the Miller network but none of the feedback chain. The driver's figure (noise_in_nv) is the output noise of the closed driver at mid-supply divided by its gain from the in pin, so it holds the chain's units between in, the tap and out, the closed tap switch, the amplifier through the loop's noise gain, and the testbench's two 1 kohm resistors in series with in and vcm, whose share is given on the next line of the table. At gain -1 the driver's figure is about twice the amplifier's, because the amplifier's noise reaches the output through a noise gain of about 1.9 and the chain adds the thermal noise of its 20 kohm. At gain -2 it is lower referred to the in pin, because the signal gain doubles while the noise gain rises only to about 2.7. Flicker noise of the pair and the mirror bottoms still sets much of the amplifier's figure at 100 kHz.
+
 Behavioural model
 -----------------
 
