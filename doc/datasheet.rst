@@ -392,7 +392,7 @@ Each gain is set by a ratio of the chain's twelve equal rppd units, drawn interl
 Noise
 -----
 
-The table gives two noise densities at 100 kHz, both from .noise of the loop testbench. The amplifier's figure (noise_nv) is the noise of kenab_core with the loop broken between sum and inn by 1 GH, referred to inn, so it holds the transistors and the Miller network but none of the feedback chain. The driver's figure (noise_in_nv) is the output noise of the closed driver at mid-supply divided by its gain from the in pin, so it holds the chain's units between in, the tap and out, the closed tap switch, the amplifier through the loop's noise gain, and the testbench's two 1 kohm resistors in series with in and vcm, whose share is given on the next line of the table. At gain -1 the driver's figure is about twice the amplifier's, because the amplifier's noise reaches the output through a noise gain of about 1.9 and the chain adds the thermal noise of its 20 kohm. At gain -2 it is lower referred to the in pin, because the signal gain doubles while the noise gain rises only to about 2.7. Flicker noise of the pair and the mirror bottoms still sets much of the amplifier's figure at 100 kHz.
+The table gives two noise densities at 100 kHz, both from .noise of the loop testbench. The amplifier's figure (noise_nv) is the noise of kenab_core with the loop broken between sum and inn by 1 GH, referred to inn, so it holds the transistors and the Miller network but none of the feedback chain. The driver's figure (noise_in_nv) is the output noise of the closed driver at mid-supply divided by its gain from the in pin, so it holds the chain's units between in, the tap and out, the closed tap switch, the amplifier through the loop's noise gain, and the testbench's two 1 kohm resistors in series with in and vcm, whose share is given on the next line of the table. At gain -1 the driver's figure is about twice the amplifier's, because the amplifier's noise reaches the output through a noise gain of about 1.9 and the chain adds the thermal noise of its 20 kohm. At gain -2 it is lower referred to the in pin, because the signal gain doubles while the noise gain rises only to about 2.7.
 
 Behavioural model
 -----------------
