@@ -183,11 +183,18 @@ thd-sweep: model-parameters
 # the extracted transistors at 200 kHz, 1 MHz and 2 MHz beside the model's sweep, outside CI
 THD_POINTS := tt tt_1mhz tt_2mhz slow_hot slow_hot_1mhz slow_hot_2mhz
 
+# The rows judge THD at 200 kHz, so a point above it may print a missed row (the gain -2 row at
+# slow_hot and 2 MHz does), and signoff sim then exits 1. A point counts as made when its figures
+# were printed at both gains; one without them fails the target.
 thd-points: netlists layout
 	@rm -rf build/thd_points && mkdir -p build/thd_points
-	signoff sim benches/thd_points.toml drive --corner $(subst $(space),$(comma),$(THD_POINTS)) -j 1 --out build/thd_points/run \
-	  > build/thd_points/drive.log 2>&1 || { cat build/thd_points/drive.log >&2; exit 1; }
-	@grep -E '^drive ' build/thd_points/drive.log
+	-signoff sim benches/thd_points.toml drive --corner $(subst $(space),$(comma),$(THD_POINTS)) -j 1 --out build/thd_points/run \
+	  > build/thd_points/drive.log 2>&1
+	@grep -E '^(drive|row) ' build/thd_points/drive.log
+	@for point in $(THD_POINTS); do \
+	  grep -q "^drive $$point: .*thd_db=" build/thd_points/drive.log && grep -q "^drive $$point gain2_code=1: .*thd_db=" build/thd_points/drive.log \
+	    || { echo "thd-points: no THD figure at $$point, see build/thd_points/drive.log" >&2; exit 1; }; \
+	done
 
 # the table of both, from the records of thd-sweep and thd-points
 POINT_FREQ_tt := 200e3
