@@ -79,7 +79,7 @@ Each folded branch carries 61.5 uA. The supply current at each trim code, counte
 
 ### Bias trim
 
-The trim pins scale the master bias current. Every row of the loop, step and drive testbenches still holds at codes 00 and 11 at slow_hot, fast_cold and fast_hot on the extracted core (``signoff sim signoff/kenab.toml BENCH --corner CORNER --at trim1_code=N --at trim0_code=N``, run in a copy of the project at this revision, 2026-12-25). The worst figures there are 94.9 dB of open-loop gain with the output at vdd - 0.5 V (fast_hot, code 11), 60.0 deg of phase margin (fast_cold, code 11), 38.1 MHz of unity-gain frequency, 53.3 ns of settling and -94.8 dBc of THD (all three at slow_hot, code 00), and a gain of 0.99996.
+The trim pins scale the master bias current. Every row of the loop, step and drive testbenches, at both gains, still holds at codes 00 and 11 at slow_hot, fast_cold and fast_hot on the extracted core (``signoff sim signoff/kenab.toml loop step drive --corner slow_hot,fast_cold,fast_hot --at trim1_code=N --at trim0_code=N -j 3``, on a clean clone of this revision, 2026-12-25). The worst figures there are 94.9 dB of open-loop gain with the output at vdd - 0.5 V (fast_hot, code 11), 57.5 deg of phase margin at gain -1 (fast_cold, code 11) and 67.3 deg at gain -2 (fast_hot, code 11), 37.8 MHz of unity-gain frequency, 48.1 ns of settling at gain -1 and 70.4 ns at gain -2, and -95.2 dBc of THD at gain -1 and -93.2 dBc at gain -2 (these four at slow_hot, code 00), and gains of 0.99996 and 1.99981.
 
 ## Ports of kenab
 
