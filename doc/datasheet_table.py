@@ -92,6 +92,17 @@ def offset_sigma(run_dir):
     sys.exit(f"{path}: no offset row")
 
 
+def figure_at(logs, source, bench, folder_name, name):
+    """One figure of one run, its logs read once and kept in logs."""
+    key = (bench, folder_name)
+    if key not in logs:
+        logs[key] = figures_of(source, bench, folder_name)
+    folder, figures = logs[key]
+    if name not in figures:
+        sys.exit(f"{folder}: no figure {name} in its logs")
+    return figures[name]
+
+
 def gain2_folders(source, bench):
     """Corner -> folder name of a testbench's runs at gain2_code = 1, as the sign-off names them."""
     found = {}
@@ -124,25 +135,10 @@ def table(run_dir, run_text, others):
             sys.exit(f"{os.path.join(source, 'spec', bench)}: no run at tt")
         if bench == "model" and name == "settle_error_pct":
             corners = ["tt"]
-        values = {}
-        for corner in corners:
-            key = (bench, corner)
-            if key not in logs:
-                logs[key] = figures_of(source, bench, corner)
-            folder, figures = logs[key]
-            if name not in figures:
-                sys.exit(f"{folder}: no figure {name} in its logs")
-            values[corner] = figures[name]
+        values = {corner: figure_at(logs, source, bench, corner, name) for corner in corners}
         low, high = min(values.values()), max(values.values())
-        gain2 = {}
-        for corner, folder_name in gain2_folders(source, bench).items():
-            key = (bench, folder_name)
-            if key not in logs:
-                logs[key] = figures_of(source, bench, folder_name)
-            folder, figures = logs[key]
-            if name not in figures:
-                sys.exit(f"{folder}: no figure {name} in its logs")
-            gain2[corner] = figures[name]
+        gain2 = {corner: figure_at(logs, source, bench, folder_name, name)
+                 for corner, folder_name in gain2_folders(source, bench).items()}
         if gain2 and "tt" not in gain2:
             sys.exit(f"{os.path.join(source, 'spec', bench)}: runs at gain -2 but none at tt")
         gain2_text = ", ".join(format(value, form) for value in
