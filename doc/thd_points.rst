@@ -18,61 +18,61 @@ The drive testbench runs the extracted core at 2 Vpp at each point (``make thd-p
      - note
    * - tt
      - 200
-     - -99.7
-     - -100.3
-     - -109.0
-     - -129.4
-     - -154.6
-     - -129.4
-     - -29.7
+     - -100.1
+     - -100.7
+     - -108.9
+     - -128.6
+     - -163.5
+     - -128.6
+     - -28.6
      - model optimistic
    * - tt
      - 1000
-     - -86.3
-     - -86.4
+     - -87.6
+     - -87.8
      - -102.9
-     - -87.7
-     - -112.5
-     - -87.7
-     - -1.4
-     - model optimistic
+     - -86.9
+     - -121.3
+     - -86.9
+     - 0.7
+     -
    * - tt
      - 2000
-     - -73.6
-     - -78.9
-     - -75.2
-     - -69.4
-     - -94.0
-     - -69.4
-     - 4.3
+     - -74.4
+     - -83.2
+     - -75.1
+     - -68.5
+     - -102.7
+     - -68.5
+     - 6.0
      -
    * - slow_hot
      - 200
-     - -96.8
-     - -99.2
-     - -101.2
-     - -125.6
-     - -144.8
-     - -125.6
-     - -28.8
+     - -97.1
+     - -99.7
+     - -101.1
+     - -124.7
+     - -160.3
+     - -124.7
+     - -27.7
      - model optimistic
    * - slow_hot
      - 1000
-     - -85.3
-     - -85.7
-     - -105.9
-     - -84.1
-     - -102.7
-     - -84.1
-     - 1.2
+     - -88.1
+     - -89.1
+     - -105.4
+     - -83.1
+     - -118.2
+     - -83.1
+     - 5.0
      -
    * - slow_hot
      - 2000
-     - -69.3
-     - -75.1
-     - -70.8
-     - -65.7
-     - -84.2
-     - -65.8
-     - 3.5
+     - -69.0
+     - -75.3
+     - -70.4
+     - -64.7
+     - -99.5
+     - -64.7
+     - 4.3
      -

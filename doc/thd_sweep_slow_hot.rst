@@ -25,19 +25,23 @@ This page is written by model/thd_sweep.tcl (``make thd-sweep``), which keeps th
    * - vmid
      - 1.5
    * - a0
-     - 104850.519
+     - 104838.896
    * - p1_hz
-     - 449.616948
+     - 449.881324
    * - p2_hz
-     - 120746634
+     - 95096126.2
    * - z_hz
-     - -138160773
+     - -132929452
    * - slew_rise_v_per_us
-     - 45.3361543
+     - 43.7174567
    * - slew_fall_v_per_us
-     - 48.0117161
+     - 44.0942552
    * - a3_per_v2
-     - -0.0392637275
+     - -0.0392545728
+   * - doublet_zero_hz
+     - 42575033.2
+   * - doublet_pole_hz
+     - 45513025.5
 
 .. list-table:: THD at 2 Vpp, slow_hot
    :header-rows: 1
@@ -50,85 +54,85 @@ This page is written by model/thd_sweep.tcl (``make thd-sweep``), which keeps th
      - note
    * - 10.0000
      - -134.96
-     - -209.64
+     - -199.03
      - -134.96
      - 0.999980
      -
    * - 16.1878
      - -134.95
-     - -199.81
+     - -189.26
      - -134.95
      - 0.999980
      -
    * - 26.2055
-     - -134.97
-     - -195.10
-     - -134.97
+     - -134.95
+     - -194.31
+     - -134.95
      - 0.999980
      -
    * - 42.4178
-     - -134.95
-     - -185.46
-     - -134.95
+     - -134.96
+     - -203.29
+     - -134.96
      - 0.999980
      -
    * - 68.6577
-     - -134.90
-     - -172.01
-     - -134.91
+     - -134.89
+     - -191.90
+     - -134.89
      - 0.999979
      -
    * - 111.1729
-     - -134.08
-     - -160.13
-     - -134.09
-     - 0.999977
+     - -133.88
+     - -175.92
+     - -133.88
+     - 0.999978
      -
    * - 179.8561
-     - -127.93
-     - -147.63
-     - -127.98
-     - 0.999973
+     - -127.13
+     - -163.28
+     - -127.13
+     - 0.999974
      -
    * - 200.0000
-     - -125.59
-     - -144.80
-     - -125.64
-     - 0.999971
+     - -124.71
+     - -160.28
+     - -124.71
+     - 0.999972
      -
    * - 291.1208
-     - -116.28
-     - -135.05
-     - -116.34
-     - 0.999960
+     - -115.31
+     - -150.49
+     - -115.31
+     - 0.999963
      -
    * - 471.6981
-     - -103.74
-     - -122.45
-     - -103.80
-     - 0.999926
+     - -102.76
+     - -137.92
+     - -102.76
+     - 0.999936
      -
    * - 763.3588
-     - -91.17
-     - -109.85
-     - -91.23
-     - 0.999837
+     - -90.18
+     - -125.29
+     - -90.18
+     - 0.999862
      -
    * - 1000.0000
-     - -84.09
-     - -102.74
-     - -84.15
-     - 0.999732
+     - -83.09
+     - -118.17
+     - -83.09
+     - 0.999775
      -
    * - 1234.5679
-     - -78.54
-     - -97.16
-     - -78.61
-     - 0.999598
+     - -77.54
+     - -112.57
+     - -77.54
+     - 0.999663
      -
    * - 2000.0000
-     - -65.72
-     - -84.16
-     - -65.79
-     - 0.998921
+     - -64.67
+     - -99.51
+     - -64.68
+     - 0.999086
      -

@@ -25,19 +25,23 @@ This page is written by model/thd_sweep.tcl (``make thd-sweep``), which keeps th
    * - vmid
      - 1.65
    * - a0
-     - 127449.627
+     - 127449.819
    * - p1_hz
-     - 480.963371
+     - 481.205883
    * - p2_hz
-     - 134793687
+     - 113858727
    * - z_hz
-     - -153879594
+     - -149975972
    * - slew_rise_v_per_us
-     - 49.5250051
+     - 48.0061184
    * - slew_fall_v_per_us
-     - 50.9364129
+     - 47.5622471
    * - a3_per_v2
-     - -0.0240828438
+     - -0.0240829047
+   * - doublet_zero_hz
+     - 41070500.5
+   * - doublet_pole_hz
+     - 43765897.7
 
 .. list-table:: THD at 2 Vpp, tt
    :header-rows: 1
@@ -49,86 +53,86 @@ This page is written by model/thd_sweep.tcl (``make thd-sweep``), which keeps th
      - gain
      - note
    * - 10.0000
-     - -140.91
-     - -195.04
-     - -140.91
+     - -140.89
+     - -201.47
+     - -140.89
      - 0.999984
      -
    * - 16.1878
-     - -140.87
-     - -195.14
-     - -140.87
+     - -140.90
+     - -206.89
+     - -140.90
      - 0.999984
      -
    * - 26.2055
-     - -140.90
-     - -196.05
-     - -140.90
+     - -140.88
+     - -210.89
+     - -140.88
      - 0.999984
      -
    * - 42.4178
-     - -140.92
-     - -189.66
-     - -140.92
+     - -140.93
+     - -199.98
+     - -140.93
      - 0.999984
      -
    * - 68.6577
-     - -140.78
-     - -181.15
-     - -140.78
+     - -140.80
+     - -188.85
+     - -140.80
      - 0.999984
      -
    * - 111.1729
-     - -139.49
-     - -170.51
-     - -139.49
+     - -139.22
+     - -177.24
+     - -139.22
      - 0.999983
      -
    * - 179.8561
-     - -131.92
-     - -157.14
-     - -131.93
-     - 0.999981
+     - -131.17
+     - -165.74
+     - -131.17
+     - 0.999982
      -
    * - 200.0000
-     - -129.42
-     - -154.60
-     - -129.44
+     - -128.63
+     - -163.48
+     - -128.63
      - 0.999981
      -
    * - 291.1208
-     - -119.92
-     - -144.81
-     - -119.93
+     - -119.08
+     - -153.66
+     - -119.08
      - 0.999977
      -
    * - 471.6981
-     - -107.37
-     - -132.23
-     - -107.38
-     - 0.999966
+     - -106.52
+     - -140.96
+     - -106.52
+     - 0.999967
      -
    * - 763.3588
-     - -94.79
-     - -119.62
-     - -94.80
-     - 0.999937
+     - -93.94
+     - -128.37
+     - -93.94
+     - 0.999938
      -
    * - 1000.0000
-     - -87.71
-     - -112.52
-     - -87.73
-     - 0.999902
+     - -86.86
+     - -121.25
+     - -86.86
+     - 0.999904
      -
    * - 1234.5679
-     - -82.17
-     - -106.94
-     - -82.18
-     - 0.999858
+     - -81.31
+     - -115.68
+     - -81.31
+     - 0.999860
      -
    * - 2000.0000
-     - -69.35
-     - -93.99
-     - -69.37
-     - 0.999626
+     - -68.47
+     - -102.68
+     - -68.47
+     - 0.999629
      -
