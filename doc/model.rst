@@ -209,7 +209,41 @@ The bench measures the 0.1 % settling time of both edges of the 1 V step and of 
      - 53.8 / 53.5
      - -0.021
 
-The extracted core was not run with this revision of the model.
+On the extracted core the agreement is looser. The CI run of 2026-12-25 (``signoff run signoff/kenab.toml`` in .ci/run on a clean clone, extracted layout) gave the figures below. model_agreement, judged at tt, reads 12.9 % against 15 %. The model's rising step at tt leaves the slew 1 mV above its end level and settles in 32.5 ns where the transistors take 28.8 ns, and the doublet fitted there to the small step's tail does not bring the small step within 48 % on its rising edge. The schematic's figures above were all within 2.5 % on the rising edge, so the extracted core's wiring moves the transistors' tail in a way that the model's fit does not follow at tt and fast_hot. No change was made to the fit after this run.
+
+.. list-table:: Agreement on the extracted core, CI run of 2026-12-25 (%, model against transistors)
+   :header-rows: 1
+
+   * - corner
+     - 1 V step, rising (judged at tt)
+     - 1 V step, falling
+     - 0.1 V step, rising / falling
+     - model's phase margin (deg)
+   * - tt
+     - 12.9
+     - 30.9
+     - 48.3 / 9.2
+     - 63.7
+   * - slow_cold
+     - 3.9
+     - 15.7
+     - 3.6 / 3.0
+     - 66.6
+   * - slow_hot
+     - 7.0
+     - 26.7
+     - 32.1 / 4.1
+     - 66.5
+   * - fast_cold
+     - 2.0
+     - 28.3
+     - 0.6 / 1.5
+     - 60.8
+   * - fast_hot
+     - 17.1
+     - 32.1
+     - 1.5 / 0.6
+     - 60.0
 
 The rising edge of the 1 V step, which the specification judges, agrees within 2.5 % at every locked corner. The falling edge agrees less well, because the transistors overshoot their end level as they come out of the falling slew, by 20 mV to 23 mV at the slow corners, 38 mV at tt and 57 mV to 58 mV at the fast corners, and then settle from the other side, while the model leaves the slew with at most 5.1 mV of overshoot. That recovery is a large-signal effect of the driver that none of the model's linear terms carries, so a system simulation should take the model's falling settling time as up to about 29 % short. On the 0.1 V step at tt the model lies within 0.45 mV of the transistors from 15 ns after the edge on, but its tail stays about 0.16 mV from its end level near 20 ns after the edge, just outside the 0.1 mV band, where the transistors' tail has entered it. The settling times of so small a step therefore differ by up to 24 %, at tt and fast_cold. At slow_hot, where the transistors' tail is slowest, the doublet brings the small step within 1 % and the rising edge of the 1 V step from 11.4 % to 2.4 %. The model's rising step overshoots by 1.3 mV against the transistors' 1.5 mV at fast_cold, and by 5.2 mV against 3.4 mV at fast_hot.
 
@@ -282,4 +316,4 @@ The model's THD is therefore no guide below 2 MHz. At 200 kHz it reads about 28 
 THD sweep
 ---------
 
-``make thd-sweep`` fits the model to the extracted core at tt and slow_hot and runs it at 2 Vpp at twelve frequencies spaced evenly on a log scale from 10 kHz to 2 MHz, and at 200 kHz and 1 MHz, each measured by meas/thd.tcl. A frequency whose run or measurement fails is written into the table as failed. doc/thd_sweep_tt.rst and doc/thd_sweep_slow_hot.rst hold the tables with the parameters and the run, and doc/thd_points.rst sets the extracted transistors at 200 kHz, 1 MHz and 2 MHz beside the model (``make thd-points``, ``make thd-compare``). Those three pages were made with the earlier revision of the model, whose slew came from the steepest 2 ns of the judged step and which had no doublet, and were not rerun with this revision. The comparison above, on the schematic, stands in for them at the three frequencies.
+``make thd-sweep`` fits the model to the extracted core at tt and slow_hot and runs it at 2 Vpp at twelve frequencies spaced evenly on a log scale from 10 kHz to 2 MHz, and at 200 kHz and 1 MHz, each measured by meas/thd.tcl. A frequency whose run or measurement fails is written into the table as failed. doc/thd_sweep_tt.rst and doc/thd_sweep_slow_hot.rst hold the tables with the parameters and the run, and doc/thd_points.rst sets the extracted transistors at 200 kHz, 1 MHz and 2 MHz beside the model (``make thd-points``, ``make thd-compare``). The three pages were made again with this revision of the model and the extracted core of this revision (``make thd-sweep``, ``make thd-points`` and ``make thd-compare`` on a clean clone, 2026-12-25). On the extracted core the model reads 28.6 dB optimistic at 200 kHz at tt, 0.7 dB pessimistic at 1 MHz and 6.0 dB pessimistic at 2 MHz, and at slow_hot 27.7 dB optimistic, 5.0 dB and 4.3 dB pessimistic.
