@@ -209,7 +209,7 @@ The bench measures the 0.1 % settling time of both edges of the 1 V step and of 
      - 53.8 / 53.5
      - -0.021
 
-On the extracted core the agreement is looser. The CI run of 2026-12-25 (``signoff run signoff/kenab.toml`` in .ci/run on a clean clone, extracted layout) gave the figures below. model_agreement, judged at tt, reads 12.9 % against 15 %. The model's rising step at tt leaves the slew 1 mV above its end level and settles in 32.5 ns where the transistors take 28.8 ns, and the doublet fitted there to the small step's tail does not bring the small step within 48 % on its rising edge. The schematic's figures above were all within 2.5 % on the rising edge, so the extracted core's wiring moves the transistors' tail in a way that the model's fit does not follow at tt and fast_hot. No change was made to the fit after this run.
+On the extracted core the agreement is looser. The CI run of 2026-12-25 (``signoff run signoff/kenab.toml`` in .ci/run on a clean clone, extracted layout) gave the figures below. model_agreement, judged at tt, reads 12.9 % against 15 %. The model's rising step at tt overshoots its end level by about 1 mV after the slew and settles in 32.5 ns where the transistors take 28.8 ns (doc/plots/step.png), and the doublet fitted there to the small step's tail does not bring the small step within 48 % on its rising edge. The schematic's figures above were all within 2.5 % on the rising edge, so the extracted core's wiring moves the transistors' tail in a way that the model's fit does not follow at tt and fast_hot. No change was made to the fit after this run.
 
 .. list-table:: Agreement on the extracted core, CI run of 2026-12-25 (%, model against transistors)
    :header-rows: 1
