@@ -33,34 +33,37 @@ The datasheet, doc/datasheet.rst, gives the pins, the operating conditions, the 
 
 ## Results
 
-The table below is typed out by doc/results_table.py from two runs. The schematic column is the worst figure of ``make results-schematic`` (every testbench at the five locked corners on the schematic of kenab_core). The extracted columns come from ``signoff run signoff/kenab.toml`` in the CI run of 2026-12-25 (.ci/run on a clean clone), which judges every row on the netlist extracted from the drawn core (doc/layout.rst). Both runs were made on the circuits, testbenches and configurations of this revision. Typical is tt, 3.3 V, 27 C; the worst figure is the one nearest its limit over the five locked corners (tt, slow_cold, slow_hot, fast_cold, fast_hot), or over the corners a row names. The margin is the extracted worst figure's distance to its limit.
+The table below is typed out by doc/results_table.py from two runs. The schematic columns are the worst figures of ``make results-schematic`` (every testbench at the five locked corners on the schematic of kenab_core, 2026-12-25). The extracted columns come from ``signoff run signoff/kenab.toml`` in the CI run of 2026-12-25 (.ci/run on a clean clone), which judges every row on the netlist extracted from the drawn core (doc/layout.rst). Both runs were made on the circuits, testbenches and configurations of this revision. Typical is tt, 3.3 V, 27 C; the worst figure is the one nearest its limit over the five locked corners (tt, slow_cold, slow_hot, fast_cold, fast_hot), or over the corners a row names. The margin is the extracted worst figure's distance to its limit. The six rows of the second gain setting (function_gain2_typical, function_gain2, phase_margin_gain2_low, phase_margin_gain2_high, thd_gain2 and settling_gain2) repeat a gain -1 row with gain2 high, and stand in the gain -2 columns of that row with their worst figure and corner; the status covers both. The rows without a gain -2 row were not judged at gain -2 by the sign-off, and ``make crossings`` runs every testbench at both gains (doc/crossings.rst).
 
-| row | limit | schematic, worst | extracted, typical | extracted, worst | worst at | margin | status |
-| --- | --- | --- | --- | --- | --- | --- | --- |
-| dc_gain_low | at least 80 dB | 97.753 (slow_hot) | 99.296 | 97.754 | slow_hot | 17.754 dB | met |
-| dc_gain_high | at least 80 dB | 97.306 (fast_hot) | 101.57 | 97.74 | fast_hot | 17.74 dB | met |
-| phase_margin_low | at least 55 deg | 65.087 (fast_cold) | 65.816 | 61.573 | fast_cold | 6.573 deg | met |
-| phase_margin_high | at least 55 deg | 67.674 (fast_hot) | 68.249 | 64.416 | fast_hot | 9.4159 deg | met |
-| unity_gain_frequency | at least 30 MHz | 49.591 (slow_hot) | 64.666 | 49.021 | slow_hot | 19.021 MHz | met |
-| thd | at most -66 dBc | -97.014 (slow_hot) | -99.718 | -96.812 | slow_hot | 30.812 dBc | met |
-| settling | at most 150 ns | 45.65 (slow_hot) | 33.864 | 43.271 | slow_hot | 106.73 ns | met |
-| quiescent_current | at most 1200 uA | 894.8 (tt) | 894.66 | 894.66 | tt | 305.34 uA | met |
-| function_typical | 0.99 to 1.01 | 0.99997 (tt) | 0.99997 | 0.99997 | tt | 0.009975 | met |
-| function | 0.99 to 1.01 | 0.99996 (slow_hot) | 0.99997 | 0.99996 | slow_hot | 0.009963 | met |
-| startup | at most 10 us | 0.10825 (fast_hot) | 0.10799 | 0.10958 | slow_hot | 9.8904 us | met |
-| model_agreement | at most 15 % | not run | 3.1738 | 3.1738 | tt | 11.826 % | met |
-| offset (stretch) | at most 3 mV | 2.8216 (tt, sigma of 30 samples) | 1.9704 | 1.9704 | tt, sigma of 30 samples | 1.0296 mV | met |
-| noise (stretch) | at most 30 nV/rtHz | 24.912 (slow_hot) | 20.619 | 24.654 | slow_hot | 5.3463 nV/rtHz | met |
-| quiescent_current_mismatch | at most 1200 uA | 962.71 (tt sample 21) | 30 samples, 858.68 to 971.82 | 971.82 | tt sample 11 | 228.18 uA | met |
-| model_phase_margin | at least 55 deg | not run | 64.967 | 60.531 | fast_cold | 5.5305 deg | met |
+| row | limit | schematic, worst | extracted, typical | extracted, worst | worst at | margin | gain -2, schematic worst | gain -2, extracted worst | status |
+| --- | --- | --- | --- | --- | --- | --- | --- | --- | --- |
+| dc_gain_low | at least 80 dB | 97.751 (slow_hot) | 99.296 | 97.752 | slow_hot | 17.752 dB | not a row at gain -2 | not a row at gain -2 | met |
+| dc_gain_high | at least 80 dB | 97.306 (fast_hot) | 101.57 | 97.74 | fast_hot | 17.74 dB | not a row at gain -2 | not a row at gain -2 | met |
+| phase_margin_low | at least 55 deg | 62.389 (fast_cold) | 63.321 | 59.363 | fast_hot | 4.3626 deg | 70.709 (fast_hot) | 68.305 (fast_hot) | met |
+| phase_margin_high | at least 55 deg | 65.073 (fast_hot) | 65.692 | 61.962 | fast_hot | 6.9618 deg | 72.52 (fast_hot) | 70.213 (fast_hot) | met |
+| unity_gain_frequency | at least 30 MHz | 49.581 (slow_hot) | 64.318 | 48.637 | slow_hot | 18.637 MHz | not a row at gain -2 | not a row at gain -2 | met |
+| thd | at most -66 dBc | -97.025 (slow_hot) | -100.06 | -97.058 | slow_hot | 31.058 dBc | -94.572 (slow_hot) | -94.708 (slow_hot) | met |
+| settling | at most 150 ns | 42.292 (slow_hot) | 28.8 | 38.35 | slow_hot | 111.65 ns | 59.669 (slow_hot) | 56.625 (slow_hot) | met |
+| quiescent_current | at most 1200 uA | 894.8 (tt) | 894.66 | 894.66 | tt | 305.34 uA | not a row at gain -2 | not a row at gain -2 | met |
+| function_typical | 0.99 to 1.01 | 0.99997 (tt) | 0.99998 | 0.99998 | tt | 0.009977 | 1.9999 (tt), limit 1.98 to 2.02 | 1.9999 (tt), limit 1.98 to 2.02 | met |
+| function | 0.99 to 1.01 | 0.99996 (slow_hot) | 0.99998 | 0.99997 | slow_hot | 0.009967 | 1.9998 (slow_hot), limit 1.98 to 2.02 | 1.9998 (slow_hot), limit 1.98 to 2.02 | met |
+| startup | at most 10 us | 0.10878 (fast_hot) | 0.10824 | 0.11022 | slow_hot | 9.8898 us | not a row at gain -2 | not a row at gain -2 | met |
+| model_agreement | at most 15 % | not run | 12.905 | 12.905 | tt | 2.0951 % | not a row at gain -2 | not a row at gain -2 | met |
+| offset (stretch) | at most 3 mV | 2.8216 (tt, sigma of 30 samples) | 2.2245 | 2.2245 | tt, sigma of 30 samples | 0.7755 mV | not a row at gain -2 | not a row at gain -2 | met |
+| noise (stretch) | at most 30 nV/rtHz | 24.912 (slow_hot) | 20.619 | 24.654 | slow_hot | 5.3463 nV/rtHz | not a row at gain -2 | not a row at gain -2 | met |
+| quiescent_current_mismatch | at most 1200 uA | 962.71 (tt sample 21) | 30 samples, 844.9 to 953.21 | 953.21 | tt sample 30 | 246.79 uA | not a row at gain -2 | not a row at gain -2 | met |
+| quiescent_current_spread | at most 0.05 | 0.034294 (tt, sigma/mean of 30 samples) | 0.031912 | 0.031912 | tt, sigma/mean of 30 samples | 0.018088 | not a row at gain -2 | not a row at gain -2 | met |
+| model_phase_margin | at least 55 deg | not run | 63.715 | 60.02 | fast_hot | 5.02 deg | not a row at gain -2 | not a row at gain -2 | met |
 
-model_agreement compares the real-number model with the extracted core: the model command bench fits the model's gain, poles, zero, slew and cubic term to the core at the run's corner and runs both on the same 1 V step (doc/model.rst). It has no schematic column, because the model is fitted to the extracted core alone. quiescent_current_mismatch and model_phase_margin are rows of the project's own. The first holds the supply current at rest of 30 fixed-seed mismatch samples at tt, each within the quiescent limit, so that the spread of the class-AB current is printed in every run. The second holds the phase margin of the model's own loop to the specification's 55 deg at every corner, and catches the Miller capacitors drawn at half area through the model's fitted poles.
+model_agreement compares the real-number model with the extracted core: the model command bench fits the model's gain, poles, zero, doublet, slew and cubic term to the core at the run's corner and runs both on the same 1 V step (doc/model.rst). The slew comes from a 1.5 V step that the row does not judge, and the doublet from the tail of a 0.1 V step. It has no schematic column, because the sign-off fits the model to the extracted core alone. At tt it reads 12.9 % against 15 % on the extracted core, where the same bench on the schematic read 1.6 %, and the falling edge, printed and not judged, reads 30.9 % (doc/model.rst). quiescent_current_mismatch, quiescent_current_spread and model_phase_margin are rows of the project's own. The first holds the supply current at rest of 30 fixed-seed mismatch samples at tt, each within the quiescent limit. The second holds the spread of the same samples, sigma over mean, to at most 0.05, which a starved or runaway output pair moves where the first cannot. The third holds the phase margin of the model's own loop to the specification's 55 deg at every corner, and catches the Miller capacitors drawn at half area through the model's fitted poles.
 
 The untrimmed offset comes from the input pair (1.24 mV referred to the input from the kit's threshold coefficients), the NMOS mirror bottoms (1.26 mV, at 0.80 times the pair's gm) and the folding sources (0.56 mV, at 1.59 times the pair's gm), from benches/blocks/offset_gm.sp in ``make blocks`` (schematic, tt). The kit's model also draws a 3 nm length deviation once for each instance, not scaled by area. The schematic holds each device as one instance and the extracted netlist one instance a finger, so this term is worth 0.77 mV on the schematic, 0.61 mV of it in the folding sources, and 0.24 mV on the extracted core. Over seeds 1 to 300 (``signoff sim signoff/kenab.toml offset --corner tt --samples 300 -j 2``, 2026-12-25) the sigma is 2.18 mV on the schematic and 1.98 mV on the extracted core, the difference that the instance split predicts. The row holds the sigma of 30 samples, which scatters widely: over ten blocks of 30 consecutive seeds it reads 1.62 mV to 2.82 mV on the schematic and 1.40 mV to 2.22 mV on the extracted core, and seeds 1 to 30, the sign-off's, are the highest block of each. From sampling alone a 30-sample sigma lies within 0.74 to 1.26 times the true sigma at 95 % confidence. doc/notes/offset-first-cut.md gives the figures.
 
-The project's own row headroom (signoff/kenab_headroom.toml) holds every signal-path device at least 100 mV above its saturation voltage, with the output at 0.5 V and vdd - 0.5 V, idle and sinking 1 mA; the least margin is 109 mV at slow_cold (doc/headroom.rst, schematic, because the testbench reads device names that extraction renumbers). signoff/kenab_core.toml judges the drawn core alone: zero DRC errors in the kit's deck, an LVS match, and its open-loop unity-gain frequency after extraction (doc/layout.rst).
+The project's own row headroom (signoff/kenab_headroom.toml) holds every signal-path device at least 100 mV above its saturation voltage, with the output at 0.5 V and vdd - 0.5 V, idle and sinking 1 mA; the least margin is 109.2 mV at slow_cold and 3.0 V (``signoff run signoff/kenab_headroom.toml`` in the CI run of 2026-12-25, schematic, because the testbench reads device names that extraction renumbers; doc/headroom.rst holds the table of an earlier run). signoff/kenab_core.toml judges the drawn core and kenab, the cell around it: zero DRC errors in the kit's deck and an LVS match for both, the core's area (22525 um2 against a goal of 25000 um2), and its open-loop unity-gain frequency after extraction (doc/layout.rst).
 
-The crossings outside the locked corners (slow transistors with fast passives and the reverse, fast at 3.0 V, slow at 3.6 V) are run by ``make crossings``, outside CI; doc/crossings.rst holds the figures.
+The crossings outside the locked corners (slow transistors with fast passives and the reverse, fast at 3.0 V, slow at 3.6 V) are run by ``make -j3 crossings``, outside CI, at both gains. Every row is met at all eight crossings on the extracted core of this revision (doc/crossings.rst).
+
+The driver's own noise at its in pin, with the feedback chain and the closed loop, is printed by the loop testbench as noise_in_nv beside the amplifier's noise row: 44.1 nV/rtHz at gain -1 and 31.5 nV/rtHz at gain -2 at tt on the schematic (``make results-schematic``), 8.6 nV/rtHz and 6.6 nV/rtHz of it from the testbench's two 1 kohm sources. The datasheet gives both figures on the extracted core, with what each holds.
 
 ### Supply current at typical
 
