@@ -132,13 +132,14 @@ Minimum and maximum are taken over the five corners, and typical is tt. The spec
 
 .. list-table:: Electrical characteristics on the extracted core, signoff run signoff/kenab.toml in the CI run of 2026-12-25 (.ci/run on a clean clone); the idle testbench from signoff sim signoff/kenab.toml idle --samples 0 at the five corners, 2026-12-25
    :header-rows: 1
-   :widths: 26 26 9 9 9 8 13
+   :widths: 24 24 8 8 8 16 7 13
 
    * - parameter
      - condition
      - min
      - typ
      - max
+     - gain -2: min, typ, max
      - unit
      - specification
    * - Open-loop DC gain
@@ -146,6 +147,7 @@ Minimum and maximum are taken over the five corners, and typical is tt. The spec
      - 97.8
      - 99.3
      - 101.6
+     - 97.9, 99.5, 101.8
      - dB
      - 80 min
    * - Open-loop DC gain
@@ -153,6 +155,7 @@ Minimum and maximum are taken over the five corners, and typical is tt. The spec
      - 100.4
      - 102.1
      - 103.8
+     - 100.4, 102.1, 103.8
      - dB
      -
    * - Open-loop DC gain
@@ -160,76 +163,103 @@ Minimum and maximum are taken over the five corners, and typical is tt. The spec
      - 97.7
      - 101.6
      - 102.4
+     - 97.7, 101.5, 102.3
      - dB
      - 80 min
    * - Unity-gain frequency
      - open loop, out at vdd/2
-     - 49.0
-     - 64.7
-     - 84.3
+     - 48.6
+     - 64.3
+     - 84.0
+     - 48.6, 64.3, 84.0
      - MHz
      - 30 min
    * - Phase margin
      - out at 0.5 V
-     - 61.6
-     - 65.8
-     - 69.1
+     - 59.4
+     - 63.3
+     - 66.4
+     - 68.3, 71.5, 74.2
      - deg
      - 55 min
    * - Phase margin
      - out at vdd/2
-     - 62.7
-     - 66.8
-     - 70.1
+     - 60.3
+     - 64.3
+     - 67.4
+     - 69.0, 72.3, 74.9
      - deg
      -
    * - Phase margin
      - out at vdd - 0.5 V
-     - 64.4
-     - 68.2
-     - 71.5
+     - 62.0
+     - 65.7
+     - 68.7
+     - 70.2, 73.3, 75.8
      - deg
      - 55 min
    * - Loop crossover
      - out at vdd/2
-     - 24.7
-     - 32.2
-     - 41.6
+     - 24.5
+     - 31.9
+     - 41.2
+     - 17.1, 22.3, 29.1
      - MHz
      -
-   * - Input noise density
-     - 100 kHz, .noise
+   * - Input noise density, amplifier
+     - 100 kHz, loop broken, .noise
      - 16.9
      - 20.6
      - 24.7
+     - 16.9, 20.6, 24.7
      - nV/rtHz
      - 30 max (stretch)
+   * - Input noise density, driver
+     - 100 kHz at the in pin, closed loop, .noise
+     - 35.6
+     - 43.7
+     - 52.6
+     - 25.3, 31.2, 37.7
+     - nV/rtHz
+     -
+   * - Input noise density, driver
+     - share of the testbench's 1 kohm sources
+     - 7.5
+     - 8.6
+     - 9.6
+     - 5.8, 6.6, 7.4
+     - nV/rtHz
+     -
    * - Gain, out over the in pin
      - 2 Vpp, 200 kHz
-     - 0.99996
      - 0.99997
      - 0.99998
+     - 0.99998
+     - 1.99985, 1.99990, 1.99993
      -
-     - 0.99 to 1.01
+     - 0.99 to 1.01 (gain -1), 1.98 to 2.02 (gain -2)
    * - THD
      - 2 Vpp, 200 kHz
-     - -101.6
-     - -99.7
-     - -96.8
+     - -101.9
+     - -100.1
+     - -97.1
+     - -100.1, -98.1, -94.7
      - dBc
      - -66 max
    * - Second harmonic
      - 2 Vpp, 200 kHz
-     - -102.0
-     - -100.3
-     - -99.2
+     - -102.3
+     - -100.7
+     - -99.7
+     - -100.6, -99.0, -98.1
      - dBc
      -
    * - Third harmonic
      - 2 Vpp, 200 kHz
-     - -113.0
-     - -109.0
-     - -101.2
+     - -112.9
+     - -108.9
+     - -101.1
+     - -109.8, -105.7, -98.0
      - dBc
      -
    * - Supply current
@@ -237,34 +267,39 @@ Minimum and maximum are taken over the five corners, and typical is tt. The spec
      - 811
      - 900
      - 1015
+     - 810, 899, 1013
      - uA
      -
    * - Settling to 1 mV
      - out 1.15 V to 2.15 V
-     - 26.9
-     - 33.9
-     - 43.3
+     - 28.2
+     - 28.8
+     - 38.4
+     - 32.4, 43.6, 56.6
      - ns
      - 150 max
    * - Settling to 1 mV
      - out 2.15 V to 1.15 V
-     - 38.3
-     - 38.4
+     - 41.7
      - 47.3
+     - 51.2
+     - 41.0, 51.0, 61.2
      - ns
      -
    * - Slew rate, rising
      - 20 % to 80 % of the 1 V step
-     - 41.0
-     - 45.9
-     - 51.3
+     - 42.2
+     - 47.3
+     - 53.0
+     - 38.8, 44.9, 51.7
      - V/us
      -
    * - Slew rate, falling
      - 80 % to 20 % of the 1 V step
-     - 43.4
-     - 47.4
-     - 50.9
+     - 41.5
+     - 44.6
+     - 47.3
+     - 39.1, 42.5, 45.8
      - V/us
      -
    * - Supply current at rest
@@ -272,6 +307,7 @@ Minimum and maximum are taken over the five corners, and typical is tt. The spec
      - 806
      - 895
      - 1007
+     - not run
      - uA
      - 1200 max at tt
    * - Supply current at rest
@@ -279,6 +315,7 @@ Minimum and maximum are taken over the five corners, and typical is tt. The spec
      - 624
      - 698
      - 797
+     - not run
      - uA
      -
    * - Supply current at rest
@@ -286,6 +323,7 @@ Minimum and maximum are taken over the five corners, and typical is tt. The spec
      - 984
      - 1087
      - 1211
+     - not run
      - uA
      -
    * - Supply current at rest
@@ -293,6 +331,7 @@ Minimum and maximum are taken over the five corners, and typical is tt. The spec
      - 1161
      - 1276
      - 1411
+     - not run
      - uA
      -
    * - Supply current in power-down
@@ -300,6 +339,7 @@ Minimum and maximum are taken over the five corners, and typical is tt. The spec
      - 10.00
      - 10.00
      - 10.01
+     - not run
      - uA
      -
    * - Start-up time
@@ -307,34 +347,39 @@ Minimum and maximum are taken over the five corners, and typical is tt. The spec
      - 0.107
      - 0.108
      - 0.110
+     - not run
      - us
      - 10 max
    * - Wake-up time
      - from pd's falling edge
-     - 0.218
-     - 0.232
-     - 0.259
+     - 0.211
+     - 0.229
+     - 0.249
+     - not run
      - us
      -
    * - Model settling against transistors
      - 1 V step, 0.1 %, tt only
      -
-     - 3.2
+     - 12.9
      -
+     - not run
      - %
      - 15 max at tt
    * - Phase margin of the model's loop
-     - fitted poles and zero
-     - 60.5
-     - 65.0
-     - 68.4
+     - fitted poles, zero and doublet
+     - 60.0
+     - 63.7
+     - 66.6
+     - not run
      - deg
      - 55 min
    * - Input offset, sigma
      - tt, untrimmed, sigma of 30 samples
      -
-     - 1.97
+     - 2.22
      -
+     - not run
      - mV
      - 3 max (stretch)
 
@@ -397,4 +442,4 @@ The table gives two noise densities at 100 kHz, both from .noise of the loop tes
 Behavioural model
 -----------------
 
-model/kenab.sv is a real-number, timed SystemVerilog model of the driver for system simulation in Icarus (doc/model.rst). Its parameters are fitted to the drawn core at each corner by the model command bench of the sign-off, and its 0.1 % settling time is held to within 15 % of the transistors' at tt (3.2 % in the CI run of 2026-12-25). Its THD sweep reads pessimistic at 2 MHz and optimistic below 1 MHz, where the transistors' second harmonic leads (doc/thd_points.rst).
+model/kenab.sv is a real-number, timed SystemVerilog model of the driver for system simulation in Icarus (doc/model.rst). Its parameters are fitted to the drawn core at each corner by the model command bench of the sign-off, and its 0.1 % settling time is held to within 15 % of the transistors' at tt (12.9 % on the rising edge in the CI run of 2026-12-25, and 30.9 % on the falling edge, which is printed and not judged). Its THD sweep reads pessimistic at 1 MHz and 2 MHz and optimistic below, where the transistors' second harmonic leads (doc/thd_points.rst).

@@ -46,7 +46,7 @@ CHARACTERISTICS = [
     ("Start-up time", "supply ramp of 1 us, from 90 %", "wake", "startup_us", "us", ".3f", "10 max"),
     ("Wake-up time", "from pd's falling edge", "wake", "wake_us", "us", ".3f", ""),
     ("Model settling against transistors", "1 V step, 0.1 %", "model", "settle_error_pct", "%", ".1f", "15 max at tt"),
-    ("Phase margin of the model's loop", "fitted poles and zero", "model", "pm_deg", "deg", ".1f", "55 min"),
+    ("Phase margin of the model's loop", "fitted poles, zero and doublet", "model", "pm_deg", "deg", ".1f", "55 min"),
 ]
 
 FIGURE = re.compile(r"^\s*([a-z_][a-z_0-9]*)\s+=\s+(\S+)\s*$")
