@@ -59,12 +59,12 @@ Findings
      - Loop testbench at fast_cold after layout. Each 100 fF of wiring on sum costs about 5 deg of phase margin, and sum has the least margin at fast_cold, so a sum node routed across the core could take phase_margin_low under 55 deg.
      - the first binding row to break after layout
      - In layout/kenab_core.tcl the sum ends of Rin5 and Rf1 are adjacent at the top of the feedback array, below the input pair, and are joined by a short metal1 strap that carries the sum label; inn rises from the pair's gate bars to the pair rows' own channels and a short spine. doc/layout.rst describes the floorplan.
-     - The extracted netlist of ``signoff run signoff/kenab_core.toml`` (run 9) holds 1.0 fF of wiring on sum and 27.4 fF on inn. The loop testbench reads phase_margin_low 61.6 deg at fast_cold on the extracted core (run 10) against 65.1 deg on the schematic (run 11).
+     - The extracted netlist of ``signoff run signoff/kenab_core.toml`` (run 9) held 1.0 fF of wiring on sum and 27.4 fF on inn, and the loop testbench read phase_margin_low 61.6 deg at fast_cold on the extracted core (run 10) against 65.1 deg on the schematic (run 11). The core redrawn with the tap switches (R16, R23) holds 16.3 fF on sum, 7.9 fF on inn and about 15 fF on each tap (run 18), and phase_margin_low reads 59.4 deg at fast_cold (run 19) and 59.36 deg at its worst, fast_hot, in the CI run (run 29).
    * - R10
      - Drive, idle and offset with pd held high. The THD, quiescent-current and offset rows each passed a powered-down driver, and only the gain rows failed it. The gain was a magnitude, so a non-inverting output passed the gain rows as well.
      - measurement wrong on binding rows
      - The THD measurement gives the signed gain, positive for an inverting output. The drive testbench writes no record for it unless the mean output is within 20 mV of its ideal level and the supply current is above 200 uA. Idle and offset print their figures only if the supply current is above 200 uA and the output's change after an input step at the end of the run is within 20 mV of the ideal change, which a sample's own offset does not move; idle also holds the rest level within 50 mV of its ideal. (Idle first held both levels to 20 mV, which failed a live mismatch sample at slow_cold whose offset moved the output 21.6 mV; run 12.) Each of the three has a pd_hold parameter.
-     - With pd held high at tt (run 4), drive reads 10.0 uA and a mean output of 1.650 V, writes no record, and its thd, function_typical and function rows are not measured. Idle reads 10.0 uA and ends at 1.100 V against 2.150 V, prints no idd_ua, and quiescent_current is not measured. Offset reads 10.0 uA in each of its 30 samples, its output moves by -0.550 V against +0.500 V, it prints no vos_mv, and the offset row is not measured. With the non-inverting driver of tests/patches/noninverting_driver.patch (run 5), drive reads a gain of -1.0000 and misses both gain rows, and idle and offset print nothing. The tests gain-4 and gain-5 of tests/thd.test hold the sign of the gain. The model command bench, whose three decks hold pd low with no parameter of their own, was run with pd tied to vdd in a copy of the project (run 15). Its step deck reports that both steps missed their end level, and the bench stops with no figure, so model_agreement and model_phase_margin are not measured. On that run's records the open-loop fit finds no point with a gain of 100, and the settling measurement refuses a step that falls from 2.2 V to 1.10 V where a rising one was asked.
+     - With pd held high at tt (run 4), drive reads 10.0 uA and a mean output of 1.650 V, writes no record, and its thd, function_typical and function rows are not measured. Idle reads 10.0 uA and ends at 1.100 V against 2.150 V, prints no idd_ua, and quiescent_current is not measured. Offset reads 10.0 uA in each of its 30 samples, its output moves by -0.550 V against +0.500 V, it prints no vos_mv, and the offset row is not measured. With the non-inverting driver of tests/patches/noninverting_driver.patch (run 5), drive reads a gain of -1.0000 and misses both gain rows, and idle and offset print nothing. The tests gain-4 and gain-5 of tests/thd.test hold the sign of the gain. The model command bench, whose three decks hold pd low with no parameter of their own, was run with pd tied to vdd in a copy of the project (run 15). Its step deck reports that both steps missed their end level, and the bench stops with no figure, so model_agreement and model_phase_margin are not measured. On that run's records the open-loop fit finds no point with a gain of 100, and the settling measurement refuses a step that falls from 2.2 V to 1.10 V where a rising one was asked. Repeated on this revision with pd tied to vdd in every deck of the model bench, model_slew.sp and model_small.sp included (run 30), ngspice reports a failure on the step deck, the bench exits 1, and neither model row is measured. The drive, idle, offset and wake testbenches keep their guards at gain -2 too: with pd held high at gain2_code = 1 they print no figure (``signoff sim signoff/kenab.toml BENCH --corner tt --schematic`` with gain2_code = 1 and pd held high, one testbench at a time, 2026-12-25).
    * - R11
      - Wake testbench at 3.0 V and 3.6 V. Start-up was timed from a fixed 2.97 V, which is 90 % of 3.3 V only.
      - wrong figure on a binding row
@@ -84,7 +84,7 @@ Findings
      - Drive at 2 MHz. THD rises to -73.3 dBc at tt and -69.8 dBc at slow_hot, mostly third harmonic from the input stage's limited transconductance, so a model with only a cubic output term reads optimistic there.
      - none for the rows; it decides whether the model's THD sweep to 2 MHz is true
      - The model carries the input stage's slew as a tanh limit on the rate of its dominant pole, beside its cubic term.
-     - The model's THD sweep at tt and slow_hot with the extracted transistors at 200 kHz, 1 MHz and 2 MHz beside it (run 14, doc/thd_points.rst). With the slew term the model reads 3.5 dB to 4.3 dB pessimistic at 2 MHz and within 1.4 dB at 1 MHz. Below 1 MHz it reads optimistic, by 29 dB to 30 dB at 200 kHz, because it carries no second harmonic (doc/model.rst).
+     - The model's THD sweep at tt and slow_hot with the extracted transistors at 200 kHz, 1 MHz and 2 MHz beside it (run 14, doc/thd_points.rst). With the slew term the model read 3.5 dB to 4.3 dB pessimistic at 2 MHz and within 1.4 dB at 1 MHz. Made again with the model of R24 and R25 on the redrawn core (run 31), it reads 4.3 dB to 6.0 dB pessimistic at 2 MHz, 0.7 dB to 5.0 dB pessimistic at 1 MHz, and 27.7 dB to 28.6 dB optimistic at 200 kHz, because it carries no second harmonic (doc/model.rst).
    * - R15
      - A sampled run of a testbench with several copies of the driver draws a different die for each copy, so a sampled loop testbench would split Tian's two injections over two dies.
      - a sampled stability figure would be wrong
@@ -159,12 +159,12 @@ Findings
      - The loop testbench's 1 GH break leaves sum open at AC, so the noise figure is the amplifier's without the feedback network.
      - a figure read as the driver's that is not
      - The loop testbench prints noise_in_nv, .noise of the closed driver referred to its in pin at 100 kHz, which holds Rin, Rf, the tap switch, the amplifier through its noise gain and the testbench's 1 kohm sources, whose share it prints as noise_in_fixture_nv. noise_nv stays the amplifier's. The datasheet gives both.
-     - At tt on the schematic (run 17): 44.1 nV/rtHz at gain -1 (8.6 of it the testbench's sources) and 31.5 nV/rtHz at gain -2, against 20.8 nV/rtHz for the amplifier; 35.96 to 53.1 nV/rtHz at gain -1 over the five corners. The extracted figures are in the datasheet (run 29).
+     - At tt on the schematic (run 17): 44.1 nV/rtHz at gain -1 (8.6 of it the testbench's sources) and 31.5 nV/rtHz at gain -2, against 20.8 nV/rtHz for the amplifier; 35.96 to 53.1 nV/rtHz at gain -1 over the five corners. On the extracted core (run 29): 35.6 to 52.6 nV/rtHz at gain -1 (43.7 at tt) and 25.3 to 37.7 nV/rtHz at gain -2, against 16.9 to 24.7 nV/rtHz for the amplifier (the datasheet's table).
    * - R30
      - Over 400 seeds the supply current is 9.8 sigma from the 1200 uA a sample, so a starved output pair passes the sampled row.
      - a sampled row that cannot fail
      - A row of the project's own, quiescent_current_spread, holds sigma/mean of the supply current at rest over the same 30 samples to at most 0.05. The idle testbench prints the output pair's current (iout_ua) where it can probe the device, on the schematic with pair_probe=1. The extracted netlist holds one instance a finger under new names and no net that carries the pair's current alone, so there it prints a line saying so.
-     - quiescent_current_spread: 0.0343 at tt on the schematic (run 28), and the extracted figure in the CI run (run 29). The output pair carries 573.3 uA at tt, 501.9 uA to 628.3 uA over the 30 samples, sigma 27.5 uA (run 28).
+     - quiescent_current_spread: 0.0343 at tt on the schematic (run 28) and 0.0319 on the extracted core (run 29), against 0.05. The output pair carries 573.3 uA at tt, 501.9 uA to 628.3 uA over the 30 samples, sigma 27.5 uA (run 28).
 
 Runs
 ----
@@ -198,5 +198,9 @@ Runs
 26. ``signoff sim signoff/kenab.toml offset --corner tt --samples 300 -j 2``, with ``--schematic`` and on the extracted layout, 2026-12-25; ``make blocks`` for benches/blocks/offset_gm.sp.
 27. ``make -j3 crossings``, the eight crossings of benches/crossings.toml at both gains, extracted layout (headroom: schematic), 2026-12-25 (doc/crossings.rst).
 28. ``signoff sim signoff/kenab.toml idle --corner tt --schematic --samples 30 -j 2``, and ``--at pair_probe=1`` for the output pair's current, 2026-12-25.
+
+29. ``signoff run signoff/kenab.toml`` in the CI run of 2026-12-25 (.ci/run on a clean clone of this revision), extracted layout, all five locked corners: SIGNOFF PASS, spec 21 of 21 and faults 5 of 5.
+30. ``signoff sim signoff/kenab.toml model --corner tt`` in a copy of the project whose vpd sources in benches/fixture.spice, benches/step.sp, benches/model_dc.sp, benches/model_slew.sp and benches/model_small.sp were set to vdd, extracted layout, 2026-12-25.
+31. ``make thd-sweep``, ``make thd-points``, ``make thd-compare`` and ``make plots`` on a clean clone of this revision, extracted layout and model, 2026-12-25.
 
 Design failures met in the first cut are kept in doc/notes.
