@@ -198,7 +198,6 @@ Runs
 26. ``signoff sim signoff/kenab.toml offset --corner tt --samples 300 -j 2``, with ``--schematic`` and on the extracted layout, 2026-12-25; ``make blocks`` for benches/blocks/offset_gm.sp.
 27. ``make -j3 crossings``, the eight crossings of benches/crossings.toml at both gains, extracted layout (headroom: schematic), 2026-12-25 (doc/crossings.rst).
 28. ``signoff sim signoff/kenab.toml idle --corner tt --schematic --samples 30 -j 2``, and ``--at pair_probe=1`` for the output pair's current, 2026-12-25.
-
 29. ``signoff run signoff/kenab.toml`` in the CI run of 2026-12-25 (.ci/run on a clean clone of this revision), extracted layout, all five locked corners: SIGNOFF PASS, spec 21 of 21 and faults 5 of 5.
 30. ``signoff sim signoff/kenab.toml model --corner tt`` in a copy of the project whose vpd sources in benches/fixture.spice, benches/step.sp, benches/model_dc.sp, benches/model_slew.sp and benches/model_small.sp were set to vdd, extracted layout, 2026-12-25.
 31. ``make thd-sweep``, ``make thd-points``, ``make thd-compare`` and ``make plots`` on a clean clone of this revision, extracted layout and model, 2026-12-25.
