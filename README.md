@@ -108,7 +108,7 @@ On a fresh machine with the tools below:
 
 Longer runs, outside CI, whose results are recorded in doc/: ``make -j3 crossings`` (doc/crossings.rst, each crossing a target of its own), ``make results-schematic`` (the schematic column above), ``make blocks`` (the block testbenches in benches/blocks: passives, supply current by branch and the offset's sources). ``make layout`` writes build/layout/kenab_core.gds and build/layout/kenab.gds, ``make layout-png`` draws doc/kenab_core_layout.png from the first, and ``make rules`` runs the project's own LU.b and wide-metal spacing script on it. ``make thd-sweep`` fits the model to the extracted core at tt and slow_hot and sweeps its THD from 10 kHz to 2 MHz (doc/thd_sweep_tt.rst, doc/thd_sweep_slow_hot.rst, about 15 minutes), ``make thd-points`` runs the extracted transistors at 200 kHz, 1 MHz and 2 MHz at both corners, and ``make thd-compare`` writes the table of both (doc/thd_points.rst). ``make plots`` draws the datasheet's curves in doc/plots from runs of its own and from the sweep (about 10 minutes), and installs Debian's gnuplot-nox where gnuplot is missing. ``make model-build`` compiles the model alone.
 
-The project needs ``signoff``, the sign-off command installed on the machine, which judges every row, the layout's DRC and LVS, and the planted faults; only a run whose last line is SIGNOFF PASS is signed off. It needs as well ngspice 45, xschem, Magic, Icarus Verilog 13 (iverilog and vvp, for the model), KLayout's Python module with numpy (.ci/run installs both into a virtual environment where ``${PYTHON_EXE:-python3}`` lacks them), Python 3.11, Tcl 8.6 with tcltest, GNU make and the IHP SG13G2 kit under $PDK_ROOT. In the CI run of 2026-12-25 on a clean clone, .ci/run took 10.3 minutes and passed, while a THD sweep of the model ran beside it on the same machine. ``signoff run signoff/kenab.toml`` ended in SIGNOFF PASS, with every row met on the extracted core and the faults check passing with its four planted faults (miller_half_area, miller_half_area_model, cascode_gate_vbp and output_nmos_ring_removed). ``signoff run signoff/kenab_core.toml`` and ``signoff run signoff/kenab_headroom.toml`` ended in SIGNOFF PASS as well. signoff/pending is empty.
+The project needs ``signoff``, the sign-off command installed on the machine, which judges every row, the layout's DRC and LVS, and the planted faults; only a run whose last line is SIGNOFF PASS is signed off. It needs as well ngspice 45, xschem, Magic, Icarus Verilog 13 (iverilog and vvp, for the model), KLayout's Python module with numpy (.ci/run installs both into a virtual environment where ``${PYTHON_EXE:-python3}`` lacks them), Python 3.11, Tcl 8.6 with tcltest, GNU make and the IHP SG13G2 kit under $PDK_ROOT. In the CI run of 2026-12-25 on a clean clone of this revision, .ci/run took 24.5 minutes (1470 s) on 8 cores and passed, while the THD sweep, the transistor points and the plots of ``make plots`` ran beside it on the same machine. ``signoff run signoff/kenab.toml`` ended in SIGNOFF PASS, with every row met on the extracted core, the six gain -2 rows among them, and the faults check passing with its five planted faults (miller_half_area, miller_half_area_model, cascode_gate_vbp, output_nmos_ring_removed and gain_switch_polarity). ``signoff run signoff/kenab_core.toml`` (kenab_core and kenab) and ``signoff run signoff/kenab_headroom.toml`` ended in SIGNOFF PASS as well. signoff/pending holds only the fully differential driver, which is not built yet.
 
 ## Layout of the repository
 
