@@ -44,8 +44,8 @@ blocks: netlists
 
 # the crossings outside the locked corners, kept out of CI; every run is recorded, failures too.
 # The rows of the second gain setting run loop, drive and step at gain -2 as well, and idle, wake and
-# headroom run once more at gain -2. Each crossing is a target of its own, so make -j4 crossings runs
-# four at a time, each run in its own out folder.
+# headroom run once more at gain -2. Each crossing is a target of its own, so make -j3 crossings runs
+# three at a time (two simulations each), each run in its own out folder.
 CROSSINGS := slow_bcs_hot slow_bcs_cold fast_wcs_cold fast_wcs_hot fast_hot_low fast_cold_low slow_cold_high slow_hot_high
 CROSSING_BENCHES := loop drive step idle wake headroom
 CROSSING_GAIN2_BENCHES := idle wake headroom
