@@ -61,11 +61,16 @@ N 240 0 300 0 {}
 N 300 0 1100 0 {}
 N 200 -200 300 -200 {}
 N 300 -200 300 0 {}
-C {lab_pin.sym} 500 -260 0 0 {name=l25 sig_type=std_logic lab=inn}
-C {lab_pin.sym} 540 -260 0 1 {name=l26 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 340 -300 0 0 {name=l25 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 380 -330 0 1 {name=l26 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 380 -300 0 1 {name=l27 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 380 -270 0 1 {name=l28 sig_type=std_logic lab=mirror_p}
+T {off at rest, holds mirror_p a vth under vdd on the falling slew} 440 -340 0 0 0.25 0.25 {}
+C {lab_pin.sym} 500 -260 0 0 {name=l29 sig_type=std_logic lab=inn}
+C {lab_pin.sym} 540 -260 0 1 {name=l30 sig_type=std_logic lab=vss}
 T {matched to inp} 440 -270 0 1 0.25 0.25 {}
-C {lab_pin.sym} 780 -260 0 1 {name=l27 sig_type=std_logic lab=inp}
-C {lab_pin.sym} 740 -260 0 0 {name=l28 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 780 -260 0 1 {name=l31 sig_type=std_logic lab=inp}
+C {lab_pin.sym} 740 -260 0 0 {name=l32 sig_type=std_logic lab=vss}
 T {gm/id near 16 at 45 uA, 64 um2 for offset} 840 -270 0 0 0.25 0.25 {}
 N 540 -290 540 -420 {}
 N 540 -420 340 -420 {}
@@ -76,11 +81,11 @@ N 740 -230 740 -200 {}
 N 540 -200 640 -200 {}
 N 640 -200 740 -200 {}
 N 640 -200 640 -160 {}
-C {lab_wire.sym} 580 -200 0 0 {name=l29 sig_type=std_logic lab=tail}
-C {lab_pin.sym} 600 -130 0 0 {name=l30 sig_type=std_logic lab=vbn}
-C {lab_pin.sym} 640 -130 0 1 {name=l31 sig_type=std_logic lab=vss}
+C {lab_wire.sym} 580 -200 0 0 {name=l33 sig_type=std_logic lab=tail}
+C {lab_pin.sym} 600 -130 0 0 {name=l34 sig_type=std_logic lab=vbn}
+C {lab_pin.sym} 640 -130 0 1 {name=l35 sig_type=std_logic lab=vss}
 N 640 -100 640 -70 {}
-C {lab_pin.sym} 640 -70 0 1 {name=l32 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 640 -70 0 1 {name=l36 sig_type=std_logic lab=vss}
 T {9 units of the vbn diode, 90 uA tail} 730 -140 0 0 0.25 0.25 {}
 C {iopin.sym} 1620 -500 0 0 {name=p1 lab=vdd}
 C {iopin.sym} 1620 -460 0 0 {name=p2 lab=vss}
@@ -178,6 +183,14 @@ C {sg13g2_pr/sg13_hv_nmos.sym} 1120 0 0 0 {name=bot_o
 l=1u
 w=40u
 ng=4
+m=1
+model=sg13_hv_nmos
+spiceprefix=X
+}
+C {sg13g2_pr/sg13_hv_nmos.sym} 360 -300 0 0 {name=clamp
+l=0.45u
+w=4u
+ng=1
 m=1
 model=sg13_hv_nmos
 spiceprefix=X

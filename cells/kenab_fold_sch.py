@@ -112,6 +112,15 @@ wire(XD, Y_BOT, CO - 40, Y_BOT)
 wire(CM, Y_BOTN, XD, Y_BOTN)
 wire(XD, Y_BOTN, XD, Y_BOT)
 
+# mirror_p clamp, beside the mirror branch's cascode
+XC = 380
+g = mos("nmos", "clamp", XC, Y_TOP - 20, 0, "4u", "0.45u", 1)
+lab(*g, "vdd")
+lab(XC, Y_TOP - 50, "vdd", right=True)
+lab(XC, Y_TOP - 20, "vss", right=True)
+lab(XC, Y_TOP + 10, "mirror_p", right=True)
+text("off at rest, holds mirror_p a vth under vdd on the falling slew", XC + 60, Y_TOP - 60, SZ)
+
 # ---------------- input pair and tail, between the branches
 g = mos("nmos", "inn", PN, Y_PAIR, 0, "80u", "0.8u", 8)
 lab(*g, "inn")
@@ -149,7 +158,7 @@ for i, (p, kind) in enumerate(ports):
     line(f"C {{{kind}.sym}} {CO + 480} {-500 + 40 * i} 0 0 {{name=p{i + 1} lab={p}}}")
 
 for name in ("tail", "inp", "inn", "src_m", "src_o", "cas_m", "cas_o", "ncas_m", "ncas_o",
-             "bot_m", "bot_o"):
+             "bot_m", "bot_o", "clamp"):
     line(devs.pop(name))
 assert not devs
 sys.stdout.write("\n".join(out) + "\n")
