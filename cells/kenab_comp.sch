@@ -18,11 +18,11 @@ N 100 30 100 70 {lab=zp}
 C {lab_pin.sym} 100 30 0 1 {name=p9 sig_type=std_logic lab=zp}
 C {sg13g2_pr/cap_cmim.sym} 100 100 0 0 {name=C1
 model=cap_cmim
-w=24.44u
-l=24.44u
+w=26.77u
+l=26.77u
 m=1
 spiceprefix=X}
-T {0.9 pF from 597 um2 plus side wall
+T {1.08 pF from 717 um2 plus side wall, 1.2 times the first cut for margin at the crossings
 bottom plate (minus) on out, where its substrate
 parasitic is driven and does not load the gate} 230 90 0 0 0.2 0.2 {}
 C {lab_pin.sym} 100 -30 0 0 {name=p1 sig_type=std_logic lab=gate_p}
@@ -41,11 +41,11 @@ N 700 30 700 70 {lab=zn}
 C {lab_pin.sym} 700 30 0 1 {name=p10 sig_type=std_logic lab=zn}
 C {sg13g2_pr/cap_cmim.sym} 700 100 0 0 {name=C2
 model=cap_cmim
-w=24.44u
-l=24.44u
+w=26.77u
+l=26.77u
 m=1
 spiceprefix=X}
-T {0.9 pF from 597 um2 plus side wall
+T {1.08 pF from 717 um2 plus side wall, 1.2 times the first cut for margin at the crossings
 bottom plate (minus) on out, where its substrate
 parasitic is driven and does not load the gate} 830 90 0 0 0.2 0.2 {}
 C {lab_pin.sym} 700 -30 0 0 {name=p3 sig_type=std_logic lab=gate_n}
