@@ -110,19 +110,23 @@ build/netlist/kenab.spice: build/netlist/kenab_core.spice cells/kenab.spice
 	@test $$(grep -c '^\.subckt ' $@.tmp) -eq 8 || { echo "$@: expected eight subcircuits" >&2; rm -f $@.tmp; exit 1; }
 	mv $@.tmp $@
 
-# kenab_core, and kenab around it, from one script; device sizes are read from the leaf netlists when it runs
+# kenab_core, and kenab around it, from one script; device sizes are read from the leaf netlists when it runs.
+# Magic runs once for each cell, and extblock.py then adds the EXTBlock that Magic leaves out.
 MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 
 layout: build/layout/kenab_core.gds build/layout/kenab.gds
 
-build/layout/kenab_core.gds build/layout/kenab.gds &: layout/kenab_core.tcl $(NETLISTS) cells/kenab_core.spice
+build/layout/kenab_core.gds build/layout/kenab.gds &: layout/kenab_core.tcl layout/draw.tcl layout/extblock.py $(NETLISTS) cells/kenab_core.spice
 	@mkdir -p build/layout
 	rm -f build/layout/kenab_core.gds build/layout/kenab.gds
-	magic -dnull -noconsole -rcfile $(MAGICRC) layout/kenab_core.tcl < /dev/null > build/layout/magic.log 2>&1 || { tail -20 build/layout/magic.log >&2; exit 1; }
-	@for gds in build/layout/kenab_core.gds build/layout/kenab.gds; do \
-	  test -s $$gds || { echo "$$gds: magic wrote no GDS, see build/layout/magic.log" >&2; tail -20 build/layout/magic.log >&2; exit 1; }; \
+	@for cell in kenab_core kenab; do \
+	  echo "magic -dnull -noconsole -rcfile $(MAGICRC) layout/kenab_core.tcl, LAYOUT_CELL=$$cell"; \
+	  LAYOUT_CELL=$$cell magic -dnull -noconsole -rcfile $(MAGICRC) layout/kenab_core.tcl < /dev/null > build/layout/magic-$$cell.log 2>&1 \
+	    || { tail -20 build/layout/magic-$$cell.log >&2; exit 1; }; \
+	  test -s build/layout/$$cell.gds || { echo "build/layout/$$cell.gds: magic wrote no GDS, see build/layout/magic-$$cell.log" >&2; tail -20 build/layout/magic-$$cell.log >&2; exit 1; }; \
 	done
-	@grep '^kenab_core: ' build/layout/magic.log
+	$${PYTHON_EXE:-python3} layout/extblock.py build/layout/kenab_core.gds build/layout/kenab.gds
+	@grep '^kenab_core: ' build/layout/magic-kenab_core.log
 
 # the datasheet's table from a sign-off run of signoff/kenab.toml, with the idle testbench at every
 # corner from a run of its own, because the sign-off runs it at tt alone

@@ -30,38 +30,12 @@ dict for {key item} $devices {
 }
 
 # drawing
-proc snap {value} {return [format %.3f [expr {round($value * 200.0) / 200.0}]]}
-
-proc set_box {x1 y1 x2 y2} {box [snap $x1]um [snap $y1]um [snap $x2]um [snap $y2]um}
-proc paint_rect {layer args} {set_box {*}$args; paint $layer}
-
-# the kit's via procedures read the box in internal units
-proc via_at {level args} {set_box {*}$args; units internal; sg13g2::via${level}_draw {*}[expr {$level == 1 ? "horz" : ""}]; units microns}
-
-proc around {x y half} {return [list [expr {$x - $half}] [expr {$y - $half}] [expr {$x + $half}] [expr {$y + $half}]]}
-proc via1_at {x y} {via_at 1 {*}[around $x $y 0.1]}
+source layout/draw.tcl
+set serial 0
 
 # every terminal that rises on metal2 to a track: row, net, x, y, drop width
 set pins {}
 proc pin {row net x y {width 0.2}} {lappend ::pins [list $row $net [snap $x] [snap $y] $width]}
-
-# Each device is generated off to the side and moved into place, because one cell may not be
-# placed twice on one spot. The generator names a cell by a hash of its parameters, and two
-# devices on one hash would share a cell, so every new cell is renamed at once.
-set serial 0
-proc generate {generator key params} {
-    global core serial
-    set name [string map {. _} $key]_[incr serial]
-    load $core -silent
-    box -3000um [expr {$serial * 40}]um -3000um [expr {$serial * 40}]um
-    magic::gencell sg13g2::$generator $name {*}$params
-    load $core -silent
-    if {[lsearch [cellname list childinst $core] $name] < 0} {error "$name did not land in $core"}
-    cellname rename [instance list celldef $name] ${core}_$name
-    select cell $name
-    lassign [box values] x1 y1 x2 y2
-    return [list $name [expr {$x2 - $x1}] [expr {$y2 - $y1}]]
-}
 
 proc place {name cx cy width height} {
     select cell $name
@@ -99,7 +73,7 @@ proc mos_group {row left base units {ring ""}} {
         set gate_key [expr {$dummy ? "" : [list [lindex [dict get $item nets] 1] $w]}]
         if {$previous ne "none"} {set x [expr {$x + ($gate_key ne "" && $gate_key ne $previous && $l < 0.5 ? 1.3 : 0.3)}]}
         set width [expr {$nf * $pitch + 0.3}]
-        lassign [generate $model $key [list w $w l $l nf $nf conn_gates 1 viagate 0 guard 0 doports 0]] name size_x size_y
+        lassign [generate $::core $model $key [list w $w l $l nf $nf conn_gates 1 viagate 0 guard 0 doports 0]] name size_x size_y
         lassign [list [expr {$x + $width / 2.0}] [expr {$base + $w / 2.0}]] cx cy
         lappend ::obstacles [place $name $cx $cy $size_x $size_y]
         set first_contact [expr {$cx - $nf / 2.0 * $pitch}]
@@ -166,7 +140,7 @@ proc ring_side {name side} {
 # rppd units in one guard ring, {KEY}, {KEY reversed} or dummy; an end shared with a neighbour is
 # strapped on metal1 in place, and rises to the channel unless the strap is all of its net
 proc resistor_group {row name left bottom units} {
-    global devices resistor_blocks
+    global devices
     set ends {}
     foreach unit $units {
         lassign $unit key order
@@ -176,7 +150,7 @@ proc resistor_group {row name left bottom units} {
         lassign [list [dict get $devices $key w] [dict get $devices $key l]] w l
     }
     set count [llength $units]
-    lassign [generate rppd $name [list w $w l $l nx $count bar 0 guard 1 vias 0 doports 0]] name width height
+    lassign [generate $::core rppd $name [list w $w l $l nx $count bar 0 guard 1 vias 0 doports 0]] name width height
     lassign [list [expr {$left + $width / 2.0}] [expr {$bottom + 0.3 + $height / 2.0}]] cx cy
     set bounds [place $name $cx $cy $width $height]
     # the guard ring's outer edge lies 0.31 um inside the cell's box
@@ -195,9 +169,6 @@ proc resistor_group {row name left bottom units} {
             pin $row $net [expr {$x + $offset}] $y
         }
     }
-    set body_x [expr {($count - 1) / 2.0 * ($w + 0.48) + $w / 2.0 + 0.2}]
-    set body_y [expr {$l / 2.0 + 0.65}]
-    lappend resistor_blocks [list [expr {$cx - $body_x}] [expr {$cy - $body_y}] [expr {$cx + $body_x}] [expr {$cy + $body_y}]]
     lassign $bounds x1 - - y2
     via1_at [expr {$x1 + 0.46}] [expr {$y2 - 0.46}]
     pin $row vss [expr {$x1 + 0.46}] [expr {$y2 - 0.46}]
@@ -207,7 +178,7 @@ proc resistor_group {row name left bottom units} {
 # a Miller capacitor, its top plate led out on TopMetal1 on the side given (-1 left, 1 right)
 proc capacitor {row left bottom key side} {
     set item [dict get $::devices $key]
-    lassign [generate cap_cmim $key [list w [dict get $item w] l [dict get $item l]]] name width height
+    lassign [generate $::core cap_cmim $key [list w [dict get $item w] l [dict get $item l]]] name width height
     lassign [list [expr {$left + $width / 2.0}] [expr {$bottom + 0.3 + $height / 2.0}]] cx cy
     set bounds [place $name $cx $cy $width $height]
     lassign [dict get $item nets] plate bottom_plate
@@ -231,38 +202,38 @@ proc capacitor {row left bottom key side} {
 # miller capacitors below the output pair
 resistor_group 0 miller_r1 18.0 0.0 {comp.R1}
 set miller_c1 [capacitor 0 22.0 0.0 comp.C1 -1]
-set miller_c2 [capacitor 0 50.0 0.0 comp.C2 1]
-resistor_group 0 miller_r2 78.6 0.0 {comp.R2}
+set miller_c2 [capacitor 0 51.0 0.0 comp.C2 1]
+resistor_group 0 miller_r2 79.8 0.0 {comp.R2}
 
 # output: the two class-AB loops mirrored about the output pair
-mos_group 1 0.0 39.6 {{ab.Mabp all}}
-mos_group 1 7.81 39.6 {{ab.Mcp2 all}}
-mos_group 1 15.62 39.6 {{ab.Mcp1 all}}
-mos_group 1 23.43 39.6 {{ab.Moutp all}} moutp
-mos_group 1 55.68 39.6 {{ab.Moutn all}} moutn
-mos_group 1 79.47 39.6 {{ab.Mcn1 all} {ab.Mcn2 all} {ab.Mabn all}}
+mos_group 1 0.0 39.9 {{ab.Mabp all}}
+mos_group 1 7.81 39.9 {{ab.Mcp2 all}}
+mos_group 1 15.62 39.9 {{ab.Mcp1 all}}
+mos_group 1 23.43 39.9 {{ab.Moutp all}} moutp
+mos_group 1 55.68 39.9 {{ab.Moutn all}} moutn
+mos_group 1 79.47 39.9 {{ab.Mcn1 all} {ab.Mcn2 all} {ab.Mabn all}}
 
-# class-AB bias and replica, then the folded mirror
-mos_group 2 13.5 64.9 {{ab.Mrpp all}}
-mos_group 2 21.31 64.9 {{ab.Mcns all} {ab.Mclp all} {ab.Mclabp all}}
-mos_group 2 43.79 64.9 {{ab.Mrpn all} {ab.Mcps all} {ab.Mcln all} {ab.Mclabn all}}
-mos_group 2 59.54 64.9 {{dummy fold.bot_m 2} {fold.bot_m 2} {fold.bot_o 2} {fold.bot_o 2} {fold.bot_m 2}
+# class-AB bias and replica, then the folded mirror with the mirror_p clamp outside its dummies
+mos_group 2 11.0 65.2 {{ab.Mrpp all}}
+mos_group 2 18.81 65.2 {{ab.Mcns all} {ab.Mclp all} {ab.Mclabp all}}
+mos_group 2 41.29 65.2 {{ab.Mrpn all} {ab.Mcps all} {ab.Mcln all} {ab.Mclabn all}}
+mos_group 2 57.04 65.2 {{fold.clamp all} {dummy fold.bot_m 2} {fold.bot_m 2} {fold.bot_o 2} {fold.bot_o 2} {fold.bot_m 2}
     {dummy fold.bot_m 2} {fold.ncas_m all} {fold.ncas_o all}}
 
 # folding sources in alternating three-finger units over two rows, a cascode beside each
 set sources [concat {*}[lrepeat 5 {{fold.src_m 3} {fold.src_o 3}}]]
-mos_group 3 21.9 91.6 [concat {{dummy fold.src_m 1}} $sources {{dummy fold.src_m 1} {fold.cas_m all}}]
-mos_group 4 21.9 111.2 [concat {{dummy fold.src_m 1}} [lreverse $sources] {{dummy fold.src_m 1} {fold.cas_o all}}]
+mos_group 3 21.9 91.9 [concat {{dummy fold.src_m 1}} $sources {{dummy fold.src_m 1} {fold.cas_m all}}]
+mos_group 4 21.9 111.5 [concat {{dummy fold.src_m 1}} [lreverse $sources] {{dummy fold.src_m 1} {fold.cas_o all}}]
 
 # input pair as a cross-quad with the tail beside it; the feedback chain and the tap
 # switches on its left, so that the taps and sum stay short
 set feedback_units {dummy fb.R1 {fb.R2 reversed} fb.R7 {fb.R8 reversed} fb.R9 {fb.R10 reversed}
     fb.R3 {fb.R4 reversed} fb.R5 {fb.R6 reversed} fb.R11 {fb.R12 reversed} dummy}
-set feedback [resistor_group 5 feedback 3.0 128.8 $feedback_units]
-mos_group 5 42.28 130.8 {{gain.Mna all} {gain.Mnb all} {gain.Minvn all}}
-mos_group 5 54.22 130.8 {{gain.Mpa all} {gain.Mpb all} {gain.Minvp all}}
-set pair_low [mos_group 5 66.01 130.8 {{dummy fold.inp 2} {fold.inn half} {fold.inp half} {dummy fold.inp 2} {fold.tail half}}]
-set pair_high [mos_group 6 66.01 161.4 {{dummy fold.inp 2} {fold.inp half} {fold.inn half} {dummy fold.inp 2} {fold.tail half}}]
+set feedback [resistor_group 5 feedback 3.0 129.1 $feedback_units]
+mos_group 5 42.28 131.1 {{gain.Mna all} {gain.Mnb all} {gain.Minvn all}}
+mos_group 5 54.22 131.1 {{gain.Mpa all} {gain.Mpb all} {gain.Minvp all}}
+set pair_low [mos_group 5 66.01 131.1 {{dummy fold.inp 2} {fold.inn half} {fold.inp half} {dummy fold.inp 2} {fold.tail half}}]
+set pair_high [mos_group 6 66.01 161.7 {{dummy fold.inp 2} {fold.inp half} {fold.inn half} {dummy fold.inp 2} {fold.tail half}}]
 
 # bias: PMOS beside the pair, NMOS above, mirror units spread evenly about each array's middle
 proc centred_units {keys} {
@@ -274,12 +245,12 @@ proc centred_units {keys} {
     }
     return [concat $left $middle [lreverse $left]]
 }
-mos_group 6 11.77 161.4 [concat {{dummy bias.M11 1}} [centred_units {bias.M11 bias.M12 bias.M14}] {{dummy bias.M11 1}} \
+mos_group 6 11.77 161.7 [concat {{dummy bias.M11 1}} [centred_units {bias.M11 bias.M12 bias.M14}] {{dummy bias.M11 1}} \
     {{bias.M17 all} {bias.M18 all} {bias.M20 all} {bias.M22 all} {bias.M23 all}}]
-mos_group 7 5.3 186.6 [concat {{dummy bias.M2 1}} [centred_units {bias.M2 bias.M4 bias.M10 bias.M7}] {{dummy bias.M2 1}}]
-mos_group 7 43.46 186.6 [concat {{dummy bias.M1 1}} [centred_units {bias.M1 bias.M3 bias.M9 bias.M6}] {{dummy bias.M1 1}}]
-mos_group 7 63.62 186.6 {{bias.M5 all} {bias.M8 all} {bias.M13 all} {bias.M19 all} {bias.M15 all} {bias.M16 all}}
-mos_group 7 81.46 186.6 {{bias.M21 all} {bias.M24 all} {bias.M25 all} {bias.M26 all}}
+mos_group 7 5.3 186.9 [concat {{dummy bias.M2 1}} [centred_units {bias.M2 bias.M4 bias.M10 bias.M7}] {{dummy bias.M2 1}}]
+mos_group 7 43.46 186.9 [concat {{dummy bias.M1 1}} [centred_units {bias.M1 bias.M3 bias.M9 bias.M6}] {{dummy bias.M1 1}}]
+mos_group 7 63.62 186.9 {{bias.M5 all} {bias.M8 all} {bias.M13 all} {bias.M19 all} {bias.M15 all} {bias.M16 all}}
+mos_group 7 81.46 186.9 {{bias.M21 all} {bias.M24 all} {bias.M25 all} {bias.M26 all}}
 
 # ties around the output pair, one strip a side
 foreach side {south west north east} {tie_strip substrate {*}[ring_side moutn $side]}
@@ -288,14 +259,14 @@ foreach side {south west north east} {tie_strip well {*}[ring_side moutp $side]}
 # channel tracks from the bottom of each channel, {NET WIDTH} where not 0.3 um; the pair's
 # channels mirror each other, so that fold_m and fold_o see the same neighbours
 set channels {
-    0 30.4 {zp zn gate_p gate_n {out 2} {vss 1}}
-    1 50.4 {cp1 abp gate_p gate_n abn cn1 {vdd 2} {out 2} {vss 2}}
-    2 77.6 {pdb pd vbp abp mirror_p gate_p gate_n mirror_n abn vbn vbnc bot_m bot_o {vdd 1} {vss 1}}
-    3 104.4 {mirror_p vbpc fold_m vbp fold_o {vdd 1}}
-    4 124.0 {gate_p vbpc fold_o vbp fold_m {vdd 1}}
-    5 145.4 {n2 n10 tap_a tap_b gain2b gain2 in out {vss 1} {vdd 1} vbn vcm fold_o tail fold_m inn sum}
-    6 172.6 {inn fold_m tail fold_o vcm vbn {vss 1} {vdd 1} vbp vbpc vbnc pstack pd pdb}
-    7 192.8 {ref ibias fixed low0 leg0 low1 leg1 nstack trim0 trim1 pd pdb vbn vbnc vbp vbpc {vss 1}}
+    0 30.7 {zp zn gate_p gate_n {out 2} {vss 1}}
+    1 50.7 {cp1 abp gate_p gate_n abn cn1 {vdd 2} {out 2} {vss 2}}
+    2 77.9 {pdb pd vbp abp mirror_p gate_p gate_n mirror_n abn vbn vbnc bot_m bot_o {vdd 1} {vss 1}}
+    3 104.7 {mirror_p vbpc fold_m vbp fold_o {vdd 1}}
+    4 124.3 {gate_p vbpc fold_o vbp fold_m {vdd 1}}
+    5 145.7 {n2 n10 tap_a tap_b gain2b gain2 in out {vss 1} {vdd 1} vbn vcm fold_o tail fold_m inn sum}
+    6 172.9 {inn fold_m tail fold_o vcm vbn {vss 1} {vdd 1} vbp vbpc vbnc pstack pd pdb}
+    7 193.1 {ref ibias fixed low0 leg0 low1 leg1 nstack trim0 trim1 pd pdb vbn vbnc vbp vbpc {vss 1}}
 }
 
 # metal4 spines from the left edge of the band, fold_m and fold_o on either side of the tail;
@@ -353,20 +324,9 @@ dict for {net span} $spine_span {
     paint_rect metal4 {*}[dict get $spine_span $net]
 }
 
-# ports, labelled on metal in the top cell
-foreach net {vdd vss in sum inn out vcm ibias pd trim1 trim0 gain2} {
-    lassign [expr {$net eq "sum" ? [list metal3 [dict get $track_box 5 sum]] : [list metal4 [dict get $spine_span $net]]}] layer rect
-    box {*}[lmap value $rect {format %.3fum $value}]
-    label $net c $layer
-    port make [incr index]
-}
-
-# Magic writes no EXTBlock (111/0), without which an rppd is plain poly, so the blocks and the
-# fill exclusion (datatype 23) go into a small GDS read back read-only, which Magic copies out
-# unchanged. Magic reads Activ and GatPoly nofill into the plane of the devices, where they
-# replace what lies under them, so those two keep 0.2 um off every device, tie and guard ring.
-
-# a rectangle less the grown obstacles, as horizontal slabs
+# fill exclusion over the input pair, the feedback chain and the Miller capacitors
+# Activ and GatPoly exclusion keeps 0.2 um off every device, tie and guard ring, because over a
+# device it would hide the device from extraction; it is cut out of each area as horizontal slabs.
 proc rect_less {rect margin} {
     lassign $rect left bottom right top
     set grown [lsort -real -index 0 [lmap box $::obstacles {lmap value $box sign {-1 -1 1 1} {snap [expr {$value + $sign * $margin}]}}]]
@@ -388,62 +348,49 @@ proc rect_less {rect margin} {
     return $pieces
 }
 
-proc gds_record {type data} {return [binary format SH4 [expr {[string length $data] + 4}] $type]$data}
-proc gds_string {text} {return [expr {[string length $text] % 2 ? "$text\0" : $text}]}
-
-# a rectangle in nm, outwards onto the 5 nm grid
-proc gds_box {layer datatype rect} {
-    lassign $rect x1 y1 x2 y2
-    set corners [lmap value [list $x1 $y1 $x2 $y1 $x2 $y2 $x1 $y2 $x1 $y1] round [list floor floor ceil floor ceil ceil floor ceil floor floor] {
-        expr {int([tcl::mathfunc::$round [expr {$value * 200.0}]]) * 5}
-    }]
-    return [gds_record 0800 ""][gds_record 0D02 [binary format S $layer]][gds_record 0E02 [binary format S $datatype]][gds_record 1003 [binary format I10 $corners]][gds_record 1100 ""]
-}
-
-set stamp [binary format S12 {126 1 1 0 0 0 126 1 1 0 0 0}]
-set data [gds_record 0002 [binary format S 600]][gds_record 0102 $stamp][gds_record 0206 [gds_string markers]]
-# database unit 1 nm, user unit 1 um
-append data [gds_record 0305 [binary format H16H16 3E4189374BC6A7EF 3944B82FA09B5A53]]
-append data [gds_record 0502 $stamp][gds_record 0606 [gds_string ${core}_markers]]
-foreach rect $resistor_blocks {append data [gds_box 111 0 $rect]}
 set pair [list {*}[lrange $pair_low 0 1] {*}[lrange $pair_high 2 3]]
-foreach rect [list $pair $feedback $miller_c1 $miller_c2] {
-    foreach layer {8 10 30 50 67 126 134} {append data [gds_box $layer 23 $rect]}
-    # 1 nm in, or gds_box rounds a grid value that floating point puts just past it a step out
+set areas [list $pair $feedback $miller_c1 $miller_c2]
+# the kit's technology locks the obstruction types
+foreach layer {obsactive obspoly obsm1 obsm2 obsm3 obsm4 obsm5 obsm6 obsm7} {tech unlock $layer}
+foreach rect $areas {
     foreach piece [rect_less [lmap value $rect {snap $value}] 0.2] {
-        set piece [lmap value $piece sign {1 1 -1 -1} {expr {$value + $sign * 0.001}}]
-        foreach layer {1 5} {append data [gds_box $layer 23 $piece]}
+        foreach layer {obsactive obspoly} {paint_rect $layer {*}$piece}
     }
 }
-proc write_file {path data} {puts -nonewline [set handle [open $path wb]] $data; close $handle}
-write_file build/layout/${core}_markers.gds $data[gds_record 0700 ""][gds_record 0400 ""]
 
-gds readonly true
-gds read build/layout/${core}_markers.gds
-load $core -silent
-box 0um 0um 0um 0um
-getcell ${core}_markers child 0 0 parent 0 0
+# Metal exclusion painted over a via erases it, and over TopMetal1 replaces the metal, so every
+# shape drawn before it is painted again. The exclusion then leaves out the core's own wires.
+set wires $drawn
+foreach rect $areas {foreach layer {obsm1 obsm2 obsm3 obsm4 obsm5 obsm6 obsm7} {paint_rect $layer {*}$rect}}
+foreach item $wires {{*}$item}
+
+# ports, labelled on metal in the top cell
+set index 0
+foreach net {vdd vss in sum inn out vcm ibias pd trim1 trim0 gain2} {
+    lassign [expr {$net eq "sum" ? [list metal3 [dict get $track_box 5 sum]] : [list metal4 [dict get $spine_span $net]]}] layer rect
+    port_at $net $layer $rect [incr index]
+}
 
 select top cell
 lassign [box values] x1 y1 x2 y2
 puts [format "kenab_core: %d devices, %.1f um x %.1f um, %.0f um2" $serial [expr {$x2 - $x1}] [expr {$y2 - $y1}] [expr {($x2 - $x1) * ($y2 - $y1)}]]
-gds write build/layout/kenab_core.gds
 
-# kenab goes into a copy of the core's GDS as one more structure, because a second write by
-# Magic of the same cells under a parent lost the rppd implant
-set library [read [set handle [open build/layout/kenab_core.gds rb]]][close $handle]
-if {[string range $library end-3 end] ne [binary format H8 00040400]} {error "kenab_core.gds does not end in ENDLIB"}
-set data [gds_record 0502 $stamp][gds_record 0606 [gds_string kenab]]
-append data [gds_record 0A00 ""][gds_record 1206 [gds_string $core]][gds_record 1003 [binary format I2 {0 0}]][gds_record 1100 ""]
+# kenab: the core with sum joined to inn, every port labelled again in kenab itself
+load kenab -silent
+box 0um 0um 0um 0um
+getcell $core child 0 0 parent 0 0
 lassign [dict get $track_box 5 sum] - sum_bottom - sum_top
 lassign [dict get $track_box 5 inn] - inn_bottom - inn_top
-append data [gds_box 30 0 [list [expr {$inn_via - 0.15}] $inn_bottom [expr {$inn_via + 0.15}] $sum_top]]
+paint_rect metal3 [expr {$inn_via - 0.15}] $inn_bottom [expr {$inn_via + 0.15}] $sum_top
+set index 0
 foreach net {vdd vss in out vcm ibias pd trim1 trim0 gain2} {
-    set rect [dict get $spine_span $net]
-    lassign [lmap value $rect {expr {int(round($value * 1000.0))}}] x1 y1 x2 y2
-    append data [gds_box 50 0 $rect] [gds_box 50 2 $rect]
-    append data [gds_record 0C00 ""][gds_record 0D02 [binary format S 50]][gds_record 1602 [binary format S 25]] \
-        [gds_record 1003 [binary format I2 [list [expr {($x1 + $x2) / 2}] [expr {($y1 + $y2) / 2}]]]] [gds_record 1906 [gds_string $net]][gds_record 1100 ""]
+    paint_rect metal4 {*}[dict get $spine_span $net]
+    port_at $net metal4 [dict get $spine_span $net] [incr index]
 }
-write_file build/layout/kenab.gds [string range $library 0 end-4]$data[gds_record 0700 ""][gds_record 0400 ""]
+
+# A second GDS write in one session of Magic loses the pSD over the rppd bodies, so each run
+# writes one cell, the one that LAYOUT_CELL names (kenab_core without it).
+set written [expr {[info exists env(LAYOUT_CELL)] ? $env(LAYOUT_CELL) : $core}]
+load $written -silent
+gds write build/layout/$written.gds
 quit -noprompt

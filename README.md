@@ -118,7 +118,7 @@ The project needs ``signoff``, the sign-off command installed on the machine, wh
 | benches | the ngspice testbenches that signoff runs, the fixture that they share, model.tcl with model_loop.sp, model_dc.sp, model_slew.sp and model_small.sp (the model command bench), crossings.toml and thd_points.toml for ``make crossings`` and ``make thd-points``, and benches/blocks with the block testbenches |
 | meas | thd.tcl, the THD measurement run after the drive testbench; settle.tcl and fit.tcl, the settling time and the model's fits, with record.tcl, the record reader they share |
 | model | kenab.sv, the real-number model, with its testbench kenab_tb.sv and the text package kenab_text.sv; thd_sweep.tcl and thd_compare.tcl, the THD sweep and its comparison with the transistors |
-| layout | kenab_core.tcl, the Magic script that draws the core and kenab around it; rules.tcl and rules.py, the project's own rule script; kenab_core_png.py, which draws the layout plot |
+| layout | kenab_core.tcl, the Magic script that draws the core and kenab around it, with draw.tcl, its drawing helpers, and extblock.py, which adds the EXTBlock that Magic leaves out; rules.tcl and rules.py, the project's own rule script; kenab_core_png.py, which draws the layout plot |
 | tests | tcltest tests of the measurements, the model, the plots script and the rule script, with their inputs in tests/cases; tests/faults holds the planted faults that signoff applies, tests/patches the deliberate test bugs of the measurement and model tests |
 | signoff | the locked limits, the configurations (kenab.toml, kenab_core.toml, kenab_headroom.toml) and the pending list |
 | doc | datasheet.rst, model.rst, design_review.rst, layout.rst, headroom.rst, crossings.rst, the THD sweep pages, the notes on design failures in doc/notes, the plots in doc/plots with plots.tcl that draws them, the layout plot, and the scripts that type out the tables of this page and of doc/ |

@@ -5,3 +5,5 @@ The fill exclusion was first drawn on all nine nofill layers of the kit's NoFill
 The metal exclusion still covers each area whole. Activ and GatPoly exclusion is now drawn as each area less the box of every device cell, tie strip and resistor guard ring in it, each box grown by 0.2 um, so that no exclusion shape touches a device. The rest of each area lies within 0.7 um of Activ, GatPoly or a resistor body, and the kit's fill generator places no fill there.
 
 `signoff run signoff/kenab_core.toml` (2026-12-25, extracted layout) ended in SIGNOFF PASS with the new exclusion. Magic extracted 309 devices from kenab_core and from kenab (2 cap_cmim, 16 rppd, 115 sg13_hv_nmos, 176 sg13_hv_pmos), the same counts as in the run before the change, and the unity-gain frequencies and wiring capacitance did not change.
+
+The exclusion is now painted in kenab_core itself with the kit's obstruction types, and no longer read back from a cell of its own. In a copy of the project with obsactive and obspoly painted over each area whole, `signoff run signoff/kenab_core.toml --only lvs,drc` (2026-12-25) found 2 rppd against 5 and 62 NMOS against 37 in both cells, as before, and three LU.b errors at the input pair, because obsactive painted in the cell replaced the pair's tie strips, which are painted in kenab_core too. Activ and GatPoly exclusion therefore stays cut around every device, tie strip and guard ring, painted as obsactive and obspoly slabs.
