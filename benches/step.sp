@@ -60,6 +60,15 @@ meas tran fall_20 when v(out)=1.35 fall=1
 let slew_rise_v_us = 0.6/(rise_80 - rise_20)/1e6
 let slew_fall_v_us = 0.6/(fall_20 - fall_80)/1e6
 print settle_ns settle_fall_ns slew_rise_v_us slew_fall_v_us
+
+* overshoot past each end level, as a size; a missed level or current reads as a full volt
+meas tran most_high max v(out) from=2u to=4u
+meas tran least_low min v(out) from=4u to=6u
+let beyond_high = most_high - end_high
+let beyond_low = end_low - least_low
+let overshoot_rise_mv = ((beyond_high + abs(beyond_high))/2 + 1 - ok_high)*1e3
+let overshoot_fall_mv = ((beyond_low + abs(beyond_low))/2 + 1 - ok_low)*1e3
+print overshoot_rise_mv overshoot_fall_mv
 .endc
 
 .end
