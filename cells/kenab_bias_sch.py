@@ -22,14 +22,18 @@ devs = [
  # vbn
  dev('M12', 'p', 1000, -440, 'vbn', 'vbp', 'vdd', '30u', '1u', 6, 'copy of the master current'),
  dev('M13', 'n', 1000, 200, 'vbn', 'vbn', 'vss', '4u', '2u', 1, 'vbn diode, unit of the vbn mirrors'),
- # vbnc
- dev('M14', 'p', 1280, -440, 'vbnc', 'vbp', 'vdd', '30u', '1u', 6, 'copy of the master current'),
+ # vbnc, from a copy of the vbpc branch
+ dev('M14', 'p', 1280, -440, 'ncopy', 'vbpc', 'vdd', '4u', '1u', 1, 'copy of m17, carries the vbpc branch current'),
+ dev('M27', 'p', 1280, -240, 'vbnc', 'vbpc', 'ncopy', '24u', '0.5u', 4, 'copy of m18'),
  dev('M15', 'n', 1280, 0, 'vbnc', 'vbnc', 'nstack', '3u', '0.5u', 1, 'cascode replica at twice the density of 40u/0.5u'),
- dev('M16', 'n', 1280, 200, 'nstack', 'vbnc', 'vss', '1.7u', '2u', 1, 'triode, sets the bottom device headroom'),
+ dev('M16', 'n', 1280, 200, 'nstack', 'vbnc', 'vss', '1.8u', '2u', 1, 'triode, sets the bottom device headroom'),
  # vbpc
+ # half of this branch is untrimmed, so vbnc and vbpc follow the trim code about half as far as on
+ # the master current alone, which keeps the cascode headroom at codes 00 and 11
  dev('M17', 'p', 1560, -440, 'pstack', 'vbpc', 'vdd', '4u', '1u', 1, 'triode, sets the folding source headroom'),
  dev('M18', 'p', 1560, -240, 'vbpc', 'vbpc', 'pstack', '24u', '0.5u', 4, 'cascode replica at 1/6.5 of 160u/0.5u'),
- dev('M19', 'n', 1560, 200, 'vbpc', 'vbn', 'vss', '4u', '2u', 1, 'copy of the vbn diode'),
+ dev('M19', 'n', 1560, 200, 'vbpc', 'vbn', 'vss', '2u', '2u', 1, 'half of the vbn diode, follows the trim'),
+ dev('M28', 'n', 1700, 200, 'vbpc', 'ref', 'vss', '4u', '2u', 2, 'two reference units, the untrimmed half'),
  # power down
  dev('M20', 'p', 1900, -440, 'pdb', 'pd', 'vdd', '2u', '0.5u', 1, 'pd inverter'),
  dev('M21', 'n', 1900, 200, 'pdb', 'pd', 'vss', '1u', '0.5u', 1, 'pd inverter'),

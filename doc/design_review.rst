@@ -53,8 +53,8 @@ Findings
    * - R8
      - Output at 0.5 V at ff, 95 C, 3.0 V and 3.6 V. The PMOS cascode of the folded output branch kept 56 mV over its saturation voltage, and went into triode (-11 mV and -17 mV) with the output sinking 1 mA, because gate_p then rises to 0.55 V below vdd. The mirror-branch cascode kept 42 mV, and the NMOS mirror bottoms 92 mV at ss, -40 C, 3.0 V.
      - the first row to break after layout
-     - The vbp family at a third of its current density (folding sources 330 um), PMOS cascodes at 160 um with the triode M17 at 4 um, output PMOS at 240 um, NMOS cascodes at 40 um with the triode M16 at 1.7 um. doc/notes/fold-cascode-headroom.md gives the reasons.
-     - The headroom testbench prints vds - vdss of every signal-path device at 0.5 V and vdd - 0.5 V, idle and sinking 1 mA. doc/headroom.rst holds the table at ss, -40 C, 3.0 V, ff, 95 C, 3.6 V and ff, 95 C, 3.0 V, with 109 mV least (run 8). The project's own row headroom holds at least 100 mV at 3.0 V and 3.6 V at every locked corner.
+     - The vbp family at a third of its current density (folding sources 330 um), PMOS cascodes at 160 um with the triode M17 at 4 um, output PMOS at 240 um, NMOS cascodes at 40 um with the triode M16 at 1.8 um, and the branches of vbnc and vbpc fed half from the master current and half from an untrimmed copy of the reference, so that the margins hold at every trim code. doc/notes/fold-cascode-headroom.md gives the reasons.
+     - The headroom testbench prints vds - vdss of every signal-path device at 0.5 V and vdd - 0.5 V, idle and sinking 1 mA. doc/headroom.rst holds the table at ss, -40 C, 3.0 V, ff, 95 C, 3.6 V and ff, 95 C, 3.0 V, with 111.4 mV least at code 01, and the note on cascode headroom at trim codes 00 and 11 gives 113.2 mV at code 00 and 109.0 mV at code 11 (schematic, 2026-12-25). The project's own row headroom holds at least 100 mV at 3.0 V and 3.6 V at every locked corner.
    * - R9
      - Loop testbench at fast_cold after layout. Each 100 fF of wiring on sum costs about 5 deg of phase margin, and sum has the least margin at fast_cold, so a sum node routed across the core could take phase_margin_low under 55 deg.
      - the first binding row to break after layout

@@ -37,10 +37,10 @@ The devices stand in eight rows, each with a routing channel above it. A termina
      - the feedback chain, the NMOS and PMOS tap switches with the gain2 inverter, then the lower half of the input pair (dummy, inn, inp, dummy) and half of the tail
    * - 6
      - 161.7
-     - the bias PMOS (M11, M12 and M14 as one-finger units spread evenly about the middle between dummies, then M17, M18, M20, M22 and M23), then the upper half of the input pair (dummy, inp, inn, dummy) and the other half of the tail
+     - the bias PMOS (M11 and M12 as one-finger units spread evenly about the middle between dummies, then M17, M18, M14, M27, M20, M22 and M23), then the upper half of the input pair (dummy, inp, inn, dummy) and the other half of the tail
    * - 7
      - 186.9
-     - the bias NMOS: M2, M4, M10 and M7 (l = 2 um) and M1, M3, M9 and M6 (l = 0.5 um) as one-finger units spread evenly about the middle of each array between dummies, then M5, M8, M13, M19, M15, M16 and M21, M24, M25, M26
+     - the bias NMOS: M2, M4, M10 and M7 (l = 2 um) and M1, M3, M9 and M6 (l = 0.5 um) as one-finger units spread evenly about the middle of each array between dummies, then M5, M8, M13, M19, M28, M15, M16 and M21, M24, M25, M26
 
 The input pair is a cross-quad: inn sits left in the lower row and right in the upper one, each half device has a two-finger dummy at both ends, and the tail stands beside each half in the same row. Dummies are shorted devices on vss (NMOS) or vdd (PMOS), their columns strapped on metal1 to the tie strip below them. The sign-off's LVS drops them.
 
@@ -70,7 +70,7 @@ Tracks are 0.3 um wide at 0.65 um pitch, and vdd and vss 1 um wide, each listed 
    * - 5
      - n2, n10, tap_a, tap_b, gain2b, gain2, in, out, vss, vdd, vbn, vcm, fold_o, tail, fold_m, inn, sum
    * - 6
-     - inn, fold_m, tail, fold_o, vcm, vbn, vss, vdd, vbp, vbpc, vbnc, pstack, pd, pdb
+     - inn, fold_m, tail, fold_o, vcm, vbn, vss, vdd, vbp, vbpc, vbnc, pstack, ncopy, pd, pdb
    * - 7
      - ref, ibias, fixed, low0, leg0, low1, leg1, nstack, trim0, trim1, pd, pdb, vbn, vbnc, vbp, vbpc, vss
 

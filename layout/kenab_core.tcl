@@ -245,12 +245,12 @@ proc centred_units {keys} {
     }
     return [concat $left $middle [lreverse $left]]
 }
-mos_group 6 11.77 161.7 [concat {{dummy bias.M11 1}} [centred_units {bias.M11 bias.M12 bias.M14}] {{dummy bias.M11 1}} \
-    {{bias.M17 all} {bias.M18 all} {bias.M20 all} {bias.M22 all} {bias.M23 all}}]
+mos_group 6 11.77 161.7 [concat {{dummy bias.M11 1}} [centred_units {bias.M11 bias.M12}] {{dummy bias.M11 1}} \
+    {{bias.M17 all} {bias.M18 all} {bias.M14 all} {bias.M27 all} {bias.M20 all} {bias.M22 all} {bias.M23 all}}]
 mos_group 7 5.3 186.9 [concat {{dummy bias.M2 1}} [centred_units {bias.M2 bias.M4 bias.M10 bias.M7}] {{dummy bias.M2 1}}]
 mos_group 7 43.46 186.9 [concat {{dummy bias.M1 1}} [centred_units {bias.M1 bias.M3 bias.M9 bias.M6}] {{dummy bias.M1 1}}]
-mos_group 7 63.62 186.9 {{bias.M5 all} {bias.M8 all} {bias.M13 all} {bias.M19 all} {bias.M15 all} {bias.M16 all}}
-mos_group 7 81.46 186.9 {{bias.M21 all} {bias.M24 all} {bias.M25 all} {bias.M26 all}}
+mos_group 7 63.62 186.9 {{bias.M5 all} {bias.M8 all} {bias.M13 all} {bias.M19 all} {bias.M28 all} {bias.M15 all} {bias.M16 all}}
+mos_group 7 86.2 186.9 {{bias.M21 all} {bias.M24 all} {bias.M25 all} {bias.M26 all}}
 
 # ties around the output pair, one strip a side
 foreach side {south west north east} {tie_strip substrate {*}[ring_side moutn $side]}
@@ -265,7 +265,7 @@ set channels {
     3 104.7 {mirror_p vbpc fold_m vbp fold_o {vdd 1}}
     4 124.3 {gate_p vbpc fold_o vbp fold_m {vdd 1}}
     5 145.7 {n2 n10 tap_a tap_b gain2b gain2 in out {vss 1} {vdd 1} vbn vcm fold_o tail fold_m inn sum}
-    6 172.9 {inn fold_m tail fold_o vcm vbn {vss 1} {vdd 1} vbp vbpc vbnc pstack pd pdb}
+    6 172.9 {inn fold_m tail fold_o vcm vbn {vss 1} {vdd 1} vbp vbpc vbnc pstack ncopy pd pdb}
     7 193.1 {ref ibias fixed low0 leg0 low1 leg1 nstack trim0 trim1 pd pdb vbn vbnc vbp vbpc {vss 1}}
 }
 

@@ -78,11 +78,11 @@ The operating point of the schematic at tt, 3.3 V, 27 C, code 01, output at rest
 | output pair | 600 | 573.3 |
 | total | 930 | 894.8 |
 
-Each folded branch carries 61.5 uA. The supply current at each trim code, counted with the 10 uA reference as the quiescent row counts it, is 698 uA (00), 895 uA (01), 1087 uA (10) and 1276 uA (11) on the extracted core (the idle testbench at tt in the CI run of 2026-12-25), and 698, 895, 1087 and 1276.5 uA on the schematic (``make results-schematic``). At code 11 the driver draws more than the 1.2 mA quiescent limit of the specification. In power-down the supply current is the 10.0 uA reference and 0.5 nA more.
+Each folded branch carries 61.5 uA. The supply current at each trim code, counted with the 10 uA reference as the quiescent row counts it, is 698 uA (00), 895 uA (01), 1087 uA (10) and 1276 uA (11) on the extracted core (the idle testbench at tt in the CI run of 2026-12-25, before the cascode biases were fed from a partly untrimmed current), and 700.6, 895.3, 1085.9 and 1273.5 uA on the schematic of the present bias generator (``signoff sim signoff/kenab.toml idle --corner tt --schematic --samples 0``, 2026-12-25). At code 11 the driver draws more than the 1.2 mA quiescent limit of the specification. In power-down the supply current is the 10.0 uA reference and 0.5 nA more.
 
 ### Bias trim
 
-The trim pins scale the master bias current. Every row of the loop, step and drive testbenches, at both gains, still holds at codes 00 and 11 at slow_hot, fast_cold and fast_hot on the extracted core (``signoff sim signoff/kenab.toml loop step drive --corner slow_hot,fast_cold,fast_hot --at trim1_code=N --at trim0_code=N -j 3``, on a clean clone of this revision, 2026-12-25). The worst figures there are 94.9 dB of open-loop gain with the output at vdd - 0.5 V (fast_hot, code 11), 57.5 deg of phase margin at gain -1 (fast_cold, code 11) and 67.3 deg at gain -2 (fast_hot, code 11), 37.8 MHz of unity-gain frequency, 48.1 ns of settling at gain -1 and 70.4 ns at gain -2, and -95.2 dBc of THD at gain -1 and -93.2 dBc at gain -2 (these four at slow_hot, code 00), and gains of 0.99996 and 1.99981.
+The trim pins scale the master bias current. Every row of the loop, step and drive testbenches, at both gains, still holds at codes 00 and 11 at slow_hot, fast_cold and fast_hot on the extracted core (``signoff sim signoff/kenab.toml loop step drive --corner slow_hot,fast_cold,fast_hot --at trim1_code=N --at trim0_code=N -j 3``, on a clean clone of this revision, 2026-12-25). The worst figures there are 94.9 dB of open-loop gain with the output at vdd - 0.5 V (fast_hot, code 11), 57.5 deg of phase margin at gain -1 (fast_cold, code 11) and 67.3 deg at gain -2 (fast_hot, code 11), 37.8 MHz of unity-gain frequency, 48.1 ns of settling at gain -1 and 70.4 ns at gain -2, and -95.2 dBc of THD at gain -1 and -93.2 dBc at gain -2 (these four at slow_hot, code 00), and gains of 0.99996 and 1.99981. These extracted runs predate the partly untrimmed feed of the cascode biases and have not been repeated since.
 
 ## Ports of kenab
 
