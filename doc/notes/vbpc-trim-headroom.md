@@ -78,6 +78,8 @@ The other rows moved by no more than the last digit at code 01 on the schematic.
 
 `signoff sim signoff/kenab.toml idle --corner tt --schematic --samples 0` reads 895.3 uA at code 01, 700.6 uA at code 00, 1085.9 uA at code 10 and 1273.5 uA at code 11, and 10.0 uA in power-down. `signoff sim signoff/kenab.toml wake --corner tt,slow_cold,fast_hot --schematic -j 2` starts up in 0.105 us to 0.108 us.
 
+At the other codes, every row of the loop testbench still holds on the schematic at code 11 at fast_cold and fast_hot (least phase margin 66.0 deg at gain -1, fast_cold, least open-loop gain 94.5 dB, fast_hot), and every row of the loop and step testbenches at code 00 at slow_hot (unity-gain frequency 40.1 MHz, settling 63.1 ns at gain -1 and 83.9 ns at gain -2), from `signoff sim signoff/kenab.toml loop --corner fast_cold,fast_hot --schematic --at trim1_code=1 --at trim0_code=1 -j 2` and `signoff sim signoff/kenab.toml loop step --corner slow_hot --schematic --at trim1_code=0 --at trim0_code=0 -j 2`.
+
 The layout script places M14 and M27 beside M17 and M18 in row 6 and M28 beside M19 in row 7, and the last bias group of row 7 moved right to 86.2 um. The core stays at 22558 um2, and `signoff run signoff/kenab_core.toml --only drc,lvs` passes.
 
 The extracted core has not been run with this change, and neither have the sampled rows (offset and the quiescent current under mismatch).
