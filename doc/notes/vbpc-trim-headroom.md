@@ -2,13 +2,13 @@
 
 The cascode biases of kenab_bias are set by replica branches. vbpc comes from the triode M17 (4 um / 1 um) under the replica diode M18 (24 um / 0.5 um), and vbnc from the replica diode M15 over the triode M16. The vbpc branch is now fed by two NMOS sinks in parallel: M19 (2 um / 2 um on vbn) carries half the master current, and M28 (two 2 um / 2 um units on ref, the reference diode's gate) carries half of the untrimmed reference. The vbnc branch is fed by M14 and M27, a cascoded copy of M17 and M18 on vbpc, so it carries the same current. M16 went from 1.7 um to 1.8 um. The headroom rows at codes 00, 01 and 11 now all hold on the schematic.
 
-| code | master current | current in each cascode bias branch |
+| code | master current (nominal) | current in each cascode bias branch (nominal) |
 | --- | --- | --- |
 | 00 | 7.5 uA | 8.75 uA |
 | 01 | 10 uA | 10 uA |
 | 11 | 15 uA | 12.5 uA |
 
-Before the change each branch carried the master current. At code 01 the bias generator draws what it did, 2.5 uA more at code 00 and 5 uA less at code 11.
+Before the change each branch carried the master current, so the bias generator's nominal current is unchanged at code 01, 2.5 uA higher at code 00 and 5 uA lower at code 11. The supply current at tt and code 01 reads 895.3 uA on the schematic against 894.8 uA before (figures below).
 
 ## Why the old branches missed
 
