@@ -8,7 +8,7 @@ The cascode biases of kenab_bias are set by replica branches. vbpc comes from th
 | 01 | 10 uA | 10 uA |
 | 11 | 15 uA | 12.5 uA |
 
-Before the change each branch carried the master current, so the bias generator's nominal current is unchanged at code 01, 2.5 uA higher at code 00 and 5 uA lower at code 11. The supply current at tt and code 01 reads 895.3 uA on the schematic against 894.8 uA before (figures below).
+Before the change each branch carried the master current, so the bias generator's nominal current is unchanged at code 01, 2.5 uA higher at code 00 and 5 uA lower at code 11. The supply current at tt and code 01 reads 895.3 uA on the schematic (figures below), against 894.8 uA in the note on class-AB finger widths.
 
 ## Why the old branches missed
 
