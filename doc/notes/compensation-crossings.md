@@ -42,7 +42,7 @@ Schematic, t6 runs above. phase_margin_low and phase_margin_high are given at ga
 | slow_cold_high | 76.6 | 79.3 | 82.2 | 84.1 | 96.5 |
 | slow_hot_high | 75.2 | 77.3 | 80.4 | 81.9 | 56.3 |
 
-The extracted core of these sizes has not been run, because the layout is being redrawn.
+On the extracted core of these sizes, drawn in Magic alone, `signoff sim signoff/kenab.toml loop --corner tt,slow_cold,slow_hot,fast_cold,fast_hot -j 3` read a least phase_margin_low of 64.2 deg (fast_hot) and a least unity-gain frequency of 52.7 MHz (slow_hot), and `signoff sim benches/crossings.toml loop --corner slow_bcs_cold,slow_bcs_hot,fast_hot_low,fast_cold_low -j 3` a least phase_margin_low of 61.4 deg (slow_bcs_hot), 3.7 deg under the schematic (2026-12-25, before the cascode bias feed was changed). The crossings page and the sign-off's run give the figures of the present revision.
 
 ## Trim codes
 

@@ -67,3 +67,5 @@ The model bench with the clamp (`signoff sim signoff/kenab.toml model --corner t
 ## Testbench figures
 
 benches/step.sp prints overshoot_fall_mv, how far the output falls below its settled low level (the mean from 5.9 us to 6 us) between 4 us and 6 us, and overshoot_rise_mv, how far it rises above its settled high level between 2 us and 4 us. Both are sizes and read 0 for an edge that approaches from one side. A step that misses its end level or its supply current adds 1000 mV, so a dead driver cannot pass the falling_overshoot row: with pd held high, a copy of the deck run by ngspice at tt read 2099 mV for both.
+
+The compensation was changed after these runs (note on Miller compensation at the crossings), so the settling and slew figures above hold for the capacitors at 1.2 times their area. The falling overshoot of the present revision at the locked corners comes from the sign-off's run, and at the crossings from `make crossings` (doc/crossings.rst).
