@@ -38,6 +38,8 @@ CHARACTERISTICS = [
     ("Settling to 1 mV", "out 2.15 V to 1.15 V", "step", "settle_fall_ns", "ns", ".1f", ""),
     ("Slew rate, rising", "20 % to 80 % of the 1 V step", "step", "slew_rise_v_us", "V/us", ".1f", ""),
     ("Slew rate, falling", "80 % to 20 % of the 1 V step", "step", "slew_fall_v_us", "V/us", ".1f", ""),
+    ("Overshoot, rising", "past 2.15 V after the rising edge", "step", "overshoot_rise_mv", "mV", ".2f", ""),
+    ("Overshoot, falling", "past 1.15 V after the falling edge", "step", "overshoot_fall_mv", "mV", ".2f", "10 max (own row)"),
     ("Supply current at rest", "code 01, reference included", "idle", "idd_ua", "uA", ".0f", "1200 max at tt"),
     ("Supply current at rest", "code 00", "idle", "idd_code00_ua", "uA", ".0f", ""),
     ("Supply current at rest", "code 10", "idle", "idd_code10_ua", "uA", ".0f", ""),
