@@ -65,7 +65,7 @@ C {lab_pin.sym} 340 -300 0 0 {name=l25 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 380 -330 0 1 {name=l26 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 380 -300 0 1 {name=l27 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 380 -270 0 1 {name=l28 sig_type=std_logic lab=mirror_p}
-T {body effect keeps it off at rest, min l catches mirror_p early} 440 -340 0 0 0.25 0.25 {}
+T {body effect keeps it off at rest, min l catches mirror_p early, 8u holds it against its wiring} 440 -340 0 0 0.25 0.25 {}
 C {lab_pin.sym} 500 -260 0 0 {name=l29 sig_type=std_logic lab=inn}
 C {lab_pin.sym} 540 -260 0 1 {name=l30 sig_type=std_logic lab=vss}
 T {matched to inp} 440 -270 0 1 0.25 0.25 {}
@@ -189,8 +189,8 @@ spiceprefix=X
 }
 C {sg13g2_pr/sg13_hv_nmos.sym} 360 -300 0 0 {name=clamp
 l=0.45u
-w=2u
-ng=1
+w=8u
+ng=2
 m=1
 model=sg13_hv_nmos
 spiceprefix=X

@@ -114,12 +114,12 @@ wire(XD, Y_BOTN, XD, Y_BOT)
 
 # mirror_p clamp, beside the mirror branch's cascode
 XC = 380
-g = mos("nmos", "clamp", XC, Y_TOP - 20, 0, "2u", "0.45u", 1)
+g = mos("nmos", "clamp", XC, Y_TOP - 20, 0, "8u", "0.45u", 2)
 lab(*g, "vdd")
 lab(XC, Y_TOP - 50, "vdd", right=True)
 lab(XC, Y_TOP - 20, "vss", right=True)
 lab(XC, Y_TOP + 10, "mirror_p", right=True)
-text("body effect keeps it off at rest, min l catches mirror_p early", XC + 60, Y_TOP - 60, SZ)
+text("body effect keeps it off at rest, min l catches mirror_p early, 8u holds it against its wiring", XC + 60, Y_TOP - 60, SZ)
 
 # ---------------- input pair and tail, between the branches
 g = mos("nmos", "inn", PN, Y_PAIR, 0, "80u", "0.8u", 8)
