@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan of Kenab was reviewed before any design work by reviewers who had no part in it and were given only the specification and the plan. They worked concrete cases through it by hand, and each finding below names the case that fails. The plan was fixed before the first cut was drawn, and R1 to R7 come from that review. The first cut was then reviewed by simulation of its schematic at the five locked corners, at mismatch samples and at crossings outside the locked corners, which gave R8 to R15. The plan of the second gain setting and the fully differential version was reviewed by hand before either was designed (R16 to R19), and the signed-off release with its drawn core and model was reviewed by reading and by runs in copies (R20 to R30). This table keeps each finding with its fix and the test or run that now covers it. R17 to R19 concern the fully differential version, which is not built yet and stands in signoff/pending.
+The plan of Kenab was reviewed before any design work by reviewers who had no part in it and were given only the specification and the plan. They worked concrete cases through it by hand, and each finding below names the case that fails. The plan was fixed before the first cut was drawn, and R1 to R7 come from that review. The first cut was then reviewed by simulation of its schematic at the five locked corners, at mismatch samples and at crossings outside the locked corners, which gave R8 to R15. The plan of the second gain setting and the fully differential version was reviewed by hand before either was designed (R16 to R19), and the signed-off release with its drawn core and model was reviewed by reading and by runs in copies (R20 to R30). The release with the second gain setting and kenab drawn was reviewed in the same way (R31 to R37 and R41), and the plan of the fully differential version once more (R38 to R40). This table keeps each finding with its fix and the test or run that now covers it. R17 to R19 and R38 to R40 concern the fully differential version, which is not built yet and stands in signoff/pending. R32, R34, R35 and R41 concern the model and the time of CI, and are not in this table yet.
 
 Findings
 --------
@@ -123,13 +123,13 @@ Findings
    * - R22
      - The kit's density deck on the drawn core failed every layer, and the cell had no fill exclusion, so chip fill could land unevenly on the matched devices.
      - matching after chip fill
-     - The kit's fill exclusion (datatype 23) over the input pair with its tail, the feedback chain and the Miller capacitors: whole on Metal1 to TopMetal2, and on Activ and GatPoly as the area less every device, tie strip and guard ring grown by 0.2 um, because Magic reads those two layers into the device plane and LVS would lose the devices under them (doc/notes/nofill-active-plane.md). The densities are recorded as the chip's to meet.
+     - The kit's fill exclusion (datatype 23) over the input pair with its tail, the feedback chain and the Miller capacitors, painted with the kit's Magic obstruction types: on Metal1 to TopMetal2 the whole area less the core's own wires there, and on Activ and GatPoly as the area less every device, tie strip and guard ring grown by 0.2 um, because Magic reads those two layers into the device plane and LVS would lose the devices under them (doc/notes/nofill-active-plane.md). The densities are recorded as the chip's to meet.
      - The kit's density deck on kenab_core (run 22): Activ 14.17 %, GatPoly 8.93 %, Metal1 5.40 %, Metal2 7.95 %, Metal3 9.91 %, Metal4 5.18 %, Metal5 5.98 %, TopMetal1 5.29 %, TopMetal2 0 %. The kit's fill generator on a copy placed no fill over the three areas, where before the Activ and GatPoly exclusion it placed up to 63 cells of each over an area (run 22). The same signoff verdict and 309 extracted devices before and after (run 18).
    * - R23
      - The layout was 40695 um2 with 35 % empty, on 10 um supply spines for 10 mA, and its 815-line script was a row packer and channel router.
      - area, and a script that caused R21
-     - layout/kenab_core.tcl is a short script of explicit row coordinates and hand-ordered track lists, 449 lines, with no packer or router. vdd, vss and out are 2 um wide for the 1.50 mA peak that the step testbench draws at fast_cold (doc/layout.rst).
-     - kenab_core measures 22525 um2, held to at most 25000 um2 by a goal of signoff/kenab_core.toml (run 18).
+     - layout/kenab_core.tcl is a short script of explicit row coordinates and hand-ordered track lists, 396 lines with 46 lines of thin drawing helpers in layout/draw.tcl, with no packer or router. vdd, vss and out are 2 um wide for the 1.50 mA peak that the step testbench draws at fast_cold (doc/layout.rst).
+     - kenab_core measures 22525 um2, held to at most 25000 um2 by a goal of signoff/kenab_core.toml (run 18), and 22558 um2 with the clamp and the new compensation (run 38).
    * - R24
      - The model's agreement was judged on the rising edge of the step its slew was fitted to, and the falling edge settled 10.1 % to 25.1 % apart.
      - the model's one judged figure partly fitted to itself
@@ -165,6 +165,26 @@ Findings
      - a sampled row that cannot fail
      - A row of the project's own, quiescent_current_spread, holds sigma/mean of the supply current at rest over the same 30 samples to at most 0.05. The idle testbench prints the output pair's current (iout_ua) where it can probe the device, on the schematic with pair_probe=1. The extracted netlist holds one instance a finger under new names and no net that carries the pair's current alone, so there it prints a line saying so.
      - quiescent_current_spread: 0.0343 at tt on the schematic (run 28) and 0.0319 on the extracted core (run 29), against 0.05. The output pair carries 573.3 uA at tt, 501.9 uA to 628.3 uA over the 30 samples, sigma 27.5 uA (run 28).
+   * - R31
+     - The falling edge of the 1 V step. inn takes the whole tail while the mirror bottoms keep sinking their current, so the mirror branch starves, mirror_p falls from 2.53 V to 0.70 V at tt, and its recovery drives the output 38 mV past its low level at tt and 58 mV at fast_hot before it settles from below.
+     - a large-signal defect on every falling edge that the settling rows do not judge, and the cause of the model's falling-edge error
+     - A diode-connected sg13_hv NMOS of 2 um by 0.45 um (clamp in kenab_fold) from vdd to mirror_p. Body effect keeps it off at rest (under 7 nA at every corner run), and on the falling slew it holds mirror_p within 0.35 V to 0.53 V of its rest. The step testbench prints overshoot_fall_mv and overshoot_rise_mv, and the project's own row falling_overshoot holds the first to at most 10 mV at every corner. The falling slew drops to about the rising slew's figure, the price of keeping the bottoms' current (doc/notes/mirror-branch-falling-slew.md).
+     - falling_overshoot at every locked corner on the extracted core (run 39). On the schematic without the clamp the overshoot is 10 mV or more at eleven of the thirteen corners and crossings, and with it at most 2.31 mV (run 32). Over seeds 1 to 300 at tt the offset reads a mean of -0.013 mV and a sigma of 2.183 mV before the clamp and -0.014 mV and 2.183 mV after it on the schematic (run 33), and 0.46 mV and 1.977 mV before and 0.07 mV and 1.926 mV after it on the extracted core, where the layout was redrawn between the two (run 34).
+   * - R33
+     - layout/kenab_core.tcl typed the fill-exclusion and EXTBlock markers and the whole kenab cell as binary GDS stream records, which no layout engineer could read or change.
+     - maintainability of the one script each drawn core needs
+     - kenab is drawn in Magic (getcell of kenab_core, the sum-inn bridge painted, its ports labelled), and the fill exclusion is painted in kenab_core with the kit's obstruction types after ``tech unlock``. Magic runs once for each cell, because a second GDS write in one session loses the rppd implant. Only EXTBlock, which the kit's Magic output does not write, is added by layout/extblock.py, a short KLayout step on the written GDS. The thin drawing helpers sit in layout/draw.tcl (doc/layout.rst, doc/notes/obstruction-types-locked.md).
+     - signoff run signoff/kenab_core.toml: zero DRC errors and an LVS match for kenab_core and kenab, 310 devices extracted from each before the bias change, and the area goal (run 38). The nine exclusion layers at datatype 23 over the four areas, read with KLayout (doc/layout.rst). No line of the script writes a GDS record.
+   * - R36
+     - slow_bcs_cold and slow_bcs_hot of the crossings, extracted. With the tap switch phase_margin_low fell to 56.7 deg, while the unity-gain frequency there was 52 MHz against 30 MHz.
+     - a binding row with 3 % margin at a corner the ranges allow
+     - Miller capacitors at 25.04 um square (1.05 times the area) and nulling resistors at 1 um by 9.5 um (near 2.5 kohm), chosen from seven trials on the schematic for 64.5 deg at every corner and crossing with the least cost in settling time (doc/notes/compensation-crossings.md). tests/faults/miller_half_area.patch now halves the new capacitors.
+     - phase_margin_low and phase_margin_high at both gains at every locked corner (run 39) and at every crossing (run 36) on the extracted core, each at least 60.5 deg, the design's own target above the 55 deg of the rows. On the schematic the least margin is 65.1 deg at slow_bcs_hot and the least unity-gain frequency 54.3 MHz at slow_hot (run 35).
+   * - R37
+     - Trim code 00 at slow_cold and 3.0 V. The folding sources kept 93.5 mV over their saturation voltage against the project's own 100 mV row, which was judged at code 01 alone. Run at code 11 as well, the NMOS cascode of the output branch kept 65.1 mV at fast_hot and 3.0 V.
+     - the project's own row unmet at pin settings that the datasheet allows
+     - The branches of vbpc and vbnc are fed half from the master current and half from an untrimmed copy of the reference, so the cascode biases follow the trim about half as far as the signal path does, and M16 is 1.8 um. Moving vbpc alone, as first planned, failed code 01 at fast_hot before it met code 00, because the PMOS cascode of the output branch loses margin there (doc/notes/vbpc-trim-headroom.md).
+     - The rows headroom_trim00 and headroom_trim11 of the project's own beside headroom, in signoff/kenab_headroom.toml at 3.0 V and 3.6 V at every locked corner and in benches/crossings.toml at every crossing. On the schematic the least margins are 111.4 mV at code 01, 113.2 mV at code 00 and 109.0 mV at code 11 (run 37).
 
 Runs
 ----
@@ -196,10 +216,19 @@ Runs
 24. ``copy=$(mktemp -d); git archive HEAD | tar -x -C $copy; patch -d $copy -p1 < tests/patches/PATCH; tclsh $copy/tests/all.tcl`` for model_p2_halved.patch and model_zero_removed.patch, 2026-12-25.
 25. model/thd_sweep.tcl at 200 kHz, 1 MHz and 2 MHz on parameter files of run 23 at tt and slow_hot with each distortion term switched off, and ``signoff sim benches/thd_points.toml drive --corner tt,tt_1mhz,tt_2mhz --schematic`` and the same at slow_hot, 2026-12-25.
 26. ``signoff sim signoff/kenab.toml offset --corner tt --samples 300 -j 2``, with ``--schematic`` and on the extracted layout, 2026-12-25; ``make blocks`` for benches/blocks/offset_gm.sp.
-27. ``make -j3 crossings``, the eight crossings of benches/crossings.toml at both gains, extracted layout (headroom: schematic), 2026-12-25 (doc/crossings.rst).
+27. ``make -j3 crossings``, the eight crossings of benches/crossings.toml at both gains, extracted layout (headroom: schematic), on the release with the second gain setting, 2026-12-25.
 28. ``signoff sim signoff/kenab.toml idle --corner tt --schematic --samples 30 -j 2``, and ``--at pair_probe=1`` for the output pair's current, 2026-12-25.
-29. ``signoff run signoff/kenab.toml`` in the CI run of 2026-12-25 (.ci/run on a clean clone of this revision), extracted layout, all five locked corners: SIGNOFF PASS, spec 21 of 21 and faults 5 of 5.
+29. ``signoff run signoff/kenab.toml`` in the CI run of 2026-12-25 (.ci/run on a clean clone of the release with the second gain setting), extracted layout, all five locked corners: SIGNOFF PASS, spec 21 of 21 and faults 5 of 5.
 30. ``signoff sim signoff/kenab.toml model --corner tt`` in a copy of the project whose vpd sources in benches/fixture.spice, benches/step.sp, benches/model_dc.sp, benches/model_slew.sp and benches/model_small.sp were set to vdd, extracted layout, 2026-12-25.
-31. ``make thd-sweep``, ``make thd-points``, ``make thd-compare`` and ``make plots`` on a clean clone of this revision, extracted layout and model, 2026-12-25.
+31. ``make thd-sweep``, ``make thd-points``, ``make thd-compare`` and ``make plots`` on a clean clone of the release with the second gain setting, extracted layout and model, 2026-12-25.
+
+32. ``signoff sim signoff/kenab.toml step --corner CORNER --schematic -j 2`` at the five locked corners and ``signoff sim benches/crossings.toml step --corner CORNER --schematic -j 2`` at the eight crossings, with the clamp and without it (removed from the built netlist), Miller capacitors at 1.2 times their first area, 2026-12-25 (doc/notes/mirror-branch-falling-slew.md).
+33. ``signoff sim signoff/kenab.toml offset --corner tt --samples 300 -j 2 --schematic`` on the revision before the clamp and on the revision with it, the mean and sigma taken from each sample's log, 2026-12-25.
+34. ``signoff sim signoff/kenab.toml offset --corner tt --samples 300 -j 2`` on the extracted layout of the revision before the clamp and of the revision with the clamp, the layout drawn in Magic alone and the Miller capacitors at 1.2 times their first area, 2026-12-25.
+35. ``signoff sim signoff/kenab.toml loop --corner ... --schematic -j 2``, ``signoff sim benches/crossings.toml loop --corner ... --schematic -j 2`` and ``signoff sim signoff/kenab.toml step --corner tt,slow_hot --schematic -j 2`` for each of seven compensation trials, 2026-12-25 (doc/notes/compensation-crossings.md).
+36. ``make -j3 crossings``, the eight crossings of benches/crossings.toml at both gains, extracted layout (headroom: schematic), on this revision, 2026-12-25 (doc/crossings.rst).
+37. ``signoff sim signoff/kenab_headroom.toml headroom --corner tt,slow_cold,slow_hot,fast_cold,fast_hot -j 2`` and ``signoff sim benches/crossings.toml headroom --corner ... --schematic -j 2`` at codes 00, 01 and 11, before and after the change of the cascode bias feed, 2026-12-25 (doc/notes/vbpc-trim-headroom.md).
+38. ``signoff run signoff/kenab_core.toml``, extracted layout of kenab_core and kenab drawn in Magic alone, 2026-12-25: SIGNOFF PASS.
+39. ``signoff run signoff/kenab.toml`` in the CI run of this revision (.ci/run on a clean clone), extracted layout, all five locked corners.
 
 Design failures met in the first cut are kept in doc/notes.

@@ -74,4 +74,4 @@ The compensation was changed after these runs (note on Miller compensation at th
 
 The extracted core with the 2 um clamp and the present compensation read a falling overshoot of 11.8 mV at fast_hot and 8.2 mV at fast_cold (`signoff sim signoff/kenab.toml step --corner tt,slow_cold,slow_hot,fast_cold,fast_hot -j 3`), and 11.9 mV at slow_bcs_hot and 9.9 mV at slow_bcs_cold (`make crossings`), against 2.9 mV at fast_hot and 4.6 mV at slow_bcs_hot on the schematic (2026-12-25). The difference is the wiring of mirror_p, 84 fF in the extracted netlist, which runs from the replica pair at the left of row 2 to the mirror branch's cascode at the right of row 3 by the metal4 spines. The same schematic with 84 fF added from mirror_p to vss read 14.1 mV at fast_hot. The charge that the dip of mirror_p leaves on that wiring must be restored at the end of the slew, and while it is, the mirror bottoms sink too little from the output branch.
 
-A wider clamp holds the dip smaller. On the extracted core it read 10.1 mV (4 um) and 8.9 mV (8 um) at slow_bcs_hot, and 8.6 mV (8 um in two fingers) and 7.8 mV (16 um in four fingers) at fast_hot, in copies of the project (`signoff sim benches/crossings.toml step --corner slow_bcs_hot` and `signoff sim signoff/kenab.toml step --corner fast_hot,fast_cold`, 2026-12-25). The clamp is now 8 um in two fingers of 4 um, where the gain flattens. Its current at rest scales with its width, about 28 nA at slow_hot, which moves the offset by well under 0.1 mV. A shorter mirror_p route, with the replica pair beside the clamp and the mirror branch's cascode, is the remedy that is left.
+A wider clamp holds the dip smaller. On the extracted core it read 10.1 mV (4 um) and 8.9 mV (8 um) at slow_bcs_hot, and 8.6 mV (8 um in two fingers) and 7.8 mV (16 um in four fingers) at fast_hot, in copies of the project (`signoff sim benches/crossings.toml step --corner slow_bcs_hot` and `signoff sim signoff/kenab.toml step --corner fast_hot,fast_cold`, 2026-12-25). The clamp is now 8 um in two fingers of 4 um, where the gain flattens. Its current at rest scales with its width, so about 28 nA at slow_hot is estimated from the 2 um figure, which over the pair's gm of about 0.7 mS is about 0.04 mV of offset. A shorter mirror_p route, with the replica pair beside the clamp and the mirror branch's cascode, is the remedy that is left.
