@@ -168,8 +168,8 @@ Findings
    * - R31
      - The falling edge of the 1 V step. inn takes the whole tail while the mirror bottoms keep sinking their current, so the mirror branch starves, mirror_p falls from 2.53 V to 0.70 V at tt, and its recovery drives the output 38 mV past its low level at tt and 58 mV at fast_hot before it settles from below.
      - a large-signal defect on every falling edge that the settling rows do not judge, and the cause of the model's falling-edge error
-     - A diode-connected sg13_hv NMOS of 2 um by 0.45 um (clamp in kenab_fold) from vdd to mirror_p. Body effect keeps it off at rest (under 7 nA at every corner run), and on the falling slew it holds mirror_p within 0.35 V to 0.53 V of its rest. The step testbench prints overshoot_fall_mv and overshoot_rise_mv, and the project's own row falling_overshoot holds the first to at most 10 mV at every corner. The falling slew drops to about the rising slew's figure, the price of keeping the bottoms' current (doc/notes/mirror-branch-falling-slew.md).
-     - falling_overshoot at every locked corner on the extracted core (run 39). On the schematic without the clamp the overshoot is 10 mV or more at eleven of the thirteen corners and crossings, and with it at most 2.31 mV (run 32). Over seeds 1 to 300 at tt the offset reads a mean of -0.013 mV and a sigma of 2.183 mV before the clamp and -0.014 mV and 2.183 mV after it on the schematic (run 33), and 0.46 mV and 1.977 mV before and 0.07 mV and 1.926 mV after it on the extracted core, where the layout was redrawn between the two (run 34).
+     - A diode-connected sg13_hv NMOS of 8 um by 0.45 um in two fingers (clamp in kenab_fold) from vdd to mirror_p. Body effect keeps it off at rest (under 7 nA at every corner run at 2 um, so under about 28 nA at 8 um), and on the falling slew it holds mirror_p within about 0.5 V of its rest. 2 um sufficed on the schematic, but the 84 fF of mirror_p's wiring on the drawn core left 11.8 mV at fast_hot, and 8 um brings that to 8.6 mV. The step testbench prints overshoot_fall_mv and overshoot_rise_mv, and the project's own row falling_overshoot holds the first to at most 10 mV at every corner. The falling slew drops to about the rising slew's figure, the price of keeping the bottoms' current (doc/notes/mirror-branch-falling-slew.md).
+     - falling_overshoot at every locked corner on the extracted core (run 39). On the schematic without the clamp the overshoot is 10 mV or more at eleven of the thirteen corners and crossings, and with a 2 um clamp at most 2.31 mV (run 32). Over seeds 1 to 300 at tt the offset reads a mean of -0.013 mV and a sigma of 2.183 mV before the clamp and -0.014 mV and 2.183 mV with the 2 um clamp on the schematic (run 33), and 0.46 mV and 1.977 mV before and 0.07 mV and 1.926 mV with the 2 um clamp on the extracted core, where the layout was redrawn between the two (run 34).
    * - R33
      - layout/kenab_core.tcl typed the fill-exclusion and EXTBlock markers and the whole kenab cell as binary GDS stream records, which no layout engineer could read or change.
      - maintainability of the one script each drawn core needs

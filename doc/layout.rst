@@ -22,13 +22,13 @@ The devices stand in eight rows, each with a routing channel above it. A termina
      - contents
    * - 0
      - 0
-     - R1 at x = 18 um, C1 at 22 um, C2 at 51 um and R2 at 79.8 um, below the output pair, each capacitor's top plate led out on TopMetal1 on its outer side. The capacitors are 26.77 um square, and the row holds them up to 27 um, where C1 and C2 still stand 0.8 um apart against the 0.6 um that M5.f asks beside their wide bottom plates
+     - R1 at x = 18 um, C1 at 22 um, C2 at 51 um and R2 at 79.8 um, below the output pair, each capacitor's top plate led out on TopMetal1 on its outer side. The capacitors are 25.04 um square and the nulling resistors 9.5 um long. The row holds capacitors up to 27 um, where C1 and C2 still stand 0.8 um apart against the 0.6 um that M5.f asks beside their wide bottom plates
    * - 1
      - 39.9
      - the two class-AB loops mirrored about the output pair: Mabp, Mcp2, Mcp1, Moutp, then Moutn and Mcn1, Mcn2, Mabn. Within each loop every finger has one width and one orientation, 8 um for Mcp1, Mcp2, Mabp, Mrpp and Moutp (l = 0.4 um) and 7.5 um for Mcn1, Mcn2, Mabn, Mrpn and Moutn (l = 0.45 um), so that the quiescent current follows the finger counts
    * - 2
      - 65.2
-     - the replica Mrpp, Mcns with the PMOS clamps, Mrpn and Mcps with the NMOS clamps, then the folded mirror: the mirror_p clamp of kenab_fold (one finger, 4 um by 0.45 um, drain and gate on vdd), then bot_m and bot_o as a b b a in two-finger units between dummies, with ncas_m and ncas_o. The clamp stands outside the left dummy, so the mirror's units, dummies and cascodes keep the neighbours that they had without it
+     - the replica Mrpp, Mcns with the PMOS clamps, Mrpn and Mcps with the NMOS clamps, then the folded mirror: the mirror_p clamp of kenab_fold (8 um by 0.45 um in two fingers, drain and gate on vdd), then bot_m and bot_o as a b b a in two-finger units between dummies, with ncas_m and ncas_o. The clamp stands outside the left dummy, so the mirror's units, dummies and cascodes keep the neighbours that they had without it
    * - 3, 4
      - 91.9, 111.5
      - src_m and src_o in alternating three-finger units, the second row starting with src_o, a one-finger dummy at each end; cas_m beside the first row and cas_o beside the second
@@ -188,7 +188,7 @@ The densities of kenab_core alone, from the kit's deck (``$PYTHON_EXE run_drc.py
 Sign-off
 --------
 
-signoff/kenab_core.toml judges kenab_core and kenab, at tt, slow_hot and fast_cold with the values of the locked corners. Both cells must pass the kit's DRC deck and LVS against their schematics, and kenab_core must meet its area goal and its one row, the open-loop unity-gain frequency of benches/core.sp, which breaks the loop between sum and inn with 1 GH and loads out with 10 pF. In ``signoff run signoff/kenab_core.toml`` of 2026-12-25, on the extracted layout, DRC finds no error in either cell, LVS matches both, and the verdict is SIGNOFF PASS. Magic extracted 310 devices from each cell (2 cap_cmim, 16 rppd, 116 sg13_hv_nmos and 176 sg13_hv_pmos), the 309 of the layout before the clamp and the clamp itself, so the exclusion painted in the cell hides no device.
+signoff/kenab_core.toml judges kenab_core and kenab, at tt, slow_hot and fast_cold with the values of the locked corners. Both cells must pass the kit's DRC deck and LVS against their schematics, and kenab_core must meet its area goal and its one row, the open-loop unity-gain frequency of benches/core.sp, which breaks the loop between sum and inn with 1 GH and loads out with 10 pF. In ``signoff run signoff/kenab_core.toml`` of 2026-12-25, on the extracted layout, DRC finds no error in either cell, LVS matches both, and the verdict is SIGNOFF PASS. Magic extracted 310 devices from each cell (2 cap_cmim, 16 rppd, 116 sg13_hv_nmos and 176 sg13_hv_pmos) in the run with the 4 um clamp, the 309 of the layout before the clamp and the clamp itself, so the exclusion painted in the cell hides no device. With the cascode biases fed from a partly untrimmed current and the clamp at 8 um in two fingers, the run of this revision extracted 312 devices from each cell (119 sg13_hv_nmos and 175 sg13_hv_pmos, one a finger) and ended in SIGNOFF PASS, and its figures are those of the table.
 
 .. list-table::
    :header-rows: 1
@@ -198,15 +198,15 @@ signoff/kenab_core.toml judges kenab_core and kenab, at tt, slow_hot and fast_co
      - slow_hot
      - fast_cold
    * - open-loop unity-gain frequency (MHz, at least 30)
-     - 57.1
-     - 42.7
-     - 75.2
+     - 71.2
+     - 52.5
+     - 94.4
    * - open-loop DC gain at mid-supply (dB)
      - 102.1
-     - 100.4
-     - 103.8
+     - 100.3
+     - 103.9
 
-The wiring capacitance of the nets near the loop's input, from the extracted netlists of the same run (build/signoff/kenab_core/netlists/kenab_core.spice and kenab.spice, their Cw capacitors summed), is given below. The netlist that ``signoff sim signoff/kenab.toml loop`` extracted for its run below (build/signoff/kenab.sim.loop/netlists/kenab_core.spice) holds the same values. The joined node of kenab holds 24.188 fF against 16.331 fF and 7.855 fF on sum and inn of kenab_core, so the join adds 0.002 fF. The testbenches join sum and inn with the core's own wiring on both, so they already carry all of kenab's capacitance there.
+The wiring capacitance of the nets near the loop's input, from the extracted netlists of the same run (build/signoff/kenab_core/netlists/kenab_core.spice and kenab.spice, their Cw capacitors summed), is given below. The netlist that ``signoff sim signoff/kenab.toml loop`` extracted for its run below (build/signoff/kenab.sim.loop/netlists/kenab_core.spice) holds the same values. The joined node of kenab holds 24.176 fF against 16.319 fF and 7.855 fF on sum and inn of kenab_core, so the join adds 0.002 fF. The testbenches join sum and inn with the core's own wiring on both, so they already carry all of kenab's capacitance there.
 
 .. list-table::
    :header-rows: 1
@@ -230,7 +230,7 @@ The wiring capacitance of the nets near the loop's input, from the extracted net
    * - tail
      - 18.4 (8.2 to fold_o, 7.5 to fold_m)
    * - mirror_p
-     - 84.2 (22.7 to fold_m)
+     - 83.9 on this revision, 84.2 with the 4 um clamp (22.7 to fold_m). The falling overshoot of the 1 V step grows with it (note on the mirror branch held through the falling slew)
 
 The loop testbench on the extracted core (``signoff sim signoff/kenab.toml loop --corner fast_cold,slow_hot -j 2`` after ``make netlists layout``, 2026-12-25, with the Miller capacitors at 26.77 um) gives the phase margins below against the specification's 55 deg, and a unity-gain frequency of 75.2 MHz at fast_cold and 42.7 MHz at slow_hot at either gain.
 
@@ -263,7 +263,7 @@ Two patches of layout/kenab_core.tcl, each marked as a deliberate test bug in it
 - tests/faults/output_nmos_ring_removed.patch leaves out all four substrate strips of the ring around the output NMOS. The rule script reports LU.b broken, 20.839 um from an N+ area of Moutn to the nearest tie. It is the [[fault]] output_nmos_ring_removed of signoff/kenab.toml.
 - tests/faults/output_nmos_strip_removed.patch leaves out only the south strip. The largest distance stays 12.500 um, because the other three strips and the strips of the neighbouring groups still lie within 20 um of every N+ area, so the rule script passes it. This is a listed miss: LU.b asks only for a tie within 20 um and not for a closed ring, and no rule of the script checks that the ring is closed. It is not a [[fault]] entry.
 
-tests/faults/cascode_gate_vbp.patch was applied in a copy in the same way, and ``make netlists layout`` drew the patched core. tests/faults/miller_half_area.patch was written for capacitors of 24.44 um and no longer applies to cells/kenab_comp.sch. A copy with both capacitors set by hand to half the area (18.93 um square) was drawn by ``make netlists layout``, and ``signoff run signoff/kenab_core.toml`` in that copy (2026-12-25) matched both cells in LVS with each capacitor's top plate on zp and zn, and ended in SIGNOFF PASS.
+tests/faults/cascode_gate_vbp.patch was applied in a copy in the same way, and ``make netlists layout`` drew the patched core. tests/faults/miller_half_area.patch draws both capacitors at half their area (17.71 um square). Before it was written for the present capacitors, a copy with both capacitors of 26.77 um set by hand to half their area (18.93 um square) was drawn by ``make netlists layout``, and ``signoff run signoff/kenab_core.toml`` in that copy (2026-12-25) matched both cells in LVS with each capacitor's top plate on zp and zn, and ended in SIGNOFF PASS. The sign-off's faults check builds the patched core with every run.
 
 Traps met
 ---------
