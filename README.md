@@ -2,7 +2,7 @@
 
 Kenab is a class-AB ADC driver for IHP SG13G2. It is an inverting amplifier of gain -1, or -2 with its gain2 pin high, that drives the 10 pF sampling capacitor of a SAR converter, and its main figure is a THD of -66 dBc or better at 2 Vpp and 200 kHz, from a 3.0 V to 3.6 V supply over -40 C to 95 C. It is built from sg13_hv MOS devices, rppd resistors and cap_cmim capacitors.
 
-The first stage is an NMOS-input folded cascode with a wide-swing cascode bias and a high-swing cascode mirror. The output is a class-AB common-source pair. Its quiescent current is set by a floating class-AB control placed in the folded branches (Monticelli, "A quad CMOS single-supply op amp with rail-to-rail output swing", IEEE JSSC, Dec. 1986), with a replica floating source in the mirror branch (Hogervorst et al., "A compact power-efficient 3 V CMOS rail-to-rail input/output operational amplifier for VLSI cell libraries", IEEE JSSC, Dec. 1994). The Miller capacitance is split over the two output gates, each half with an rppd nulling resistor. The output stage draws current only as the load asks for it, so slewing into 10 pF does not set the quiescent current as it does in a class-A output.
+The first stage is an NMOS-input folded cascode with a wide-swing cascode bias and a high-swing cascode mirror. The output is a class-AB common-source pair. Its quiescent current is set by a floating class-AB control placed in the folded branches (Monticelli, "A quad CMOS single-supply op amp with rail-to-rail output swing", IEEE JSSC, Dec. 1986), with a replica floating source in the mirror branch (Hogervorst et al., "A compact power-efficient 3 V CMOS rail-to-rail input/output operational amplifier for VLSI cell libraries", IEEE JSSC, Dec. 1994). The Miller capacitance is split over the two output gates, each half (0.94 pF) with an rppd nulling resistor of about 2.5 kohm. A diode-connected NMOS from vdd holds the top of the mirror branch (mirror_p) when the input pair takes the whole tail on a falling slew, so the branch cannot starve and the output does not overshoot as it recovers. It is off at rest, because its source sits less than a threshold with body effect below vdd. The cascode biases are fed half from the trimmed master current and half from an untrimmed copy of the reference, so that every device of the signal path keeps its headroom at every trim code. The output stage draws current only as the load asks for it, so slewing into 10 pF does not set the quiescent current as it does in a class-A output.
 
 The feedback network is one chain of twelve equal rppd units from in to out, tapped four units from in (tap_b) and six units from out (tap_a). A CMOS switch in kenab_gain joins one tap to sum, tap_a for gain -1 and tap_b for gain -2, so each gain is a ratio of unit counts (6/6 and 8/4) and tracks over corners. The switches sit between the chain and the amplifier's input and carry only the input gate's charge, so their resistance is outside the gain, and they are sized for least capacitance on the taps and sum.
 
@@ -57,7 +57,7 @@ The table below is typed out by doc/results_table.py from two runs. The schemati
 
 model_agreement compares the real-number model with the extracted core: the model command bench fits the model's gain, poles, zero, doublet, slew and cubic term to the core at the run's corner and runs both on the same 1 V step (doc/model.rst). The slew comes from a 1.5 V step that the row does not judge, and the doublet from the tail of a 0.1 V step. It has no schematic column, because the sign-off fits the model to the extracted core alone. At tt it reads 12.9 % against 15 % on the extracted core, where the same bench on the schematic read 1.6 %, and the falling edge, printed and not judged, reads 30.9 % (doc/model.rst). quiescent_current_mismatch, quiescent_current_spread and model_phase_margin are rows of the project's own. The first holds the supply current at rest of 30 fixed-seed mismatch samples at tt, each within the quiescent limit. The second holds the spread of the same samples, sigma over mean, to at most 0.05, which a starved or runaway output pair moves where the first cannot. The third holds the phase margin of the model's own loop to the specification's 55 deg at every corner, and catches the Miller capacitors drawn at half area through the model's fitted poles.
 
-The untrimmed offset comes from the input pair (1.24 mV referred to the input from the kit's threshold coefficients), the NMOS mirror bottoms (1.26 mV, at 0.80 times the pair's gm) and the folding sources (0.56 mV, at 1.59 times the pair's gm), from benches/blocks/offset_gm.sp in ``make blocks`` (schematic, tt). The kit's model also draws a 3 nm length deviation once for each instance, not scaled by area. The schematic holds each device as one instance and the extracted netlist one instance a finger, so this term is worth 0.77 mV on the schematic, 0.61 mV of it in the folding sources, and 0.24 mV on the extracted core. Over seeds 1 to 300 (``signoff sim signoff/kenab.toml offset --corner tt --samples 300 -j 2``, 2026-12-25) the sigma is 2.18 mV on the schematic and 1.98 mV on the extracted core, the difference that the instance split predicts. The row holds the sigma of 30 samples, which scatters widely: over ten blocks of 30 consecutive seeds it reads 1.62 mV to 2.82 mV on the schematic and 1.40 mV to 2.22 mV on the extracted core, and seeds 1 to 30, the sign-off's, are the highest block of each. From sampling alone a 30-sample sigma lies within 0.74 to 1.26 times the true sigma at 95 % confidence. doc/notes/offset-first-cut.md gives the figures.
+The untrimmed offset comes from the input pair (1.24 mV referred to the input from the kit's threshold coefficients), the NMOS mirror bottoms (1.26 mV, at 0.80 times the pair's gm) and the folding sources (0.56 mV, at 1.59 times the pair's gm), from benches/blocks/offset_gm.sp in ``make blocks`` (schematic, tt). The kit's model also draws a 3 nm length deviation once for each instance, not scaled by area. The schematic holds each device as one instance and the extracted netlist one instance a finger, so this term is worth 0.77 mV on the schematic, 0.61 mV of it in the folding sources, and 0.24 mV on the extracted core. Over seeds 1 to 300 (``signoff sim signoff/kenab.toml offset --corner tt --samples 300 -j 2``, 2026-12-25) the sigma is 2.18 mV on the schematic and 1.98 mV on the extracted core, the difference that the instance split predicts. The row holds the sigma of 30 samples, which scatters widely: over ten blocks of 30 consecutive seeds it reads 1.62 mV to 2.82 mV on the schematic and 1.40 mV to 2.22 mV on the extracted core, and seeds 1 to 30, the sign-off's, are the highest block of each. From sampling alone a 30-sample sigma lies within 0.74 to 1.26 times the true sigma at 95 % confidence. doc/notes/offset-first-cut.md gives the figures. The mirror_p clamp sits in the mirror branch, so the offset over seeds 1 to 300 at tt was run before and after it was added. On the schematic the mean and sigma read -0.013 mV and 2.183 mV before and -0.014 mV and 2.183 mV with the clamp at 2 um. On the extracted core they read 0.46 mV and 1.98 mV before and 0.07 mV and 1.93 mV after, with the layout redrawn between the two runs (doc/design_review.rst, runs 33 and 34). The clamp at its present 8 um was not run over 300 seeds. Its current at rest, scaled from the 2 um runs, is under 3 nA at tt.
 
 The project's own row headroom (signoff/kenab_headroom.toml) holds every signal-path device at least 100 mV above its saturation voltage, with the output at 0.5 V and vdd - 0.5 V, idle and sinking 1 mA; the least margin is 109.2 mV at slow_cold and 3.0 V (``signoff run signoff/kenab_headroom.toml`` in the CI run of 2026-12-25, schematic, because the testbench reads device names that extraction renumbers; doc/headroom.rst holds the table of an earlier run). signoff/kenab_core.toml judges the drawn core and kenab, the cell around it: zero DRC errors in the kit's deck and an LVS match for both, the core's area (22525 um2 against a goal of 25000 um2), and its open-loop unity-gain frequency after extraction (doc/layout.rst).
 
