@@ -67,16 +67,16 @@ The driver's own noise at its in pin, with the feedback chain and the closed loo
 
 ### Supply current at typical
 
-The operating point of the schematic at tt, 3.3 V, 27 C, code 01, output at rest, from benches/blocks/supply.sp in ``make blocks`` (2026-12-25), against the budget of the plan.
+The operating point of the schematic at tt, 3.3 V, 27 C, code 01, output at rest, from benches/blocks/supply.sp in ``make blocks`` on this revision (2026-12-26), against the budget of the plan.
 
 | branch | planned (uA) | simulated (uA) |
 | --- | --- | --- |
 | reference (ibias) | 10 | 10.0 |
-| bias generator | 50 | 41.0 |
+| bias generator | 50 | 41.5 |
 | folding sources (the 91.7 uA tail returns through them) | 220 | 214.7 |
 | class-AB chains | 50 | 55.8 |
 | output pair | 600 | 573.3 |
-| total | 930 | 894.8 |
+| total | 930 | 895.3 |
 
 Each folded branch carries 61.5 uA. The supply current at each trim code, counted with the 10 uA reference as the quiescent row counts it, is 698 uA (00), 895 uA (01), 1087 uA (10) and 1276 uA (11) on the extracted core (the idle testbench at tt in the CI run of 2026-12-25, before the cascode biases were fed from a partly untrimmed current), and 700.6, 895.3, 1085.9 and 1273.5 uA on the schematic of the present bias generator (``signoff sim signoff/kenab.toml idle --corner tt --schematic --samples 0``, 2026-12-25). At code 11 the driver draws more than the 1.2 mA quiescent limit of the specification. In power-down the supply current is the 10.0 uA reference and 0.5 nA more.
 
