@@ -174,7 +174,7 @@ Findings
      - layout/kenab_core.tcl typed the fill-exclusion and EXTBlock markers and the whole kenab cell as binary GDS stream records, which no layout engineer could read or change.
      - maintainability of the one script each drawn core needs
      - kenab is drawn in Magic (getcell of kenab_core, the sum-inn bridge painted, its ports labelled), and the fill exclusion is painted in kenab_core with the kit's obstruction types after ``tech unlock``. Magic runs once for each cell, because a second GDS write in one session loses the rppd implant. Only EXTBlock, which the kit's Magic output does not write, is added by layout/extblock.py, a short KLayout step on the written GDS. The thin drawing helpers sit in layout/draw.tcl (doc/layout.rst, doc/notes/obstruction-types-locked.md).
-     - signoff run signoff/kenab_core.toml: zero DRC errors and an LVS match for kenab_core and kenab, 310 devices extracted from each before the bias change, and the area goal (run 38). The nine exclusion layers at datatype 23 over the four areas, read with KLayout (doc/layout.rst). No line of the script writes a GDS record.
+     - signoff run signoff/kenab_core.toml: zero DRC errors and an LVS match for kenab_core and kenab, 312 devices extracted from each, and the area goal, 22558 um2 against 25000 um2 (run 38). The nine exclusion layers at datatype 23 over the four areas, read with KLayout (doc/layout.rst). No line of the script writes a GDS record.
    * - R36
      - slow_bcs_cold and slow_bcs_hot of the crossings, extracted. With the tap switch phase_margin_low fell to 56.7 deg, while the unity-gain frequency there was 52 MHz against 30 MHz.
      - a binding row with 3 % margin at a corner the ranges allow
@@ -226,9 +226,9 @@ Runs
 33. ``signoff sim signoff/kenab.toml offset --corner tt --samples 300 -j 2 --schematic`` on the revision before the clamp and on the revision with it, the mean and sigma taken from each sample's log, 2026-12-25.
 34. ``signoff sim signoff/kenab.toml offset --corner tt --samples 300 -j 2`` on the extracted layout of the revision before the clamp and of the revision with the clamp, the layout drawn in Magic alone and the Miller capacitors at 1.2 times their first area, 2026-12-25.
 35. ``signoff sim signoff/kenab.toml loop --corner ... --schematic -j 2``, ``signoff sim benches/crossings.toml loop --corner ... --schematic -j 2`` and ``signoff sim signoff/kenab.toml step --corner tt,slow_hot --schematic -j 2`` for each of seven compensation trials, 2026-12-25 (doc/notes/compensation-crossings.md).
-36. ``make -j3 crossings``, the eight crossings of benches/crossings.toml at both gains, extracted layout (headroom: schematic), on this revision, 2026-12-25 (doc/crossings.rst).
+36. ``make -j3 crossings``, the eight crossings of benches/crossings.toml at both gains, extracted layout (headroom: schematic), on this revision, 2026-12-26 (doc/crossings.rst).
 37. ``signoff sim signoff/kenab_headroom.toml headroom --corner tt,slow_cold,slow_hot,fast_cold,fast_hot -j 2`` and ``signoff sim benches/crossings.toml headroom --corner ... --schematic -j 2`` at codes 00, 01 and 11, before and after the change of the cascode bias feed, 2026-12-25 (doc/notes/vbpc-trim-headroom.md).
-38. ``signoff run signoff/kenab_core.toml``, extracted layout of kenab_core and kenab drawn in Magic alone, 2026-12-25: SIGNOFF PASS.
+38. ``signoff run signoff/kenab_core.toml``, extracted layout of kenab_core and kenab drawn in Magic alone, on this revision, 2026-12-26: SIGNOFF PASS.
 39. ``signoff run signoff/kenab.toml`` in the CI run of this revision (.ci/run on a clean clone), extracted layout, all five locked corners.
 
 Design failures met in the first cut are kept in doc/notes.

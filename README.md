@@ -61,7 +61,7 @@ The untrimmed offset comes from the input pair (1.24 mV referred to the input fr
 
 The project's own row headroom (signoff/kenab_headroom.toml) holds every signal-path device at least 100 mV above its saturation voltage, with the output at 0.5 V and vdd - 0.5 V, idle and sinking 1 mA; the least margin is 109.2 mV at slow_cold and 3.0 V (``signoff run signoff/kenab_headroom.toml`` in the CI run of 2026-12-25, schematic, because the testbench reads device names that extraction renumbers; doc/headroom.rst holds the table of an earlier run). signoff/kenab_core.toml judges the drawn core and kenab, the cell around it: zero DRC errors in the kit's deck and an LVS match for both, the core's area (22525 um2 against a goal of 25000 um2), and its open-loop unity-gain frequency after extraction (doc/layout.rst).
 
-The crossings outside the locked corners (slow transistors with fast passives and the reverse, fast at 3.0 V, slow at 3.6 V) are run by ``make -j3 crossings``, outside CI, at both gains. Every row is met at all eight crossings on the extracted core of this revision (doc/crossings.rst).
+The crossings outside the locked corners (slow transistors with fast passives and the reverse, fast at 3.0 V, slow at 3.6 V) are run by ``make -j3 crossings``, outside CI, at both gains. Every row is met at all eight crossings on the extracted core of this revision (doc/crossings.rst, 2026-12-26). The least phase margin there is 61.4 deg at gain -1 (slow_bcs_hot) and 69.9 deg at gain -2, against the 60.5 deg that the compensation is sized for, the least unity-gain frequency 53.5 MHz, and the largest falling overshoot 8.3 mV.
 
 The driver's own noise at its in pin, with the feedback chain and the closed loop, is printed by the loop testbench as noise_in_nv beside the amplifier's noise row: 44.1 nV/rtHz at gain -1 and 31.5 nV/rtHz at gain -2 at tt on the schematic (``make results-schematic``), 8.6 nV/rtHz and 6.6 nV/rtHz of it from the testbench's two 1 kohm sources. The datasheet gives both figures on the extracted core, with what each holds.
 
@@ -82,7 +82,7 @@ Each folded branch carries 61.5 uA. The supply current at each trim code, counte
 
 ### Bias trim
 
-The trim pins scale the master bias current. Every row of the loop, step and drive testbenches, at both gains, still holds at codes 00 and 11 at slow_hot, fast_cold and fast_hot on the extracted core (``signoff sim signoff/kenab.toml loop step drive --corner slow_hot,fast_cold,fast_hot --at trim1_code=N --at trim0_code=N -j 3``, on a clean clone of this revision, 2026-12-25). The worst figures there are 94.9 dB of open-loop gain with the output at vdd - 0.5 V (fast_hot, code 11), 57.5 deg of phase margin at gain -1 (fast_cold, code 11) and 67.3 deg at gain -2 (fast_hot, code 11), 37.8 MHz of unity-gain frequency, 48.1 ns of settling at gain -1 and 70.4 ns at gain -2, and -95.2 dBc of THD at gain -1 and -93.2 dBc at gain -2 (these four at slow_hot, code 00), and gains of 0.99996 and 1.99981. These extracted runs predate the partly untrimmed feed of the cascode biases and have not been repeated since.
+The trim pins scale the master bias current. Every row of the loop, step and drive testbenches, at both gains, still holds at codes 00 and 11 at slow_hot, fast_cold and fast_hot on the extracted core (``signoff sim signoff/kenab.toml loop step drive --corner slow_hot,fast_cold,fast_hot --at trim1_code=N --at trim0_code=N -j 2`` on this revision, 2026-12-26), the project's own falling_overshoot among them. The worst figures there are 94.98 dB of open-loop gain with the output at vdd - 0.5 V (fast_hot, code 11), 62.7 deg of phase margin at gain -1 (fast_cold, code 11) and 72.0 deg at gain -2 (fast_hot, code 11), 39.0 MHz of unity-gain frequency, 59.9 ns of settling at gain -1 and 80.6 ns at gain -2, and -95.0 dBc of THD at gain -1 and -92.9 dBc at gain -2 (these five at slow_hot, code 00), gains of 0.99995 and 1.99978, and 9.1 mV of falling overshoot (fast_hot, code 00).
 
 ## Ports of kenab
 
