@@ -13,7 +13,7 @@ This page is written by model/thd_sweep.tcl (``make thd-sweep``), which keeps th
    * - corner
      - slow_hot
    * - run
-     - signoff sim signoff/kenab.toml model --corner slow_hot on the extracted core, 2026-12-25
+     - signoff sim signoff/kenab.toml model --corner slow_hot on the extracted core, 2026-12-26
    * - time step (s)
      - 1e-11
    * - samples a period
@@ -25,23 +25,23 @@ This page is written by model/thd_sweep.tcl (``make thd-sweep``), which keeps th
    * - vmid
      - 1.5
    * - a0
-     - 104838.896
+     - 103013.597
    * - p1_hz
-     - 449.881324
+     - 435.649158
    * - p2_hz
-     - 95096126.2
+     - 155563874
    * - z_hz
-     - -132929452
+     - -111289861
    * - slew_rise_v_per_us
-     - 43.7174567
+     - 41.662312
    * - slew_fall_v_per_us
-     - 44.0942552
+     - 27.3699783
    * - a3_per_v2
-     - -0.0392545728
+     - -0.0393671449
    * - doublet_zero_hz
-     - 42575033.2
+     - 41816000.8
    * - doublet_pole_hz
-     - 45513025.5
+     - 47173262.2
 
 .. list-table:: THD at 2 Vpp, slow_hot
    :header-rows: 1
@@ -53,86 +53,86 @@ This page is written by model/thd_sweep.tcl (``make thd-sweep``), which keeps th
      - gain
      - note
    * - 10.0000
-     - -134.96
-     - -199.03
-     - -134.96
+     - -134.79
+     - -192.60
+     - -134.79
      - 0.999980
      -
    * - 16.1878
-     - -134.95
-     - -189.26
-     - -134.95
+     - -134.78
+     - -183.94
+     - -134.78
      - 0.999980
      -
    * - 26.2055
-     - -134.95
-     - -194.31
-     - -134.95
+     - -134.78
+     - -174.36
+     - -134.78
      - 0.999980
      -
    * - 42.4178
-     - -134.96
-     - -203.29
-     - -134.96
-     - 0.999980
-     -
-   * - 68.6577
-     - -134.89
-     - -191.90
-     - -134.89
+     - -134.75
+     - -161.45
+     - -134.76
      - 0.999979
      -
-   * - 111.1729
-     - -133.88
-     - -175.92
-     - -133.88
+   * - 68.6577
+     - -134.38
+     - -149.07
+     - -134.54
      - 0.999978
      -
+   * - 111.1729
+     - -130.49
+     - -136.56
+     - -131.75
+     - 0.999975
+     -
    * - 179.8561
-     - -127.13
-     - -163.28
-     - -127.13
-     - 0.999974
+     - -119.81
+     - -124.02
+     - -121.94
+     - 0.999966
      -
    * - 200.0000
-     - -124.71
-     - -160.28
-     - -124.71
-     - 0.999972
-     -
-   * - 291.1208
-     - -115.31
-     - -150.49
-     - -115.31
+     - -117.10
+     - -121.24
+     - -119.28
      - 0.999963
      -
+   * - 291.1208
+     - -107.38
+     - -111.44
+     - -109.60
+     - 0.999944
+     -
    * - 471.6981
-     - -102.76
-     - -137.92
-     - -102.76
-     - 0.999936
+     - -94.77
+     - -98.82
+     - -97.00
+     - 0.999884
      -
    * - 763.3588
-     - -90.18
-     - -125.29
-     - -90.18
-     - 0.999862
+     - -82.12
+     - -86.15
+     - -84.37
+     - 0.999726
      -
    * - 1000.0000
-     - -83.09
-     - -118.17
-     - -83.09
-     - 0.999775
+     - -74.96
+     - -78.96
+     - -77.23
+     - 0.999538
      -
    * - 1234.5679
-     - -77.54
-     - -112.57
-     - -77.54
-     - 0.999663
+     - -69.31
+     - -73.28
+     - -71.60
+     - 0.999294
      -
    * - 2000.0000
-     - -64.67
-     - -99.51
-     - -64.68
-     - 0.999086
+     - -55.95
+     - -59.77
+     - -58.38
+     - 0.998013
      -

@@ -13,7 +13,7 @@ This page is written by model/thd_sweep.tcl (``make thd-sweep``), which keeps th
    * - corner
      - tt
    * - run
-     - signoff sim signoff/kenab.toml model --corner tt on the extracted core, 2026-12-25
+     - signoff sim signoff/kenab.toml model --corner tt on the extracted core, 2026-12-26
    * - time step (s)
      - 1e-11
    * - samples a period
@@ -25,23 +25,23 @@ This page is written by model/thd_sweep.tcl (``make thd-sweep``), which keeps th
    * - vmid
      - 1.65
    * - a0
-     - 127449.819
+     - 127236.744
    * - p1_hz
-     - 481.205883
+     - 460.025065
    * - p2_hz
-     - 113858727
+     - 170498795
    * - z_hz
-     - -149975972
+     - -127728565
    * - slew_rise_v_per_us
-     - 48.0061184
+     - 45.8030804
    * - slew_fall_v_per_us
-     - 47.5622471
+     - 33.1212951
    * - a3_per_v2
-     - -0.0240829047
+     - -0.0241146376
    * - doublet_zero_hz
-     - 41070500.5
+     - 52832966.4
    * - doublet_pole_hz
-     - 43765897.7
+     - 60744589.2
 
 .. list-table:: THD at 2 Vpp, tt
    :header-rows: 1
@@ -53,86 +53,86 @@ This page is written by model/thd_sweep.tcl (``make thd-sweep``), which keeps th
      - gain
      - note
    * - 10.0000
-     - -140.89
-     - -201.47
-     - -140.89
+     - -140.88
+     - -196.47
+     - -140.88
      - 0.999984
      -
    * - 16.1878
-     - -140.90
-     - -206.89
-     - -140.90
+     - -140.86
+     - -190.48
+     - -140.86
      - 0.999984
      -
    * - 26.2055
-     - -140.88
-     - -210.89
-     - -140.88
+     - -140.86
+     - -181.65
+     - -140.86
      - 0.999984
      -
    * - 42.4178
-     - -140.93
-     - -199.98
-     - -140.93
+     - -140.85
+     - -169.18
+     - -140.86
      - 0.999984
      -
    * - 68.6577
-     - -140.80
-     - -188.85
-     - -140.80
-     - 0.999984
-     -
-   * - 111.1729
-     - -139.22
-     - -177.24
-     - -139.22
+     - -140.43
+     - -156.22
+     - -140.54
      - 0.999983
      -
-   * - 179.8561
-     - -131.17
-     - -165.74
-     - -131.17
+   * - 111.1729
+     - -136.37
+     - -143.68
+     - -137.28
      - 0.999982
      -
-   * - 200.0000
-     - -128.63
-     - -163.48
-     - -128.63
-     - 0.999981
-     -
-   * - 291.1208
-     - -119.08
-     - -153.66
-     - -119.08
+   * - 179.8561
+     - -125.62
+     - -131.16
+     - -127.08
      - 0.999977
      -
-   * - 471.6981
-     - -106.52
-     - -140.96
-     - -106.52
+   * - 200.0000
+     - -122.91
+     - -128.39
+     - -124.40
+     - 0.999976
+     -
+   * - 291.1208
+     - -113.18
+     - -118.60
+     - -114.69
      - 0.999967
      -
+   * - 471.6981
+     - -100.58
+     - -105.98
+     - -102.10
+     - 0.999939
+     -
    * - 763.3588
-     - -93.94
-     - -128.37
-     - -93.94
-     - 0.999938
+     - -87.97
+     - -93.34
+     - -89.49
+     - 0.999865
      -
    * - 1000.0000
-     - -86.86
-     - -121.25
-     - -86.86
-     - 0.999904
+     - -80.84
+     - -86.20
+     - -82.38
+     - 0.999777
      -
    * - 1234.5679
-     - -81.31
-     - -115.68
-     - -81.31
-     - 0.999860
+     - -75.24
+     - -80.56
+     - -76.79
+     - 0.999664
      -
    * - 2000.0000
-     - -68.47
-     - -102.68
-     - -68.47
-     - 0.999629
+     - -62.13
+     - -67.31
+     - -63.76
+     - 0.999083
      -
