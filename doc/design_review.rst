@@ -169,7 +169,7 @@ Findings
      - The falling edge of the 1 V step. inn takes the whole tail while the mirror bottoms keep sinking their current, so the mirror branch starves, mirror_p falls from 2.53 V to 0.70 V at tt, and its recovery drives the output 38 mV past its low level at tt and 58 mV at fast_hot before it settles from below.
      - a large-signal defect on every falling edge that the settling rows do not judge, and the cause of the model's falling-edge error
      - A diode-connected sg13_hv NMOS of 8 um by 0.45 um in two fingers (clamp in kenab_fold) from vdd to mirror_p. Body effect keeps it off at rest (under 7 nA at every corner run at 2 um, so under about 28 nA at 8 um), and on the falling slew it holds mirror_p within about 0.5 V of its rest. 2 um sufficed on the schematic, but the 84 fF of mirror_p's wiring on the drawn core left 11.8 mV at fast_hot, and 8 um brings that to 8.6 mV. The step testbench prints overshoot_fall_mv and overshoot_rise_mv, and the project's own row falling_overshoot holds the first to at most 10 mV at every corner. The falling slew drops to about the rising slew's figure, the price of keeping the bottoms' current (doc/notes/mirror-branch-falling-slew.md).
-     - falling_overshoot at every locked corner on the extracted core (run 39). On the schematic without the clamp the overshoot is 10 mV or more at eleven of the thirteen corners and crossings, and with a 2 um clamp at most 2.31 mV (run 32). Over seeds 1 to 300 at tt the offset reads a mean of -0.013 mV and a sigma of 2.183 mV before the clamp and -0.014 mV and 2.183 mV with the 2 um clamp on the schematic (run 33), and 0.46 mV and 1.977 mV before and 0.07 mV and 1.926 mV with the 2 um clamp on the extracted core, where the layout was redrawn between the two (run 34).
+     - falling_overshoot at every locked corner on the extracted core: 8.6 mV at most, at fast_hot (run 39), and 8.3 mV at most at the crossings (run 36). On the schematic without the clamp the overshoot is 10 mV or more at eleven of the thirteen corners and crossings, and with a 2 um clamp at most 2.31 mV (run 32). Over seeds 1 to 300 at tt the offset reads a mean of -0.013 mV and a sigma of 2.183 mV before the clamp and -0.014 mV and 2.183 mV with the 2 um clamp on the schematic (run 33), and 0.46 mV and 1.977 mV before and 0.07 mV and 1.926 mV with the 2 um clamp on the extracted core, where the layout was redrawn between the two (run 34).
    * - R33
      - layout/kenab_core.tcl typed the fill-exclusion and EXTBlock markers and the whole kenab cell as binary GDS stream records, which no layout engineer could read or change.
      - maintainability of the one script each drawn core needs
@@ -179,7 +179,7 @@ Findings
      - slow_bcs_cold and slow_bcs_hot of the crossings, extracted. With the tap switch phase_margin_low fell to 56.7 deg, while the unity-gain frequency there was 52 MHz against 30 MHz.
      - a binding row with 3 % margin at a corner the ranges allow
      - Miller capacitors at 25.04 um square (1.05 times the area) and nulling resistors at 1 um by 9.5 um (near 2.5 kohm), chosen from seven trials on the schematic for 64.5 deg at every corner and crossing with the least cost in settling time (doc/notes/compensation-crossings.md). tests/faults/miller_half_area.patch now halves the new capacitors.
-     - phase_margin_low and phase_margin_high at both gains at every locked corner (run 39) and at every crossing (run 36) on the extracted core, each at least 60.5 deg, the design's own target above the 55 deg of the rows. On the schematic the least margin is 65.1 deg at slow_bcs_hot and the least unity-gain frequency 54.3 MHz at slow_hot (run 35).
+     - phase_margin_low and phase_margin_high at both gains at every locked corner (run 39) and at every crossing (run 36) on the extracted core, each at least 60.5 deg, the design's own target above the 55 deg of the rows: the least is 64.1 deg at fast_hot among the locked corners and 61.4 deg at slow_bcs_hot among the crossings, and the least unity-gain frequency 52.5 MHz (slow_hot) and 53.5 MHz (slow_bcs_hot). On the schematic the least margin is 65.1 deg at slow_bcs_hot and the least unity-gain frequency 54.3 MHz at slow_hot (run 35).
    * - R37
      - Trim code 00 at slow_cold and 3.0 V. The folding sources kept 93.5 mV over their saturation voltage against the project's own 100 mV row, which was judged at code 01 alone. Run at code 11 as well, the NMOS cascode of the output branch kept 65.1 mV at fast_hot and 3.0 V.
      - the project's own row unmet at pin settings that the datasheet allows
@@ -229,6 +229,6 @@ Runs
 36. ``make -j3 crossings``, the eight crossings of benches/crossings.toml at both gains, extracted layout (headroom: schematic), on this revision, 2026-12-26 (doc/crossings.rst).
 37. ``signoff sim signoff/kenab_headroom.toml headroom --corner tt,slow_cold,slow_hot,fast_cold,fast_hot -j 2`` and ``signoff sim benches/crossings.toml headroom --corner ... --schematic -j 2`` at codes 00, 01 and 11, before and after the change of the cascode bias feed, 2026-12-25 (doc/notes/vbpc-trim-headroom.md).
 38. ``signoff run signoff/kenab_core.toml``, extracted layout of kenab_core and kenab drawn in Magic alone, on this revision, 2026-12-26: SIGNOFF PASS.
-39. ``signoff run signoff/kenab.toml`` in the CI run of this revision (.ci/run on a clean clone), extracted layout, all five locked corners.
+39. ``signoff run signoff/kenab.toml`` in the CI run of this revision (.ci/run on a clean clone), extracted layout, all five locked corners, 2026-12-26.
 
 Design failures met in the first cut are kept in doc/notes.

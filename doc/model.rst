@@ -111,7 +111,9 @@ The bench measures the 0.1 % settling time of both edges of the 1 V step and of 
      - MHz
      - the doublet, and the rms of the compared errors on the small step's tails with it and without it
 
-.. list-table:: The model against the schematic of kenab_core, from ``signoff sim signoff/kenab.toml model --corner CORNER --schematic`` (2026-12-25)
+The schematic figures below were run on the release before the mirror_p clamp and the present compensation, and were not run again on this revision. The extracted figures further down are of this revision.
+
+.. list-table:: The model against the schematic of kenab_core before the mirror_p clamp, from ``signoff sim signoff/kenab.toml model --corner CORNER --schematic`` (2026-12-25)
    :header-rows: 1
 
    * - corner
@@ -209,9 +211,9 @@ The bench measures the 0.1 % settling time of both edges of the 1 V step and of 
      - 53.8 / 53.5
      - -0.021
 
-On the extracted core the agreement is looser. The CI run of 2026-12-25 (``signoff run signoff/kenab.toml`` in .ci/run on a clean clone, extracted layout) gave the figures below. model_agreement, judged at tt, reads 12.9 % against 15 %. The model's rising step at tt overshoots its end level by about 1 mV after the slew and settles in 32.5 ns where the transistors take 28.8 ns (doc/plots/step.png), and the doublet fitted there to the small step's tail does not bring the small step within 48 % on its rising edge. The schematic's figures above were all within 2.5 % on the rising edge, so the extracted core's wiring moves the transistors' tail in a way that the model's fit does not follow at tt and fast_hot. No change was made to the fit after this run.
+On the extracted core the CI run of 2026-12-26 (``signoff run signoff/kenab.toml`` in .ci/run on a clean clone of this revision, extracted layout) gave the figures below. model_agreement, judged at tt, reads 1.1 % against 15 %, and the falling edge, printed and not judged, 2.1 %. No change was made to the model or its fit for this revision.
 
-.. list-table:: Agreement on the extracted core, CI run of 2026-12-25 (%, model against transistors)
+.. list-table:: Agreement on the extracted core, CI run of 2026-12-26 (%, model against transistors)
    :header-rows: 1
 
    * - corner
@@ -220,32 +222,32 @@ On the extracted core the agreement is looser. The CI run of 2026-12-25 (``signo
      - 0.1 V step, rising / falling
      - model's phase margin (deg)
    * - tt
-     - 12.9
-     - 30.9
-     - 48.3 / 9.2
-     - 63.7
+     - 1.1
+     - 2.1
+     - 1.6 / 4.0
+     - 68.6
    * - slow_cold
-     - 3.9
-     - 15.7
-     - 3.6 / 3.0
-     - 66.6
+     - 0.8
+     - 4.8
+     - 0.4 / 1.8
+     - 73.6
    * - slow_hot
-     - 7.0
-     - 26.7
-     - 32.1 / 4.1
-     - 66.5
+     - 0.2
+     - 1.9
+     - 0.3 / 1.2
+     - 71.6
    * - fast_cold
-     - 2.0
-     - 28.3
-     - 0.6 / 1.5
-     - 60.8
+     - 1.1
+     - 5.0
+     - 15.7 / 0.3
+     - 63.7
    * - fast_hot
-     - 17.1
-     - 32.1
-     - 1.5 / 0.6
-     - 60.0
+     - 8.7
+     - 11.0
+     - 21.5 / 12.2
+     - 64.3
 
-The rising edge of the 1 V step, which the specification judges, agrees within 2.5 % at every locked corner. The falling edge agrees less well, because the transistors overshoot their end level as they come out of the falling slew, by 20 mV to 23 mV at the slow corners, 38 mV at tt and 57 mV to 58 mV at the fast corners, and then settle from the other side, while the model leaves the slew with at most 5.1 mV of overshoot. That recovery is a large-signal effect of the driver that none of the model's linear terms carries, so a system simulation should take the model's falling settling time as up to about 29 % short. On the 0.1 V step at tt the model lies within 0.45 mV of the transistors from 15 ns after the edge on, but its tail stays about 0.16 mV from its end level near 20 ns after the edge, just outside the 0.1 mV band, where the transistors' tail has entered it. The settling times of so small a step therefore differ by up to 24 %, at tt and fast_cold. At slow_hot, where the transistors' tail is slowest, the doublet brings the small step within 1 % and the rising edge of the 1 V step from 11.4 % to 2.4 %. The model's rising step overshoots by 1.3 mV against the transistors' 1.5 mV at fast_cold, and by 5.2 mV against 3.4 mV at fast_hot.
+The rising edge of the 1 V step agrees within 1.1 % at every locked corner but fast_hot, where the model settles 2.7 ns early (28.7 ns against 31.4 ns). The falling edge agrees within 5 % but at fast_hot (11.0 %). Before the mirror_p clamp the transistors ran 20 mV to 58 mV past their level as they came out of the falling slew and then settled from the other side, and the falling edge agreed only within 15.7 % to 32.1 %. The clamp holds the mirror branch through the slew, and the largest overshoot left on the extracted core is 8.6 mV at fast_hot, which the model does not carry, so its falling settling time there is short by about 11 %. The 0.1 V step agrees within 4 % at tt and the slow corners, and within 16 % to 22 % on the rising edge at the fast corners, where a tail that nears the 0.1 mV band makes the settling time jump.
 
 The open-loop gain at DC differs between the two ways of taking it. Tian's loop gain over 11/21 gives 102.1 dB at tt, while the closed-loop sweep gives 100.2 dB (a0_dc_db), because in the closed loop the output works into the 10 kohm feedback resistor at a virtual ground and the amplifier's output resistance, a few kohm at low frequency, divides its gain. The model has no output resistance. It takes a0 from the loop gain, so that its loop and the transistors' cross over alike, and the difference moves the output's DC error by about four parts in a million of the output swing.
 

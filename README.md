@@ -33,29 +33,30 @@ The datasheet, doc/datasheet.rst, gives the pins, the operating conditions, the 
 
 ## Results
 
-The table below is typed out by doc/results_table.py from two runs. The schematic columns are the worst figures of ``make results-schematic`` (every testbench at the five locked corners on the schematic of kenab_core, 2026-12-25). The extracted columns come from ``signoff run signoff/kenab.toml`` in the CI run of 2026-12-25 (.ci/run on a clean clone), which judges every row on the netlist extracted from the drawn core (doc/layout.rst). Both runs were made on the circuits, testbenches and configurations of this revision. Typical is tt, 3.3 V, 27 C; the worst figure is the one nearest its limit over the five locked corners (tt, slow_cold, slow_hot, fast_cold, fast_hot), or over the corners a row names. The margin is the extracted worst figure's distance to its limit. The six rows of the second gain setting (function_gain2_typical, function_gain2, phase_margin_gain2_low, phase_margin_gain2_high, thd_gain2 and settling_gain2) repeat a gain -1 row with gain2 high, and stand in the gain -2 columns of that row with their worst figure and corner; the status covers both. The rows without a gain -2 row were not judged at gain -2 by the sign-off, and ``make crossings`` runs every testbench at both gains (doc/crossings.rst).
+The table below is typed out by doc/results_table.py from two runs. The schematic columns are the worst figures of ``make results-schematic`` (every testbench at the five locked corners on the schematic of kenab_core, 2026-12-26). The extracted columns come from ``signoff run signoff/kenab.toml`` in the CI run of 2026-12-26 (.ci/run on a clean clone), which judges every row on the netlist extracted from the drawn core (doc/layout.rst). Both runs were made on the circuits, testbenches and configurations of this revision. Typical is tt, 3.3 V, 27 C; the worst figure is the one nearest its limit over the five locked corners (tt, slow_cold, slow_hot, fast_cold, fast_hot), or over the corners a row names. The margin is the extracted worst figure's distance to its limit. The six rows of the second gain setting (function_gain2_typical, function_gain2, phase_margin_gain2_low, phase_margin_gain2_high, thd_gain2 and settling_gain2) repeat a gain -1 row with gain2 high, and stand in the gain -2 columns of that row with their worst figure and corner; the status covers both. The rows without a gain -2 row were not judged at gain -2 by the sign-off, and ``make crossings`` runs every testbench at both gains (doc/crossings.rst).
 
 | row | limit | schematic, worst | extracted, typical | extracted, worst | worst at | margin | gain -2, schematic worst | gain -2, extracted worst | status |
 | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- |
-| dc_gain_low | at least 80 dB | 97.751 (slow_hot) | 99.296 | 97.752 | slow_hot | 17.752 dB | not a row at gain -2 | not a row at gain -2 | met |
-| dc_gain_high | at least 80 dB | 97.306 (fast_hot) | 101.57 | 97.74 | fast_hot | 17.74 dB | not a row at gain -2 | not a row at gain -2 | met |
-| phase_margin_low | at least 55 deg | 62.389 (fast_cold) | 63.321 | 59.363 | fast_hot | 4.3626 deg | 70.709 (fast_hot) | 68.305 (fast_hot) | met |
-| phase_margin_high | at least 55 deg | 65.073 (fast_hot) | 65.692 | 61.962 | fast_hot | 6.9618 deg | 72.52 (fast_hot) | 70.213 (fast_hot) | met |
-| unity_gain_frequency | at least 30 MHz | 49.581 (slow_hot) | 64.318 | 48.637 | slow_hot | 18.637 MHz | not a row at gain -2 | not a row at gain -2 | met |
-| thd | at most -66 dBc | -97.025 (slow_hot) | -100.06 | -97.058 | slow_hot | 31.058 dBc | -94.572 (slow_hot) | -94.708 (slow_hot) | met |
-| settling | at most 150 ns | 42.292 (slow_hot) | 28.8 | 38.35 | slow_hot | 111.65 ns | 59.669 (slow_hot) | 56.625 (slow_hot) | met |
-| quiescent_current | at most 1200 uA | 894.8 (tt) | 894.66 | 894.66 | tt | 305.34 uA | not a row at gain -2 | not a row at gain -2 | met |
-| function_typical | 0.99 to 1.01 | 0.99997 (tt) | 0.99998 | 0.99998 | tt | 0.009977 | 1.9999 (tt), limit 1.98 to 2.02 | 1.9999 (tt), limit 1.98 to 2.02 | met |
-| function | 0.99 to 1.01 | 0.99996 (slow_hot) | 0.99998 | 0.99997 | slow_hot | 0.009967 | 1.9998 (slow_hot), limit 1.98 to 2.02 | 1.9998 (slow_hot), limit 1.98 to 2.02 | met |
-| startup | at most 10 us | 0.10878 (fast_hot) | 0.10824 | 0.11022 | slow_hot | 9.8898 us | not a row at gain -2 | not a row at gain -2 | met |
-| model_agreement | at most 15 % | not run | 12.905 | 12.905 | tt | 2.0951 % | not a row at gain -2 | not a row at gain -2 | met |
-| offset (stretch) | at most 3 mV | 2.8216 (tt, sigma of 30 samples) | 2.2245 | 2.2245 | tt, sigma of 30 samples | 0.7755 mV | not a row at gain -2 | not a row at gain -2 | met |
-| noise (stretch) | at most 30 nV/rtHz | 24.912 (slow_hot) | 20.619 | 24.654 | slow_hot | 5.3463 nV/rtHz | not a row at gain -2 | not a row at gain -2 | met |
-| quiescent_current_mismatch | at most 1200 uA | 962.71 (tt sample 21) | 30 samples, 844.9 to 953.21 | 953.21 | tt sample 30 | 246.79 uA | not a row at gain -2 | not a row at gain -2 | met |
-| quiescent_current_spread | at most 0.05 | 0.034294 (tt, sigma/mean of 30 samples) | 0.031912 | 0.031912 | tt, sigma/mean of 30 samples | 0.018088 | not a row at gain -2 | not a row at gain -2 | met |
-| model_phase_margin | at least 55 deg | not run | 63.715 | 60.02 | fast_hot | 5.02 deg | not a row at gain -2 | not a row at gain -2 | met |
+| dc_gain_low | at least 80 dB | 97.583 (slow_hot) | 99.275 | 97.584 | slow_hot | 17.584 dB | not a row at gain -2 | not a row at gain -2 | met |
+| dc_gain_high | at least 80 dB | 97.3 (fast_hot) | 101.56 | 97.734 | fast_hot | 17.734 dB | not a row at gain -2 | not a row at gain -2 | met |
+| phase_margin_low | at least 55 deg | 67.326 (fast_hot) | 68.574 | 64.092 | fast_hot | 9.0917 deg | 74.469 (fast_hot) | 72.121 (fast_hot) | met |
+| phase_margin_high | at least 55 deg | 69.786 (fast_hot) | 70.98 | 66.695 | fast_hot | 11.695 deg | 76.241 (fast_hot) | 73.995 (fast_hot) | met |
+| unity_gain_frequency | at least 30 MHz | 54.039 (slow_hot) | 71.246 | 52.514 | slow_hot | 22.514 MHz | not a row at gain -2 | not a row at gain -2 | met |
+| thd | at most -66 dBc | -96.912 (slow_hot) | -99.923 | -96.928 | slow_hot | 30.928 dBc | -94.369 (slow_hot) | -94.486 (slow_hot) | met |
+| settling | at most 150 ns | 51.732 (slow_hot) | 39.459 | 49.438 | slow_hot | 100.56 ns | 68.778 (slow_hot) | 66.259 (slow_hot) | met |
+| quiescent_current | at most 1200 uA | 895.32 (tt) | 895.17 | 895.17 | tt | 304.83 uA | not a row at gain -2 | not a row at gain -2 | met |
+| function_typical | 0.99 to 1.01 | 0.99997 (tt) | 0.99997 | 0.99997 | tt | 0.009971 | 1.9999 (tt), limit 1.98 to 2.02 | 1.9999 (tt), limit 1.98 to 2.02 | met |
+| function | 0.99 to 1.01 | 0.99995 (slow_hot) | 0.99997 | 0.99996 | slow_hot | 0.009957 | 1.9998 (slow_hot), limit 1.98 to 2.02 | 1.9998 (slow_hot), limit 1.98 to 2.02 | met |
+| startup | at most 10 us | 0.10787 (fast_hot) | 0.10737 | 0.10872 | slow_hot | 9.8913 us | not a row at gain -2 | not a row at gain -2 | met |
+| model_agreement | at most 15 % | not run | 1.0987 | 1.0987 | tt | 13.901 % | not a row at gain -2 | not a row at gain -2 | met |
+| offset (stretch) | at most 3 mV | 1.9327 (tt, sigma of 30 samples) | 2.1525 | 2.1525 | tt, sigma of 30 samples | 0.84754 mV | not a row at gain -2 | not a row at gain -2 | met |
+| noise (stretch) | at most 30 nV/rtHz | 24.917 (slow_hot) | 20.619 | 24.658 | slow_hot | 5.3416 nV/rtHz | not a row at gain -2 | not a row at gain -2 | met |
+| quiescent_current_mismatch | at most 1200 uA | 966.8 (tt sample 4) | 30 samples, 818.73 to 956.37 | 956.37 | tt sample 28 | 243.63 uA | not a row at gain -2 | not a row at gain -2 | met |
+| quiescent_current_spread | at most 0.05 | 0.031147 (tt, sigma/mean of 30 samples) | 0.034742 | 0.034742 | tt, sigma/mean of 30 samples | 0.015258 | not a row at gain -2 | not a row at gain -2 | met |
+| falling_overshoot | at most 10 mV | 1.712 (fast_hot) | 0 | 8.622 | fast_hot | 1.378 mV | not a row at gain -2 | not a row at gain -2 | met |
+| model_phase_margin | at least 55 deg | not run | 68.629 | 63.723 | fast_cold | 8.723 deg | not a row at gain -2 | not a row at gain -2 | met |
 
-model_agreement compares the real-number model with the extracted core: the model command bench fits the model's gain, poles, zero, doublet, slew and cubic term to the core at the run's corner and runs both on the same 1 V step (doc/model.rst). The slew comes from a 1.5 V step that the row does not judge, and the doublet from the tail of a 0.1 V step. It has no schematic column, because the sign-off fits the model to the extracted core alone. At tt it reads 12.9 % against 15 % on the extracted core, where the same bench on the schematic read 1.6 %, and the falling edge, printed and not judged, reads 30.9 % (doc/model.rst). quiescent_current_mismatch, quiescent_current_spread and model_phase_margin are rows of the project's own. The first holds the supply current at rest of 30 fixed-seed mismatch samples at tt, each within the quiescent limit. The second holds the spread of the same samples, sigma over mean, to at most 0.05, which a starved or runaway output pair moves where the first cannot. The third holds the phase margin of the model's own loop to the specification's 55 deg at every corner, and catches the Miller capacitors drawn at half area through the model's fitted poles.
+model_agreement compares the real-number model with the extracted core: the model command bench fits the model's gain, poles, zero, doublet, slew and cubic term to the core at the run's corner and runs both on the same 1 V step (doc/model.rst). The slew comes from a 1.5 V step that the row does not judge, and the doublet from the tail of a 0.1 V step. It has no schematic column, because the sign-off fits the model to the extracted core alone. At tt it reads 1.1 % against 15 % on the extracted core. quiescent_current_mismatch, quiescent_current_spread, falling_overshoot and model_phase_margin are rows of the project's own. The first holds the supply current at rest of 30 fixed-seed mismatch samples at tt, each within the quiescent limit. The second holds the spread of the same samples, sigma over mean, to at most 0.05, which a starved or runaway output pair moves where the first cannot. The third holds how far the output runs past its low level after the falling edge of the 1 V step to at most 10 mV at every corner, which a mirror branch starved on the falling slew shows and the settling rows do not. On the extracted core it reads 8.6 mV at fast_hot, against 1.7 mV on the schematic, because of the 84 fF of wiring on mirror_p (doc/notes/mirror-branch-falling-slew.md). The fourth holds the phase margin of the model's own loop to the specification's 55 deg at every corner, and catches the Miller capacitors drawn at half area through the model's fitted poles.
 
 The untrimmed offset comes from the input pair (1.24 mV referred to the input from the kit's threshold coefficients), the NMOS mirror bottoms (1.26 mV, at 0.80 times the pair's gm) and the folding sources (0.56 mV, at 1.59 times the pair's gm), from benches/blocks/offset_gm.sp in ``make blocks`` (schematic, tt). The kit's model also draws a 3 nm length deviation once for each instance, not scaled by area. The schematic holds each device as one instance and the extracted netlist one instance a finger, so this term is worth 0.77 mV on the schematic, 0.61 mV of it in the folding sources, and 0.24 mV on the extracted core. Over seeds 1 to 300 (``signoff sim signoff/kenab.toml offset --corner tt --samples 300 -j 2``, 2026-12-25) the sigma is 2.18 mV on the schematic and 1.98 mV on the extracted core, the difference that the instance split predicts. The row holds the sigma of 30 samples, which scatters widely: over ten blocks of 30 consecutive seeds it reads 1.62 mV to 2.82 mV on the schematic and 1.40 mV to 2.22 mV on the extracted core, and seeds 1 to 30, the sign-off's, are the highest block of each. From sampling alone a 30-sample sigma lies within 0.74 to 1.26 times the true sigma at 95 % confidence. doc/notes/offset-first-cut.md gives the figures. The mirror_p clamp sits in the mirror branch, so the offset over seeds 1 to 300 at tt was run before and after it was added. On the schematic the mean and sigma read -0.013 mV and 2.183 mV before and -0.014 mV and 2.183 mV with the clamp at 2 um. On the extracted core they read 0.46 mV and 1.98 mV before and 0.07 mV and 1.93 mV after, with the layout redrawn between the two runs (doc/design_review.rst, runs 33 and 34). The clamp at its present 8 um was not run over 300 seeds. Its current at rest, scaled from the 2 um runs, is under 3 nA at tt.
 
