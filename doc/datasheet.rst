@@ -3,9 +3,9 @@ Kenab class-AB ADC driver
 
 Kenab is an inverting amplifier of gain -1, or -2 with its gain2 pin high, that drives the 10 pF sampling capacitor of a SAR converter on IHP SG13G2. It holds THD under -66 dBc at 2 Vpp and 200 kHz from a 3.0 V to 3.6 V supply over -40 C to 95 C, and settles a 1 V step to 1 mV within 150 ns, with a quiescent current under 1.2 mA. It is built from sg13_hv MOS devices, rppd resistors and cap_cmim capacitors, and it carries its own feedback network, one tapped chain of twelve 1.667 kohm units between in and out.
 
-The first stage is an NMOS-input folded cascode with a wide-swing cascode bias and a high-swing cascode mirror. The output is a class-AB common-source pair whose quiescent current is set by a floating class-AB control in the folded branches (Monticelli, "A quad CMOS single-supply op amp with rail-to-rail output swing", IEEE JSSC, Dec. 1986), with a replica floating source in the mirror branch (Hogervorst et al., "A compact power-efficient 3 V CMOS rail-to-rail input/output operational amplifier for VLSI cell libraries", IEEE JSSC, Dec. 1994). The Miller capacitance is split over the two output gates, each half with an rppd nulling resistor. The output stage draws current from the supply only as the load asks for it, so the current that slews the sampling capacitor does not flow at rest. A CMOS switch joins sum to the chain's tap six units from out (gain -1) or four units from in (gain -2), so each gain is a ratio of unit counts. The switch carries only the input gate's charge, so its resistance is outside the gain.
+The first stage is an NMOS-input folded cascode with a wide-swing cascode bias and a high-swing cascode mirror. The output is a class-AB common-source pair whose quiescent current is set by a floating class-AB control in the folded branches (Monticelli, "A quad CMOS single-supply op amp with rail-to-rail output swing", IEEE JSSC, Dec. 1986), with a replica floating source in the mirror branch (Hogervorst et al., "A compact power-efficient 3 V CMOS rail-to-rail input/output operational amplifier for VLSI cell libraries", IEEE JSSC, Dec. 1994). The Miller capacitance is split over the two output gates, each half with an rppd nulling resistor. A diode-connected NMOS from vdd holds the top of the mirror branch through a falling slew, so that the output does not run past its level as the branch recovers, and is off at rest. The cascode biases follow the trim code about half as far as the master current, so the signal path keeps its headroom at every code. The output stage draws current from the supply only as the load asks for it, so the current that slews the sampling capacitor does not flow at rest. A CMOS switch joins sum to the chain's tap six units from out (gain -1) or four units from in (gain -2), so each gain is a ratio of unit counts. The switch carries only the input gate's charge, so its resistance is outside the gain.
 
-Every figure on this page is from the netlist extracted from the drawn core (kenab_core, 22525 um2) in ngspice 45 with the kit's models, unless it says that it comes from the schematic or the model.
+Every figure on this page is from the netlist extracted from the drawn core (kenab_core, 22558 um2) in ngspice 45 with the kit's models, unless it says that it comes from the schematic or the model.
 
 Block diagram
 -------------
@@ -418,7 +418,7 @@ Untrimmed input offset of the 30 fixed-seed mismatch samples at tt.
 .. image:: kenab_core_layout.png
    :width: 60 %
 
-The drawn core, 22525 um2, in eight rows from the Miller capacitors at the bottom to the bias generator at the top, with the feedback chain, the tap switches and the input pair in the middle rows beside the metal4 spines on the right (doc/layout.rst).
+The drawn core, 22558 um2, in eight rows from the Miller capacitors at the bottom to the bias generator at the top, with the feedback chain, the tap switches and the input pair in the middle rows beside the metal4 spines on the right (doc/layout.rst).
 
 Bias trim and power-down
 ------------------------
@@ -442,4 +442,4 @@ The table gives two noise densities at 100 kHz, both from .noise of the loop tes
 Behavioural model
 -----------------
 
-model/kenab.sv is a real-number, timed SystemVerilog model of the driver for system simulation in Icarus (doc/model.rst). Its parameters are fitted to the drawn core at each corner by the model command bench of the sign-off, and its 0.1 % settling time is held to within 15 % of the transistors' at tt (12.9 % on the rising edge in the CI run of 2026-12-25, and 30.9 % on the falling edge, which is printed and not judged). Its THD sweep reads pessimistic at 1 MHz and 2 MHz and optimistic below, where the transistors' second harmonic leads (doc/thd_points.rst).
+model/kenab.sv is a real-number, timed SystemVerilog model of the driver for system simulation in Icarus (doc/model.rst). Its parameters are fitted to the drawn core at each corner by the model command bench of the sign-off, and its 0.1 % settling time is held to within 15 % of the transistors' at tt (1.1 % on the rising edge in the CI run of 2026-12-26, and 2.1 % on the falling edge, which is printed and not judged). Its THD sweep reads pessimistic at 1 MHz and 2 MHz and optimistic below, where the transistors' second harmonic leads (doc/thd_points.rst).

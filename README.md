@@ -60,7 +60,7 @@ model_agreement compares the real-number model with the extracted core: the mode
 
 The untrimmed offset comes from the input pair (1.24 mV referred to the input from the kit's threshold coefficients), the NMOS mirror bottoms (1.26 mV, at 0.80 times the pair's gm) and the folding sources (0.56 mV, at 1.59 times the pair's gm), from benches/blocks/offset_gm.sp in ``make blocks`` (schematic, tt). The kit's model also draws a 3 nm length deviation once for each instance, not scaled by area. The schematic holds each device as one instance and the extracted netlist one instance a finger, so this term is worth 0.77 mV on the schematic, 0.61 mV of it in the folding sources, and 0.24 mV on the extracted core. Over seeds 1 to 300 (``signoff sim signoff/kenab.toml offset --corner tt --samples 300 -j 2``, 2026-12-25) the sigma is 2.18 mV on the schematic and 1.98 mV on the extracted core, the difference that the instance split predicts. The row holds the sigma of 30 samples, which scatters widely: over ten blocks of 30 consecutive seeds it reads 1.62 mV to 2.82 mV on the schematic and 1.40 mV to 2.22 mV on the extracted core, and seeds 1 to 30, the sign-off's, are the highest block of each. From sampling alone a 30-sample sigma lies within 0.74 to 1.26 times the true sigma at 95 % confidence. doc/notes/offset-first-cut.md gives the figures. The mirror_p clamp sits in the mirror branch, so the offset over seeds 1 to 300 at tt was run before and after it was added. On the schematic the mean and sigma read -0.013 mV and 2.183 mV before and -0.014 mV and 2.183 mV with the clamp at 2 um. On the extracted core they read 0.46 mV and 1.98 mV before and 0.07 mV and 1.93 mV after, with the layout redrawn between the two runs (doc/design_review.rst, runs 33 and 34). The clamp at its present 8 um was not run over 300 seeds. Its current at rest, scaled from the 2 um runs, is under 3 nA at tt.
 
-The project's own row headroom (signoff/kenab_headroom.toml) holds every signal-path device at least 100 mV above its saturation voltage, with the output at 0.5 V and vdd - 0.5 V, idle and sinking 1 mA; the least margin is 109.2 mV at slow_cold and 3.0 V (``signoff run signoff/kenab_headroom.toml`` in the CI run of 2026-12-25, schematic, because the testbench reads device names that extraction renumbers; doc/headroom.rst holds the table of an earlier run). signoff/kenab_core.toml judges the drawn core and kenab, the cell around it: zero DRC errors in the kit's deck and an LVS match for both, the core's area (22525 um2 against a goal of 25000 um2), and its open-loop unity-gain frequency after extraction (doc/layout.rst).
+The project's own rows headroom, headroom_trim00 and headroom_trim11 (signoff/kenab_headroom.toml) hold every signal-path device at least 100 mV above its saturation voltage, with the output at 0.5 V and vdd - 0.5 V, idle and sinking 1 mA, at trim codes 01, 00 and 11 and at 3.0 V and 3.6 V at every locked corner. The least margins are 111.4 mV (code 01, slow_cold), 113.2 mV (code 00, fast_hot) and 109.0 mV (code 11, slow_cold), all at 3.0 V (``signoff run signoff/kenab_headroom.toml`` in the CI run of 2026-12-26, schematic, because the testbench reads device names that extraction renumbers; doc/headroom.rst holds the table at code 01). signoff/kenab_core.toml judges the drawn core and kenab, the cell around it: zero DRC errors in the kit's deck and an LVS match for both, the core's area (22558 um2 against a goal of 25000 um2), and its open-loop unity-gain frequency after extraction (doc/layout.rst).
 
 The crossings outside the locked corners (slow transistors with fast passives and the reverse, fast at 3.0 V, slow at 3.6 V) are run by ``make -j3 crossings``, outside CI, at both gains. Every row is met at all eight crossings on the extracted core of this revision (doc/crossings.rst, 2026-12-26). The least phase margin there is 61.4 deg at gain -1 (slow_bcs_hot) and 69.9 deg at gain -2, against the 60.5 deg that the compensation is sized for, the least unity-gain frequency 53.5 MHz, and the largest falling overshoot 8.3 mV.
 
@@ -79,7 +79,7 @@ The operating point of the schematic at tt, 3.3 V, 27 C, code 01, output at rest
 | output pair | 600 | 573.3 |
 | total | 930 | 895.3 |
 
-Each folded branch carries 61.5 uA. The supply current at each trim code, counted with the 10 uA reference as the quiescent row counts it, is 698 uA (00), 895 uA (01), 1087 uA (10) and 1276 uA (11) on the extracted core (the idle testbench at tt in the CI run of 2026-12-25, before the cascode biases were fed from a partly untrimmed current), and 700.6, 895.3, 1085.9 and 1273.5 uA on the schematic of the present bias generator (``signoff sim signoff/kenab.toml idle --corner tt --schematic --samples 0``, 2026-12-25). At code 11 the driver draws more than the 1.2 mA quiescent limit of the specification. In power-down the supply current is the 10.0 uA reference and 0.5 nA more.
+Each folded branch carries 61.5 uA. The supply current at each trim code, counted with the 10 uA reference as the quiescent row counts it, is 701 uA (00), 895 uA (01), 1086 uA (10) and 1273 uA (11) on the extracted core (the idle testbench at tt in the CI run of 2026-12-26), and 700.6, 895.3, 1085.9 and 1273.5 uA on the schematic (``signoff sim signoff/kenab.toml idle --corner tt --schematic --samples 0``, 2026-12-25). At code 11 the driver draws more than the 1.2 mA quiescent limit of the specification. In power-down the supply current is the 10.0 uA reference and 1 nA more (CI run).
 
 ### Bias trim
 
@@ -109,7 +109,7 @@ On a fresh machine with the tools below:
 
 Longer runs, outside CI, whose results are recorded in doc/: ``make -j3 crossings`` (doc/crossings.rst, each crossing a target of its own), ``make results-schematic`` (the schematic column above), ``make blocks`` (the block testbenches in benches/blocks: passives, supply current by branch and the offset's sources). ``make layout`` writes build/layout/kenab_core.gds and build/layout/kenab.gds, ``make layout-png`` draws doc/kenab_core_layout.png from the first, and ``make rules`` runs the project's own LU.b and wide-metal spacing script on it. ``make thd-sweep`` fits the model to the extracted core at tt and slow_hot and sweeps its THD from 10 kHz to 2 MHz (doc/thd_sweep_tt.rst, doc/thd_sweep_slow_hot.rst, about 15 minutes), ``make thd-points`` runs the extracted transistors at 200 kHz, 1 MHz and 2 MHz at both corners, and ``make thd-compare`` writes the table of both (doc/thd_points.rst). ``make plots`` draws the datasheet's curves in doc/plots from runs of its own and from the sweep (about 10 minutes), and installs Debian's gnuplot-nox where gnuplot is missing. ``make model-build`` compiles the model alone.
 
-The project needs ``signoff``, the sign-off command installed on the machine, which judges every row, the layout's DRC and LVS, and the planted faults; only a run whose last line is SIGNOFF PASS is signed off. It needs as well ngspice 45, xschem, Magic, Icarus Verilog 13 (iverilog and vvp, for the model), KLayout's Python module with numpy (.ci/run installs both into a virtual environment where ``${PYTHON_EXE:-python3}`` lacks them), Python 3.11, Tcl 8.6 with tcltest, GNU make and the IHP SG13G2 kit under $PDK_ROOT. In the CI run of 2026-12-25 on a clean clone of this revision, .ci/run took 24.5 minutes (1470 s) on 8 cores and passed, while the THD sweep, the transistor points and the plots of ``make plots`` ran beside it on the same machine. ``signoff run signoff/kenab.toml`` ended in SIGNOFF PASS, with every row met on the extracted core, the six gain -2 rows among them, and the faults check passing with its five planted faults (miller_half_area, miller_half_area_model, cascode_gate_vbp, output_nmos_ring_removed and gain_switch_polarity). ``signoff run signoff/kenab_core.toml`` (kenab_core and kenab) and ``signoff run signoff/kenab_headroom.toml`` ended in SIGNOFF PASS as well. signoff/pending holds only the fully differential driver, which is not built yet.
+The project needs ``signoff``, the sign-off command installed on the machine, which judges every row, the layout's DRC and LVS, and the planted faults; only a run whose last line is SIGNOFF PASS is signed off. It needs as well ngspice 45, xschem, Magic, Icarus Verilog 13 (iverilog and vvp, for the model), KLayout's Python module with numpy (.ci/run installs both into a virtual environment where ``${PYTHON_EXE:-python3}`` lacks them), Python 3.11, Tcl 8.6 with tcltest, GNU make and the IHP SG13G2 kit under $PDK_ROOT. In the CI run of 2026-12-26 on a clean clone of this revision with an empty HOME, .ci/run took 48.1 minutes (2884 s) on 8 cores and passed. Beside it on the same machine ran the last crossings of ``make -j3 crossings``, the bias-trim runs, ``make thd-sweep`` and ``make plots``, which kept the load near 11 for its first 35 minutes, so its spec stage took 1587 s and its faults stage 1154 s. That is over the 30 minutes that CI aims at, and a run on an idle machine has not been timed for this revision; the release before it took 24.5 minutes with the same kind of load. ``signoff run signoff/kenab.toml`` ended in SIGNOFF PASS, with every row met on the extracted core, spec 22 of 22 with the six gain -2 rows and the project's own falling_overshoot among them, and the faults check passing with its five planted faults (miller_half_area, miller_half_area_model, cascode_gate_vbp, output_nmos_ring_removed and gain_switch_polarity). ``signoff run signoff/kenab_core.toml`` (kenab_core and kenab) and ``signoff run signoff/kenab_headroom.toml`` ended in SIGNOFF PASS as well. signoff/pending holds only the fully differential driver, which is not built yet.
 
 ## Layout of the repository
 
