@@ -130,7 +130,7 @@ Minimum and maximum are taken over the five corners, and typical is tt. The spec
 
 .. electrical characteristics, typed out by doc/datasheet_table.py
 
-.. list-table:: Electrical characteristics on the extracted core, signoff run signoff/kenab.toml in the CI run of 2026-12-25 (.ci/run on a clean clone); the idle testbench from signoff sim signoff/kenab.toml idle --samples 0 at the five corners, 2026-12-25
+.. list-table:: Electrical characteristics on the extracted core, signoff run signoff/kenab.toml in the CI run of 2026-12-26 (.ci/run on a clean clone of this revision); the idle testbench from signoff sim signoff/kenab.toml idle --samples 0 at the five corners, 2026-12-26
    :header-rows: 1
    :widths: 24 24 8 8 8 16 7 13
 
@@ -144,18 +144,18 @@ Minimum and maximum are taken over the five corners, and typical is tt. The spec
      - specification
    * - Open-loop DC gain
      - out at 0.5 V
-     - 97.8
+     - 97.6
      - 99.3
-     - 101.6
-     - 97.9, 99.5, 101.8
+     - 101.7
+     - 97.8, 99.5, 101.9
      - dB
      - 80 min
    * - Open-loop DC gain
      - out at vdd/2
-     - 100.4
+     - 100.3
      - 102.1
-     - 103.8
-     - 100.4, 102.1, 103.8
+     - 103.9
+     - 100.3, 102.1, 103.9
      - dB
      -
    * - Open-loop DC gain
@@ -163,47 +163,47 @@ Minimum and maximum are taken over the five corners, and typical is tt. The spec
      - 97.7
      - 101.6
      - 102.4
-     - 97.7, 101.5, 102.3
+     - 97.7, 101.4, 102.4
      - dB
      - 80 min
    * - Unity-gain frequency
      - open loop, out at vdd/2
-     - 48.6
-     - 64.3
-     - 84.0
-     - 48.6, 64.3, 84.0
+     - 52.5
+     - 71.2
+     - 94.4
+     - 52.5, 71.3, 94.5
      - MHz
      - 30 min
    * - Phase margin
      - out at 0.5 V
-     - 59.4
-     - 63.3
-     - 66.4
-     - 68.3, 71.5, 74.2
+     - 64.1
+     - 68.6
+     - 72.1
+     - 72.1, 75.9, 79.0
      - deg
      - 55 min
    * - Phase margin
      - out at vdd/2
-     - 60.3
-     - 64.3
-     - 67.4
-     - 69.0, 72.3, 74.9
+     - 65.1
+     - 69.6
+     - 73.1
+     - 72.9, 76.6, 79.8
      - deg
      -
    * - Phase margin
      - out at vdd - 0.5 V
-     - 62.0
-     - 65.7
-     - 68.7
-     - 70.2, 73.3, 75.8
+     - 66.7
+     - 71.0
+     - 74.4
+     - 74.0, 77.6, 80.7
      - deg
      - 55 min
    * - Loop crossover
      - out at vdd/2
-     - 24.5
-     - 31.9
-     - 41.2
-     - 17.1, 22.3, 29.1
+     - 24.2
+     - 31.8
+     - 41.3
+     - 16.6, 21.8, 28.5
      - MHz
      -
    * - Input noise density, amplifier
@@ -218,7 +218,7 @@ Minimum and maximum are taken over the five corners, and typical is tt. The spec
      - 100 kHz at the in pin, closed loop, .noise
      - 35.6
      - 43.7
-     - 52.6
+     - 52.7
      - 25.3, 31.2, 37.7
      - nV/rtHz
      -
@@ -232,105 +232,121 @@ Minimum and maximum are taken over the five corners, and typical is tt. The spec
      -
    * - Gain, out over the in pin
      - 2 Vpp, 200 kHz
+     - 0.99996
      - 0.99997
      - 0.99998
-     - 0.99998
-     - 1.99985, 1.99990, 1.99993
+     - 1.99982, 1.99988, 1.99992
      -
      - 0.99 to 1.01 (gain -1), 1.98 to 2.02 (gain -2)
    * - THD
      - 2 Vpp, 200 kHz
-     - -101.9
-     - -100.1
-     - -97.1
-     - -100.1, -98.1, -94.7
+     - -101.8
+     - -99.9
+     - -96.9
+     - -100.0, -98.0, -94.5
      - dBc
      - -66 max
    * - Second harmonic
      - 2 Vpp, 200 kHz
-     - -102.3
-     - -100.7
-     - -99.7
-     - -100.6, -99.0, -98.1
+     - -102.2
+     - -100.6
+     - -99.5
+     - -100.6, -98.9, -97.8
      - dBc
      -
    * - Third harmonic
      - 2 Vpp, 200 kHz
-     - -112.9
-     - -108.9
+     - -112.7
+     - -108.7
      - -101.1
-     - -109.8, -105.7, -98.0
+     - -109.6, -105.5, -97.9
      - dBc
      -
    * - Supply current
      - 2 Vpp, 200 kHz
-     - 811
-     - 900
-     - 1015
-     - 810, 899, 1013
+     - 812
+     - 901
+     - 1016
+     - 811, 900, 1014
      - uA
      -
    * - Settling to 1 mV
      - out 1.15 V to 2.15 V
-     - 28.2
-     - 28.8
-     - 38.4
-     - 32.4, 43.6, 56.6
+     - 31.3
+     - 39.5
+     - 49.4
+     - 39.7, 51.6, 66.3
      - ns
      - 150 max
    * - Settling to 1 mV
      - out 2.15 V to 1.15 V
-     - 41.7
-     - 47.3
-     - 51.2
-     - 41.0, 51.0, 61.2
+     - 37.1
+     - 45.9
+     - 58.6
+     - 42.2, 56.5, 75.4
      - ns
      -
    * - Slew rate, rising
      - 20 % to 80 % of the 1 V step
-     - 42.2
-     - 47.3
-     - 53.0
-     - 38.8, 44.9, 51.7
+     - 40.2
+     - 45.1
+     - 50.6
+     - 36.4, 42.4, 49.1
      - V/us
      -
    * - Slew rate, falling
      - 80 % to 20 % of the 1 V step
-     - 41.5
-     - 44.6
-     - 47.3
-     - 39.1, 42.5, 45.8
+     - 26.5
+     - 32.6
+     - 39.7
+     - 24.6, 31.2, 38.8
      - V/us
      -
+   * - Overshoot, rising
+     - past 2.15 V after the rising edge
+     - 0.00
+     - 0.00
+     - 0.00
+     - 0.00, 0.00, 0.00
+     - mV
+     -
+   * - Overshoot, falling
+     - past 1.15 V after the falling edge
+     - 0.00
+     - 0.00
+     - 8.62
+     - 0.00, 0.00, 0.00
+     - mV
+     - 10 max (own row)
    * - Supply current at rest
      - code 01, reference included
      - 806
      - 895
-     - 1007
+     - 1008
      - not run
      - uA
      - 1200 max at tt
    * - Supply current at rest
      - code 00
-     - 624
-     - 698
-     - 797
+     - 627
+     - 701
+     - 799
      - not run
      - uA
      -
    * - Supply current at rest
      - code 10
-     - 984
-     - 1087
-     - 1211
+     - 983
+     - 1086
+     - 1210
      - not run
      - uA
      -
    * - Supply current at rest
      - code 11
-     - 1161
-     - 1276
-     - 1411
+     - 1158
+     - 1273
+     - 1408
      - not run
      - uA
      -
@@ -344,40 +360,40 @@ Minimum and maximum are taken over the five corners, and typical is tt. The spec
      -
    * - Start-up time
      - supply ramp of 1 us, from 90 %
+     - 0.106
      - 0.107
-     - 0.108
-     - 0.110
+     - 0.109
      - not run
      - us
      - 10 max
    * - Wake-up time
      - from pd's falling edge
-     - 0.211
-     - 0.229
-     - 0.249
+     - 0.198
+     - 0.220
+     - 0.240
      - not run
      - us
      -
    * - Model settling against transistors
      - 1 V step, 0.1 %, tt only
      -
-     - 12.9
+     - 1.1
      -
      - not run
      - %
      - 15 max at tt
    * - Phase margin of the model's loop
      - fitted poles, zero and doublet
-     - 60.0
      - 63.7
-     - 66.6
+     - 68.6
+     - 73.6
      - not run
      - deg
      - 55 min
    * - Input offset, sigma
      - tt, untrimmed, sigma of 30 samples
      -
-     - 2.22
+     - 2.15
      -
      - not run
      - mV
