@@ -232,7 +232,7 @@ The wiring capacitance of the nets near the loop's input, from the extracted net
    * - mirror_p
      - 83.9 on this revision, 84.2 with the 4 um clamp (22.7 to fold_m). The falling overshoot of the 1 V step grows with it (note on the mirror branch held through the falling slew)
 
-The loop testbench on the extracted core (``signoff sim signoff/kenab.toml loop --corner fast_cold,slow_hot -j 2`` after ``make netlists layout``, 2026-12-25, with the Miller capacitors at 26.77 um) gives the phase margins below against the specification's 55 deg, and a unity-gain frequency of 75.2 MHz at fast_cold and 42.7 MHz at slow_hot at either gain.
+The loop testbench on the extracted core of this revision (``signoff run signoff/kenab.toml`` in the CI run of 2026-12-26) gives the phase margins below against the specification's 55 deg, and a unity-gain frequency of 94.4 MHz at fast_cold and 52.5 MHz at slow_hot at either gain. The least phase margin over all five locked corners is 64.1 deg at fast_hot.
 
 .. list-table::
    :header-rows: 1
@@ -241,17 +241,17 @@ The loop testbench on the extracted core (``signoff sim signoff/kenab.toml loop 
      - fast_cold
      - slow_hot
    * - phase_margin_low, gain -1
-     - 67.1
-     - 72.4
+     - 64.6
+     - 71.1
    * - phase_margin_high, gain -1
-     - 69.9
-     - 74.0
+     - 67.8
+     - 72.9
    * - phase_margin_gain2_low, gain -2
-     - 74.4
-     - 78.1
+     - 73.1
+     - 77.6
    * - phase_margin_gain2_high, gain -2
-     - 76.4
-     - 79.2
+     - 75.4
+     - 78.8
 
 Rule script and planted layout faults
 -------------------------------------
