@@ -11,16 +11,16 @@ namespace eval model {
     # the output levels of the judged step, and the windows of its edges in benches/step.sp
     variable low_out 1.15
     variable high_out 2.15
-    variable rise_window {1.9e-6 3.9e-6}
-    variable fall_window {3.9e-6 6e-6}
+    variable rise_window {0.9e-6 1.9e-6}
+    variable fall_window {1.9e-6 3e-6}
 
     # The slew rates come from the 20 % to 80 % slope of the 1.5 V step of benches/model_slew.sp,
     # which is not judged, and the model's rates are scaled until its own slopes on that step match,
     # because the tanh of the model is still short of its limit at 80 % of the step.
     variable slew_low_out 0.9
     variable slew_high_out 2.4
-    variable slew_rise_window {1.9e-6 3.9e-6}
-    variable slew_fall_window {3.9e-6 5.99e-6}
+    variable slew_rise_window {0.9e-6 1.9e-6}
+    variable slew_fall_window {1.9e-6 2.99e-6}
     variable slew_rounds 2
 
     # the 0.1 V step of benches/model_small.sp, whose tail sets the doublet
@@ -69,30 +69,36 @@ proc model::compose {deck folder header netlist} {
     return $path
 }
 
-# ngspice's exit status alone misses a failed analysis, so its log is read as well
-proc model::simulate {deck record folder header netlist} {
+# Each deck starts at once as its own ngspice process, one thread each, so that the runs
+# go side by side; ngspice writes its records into the folder it starts in.
+proc model::launch {deck record folder header netlist} {
     set path [compose $deck $folder $header $netlist]
     set log [file rootname $path].log
     file delete -force [file join $folder $record]
-    # ngspice writes its records into the folder it runs in
     set here [pwd]
     cd $folder
-    set failed [catch {exec ngspice -b $path > $log 2>@1} message]
+    set channel [open |[list ngspice -b -o $log $path 2>@1] r]
     cd $here
-    if {$failed} {
+    list $channel $deck [file join $folder $record] $log
+}
+
+# ngspice's exit status alone misses a failed analysis, so its log is read as well
+proc model::collect {run} {
+    lassign $run channel deck written log
+    set text [read $channel]
+    if {[catch {close $channel} message]} {
         error "ngspice failed on $deck: [lindex [split $message \n] 0], see $log"
     }
     set channel [open $log r]
-    set text [read $channel]
+    append text [read $channel]
     close $channel
     foreach pattern {{(?m)^\s*(Error|ERROR|Fatal)\M} {Timestep too small} {simulation\(s\) aborted} {no such vector}} {
         if {[regexp -- $pattern $text]} {
             error "ngspice reported a failure on $deck, see $log"
         }
     }
-    set written [file join $folder $record]
     if {![file exists $written]} {
-        error "$deck wrote no record $record, see $log"
+        error "$deck wrote no record [file tail $written], see $log"
     }
     return $written
 }
@@ -183,12 +189,25 @@ proc model::main {} {
     set netlist [environment SIGNOFF_NETLIST]
     set vdd [environment SIGNOFF_VDD]
 
-    # transistor runs
-    set loop [simulate model_loop.sp model_loop.txt $folder $header $netlist]
-    set step [simulate step.sp step.txt $folder $header $netlist]
-    set slew_step [simulate model_slew.sp model_slew.txt $folder $header $netlist]
-    set small_step [simulate model_small.sp model_small.txt $folder $header $netlist]
-    set transfer [simulate model_dc.sp model_dc.txt $folder $header $netlist]
+    # transistor runs, side by side
+    set runs {}
+    foreach {deck record} {step.sp step.txt model_slew.sp model_slew.txt model_small.sp model_small.txt
+        model_loop.sp model_loop.txt model_dc.sp model_dc.txt} {
+        lappend runs [launch $deck $record $folder $header $netlist]
+    }
+    set failures {}
+    set records {}
+    foreach run $runs {
+        if {[catch {collect $run} result]} {
+            lappend failures $result
+        } else {
+            lappend records $result
+        }
+    }
+    if {[llength $failures]} {
+        error [join $failures "; "]
+    }
+    lassign $records step slew_step small_step loop transfer
 
     # parameters
     set vmid [expr {$vdd / 2.0}]

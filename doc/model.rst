@@ -61,7 +61,7 @@ x2 and x3 are integrated exactly for an input held over one step, and x1 by the 
 
 A missing file, a missing, repeated or unknown name, or a value that is not a finite number stops the model with the file and line named.
 
-The testbench, model/kenab_tb.sv, closes the same network as the driver's testbenches: a source behind 1 kohm, the 10 kohm input and feedback resistors, vcm at vdd/2, and the 10 pF load. The sum node is solved from the network at each step, because the model's output is an ideal voltage. The fitted response already holds the load of the network and the 10 pF, so the load current is computed and its peak printed, and is not fed back. ``+mode=step`` runs the 1.15 V to 2.15 V step of benches/step.sp, or other levels given by ``+low_out=`` and ``+high_out=``, with the edges at 2 us and 4 us, and writes a record in the layout of ngspice's wrdata. ``+mode=sine +freq=HZ`` runs a 2 Vpp output sine with a whole number of samples a period.
+The testbench, model/kenab_tb.sv, closes the same network as the driver's testbenches: a source behind 1 kohm, the 10 kohm input and feedback resistors, vcm at vdd/2, and the 10 pF load. The sum node is solved from the network at each step, because the model's output is an ideal voltage. The fitted response already holds the load of the network and the 10 pF, so the load current is computed and its peak printed, and is not fed back. ``+mode=step`` runs the 1.15 V to 2.15 V step of benches/step.sp, or other levels given by ``+low_out=`` and ``+high_out=``, with the edges at 1 us and 2 us, and writes a record in the layout of ngspice's wrdata. ``+mode=sine +freq=HZ`` runs a 2 Vpp output sine with a whole number of samples a period.
 
 Fitting to the transistors
 --------------------------

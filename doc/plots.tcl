@@ -6,8 +6,8 @@ namespace eval plots {
     variable width 640
 
     # the step testbench's rising input edge at its 50 % point, and the window of its end level
-    variable rising_edge 2.0005e-6
-    variable end_window {3.9e-6 4.0e-6}
+    variable rising_edge 1.0005e-6
+    variable end_window {1.9e-6 2.0e-6}
     variable step_window {-10e-9 80e-9}
     variable settle_band 1e-3
 

@@ -565,7 +565,7 @@ proc fit::stretch {x} {
 # the step and logarithmic above, so that the last millivolts count as much as
 # the first. A grid of 17 by 17 on log scales is refined twice around its best point.
 proc fit::doublet {path parameters args} {
-    set options [parse_options [dict create -rise {1.9e-6 3.9e-6} -fall {3.9e-6 5.99e-6} \
+    set options [parse_options [dict create -rise {0.9e-6 1.9e-6} -fall {1.9e-6 2.99e-6} \
         -length 80e-9 -zero {2e6 200e6} -ratio {0.667 1.5}] $args]
     set length [dict get $options -length]
     set tail_share 0.05

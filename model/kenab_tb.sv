@@ -65,14 +65,14 @@ module kenab_tb;
             t = k*dt;
             if (sine)
                 v_src = v_cm + amplitude*$sin(2*pi*(k % period)/period);
-            else if (t < 2e-6)
+            else if (t < 1e-6)
                 v_src = low_in;
-            else if (t < 2e-6 + ramp)
-                v_src = low_in + (high_in - low_in)*(t - 2e-6)/ramp;
-            else if (t < 4e-6)
+            else if (t < 1e-6 + ramp)
+                v_src = low_in + (high_in - low_in)*(t - 1e-6)/ramp;
+            else if (t < 2e-6)
                 v_src = high_in;
-            else if (t < 4e-6 + ramp)
-                v_src = high_in + (low_in - high_in)*(t - 4e-6)/ramp;
+            else if (t < 2e-6 + ramp)
+                v_src = high_in + (low_in - high_in)*(t - 2e-6)/ramp;
             else
                 v_src = low_in;
 
@@ -97,7 +97,7 @@ module kenab_tb;
         $display("load_peak_ua = %.6g", peak*1e6);
     endtask
 
-    // output step from 1.15 V to 2.15 V at 2 us and back at 4 us, other levels by plusargs
+    // output step from 1.15 V to 2.15 V at 1 us and back at 2 us, other levels by plusargs
     task automatic run_step();
         real low_out, high_out;
 
@@ -108,7 +108,7 @@ module kenab_tb;
                 low_out, high_out);
         low_in = v_cm + (v_cm - low_out)*1.1;
         high_in = v_cm + (v_cm - high_out)*1.1;
-        run(steps_in(1.5e-6, "the record start"), steps_in(6e-6, "the run"),
+        run(steps_in(0.5e-6, "the record start"), steps_in(3e-6, "the run"),
             steps_in(0.1e-9, "the record interval"));
     endtask
 

@@ -153,8 +153,8 @@ test one-pole-1 {closed-loop step settles with the pole at w1 (1 + a0 beta)} -bo
     set ramp 1e-9
     set scale [expr {$tau / $ramp * (exp($ramp / $tau) - 1)}]
     lmap after {1 3} {
-        lassign [sample $rows [expr {2e-6 + $ramp + $after * $tau}]] time out
-        set expected [expr {-$change * $scale * exp(-($time - 2e-6) / $tau)}]
+        lassign [sample $rows [expr {1e-6 + $ramp + $after * $tau}]] time out
+        set expected [expr {-$change * $scale * exp(-($time - 1e-6) / $tau)}]
         expr {($out - $final) / $expected}
     }
 } -match near -result {{1 0.01} {1 0.01}}
@@ -163,8 +163,8 @@ test dc-gain-1 {closed-loop gain is -(Rf/(Rs+Rin)) a0 beta/(1 + a0 beta)} -body 
     set p [params model_low_gain.txt]
     set rows [step_rows model_low_gain.txt]
     lassign [levels [dict get $p vdd]] mid low high
-    set out_low [lindex [sample $rows 1.99e-6] 1]
-    set out_high [lindex [sample $rows 3.99e-6] 1]
+    set out_low [lindex [sample $rows 0.99e-6] 1]
+    set out_high [lindex [sample $rows 1.99e-6] 1]
     set gain [expr {($out_high - $out_low) / ($high - $low)}]
     list [expr {$gain / [closed_loop_gain [dict get $p a0]]}] [expr {$gain / (-$rf / ($rs + $rin))}]
 } -match near -result {{1 1e-5} {0.9905 0.0002}}
@@ -189,11 +189,11 @@ proc steepest {rows from to sign} {
 }
 
 test slew-1 {rising output slews at slew_rise} -body {
-    steepest [step_rows model_slew.txt] 2e-6 4e-6 1
+    steepest [step_rows model_slew.txt] 1e-6 2e-6 1
 } -match near -result {{10 0.2}}
 
 test slew-2 {falling output slews at slew_fall} -body {
-    steepest [step_rows model_slew.txt] 4e-6 6e-6 -1
+    steepest [step_rows model_slew.txt] 2e-6 3e-6 -1
 } -match near -result {{20 0.4}}
 
 # Exact DC point of the loop with the cubic term in the dominant pole's leak:
@@ -214,7 +214,7 @@ test cubic-1 {cubic term shifts the DC output by a3 u^3 over the loop gain} -bod
     set rows [step_rows model_cubic.txt]
     lassign [levels [dict get $p vdd]] mid low high
     set gain [closed_loop_gain [dict get $p a0]]
-    lmap time {1.99e-6 3.99e-6} level [list $low $high] {
+    lmap time {0.99e-6 1.99e-6} level [list $low $high] {
         set linear [expr {$gain * ($level - $mid)}]
         set out [lindex [sample $rows $time] 1]
         expr {($out - $mid - $linear) / [cubic_shift [dict get $p a0] [dict get $p a3_per_v2] $linear]}
@@ -268,15 +268,15 @@ proc ramp_response {system t} {
     expr {$sum / $parts}
 }
 
-# the rising edge as a share of its step, {time share} from 2 us to 2.3 us
+# the rising edge as a share of its step, {time share} from 1 us to 1.3 us
 proc rising_shares {name} {
     set rows [step_rows $name]
-    set start [lindex [sample $rows 1.99e-6] 1]
-    set end [lindex [sample $rows 3.99e-6] 1]
+    set start [lindex [sample $rows 0.99e-6] 1]
+    set end [lindex [sample $rows 1.99e-6] 1]
     set shares {}
     foreach row $rows {
         lassign $row time out
-        if {$time >= 2e-6 && $time <= 2.3e-6} {
+        if {$time >= 1e-6 && $time <= 1.3e-6} {
             lappend shares [list $time [expr {($out - $start) / ($end - $start)}]]
         }
     }
@@ -291,7 +291,7 @@ proc extreme {name which} {
     set exact {0 -Inf}
     foreach point [rising_shares $name] {
         lassign $point time share
-        set expected [ramp_response $system [expr {$time - 2e-6}]]
+        set expected [ramp_response $system [expr {$time - 1e-6}]]
         if {$pick * $share > [lindex $model 1]} {
             set model [list $time [expr {$pick * $share}]]
         }
@@ -301,7 +301,7 @@ proc extreme {name which} {
     }
     lmap pair [list $model $exact] {
         lassign $pair time share
-        list [expr {($time - 2e-6) * 1e9}] [expr {$pick * $share}]
+        list [expr {($time - 1e-6) * 1e9}] [expr {$pick * $share}]
     }
 }
 
@@ -326,7 +326,7 @@ test zero-2 {step response with the zero matches the closed form at every record
     set worst 0.0
     foreach point [rising_shares model_rhp_zero.txt] {
         lassign $point time share
-        set worst [expr {max($worst, abs($share - [ramp_response $system [expr {$time - 2e-6}]]))}]
+        set worst [expr {max($worst, abs($share - [ramp_response $system [expr {$time - 1e-6}]]))}]
     }
     set worst
 } -match near -result {{0 0.003}}
@@ -340,7 +340,7 @@ test doublet-1 {step response with a doublet matches the closed form at every re
     set worst 0.0
     foreach point [rising_shares model_doublet.txt] {
         lassign $point time share
-        set worst [expr {max($worst, abs($share - [ramp_response $system [expr {$time - 2e-6}]]))}]
+        set worst [expr {max($worst, abs($share - [ramp_response $system [expr {$time - 1e-6}]]))}]
     }
     list $worst [lindex $system 1]
 } -match near -result {{0 0.003} {0.745 0.005}}

@@ -237,11 +237,11 @@ test offset-samples {samples are read in their numbered order} -body {
 
 test step-no-edge {a step record without the rising edge fails} -body {
     set rows {}
-    foreach t {1.5e-6 2.0e-6 2.1e-6 4.0e-6 6.0e-6} {
+    foreach t {0.5e-6 1.0e-6 1.1e-6 2.0e-6 3.0e-6} {
         lappend rows " $t 1.15 $t 1.0"
     }
     plots::read_step [makeFile [join $rows \n] step_flat.txt]
-} -returnCodes error -match glob -result {*step_flat.txt: the input has no edge at 2.0005e-06 s}
+} -returnCodes error -match glob -result {*step_flat.txt: the input has no edge at 1.0005e-06 s}
 
 # runs file
 
