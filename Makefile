@@ -27,9 +27,12 @@ schematics:
 	python3 cells/kenab_fold_sch.py > cells/kenab_fold.sch
 	python3 cells/kenab_fold_sym.py > cells/kenab_fold.sym
 
+# every testbench at tt in one signoff sim that shares the cores, with the headroom beside it
 typical: netlists layout
-	@for bench in $(BENCHES) model; do signoff sim $(CONFIG) $$bench --corner tt || exit 1; done
-	signoff sim signoff/kenab_headroom.toml headroom --corner tt
+	@mkdir -p build/typical
+	@signoff sim signoff/kenab_headroom.toml headroom --corner tt > build/typical/headroom.log 2>&1 & headroom=$$!; \
+	signoff sim $(CONFIG) $(BENCHES) model --corner tt; status=$$?; \
+	wait $$headroom || status=1; cat build/typical/headroom.log; exit $$status
 
 # block testbenches, plain ngspice decks that load the kit's models themselves
 blocks: netlists
@@ -87,9 +90,17 @@ tcltest:
 rules: layout
 	tclsh layout/rules.tcl build/layout/kenab_core.gds kenab_core
 
-# every configuration is run whole, and a failed one fails the target after the rest have run
+# Every configuration is run whole and side by side with the others, each printing to its own log,
+# which is shown once it ends; a failed one fails the target after the rest have run.
 signoff: netlists layout
-	@status=0; for config in $(CONFIGS); do signoff run $$config || status=1; done; exit $$status
+	@mkdir -p build/logs
+	@pids=; for config in $(CONFIGS); do \
+	  name=$$(basename $$config .toml); \
+	  signoff run $$config > build/logs/signoff-$$name.log 2>&1 & pids="$$pids $$!:$$name"; \
+	done; status=0; for entry in $$pids; do \
+	  wait $${entry%%:*} || { status=1; failed="$$failed $${entry#*:}"; }; \
+	  echo "== signoff run signoff/$${entry#*:}.toml"; cat build/logs/signoff-$${entry#*:}.log; \
+	done; [ $$status = 0 ] || echo "signoff failed:$$failed" >&2; exit $$status
 
 test: tcltest rules signoff
 	@echo "open items (signoff/pending):"

@@ -1,3 +1,4 @@
+package require math::linearalgebra
 source [file join [file dirname [file normalize [info script]]] record.tcl]
 
 namespace eval fit {
@@ -17,65 +18,27 @@ namespace eval fit {
     variable least_dc_span 0.2
 }
 
-# Least squares by modified Gram-Schmidt on columns scaled to unit length.
-# A column that keeps less than 1e-9 of its length after the ones before it
-# are taken out makes the system singular.
+# Least squares by tcllib's singular value decomposition, on columns scaled to
+# unit length. A singular value below 1e-9 of the largest makes the system singular.
 proc fit::solve {rows rhs} {
     set count [llength [lindex $rows 0]]
-    set columns {}
     set scales {}
     for {set k 0} {$k < $count} {incr k} {
-        set column [lmap row $rows {lindex $row $k}]
-        set norm [norm $column]
+        set norm [math::linearalgebra::norm [lmap row $rows {lindex $row $k}]]
         if {$norm == 0} {
             error "singular system, unknown [expr {$k + 1}] has an all-zero column"
         }
-        lappend columns [lmap value $column {expr {$value / $norm}}]
         lappend scales $norm
     }
+    set scaled [lmap row $rows {lmap value $row scale $scales {expr {$value / $scale}}}]
 
-    set r [lrepeat $count [lrepeat $count 0.0]]
-    set projections {}
-    for {set k 0} {$k < $count} {incr k} {
-        set q [lindex $columns $k]
-        set length [norm $q]
-        if {$length < 1e-9} {
-            error "singular system, unknown [expr {$k + 1}] depends on the others"
-        }
-        set q [lmap value $q {expr {$value / $length}}]
-        lset r $k $k $length
-        for {set j [expr {$k + 1}]} {$j < $count} {incr j} {
-            set other [lindex $columns $j]
-            set dot [dot $q $other]
-            lset r $k $j $dot
-            lset columns $j [lmap a $other b $q {expr {$a - $dot * $b}}]
-        }
-        set dot [dot $q $rhs]
-        lappend projections $dot
-        set rhs [lmap a $rhs b $q {expr {$a - $dot * $b}}]
+    set singular [lindex [math::linearalgebra::determineSVD $scaled] 1]
+    set largest [tcl::mathfunc::max {*}$singular]
+    if {[tcl::mathfunc::min {*}$singular] < 1e-9 * $largest} {
+        error "singular system, the $count unknowns are not independent"
     }
-
-    set solution [lrepeat $count 0.0]
-    for {set k [expr {$count - 1}]} {$k >= 0} {incr k -1} {
-        set sum [lindex $projections $k]
-        for {set j [expr {$k + 1}]} {$j < $count} {incr j} {
-            set sum [expr {$sum - [lindex $r $k $j] * [lindex $solution $j]}]
-        }
-        lset solution $k [expr {$sum / [lindex $r $k $k]}]
-    }
+    set solution [math::linearalgebra::leastSquaresSVD $scaled $rhs]
     lmap value $solution scale $scales {expr {$value / $scale}}
-}
-
-proc fit::dot {a b} {
-    set sum 0.0
-    foreach x $a y $b {
-        set sum [expr {$sum + $x * $y}]
-    }
-    return $sum
-}
-
-proc fit::norm {values} {
-    expr {sqrt([dot $values $values])}
 }
 
 proc fit::parse_options {defaults arguments} {
