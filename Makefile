@@ -102,9 +102,13 @@ signoff: netlists layout
 	  echo "== signoff run signoff/$${entry#*:}.toml"; cat build/logs/signoff-$${entry#*:}.log; \
 	done; [ $$status = 0 ] || echo "signoff failed:$$failed" >&2; exit $$status
 
-test: tcltest rules signoff
-	@echo "open items (signoff/pending):"
-	@cat signoff/pending
+# the tcltest files run beside the rule script and the sign-off, which leave cores idle between stages
+test: netlists layout
+	@mkdir -p build/logs
+	@tclsh tests/all.tcl > build/logs/tcltest.log 2>&1 & tests=$$!; \
+	status=0; $(MAKE) --no-print-directory rules signoff || status=1; \
+	wait $$tests || status=1; echo "== tclsh tests/all.tcl"; cat build/logs/tcltest.log; \
+	echo "open items (signoff/pending):"; cat signoff/pending; exit $$status
 
 # schematics of the drawn core and of kenab for LVS: the leaves with their subcircuit lines restored, then
 # kenab_core, and for kenab.spice kenab itself

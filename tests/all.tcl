@@ -2,9 +2,14 @@ set directory [file dirname [file normalize [info script]]]
 set passed 0
 set failed 0
 
+# every file starts at once, and their outputs are read in order
+set pipes {}
 foreach path [lsort [glob -nocomplain -directory $directory *.test]] {
+    lappend pipes $path [open |[list [info nameofexecutable] $path 2>@1] r]
+}
+
+foreach {path pipe} $pipes {
     set name [file tail $path]
-    set pipe [open |[list [info nameofexecutable] $path 2>@1] r]
     set output [read $pipe]
     set status 0
     if {[catch {close $pipe} message options]} {
