@@ -143,8 +143,8 @@ build/layout/kenab_core.gds build/layout/kenab.gds &: layout/kenab_core.tcl layo
 	$${PYTHON_EXE:-python3} layout/extblock.py build/layout/kenab_core.gds build/layout/kenab.gds
 	@grep '^kenab_core: ' build/layout/magic-kenab_core.log
 
-# the datasheet's table from a sign-off run of signoff/kenab.toml, with the idle testbench at every
-# corner from a run of its own, because the sign-off runs it at tt alone
+# the datasheet's table and the model page's from a sign-off run of signoff/kenab.toml, with the idle
+# testbench at every corner from a run of its own, because the sign-off runs it at tt alone
 SIGNOFF_RUN ?= build/signoff/kenab
 SIGNOFF_RUN_TEXT ?= signoff run signoff/kenab.toml of $(shell date +%F)
 
@@ -155,6 +155,7 @@ datasheet: netlists layout
 	  > build/datasheet/idle.log 2>&1 || { cat build/datasheet/idle.log >&2; exit 1; }
 	python3 doc/datasheet_table.py $(SIGNOFF_RUN) "$(SIGNOFF_RUN_TEXT)" \
 	  "idle=build/datasheet/idle=signoff sim $(CONFIG) idle --samples 0 at the five corners, $$(date +%F)"
+	python3 doc/model_table.py $(SIGNOFF_RUN) "$(SIGNOFF_RUN_TEXT)"
 
 layout-png: build/layout/kenab_core.gds
 	$${PYTHON_EXE:-python3} layout/kenab_core_png.py build/layout/kenab_core.gds doc/kenab_core_layout.png

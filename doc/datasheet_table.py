@@ -47,7 +47,10 @@ CHARACTERISTICS = [
     ("Supply current in power-down", "pd high, reference included", "idle", "idd_pd_ua", "uA", ".2f", ""),
     ("Start-up time", "supply ramp of 1 us, from 90 %", "wake", "startup_us", "us", ".3f", "10 max"),
     ("Wake-up time", "from pd's falling edge", "wake", "wake_us", "us", ".3f", ""),
-    ("Model settling against transistors", "1 V step, 0.1 %", "model", "settle_error_pct", "%", ".1f", "15 max at tt"),
+    ("Model settling against transistors", "1 V step, 0.1 %, rising", "model", "settle_error_pct", "%", ".1f",
+     "15 max (own row beyond tt)"),
+    ("Model settling against transistors", "1 V step, 0.1 %, falling", "model", "settle_error_fall_pct", "%", ".1f",
+     "15 max (own row)"),
     ("Phase margin of the model's loop", "fitted poles, zero and doublet", "model", "pm_deg", "deg", ".1f", "55 min"),
 ]
 
@@ -135,8 +138,6 @@ def table(run_dir, run_text, others):
         corners = [corner for corner in CORNERS if os.path.isdir(os.path.join(source, "spec", bench, corner))]
         if "tt" not in corners:
             sys.exit(f"{os.path.join(source, 'spec', bench)}: no run at tt")
-        if bench == "model" and name == "settle_error_pct":
-            corners = ["tt"]
         values = {corner: figure_at(logs, source, bench, corner, name) for corner in corners}
         low, high = min(values.values()), max(values.values())
         gain2 = {corner: figure_at(logs, source, bench, folder_name, name)
