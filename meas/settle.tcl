@@ -11,6 +11,11 @@ namespace eval settle {
 
     # an output step under this many tolerance bands of the input's step is no step
     variable least_step 10
+
+    # the tail compared by settle::tail, from the reference's last exit from this share of its step
+    variable tail_share 0.01
+    variable tail_span 30e-9
+    variable tail_interval 0.1e-9
 }
 
 proc settle::window {record t0 t1} {
@@ -139,16 +144,19 @@ proc settle::parse_options {arguments} {
 }
 
 proc settle::measure {path args} {
+    set options [parse_options $args]
+    lassign [dict get $options -window] t0 t1
+    measure_window [window [record::read_step $path] $t0 $t1] $options
+}
+
+proc settle::measure_window {record options} {
     variable end_share
     variable foot_share
     variable least_step
 
-    set options [parse_options $args]
+    set path [dict get $record path]
     set direction [dict get $options -edge]
     set fraction [dict get $options -tolerance]
-    lassign [dict get $options -window] t0 t1
-
-    set record [window [record::read_step $path] $t0 $t1]
     set time [dict get $record time]
     set out [dict get $record out]
     set edge [find_edge $record]
@@ -211,6 +219,125 @@ proc settle::measure {path args} {
         start_v $start \
         end_v $end \
         edge_s $edge_time
+}
+
+# Largest movement past the end level in the step's direction, as a size.
+proc settle::overshoot {time out edge end step} {
+    set sign [expr {$step > 0 ? 1.0 : -1.0}]
+    set most 0.0
+    foreach t $time value $out {
+        if {$t > $edge} {
+            set most [expr {max($most, $sign * ($value - $end))}]
+        }
+    }
+    return $most
+}
+
+# The tail of one edge of a record against the same edge of a reference
+# record. Each output is taken as its distance past its own end level in
+# the direction of its step, counted from its own edge, so that a
+# difference in the end levels or in the edge times does not enter. The
+# tail runs for -span from the reference's last exit from -from of its
+# step. The difference is the record's distance less the reference's, so
+# it is positive where the record is further along.
+proc settle::tail {reference path args} {
+    variable tail_share
+    variable tail_span
+    variable tail_interval
+
+    if {[llength $args] % 2 != 0} {
+        error "option [lindex $args end] needs a value"
+    }
+    set share $tail_share
+    set span $tail_span
+    set measure_options {}
+    foreach {name value} $args {
+        switch -- $name {
+            -from {
+                if {![string is double -strict $value] || !($value > 0 && $value < 0.5)} {
+                    error "-from must be a fraction between 0 and 0.5, not '$value'"
+                }
+                set share $value
+            }
+            -span {
+                if {![string is double -strict $value] || !($value > 0)} {
+                    error "-span must be a positive time in seconds, not '$value'"
+                }
+                set span $value
+            }
+            default {
+                lappend measure_options $name $value
+            }
+        }
+    }
+    set options [parse_options $measure_options]
+    lassign [dict get $options -window] t0 t1
+
+    set curves {}
+    foreach record_path [list $reference $path] {
+        set record [window [record::read_step $record_path] $t0 $t1]
+        set figures [measure_window $record $options]
+        set time [dict get $record time]
+        set out [dict get $record out]
+        set edge [dict get $figures edge_s]
+        set end [dict get $figures end_v]
+        set step [dict get $figures step_v]
+        lappend curves [dict create time $time out $out edge $edge end $end step $step \
+            sign [expr {$step > 0 ? 1.0 : -1.0}] \
+            overshoot [overshoot $time $out $edge $end $step]]
+    }
+    lassign $curves base other
+
+    # start of the tail, at the reference's last exit from its band
+    set time [dict get $base time]
+    set out [dict get $base out]
+    set end [dict get $base end]
+    set band [expr {$share * abs([dict get $base step])}]
+    set index [expr {[llength $time] - 1}]
+    while {$index > 0 && abs([lindex $out $index] - $end) <= $band} {
+        incr index -1
+    }
+    if {[lindex $time $index] <= [dict get $base edge]} {
+        error "$reference: the output never leaves its band of [format %.4g $band] V after the edge"
+    }
+    set level [expr {[lindex $out $index] > $end ? $end + $band : $end - $band}]
+    set start [expr {[crossing $time $out $index $level] - [dict get $base edge]}]
+
+    foreach curve $curves {
+        set last [expr {[lindex [dict get $curve time] end] - [dict get $curve edge]}]
+        if {$start + $span > $last} {
+            error [format "the tail of %.4g ns from %.4g ns after the edge runs past the end of a window" \
+                [expr {$span * 1e9}] [expr {$start * 1e9}]]
+        }
+    }
+
+    set count [expr {int(round($span / $tail_interval))}]
+    set sum 0.0
+    set peak 0.0
+    set peak_time $start
+    for {set k 0} {$k <= $count} {incr k} {
+        set after [expr {$start + $k * $tail_interval}]
+        set distances {}
+        foreach curve $curves {
+            set value [record::value_at [dict get $curve time] [dict get $curve out] \
+                [expr {[dict get $curve edge] + $after}]]
+            lappend distances [expr {[dict get $curve sign] * ($value - [dict get $curve end])}]
+        }
+        set difference [expr {[lindex $distances 1] - [lindex $distances 0]}]
+        set sum [expr {$sum + $difference ** 2}]
+        if {abs($difference) > abs($peak)} {
+            set peak $difference
+            set peak_time $after
+        }
+    }
+
+    dict create \
+        start_ns [expr {$start * 1e9}] \
+        peak_v $peak \
+        peak_ns [expr {$peak_time * 1e9}] \
+        rms_v [expr {sqrt($sum / ($count + 1))}] \
+        reference_overshoot_v [dict get $base overshoot] \
+        overshoot_v [dict get $other overshoot]
 }
 
 proc settle::parse_arguments {arguments} {

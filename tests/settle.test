@@ -248,6 +248,58 @@ test options-1 {bad option values} -body {
     }
 } -result {1 1 1 1 1 1 1 1}
 
+# tails against a reference
+
+# first-order distance to the end level after a 1 ns ramp, -K exp(-s/tau) from the ramp's start
+proc ramp_gain {tau} {
+    expr {$tau * (exp(1.0 / $tau) - 1)}
+}
+
+proc tail_figures {reference path args} {
+    set tail [settle::tail [case $reference] [case $path] {*}$args]
+    lmap key {start_ns peak_v peak_ns rms_v reference_overshoot_v overshoot_v} {dict get $tail $key}
+}
+
+test tail-1 {a 5 ns pole against a 10 ns reference, from the reference's 1 % exit} -body {
+    tail_figures step_tau10.txt step_tau5.txt
+} -match near -result [apply {{} {
+    set a [ramp_gain 10.0]
+    set b [ramp_gain 5.0]
+    set s0 [expr {10 * log(100 * $a)}]
+    set peak [expr {0.01 - $b * exp(-$s0 / 5)}]
+    # mean square of a exp(-s/10) - b exp(-s/5) over 30 ns
+    set square [list apply {{a b s} {
+        expr {-5 * $a ** 2 * exp(-$s / 5) + 20.0 / 3 * $a * $b * exp(-0.3 * $s) - 2.5 * $b ** 2 * exp(-0.4 * $s)}
+    }}]
+    set rms [expr {sqrt(([{*}$square $a $b [expr {$s0 + 30}]] - [{*}$square $a $b $s0]) / 30)}]
+    list [list [expr {$s0 - 0.5}] 0.01] [share $peak 0.002] [list [expr {$s0 - 0.5}] 0.01] \
+        [share $rms 0.02] {0.0 1e-7} {0.0 1e-7}
+}}]
+
+test tail-2 {the reference ahead gives a negative difference} -body {
+    lrange [tail_figures step_tau5.txt step_tau10.txt -from 0.05 -span 20e-9] 1 1
+} -match near -result [apply {{} {
+    set s0 [expr {5 * log(20 * [ramp_gain 5.0])}]
+    list [share [expr {[ramp_gain 5.0] * exp(-$s0 / 5) - [ramp_gain 10.0] * exp(-$s0 / 10)}] 0.002]
+}}]
+
+test tail-3 {a ringing record against itself keeps its overshoot and no difference} -body {
+    lmap index {1 3 4 5} {lindex [tail_figures step_ringing.txt step_ringing.txt] $index}
+} -match near -result [apply {{} {
+    set w [expr {2 * acos(-1) / 8.0}]
+    set s [expr {(acos(-1) - atan(1 / ($w * 6.0))) / $w}]
+    set most [expr {-exp(-$s / 6.0) * cos($w * $s)}]
+    list {0.0 1e-12} {0.0 1e-12} [list $most 2e-4] [list $most 2e-4]
+}}]
+
+test tail-4 {a tail past the end of the window, and bad options} -body {
+    list [catch {settle::tail [case step_tau10.txt] [case step_tau5.txt] -span 150e-9} message] \
+        [string match {*runs past the end*} $message] \
+        {*}[lmap options {{-from 0} {-from 0.5} {-span -1e-9} {-span} {-speed 1}} {
+            catch {settle::tail [case step_tau10.txt] [case step_tau5.txt] {*}$options}
+        }]
+} -result {1 1 1 1 1 1 1}
+
 # whole script
 
 test script-1 {figure lines in order from a child process} -body {
