@@ -178,6 +178,8 @@ proc model::error_pct {modelled measured} {
 
 proc model::main {} {
     variable beta
+    variable rise_window
+    variable fall_window
     variable fit_band
     variable slew_low_out
     variable slew_high_out
@@ -250,6 +252,9 @@ proc model::main {} {
     set model_record [run_model $binary $parameter_file [file join $folder model_step.txt]]
     lassign [settling transistor $step] measured measured_fall
     lassign [settling model $model_record] modelled modelled_fall
+    set tails [list \
+        [settle::tail $step $model_record -edge rise -window $rise_window] \
+        [settle::tail $step $model_record -edge fall -window $fall_window]]
 
     # model on the small step
     set small_record [run_model $binary $parameter_file [file join $folder model_small_step.txt] \
@@ -267,6 +272,13 @@ proc model::main {} {
     puts [format "settle_error_fall_pct = %.4f" [error_pct $modelled_fall $measured_fall]]
     puts [format "transistor_settle_fall_ns = %.4f" $measured_fall]
     puts [format "model_settle_fall_ns = %.4f" $modelled_fall]
+    foreach tail $tails suffix {"" _fall} {
+        puts [format "tail_peak%s_mv = %.4f" $suffix [expr {abs([dict get $tail peak_v]) * 1e3}]]
+        puts [format "tail_peak%s_ns = %.4f" $suffix [dict get $tail peak_ns]]
+        puts [format "tail_rms%s_mv = %.4f" $suffix [expr {[dict get $tail rms_v] * 1e3}]]
+        puts [format "transistor_overshoot%s_mv = %.4f" $suffix [expr {[dict get $tail reference_overshoot_v] * 1e3}]]
+        puts [format "model_overshoot%s_mv = %.4f" $suffix [expr {[dict get $tail overshoot_v] * 1e3}]]
+    }
     puts [format "small_error_pct = %.4f" [error_pct $small_model $small]]
     puts [format "small_error_fall_pct = %.4f" [error_pct $small_model_fall $small_fall]]
     puts [format "transistor_small_ns = %.4f" $small]

@@ -74,7 +74,7 @@ The model command bench, benches/model.tcl, is the bench named model of signoff/
 - benches/model_small.sp steps the output by 0.1 V, from 1.6 V to 1.7 V and back. The doublet is fitted to the tail of both edges, from where the transistors stay within 5 % of their end level up to 80 ns after the edge. meas/fit.tcl runs the model's own update rule for each trial, compares the errors through asinh(error/0.02 %), which weighs the last 0.1 mV as much as the first 5 mV, and searches a grid of 17 by 17 on log scales (zero 2 MHz to 200 MHz, pole 0.667 to 1.5 times the zero), refined twice about its best point (doc/notes/model-small-step-tail.md).
 - benches/step.sp, the settling testbench of the sign-off, gives the 1 V step that is judged.
 
-The bench measures the 0.1 % settling time of both edges of the 1 V step and of the 0.1 V step, on the transistors and on the model, with meas/settle.tcl. Its figures are listed below. The specification's row model_agreement holds settle_error_pct to 15 % at tt, and the project's row model_phase_margin holds pm_deg to 55 deg at every corner. With the Miller capacitors at half area (tests/faults/miller_half_area.patch) the sign-off's fault miller_half_area_model shows that margin caught.
+The bench measures the 0.1 % settling time of both edges of the 1 V step and of the 0.1 V step, on the transistors and on the model, with meas/settle.tcl. Because one crossing of the 1 mV band says little about how the two outputs approach it, the bench also compares the tails of both edges of the 1 V step (settle::tail in meas/settle.tcl). Each output is taken as its distance past its own end level, in the direction of its step and from its own edge, so that neither a difference in the end levels nor in the edge times enters. The tail runs for 30 ns from the transistors' last exit from 1 % of the step (10 mV), and the difference, model less transistors, is sampled every 0.1 ns. Its figures are listed below. The specification's row model_agreement holds settle_error_pct to 15 % at tt, and the project's row model_phase_margin holds pm_deg to 55 deg at every corner. With the Miller capacitors at half area (tests/faults/miller_half_area.patch) the sign-off's fault miller_half_area_model shows that margin caught.
 
 .. list-table:: Figures of the model command bench
    :header-rows: 1
@@ -86,6 +86,18 @@ The bench measures the 0.1 % settling time of both edges of the 1 V step and of 
    * - settle_error_pct, settle_error_fall_pct
      - %
      - size of the difference between the model's and the transistors' settling times of the rising and falling edges of the 1 V step, as a share of the transistors' time
+   * - tail_peak_mv, tail_peak_fall_mv
+     - mV
+     - the largest difference between the model's and the transistors' distances from their end levels over the tail of the rising and the falling edge of the 1 V step, as a size
+   * - tail_peak_ns, tail_peak_fall_ns
+     - ns
+     - where that largest difference lies, from the input's edge
+   * - tail_rms_mv, tail_rms_fall_mv
+     - mV
+     - the rms of the same difference over the tail
+   * - transistor_overshoot_mv, model_overshoot_mv, transistor_overshoot_fall_mv, model_overshoot_fall_mv
+     - mV
+     - how far each output runs past its end level after the rising and the falling edge of the 1 V step, as a size, 0 for an output that approaches from one side
    * - small_error_pct, small_error_fall_pct
      - %
      - the same for the 0.1 V step
@@ -247,7 +259,43 @@ On the extracted core the CI run of 2026-12-26 (``signoff run signoff/kenab.toml
      - 21.5 / 12.2
      - 64.3
 
-The rising edge of the 1 V step agrees within 1.1 % at every locked corner but fast_hot, where the model settles 2.7 ns early (28.7 ns against 31.4 ns). The falling edge agrees within 5 % but at fast_hot (11.0 %). Before the mirror_p clamp the transistors ran 20 mV to 58 mV past their level as they came out of the falling slew and then settled from the other side, and the falling edge agreed only within 15.7 % to 32.1 %. The clamp holds the mirror branch through the slew, and the largest overshoot left on the extracted core is 8.6 mV at fast_hot, which the model does not carry, so its falling settling time there is short by about 11 %. The 0.1 V step agrees within 4 % at tt and the slow corners, and within 16 % to 22 % on the rising edge at the fast corners, where a tail that nears the 0.1 mV band makes the settling time jump.
+The rising edge of the 1 V step agrees within 1.1 % at every locked corner but fast_hot, where the model settles 2.7 ns early (28.7 ns against 31.4 ns). Its tail agrees in shape at tt and the slow corners, where neither output overshoots and the difference stays within 1.03 mV (table below). At the fast corners the transistors' tail after the slew is slower than their own small-signal loop, which the model does not carry, and the model's last exit from the 1 mV band at fast_hot is set by the slow residue of its doublet (doc/notes/model-large-step-tail.md). The falling edge agrees within 5 % but at fast_hot (11.0 %). Before the mirror_p clamp the transistors ran 20 mV to 58 mV past their level as they came out of the falling slew and then settled from the other side, and the falling edge agreed only within 15.7 % to 32.1 %. The clamp holds the mirror branch through the slew, and the largest overshoot left on the extracted core is 8.6 mV at fast_hot, which the model does not carry, so its falling settling time there is short by about 11 %. The 0.1 V step agrees within 4 % at tt and the slow corners, and within 16 % to 22 % on the rising edge at the fast corners, where a tail that nears the 0.1 mV band makes the settling time jump.
+
+.. list-table:: Tails of the 1 V step on the extracted core, from ``signoff sim signoff/kenab.toml model --corner CORNER`` (2026-12-26, model against the extracted core, the same fit and settling figures as the CI run above)
+   :header-rows: 1
+
+   * - corner
+     - rising, peak (mV) at (ns) / rms (mV)
+     - rising overshoot, transistors / model (mV)
+     - falling, peak (mV) at (ns) / rms (mV)
+     - falling overshoot, transistors / model (mV)
+   * - tt
+     - +0.62 at 31.1 / 0.18
+     - 0 / 0
+     - -13.17 at 34.6 / 3.98
+     - 0 / 0
+   * - slow_cold
+     - -1.03 at 34.4 / 0.33
+     - 0 / 0
+     - -10.43 at 38.2 / 2.41
+     - 0 / 0
+   * - slow_hot
+     - +0.56 at 37.1 / 0.14
+     - 0 / 0
+     - -3.29 at 46.8 / 1.25
+     - 0 / 0
+   * - fast_cold
+     - -3.89 at 23.8 / 0.87
+     - 0 / 0
+     - -28.23 at 26.8 / 7.31
+     - 6.47 / 0
+   * - fast_hot
+     - -2.14 at 25.5 / 0.65
+     - 0 / 0
+     - -12.95 at 33.6 / 5.18
+     - 8.62 / 0
+
+The peaks are given with their sign, negative where the model is behind the transistors, while the bench prints their size. On the falling edge the largest difference lies within 1.5 ns of the start of the tail at every corner. The model comes out of the falling slew 0.2 ns to 2.4 ns later than the transistors, which leave it more abruptly and then carry the mirror branch's recovery, a turn back by 1.2 mV at tt and an overshoot of 6.5 mV at fast_cold and 8.6 mV at fast_hot. The model carries neither. At tt and fast_cold the late exit and the missing recovery offset each other in the settling time, and at slow_cold the 4.8 % is the late exit alone (2.4 ns). The fit of the model was not changed for these figures. Offline refits of the fit band, the doublet and the slew on the same runs' records moved one corner's edge closer only by moving another's further away (doc/notes/model-large-step-tail.md).
 
 The open-loop gain at DC differs between the two ways of taking it. Tian's loop gain over 11/21 gives 102.1 dB at tt, while the closed-loop sweep gives 100.2 dB (a0_dc_db), because in the closed loop the output works into the 10 kohm feedback resistor at a virtual ground and the amplifier's output resistance, a few kohm at low frequency, divides its gain. The model has no output resistance. It takes a0 from the loop gain, so that its loop and the transistors' cross over alike, and the difference moves the output's DC error by about four parts in a million of the output swing.
 
