@@ -19,6 +19,9 @@ AGREEMENT = [
     ("difference (%)", ["settle_error_pct"], ".1f"),
     ("1 V step falling, transistors / model (ns)", ["transistor_settle_fall_ns", "model_settle_fall_ns"], ".2f"),
     ("difference (%)", ["settle_error_fall_pct"], ".1f"),
+    ("rising tail, largest difference / rms (mV)", ["tail_peak_mv", "tail_rms_mv"], ".2f"),
+    ("falling tail, largest difference / rms (mV)", ["tail_peak_fall_mv", "tail_rms_fall_mv"], ".2f"),
+    ("falling overshoot, transistors / model (mV)", ["transistor_overshoot_fall_mv", "model_overshoot_fall_mv"], ".2f"),
     ("0.1 V step, rising / falling difference (%)", ["small_error_pct", "small_error_fall_pct"], ".1f"),
     ("model's phase margin (deg)", ["pm_deg"], ".1f"),
 ]
