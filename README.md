@@ -104,12 +104,12 @@ cells/kenab_core.spice has sum and inn as separate ports so that a testbench can
 
 On a fresh machine with the tools below:
 
-    make        # builds the netlists and the layout, and runs every testbench at typical on the extracted core, printing its figures
-    make test   # runs the Tcl tests and the rule script, then signoff run of every configuration in signoff/, then prints the open items
+    make        # builds the netlists and the layout, and runs every testbench at typical on the extracted core in one signoff sim, printing its figures
+    make test   # runs the Tcl tests beside the rule script and signoff run of every configuration in signoff/, the configurations side by side, then prints the open items
 
 Longer runs, outside CI, whose results are recorded in doc/: ``make -j3 crossings`` (doc/crossings.rst, each crossing a target of its own), ``make results-schematic`` (the schematic column above), ``make blocks`` (the block testbenches in benches/blocks: passives, supply current by branch and the offset's sources). ``make layout`` writes build/layout/kenab_core.gds and build/layout/kenab.gds, ``make layout-png`` draws doc/kenab_core_layout.png from the first, and ``make rules`` runs the project's own LU.b and wide-metal spacing script on it. ``make thd-sweep`` fits the model to the extracted core at tt and slow_hot and sweeps its THD from 10 kHz to 2 MHz (doc/thd_sweep_tt.rst, doc/thd_sweep_slow_hot.rst, about 15 minutes), ``make thd-points`` runs the extracted transistors at 200 kHz, 1 MHz and 2 MHz at both corners, and ``make thd-compare`` writes the table of both (doc/thd_points.rst). ``make plots`` draws the datasheet's curves in doc/plots from runs of its own and from the sweep (about 10 minutes), and installs Debian's gnuplot-nox where gnuplot is missing. ``make model-build`` compiles the model alone.
 
-The project needs ``signoff``, the sign-off command installed on the machine, which judges every row, the layout's DRC and LVS, and the planted faults; only a run whose last line is SIGNOFF PASS is signed off. It needs as well ngspice 45, xschem, Magic, Icarus Verilog 13 (iverilog and vvp, for the model), KLayout's Python module with numpy (.ci/run installs both into a virtual environment where ``${PYTHON_EXE:-python3}`` lacks them), Python 3.11, Tcl 8.6 with tcltest, GNU make and the IHP SG13G2 kit under $PDK_ROOT. In the CI run of 2026-12-26 on a clean clone of this revision with an empty HOME, .ci/run took 48.1 minutes (2884 s) on 8 cores and passed. Beside it on the same machine ran the last crossings of ``make -j3 crossings``, the bias-trim runs, ``make thd-sweep`` and ``make plots``, which kept the load near 11 for its first 35 minutes, so its spec stage took 1587 s and its faults stage 1154 s. That is over the 30 minutes that CI aims at, and a run on an idle machine has not been timed for this revision; the release before it took 24.5 minutes with the same kind of load. ``signoff run signoff/kenab.toml`` ended in SIGNOFF PASS, with every row met on the extracted core, spec 22 of 22 with the six gain -2 rows and the project's own falling_overshoot among them, and the faults check passing with its five planted faults (miller_half_area, miller_half_area_model, cascode_gate_vbp, output_nmos_ring_removed and gain_switch_polarity). ``signoff run signoff/kenab_core.toml`` (kenab_core and kenab) and ``signoff run signoff/kenab_headroom.toml`` ended in SIGNOFF PASS as well. signoff/pending holds only the fully differential driver, which is not built yet.
+The project needs ``signoff``, the sign-off command installed on the machine, which judges every row, the layout's DRC and LVS, and the planted faults; only a run whose last line is SIGNOFF PASS is signed off. It needs as well ngspice 45, xschem, Magic, Icarus Verilog 13 (iverilog and vvp, for the model), KLayout's Python module with numpy (.ci/run installs both into a virtual environment where ``${PYTHON_EXE:-python3}`` lacks them), Python 3.11, Tcl 8.6 with tcltest and tcllib (math::linearalgebra, for the model's least squares; .ci/run installs Debian's tcllib where tclsh cannot load it), GNU make and the IHP SG13G2 kit under $PDK_ROOT. In the CI run of 2026-12-26 on a clean clone of this revision with an empty HOME, .ci/run took 48.1 minutes (2884 s) on 8 cores and passed. Beside it on the same machine ran the last crossings of ``make -j3 crossings``, the bias-trim runs, ``make thd-sweep`` and ``make plots``, which kept the load near 11 for its first 35 minutes, so its spec stage took 1587 s and its faults stage 1154 s. That is over the 30 minutes that CI aims at, and a run on an idle machine has not been timed for this revision; the release before it took 24.5 minutes with the same kind of load. ``signoff run signoff/kenab.toml`` ended in SIGNOFF PASS, with every row met on the extracted core, spec 22 of 22 with the six gain -2 rows and the project's own falling_overshoot among them, and the faults check passing with its five planted faults (miller_half_area, miller_half_area_model, cascode_gate_vbp, output_nmos_ring_removed and gain_switch_polarity). ``signoff run signoff/kenab_core.toml`` (kenab_core and kenab) and ``signoff run signoff/kenab_headroom.toml`` ended in SIGNOFF PASS as well. signoff/pending holds only the fully differential driver, which is not built yet.
 
 ## Layout of the repository
 
