@@ -192,7 +192,8 @@ proc model::main {} {
     # transistor runs, side by side
     set runs {}
     foreach {deck record} {step.sp step.txt model_slew.sp model_slew.txt model_small.sp model_small.txt
-        model_loop.sp model_loop.txt model_dc.sp model_dc.txt} {
+        model_loop.sp model_loop.txt model_dc.sp model_dc.txt model_level.sp model_level.txt
+        model_ramp.sp model_ramp.txt} {
         lappend runs [launch $deck $record $folder $header $netlist]
     }
     set failures {}
@@ -207,7 +208,7 @@ proc model::main {} {
     if {[llength $failures]} {
         error [join $failures "; "]
     }
-    lassign $records step slew_step small_step loop transfer
+    lassign $records step slew_step small_step loop transfer levels ramps
 
     # parameters
     set vmid [expr {$vdd / 2.0}]
@@ -224,6 +225,12 @@ proc model::main {} {
         slew_rise_v_per_us $slope_rise \
         slew_fall_v_per_us $slope_fall \
         a3_per_v2 [dict get $cubic a3_per_v2]]
+    set level [fit::level $levels -centre $vmid]
+    dict set parameters b2_per_v [dict get $level b2_per_v]
+    dict set parameters b3_per_v2 [dict get $level b3_per_v2]
+    set knee [fit::knee $ramps $parameters]
+    dict set parameters knee_rise [dict get $knee knee_rise]
+    dict set parameters knee_fall [dict get $knee knee_fall]
     set doublet [fit::doublet $small_step $parameters]
     dict set parameters doublet_zero_hz [dict get $doublet doublet_zero_hz]
     dict set parameters doublet_pole_hz [dict get $doublet doublet_pole_hz]
@@ -288,6 +295,12 @@ proc model::main {} {
     puts [format "slew_rise_v_us = %.4f" [dict get $parameters slew_rise_v_per_us]]
     puts [format "slew_fall_v_us = %.4f" [dict get $parameters slew_fall_v_per_us]]
     puts [format "a3_per_v2 = %.6g" [dict get $cubic a3_per_v2]]
+    puts [format "b2_per_v = %.6g" [dict get $level b2_per_v]]
+    puts [format "b3_per_v2 = %.6g" [dict get $level b3_per_v2]]
+    puts [format "knee_rise = %.4f" [dict get $knee knee_rise]]
+    puts [format "knee_fall = %.4f" [dict get $knee knee_fall]]
+    puts [format "knee_gain = %.5f" [dict get $knee knee_gain]]
+    puts [format "knee_miss_pct = %.4f" [dict get $knee knee_miss_pct]]
     puts [format "doublet_zero_mhz = %.6g" [expr {[dict get $doublet doublet_zero_hz] / 1e6}]]
     puts [format "doublet_pole_mhz = %.6g" [expr {[dict get $doublet doublet_pole_hz] / 1e6}]]
     puts [format "tail_miss = %.4f" [dict get $doublet tail_miss]]

@@ -457,11 +457,14 @@ proc fit::slope {path args} {
 # output's linear step.
 proc fit::loop_step {parameters from to length sample_steps dt {doublet {}}} {
     variable pi
-    foreach name {vdd vmid a0 p1_hz p2_hz z_hz slew_rise_v_per_us slew_fall_v_per_us a3_per_v2} {
+    foreach name {vdd vmid a0 p1_hz p2_hz z_hz slew_rise_v_per_us slew_fall_v_per_us a3_per_v2
+            knee_rise knee_fall b2_per_v b3_per_v2} {
         set $name [dict get $parameters $name]
     }
-    set slew_rise [expr {$slew_rise_v_per_us * 1e6}]
-    set slew_fall [expr {$slew_fall_v_per_us * 1e6}]
+    set rise_scale [expr {1e-6 / $slew_rise_v_per_us}]
+    set fall_scale [expr {1e-6 / $slew_fall_v_per_us}]
+    set rise_power [expr {1.0 / $knee_rise}]
+    set fall_power [expr {1.0 / $knee_fall}]
     set w1 [expr {2 * $pi * $p1_hz}]
     set decay2 [expr {1 - exp(-2 * $pi * $p2_hz * $dt)}]
     set lead [expr {$p2_hz / $z_hz}]
@@ -482,9 +485,9 @@ proc fit::loop_step {parameters from to length sample_steps dt {doublet {}}} {
     set gain [expr {-$rf / ($rs + $rin) * $loop / (1 + $loop)}]
     set src_from [expr {$vmid + ($from - $vmid) / $gain}]
     set src_to [expr {$vmid + ($to - $vmid) / $gain}]
-    set x1 [expr {($from - $vmid)}]
-    set x2 $x1
-    set x3 $x1
+    set x2 [expr {$from - $vmid}]
+    set x3 $x2
+    set x1 [unbend $x2 $b2_per_v $b3_per_v2]
     set out $from
     set ramp 1e-9
     set steps [expr {round($length / $dt)}]
@@ -496,15 +499,28 @@ proc fit::loop_step {parameters from to length sample_steps dt {doublet {}}} {
         set t [expr {$k * $dt}]
         set src [expr {$t < $ramp ? $src_from + ($src_to - $src_from) * $t / $ramp : $src_to}]
         set sum [expr {($src * $rf + $out * ($rs + $rin)) / ($rs + $rin + $rf)}]
-        set drive [expr {$w1 * ($a0 * ($vmid - $sum) - $x1 + $a3_per_v2 * $x1 ** 3)}]
-        set slew [expr {$drive >= 0 ? $slew_rise : $slew_fall}]
-        set x1 [expr {$x1 + $dt * $slew * tanh($drive / $slew)}]
-        set x2 [expr {$x2 + $decay2 * ($x1 - $x2)}]
-        set u [expr {$x2 + $lead * ($x1 - $x2)}]
+        set drive [expr {$w1 * ($a0 * ($vmid - $sum) - $x1 + $a3_per_v2 * $x1 * $x1 * $x1)}]
+        if {$drive >= 0} {
+            set x1 [expr {$x1 + $dt * $drive / (1 + ($drive * $rise_scale) ** $knee_rise) ** $rise_power}]
+        } else {
+            set x1 [expr {$x1 + $dt * $drive / (1 + (-$drive * $fall_scale) ** $knee_fall) ** $fall_power}]
+        }
+        set bent [expr {$x1 + $x1 * $x1 * ($b2_per_v + $b3_per_v2 * $x1)}]
+        set x2 [expr {$x2 + $decay2 * ($bent - $x2)}]
+        set u [expr {$x2 + $lead * ($bent - $x2)}]
         set x3 [expr {$x3 + $decay3 * ($u - $x3)}]
         set out [expr {$vmid + $x3 + $lead3 * ($u - $x3)}]
     }
     return $shares
+}
+
+# x1 that the output stage's map takes to u, by Newton's method from u
+proc fit::unbend {u b2 b3} {
+    set x $u
+    for {set iteration 0} {$iteration < 8} {incr iteration} {
+        set x [expr {$x - ($x + $x * $x * ($b2 + $b3 * $x) - $u) / (1 + 2 * $b2 * $x + 3 * $b3 * $x * $x)}]
+    }
+    return $x
 }
 
 # One edge of a small step record as a share of its step, sampled every
@@ -645,6 +661,186 @@ proc fit::doublet {path parameters args} {
         tail_miss_plain $plain
 }
 
+# knee
+
+# The steady part of each ramp of a record of the output and the input difference. A ramp runs
+# between two turns of the output, a turn being where the output has come back by more than
+# least_movement from its furthest point. Each ramp is read from 45 % to 90 % of its time, after
+# the turn's ringing, and kept where the input difference there stays within 1 % of its mean.
+# Returns {rate_v_per_us vid_v out_v} for each ramp kept, the rate from a straight line through
+# the output and the rest as means.
+proc fit::ramps {path} {
+    variable least_movement
+
+    set record [record::read_step $path]
+    set time [dict get $record time]
+    set out [dict get $record out]
+    set vid [dict get $record in]
+
+    set turns [list 0]
+    set extreme 0
+    set direction 0
+    for {set index 1} {$index < [llength $out]} {incr index} {
+        set value [lindex $out $index]
+        if {$direction == 0} {
+            if {abs($value - [lindex $out 0]) > $least_movement} {
+                set direction [expr {$value > [lindex $out 0] ? 1 : -1}]
+                set extreme $index
+            }
+            continue
+        }
+        set furthest [lindex $out $extreme]
+        if {$direction * ($value - $furthest) > 0} {
+            set extreme $index
+        } elseif {abs($value - $furthest) > $least_movement} {
+            lappend turns $extreme
+            set direction [expr {-$direction}]
+            set extreme $index
+        }
+    }
+    lappend turns $extreme
+
+    set ramps {}
+    foreach first [lrange $turns 0 end-1] last [lrange $turns 1 end] {
+        set span [expr {[lindex $time $last] - [lindex $time $first]}]
+        if {abs([lindex $out $last] - [lindex $out $first]) <= $least_movement} {
+            continue
+        }
+        set t0 [expr {[lindex $time $first] + 0.45 * $span}]
+        set t1 [expr {[lindex $time $first] + 0.9 * $span}]
+        set rows {}
+        set outs {}
+        set vids {}
+        for {set index $first} {$index <= $last} {incr index} {
+            set t [lindex $time $index]
+            if {$t >= $t0 && $t <= $t1} {
+                lappend rows [list 1.0 [expr {$t - $t0}]]
+                lappend outs [lindex $out $index]
+                lappend vids [lindex $vid $index]
+            }
+        }
+        if {[llength $rows] < 10} {
+            error [format "%s: the ramp from %.4g s to %.4g s holds %d samples in its steady part, at least 10 are needed" \
+                $path [lindex $time $first] [lindex $time $last] [llength $rows]]
+        }
+        set rate [lindex [solve $rows $outs] 1]
+        set mean [expr {[tcl::mathop::+ {*}$vids] / [llength $vids]}]
+        set spread 0.0
+        foreach value $vids {
+            set spread [expr {$spread + ($value - $mean) ** 2}]
+        }
+        if {sqrt($spread / [llength $vids]) > 0.01 * abs($mean)} {
+            continue
+        }
+        lappend ramps [list [expr {$rate * 1e-6}] $mean [expr {[tcl::mathop::+ {*}$outs] / [llength $outs]}]]
+    }
+    return $ramps
+}
+
+# ln of drive over rate for the knee, rate = drive/(1 + |drive/slew|^order)^(1/order),
+# at a rate that is the given share of the slew
+proc fit::knee_stretch {share order} {
+    expr {-log(1 - $share ** $order) / $order}
+}
+
+# sum of squares of the knee's misses over the points {edge share stretch}, and their mean
+# ln(gain), for the given orders
+proc fit::knee_cost {points rise fall} {
+    set misses {}
+    foreach point $points {
+        lassign $point edge share stretch
+        lappend misses [expr {$stretch - [knee_stretch $share [expr {$edge eq "rise" ? $rise : $fall}]]}]
+    }
+    set mean [expr {[tcl::mathop::+ {*}$misses] / [llength $misses]}]
+    set sum 0.0
+    foreach miss $misses {
+        set sum [expr {$sum + ($miss - $mean) ** 2}]
+    }
+    list $sum $mean
+}
+
+# golden section of a function over ln(order) between two orders
+proc fit::golden {function low high} {
+    set low [expr {log($low)}]
+    set high [expr {log($high)}]
+    set ratio [expr {(sqrt(5.0) - 1) / 2}]
+    set left [expr {$high - $ratio * ($high - $low)}]
+    set right [expr {$low + $ratio * ($high - $low)}]
+    set left_value [{*}$function [expr {exp($left)}]]
+    set right_value [{*}$function [expr {exp($right)}]]
+    while {$high - $low > 1e-4} {
+        if {$left_value < $right_value} {
+            set high $right
+            set right $left
+            set right_value $left_value
+            set left [expr {$high - $ratio * ($high - $low)}]
+            set left_value [{*}$function [expr {exp($left)}]]
+        } else {
+            set low $left
+            set left $right
+            set left_value $right_value
+            set right [expr {$low + $ratio * ($high - $low)}]
+            set right_value [{*}$function [expr {exp($right)}]]
+        }
+    }
+    expr {exp(($low + $high) / 2)}
+}
+
+# The orders of the input stage's knee on each edge, from a record of output ramps at steady
+# rates. On a steady ramp the model's drive, w1 (a0 vid - x1 + a3 x1^3), stands to the rate of x1
+# as (1 - |rate/slew|^order)^(-1/order), and x1 is the output less vmid taken back through the
+# output stage's map. The two orders, and one gain common to all ramps that takes
+# up a small difference between the transistors' gain-bandwidth and the fitted a0 p1, are those
+# that bring ln(drive/rate) closest in least squares. Each order lies between 1 and 10.
+proc fit::knee {path parameters} {
+    variable pi
+    foreach name {vmid a0 p1_hz a3_per_v2 slew_rise_v_per_us slew_fall_v_per_us b2_per_v b3_per_v2} {
+        set $name [dict get $parameters $name]
+    }
+
+    set points {}
+    set counts [dict create rise 0 fall 0]
+    foreach ramp [ramps $path] {
+        lassign $ramp rate vid out
+        set x1 [unbend [expr {$out - $vmid}] $b2_per_v $b3_per_v2]
+        set rate [expr {$rate / (1 + 2 * $b2_per_v * $x1 + 3 * $b3_per_v2 * $x1 * $x1)}]
+        set drive [expr {2 * $pi * $p1_hz * ($a0 * $vid - $x1 + $a3_per_v2 * $x1 ** 3) * 1e-6}]
+        set edge [expr {$rate > 0 ? "rise" : "fall"}]
+        set slew [expr {$rate > 0 ? $slew_rise_v_per_us : $slew_fall_v_per_us}]
+        set share [expr {abs($rate) / $slew}]
+        if {$share >= 1 || $drive / $rate <= 0} {
+            error [format "%s: a ramp at %.4g V/us with a drive of %.4g V/us lies beyond the %s slew of %.4g V/us" \
+                $path $rate $drive $edge $slew]
+        }
+        lappend points [list $edge $share [expr {log($drive / $rate)}]]
+        dict incr counts $edge
+    }
+    dict for {edge count} $counts {
+        if {$count < 2} {
+            error "$path: $count steady ramps on the $edge edge, the knee needs at least 2"
+        }
+    }
+
+    set inner [list apply {{points rise} {
+        set fall [fit::golden [list apply {{points rise fall} {
+            lindex [fit::knee_cost $points $rise $fall] 0
+        }} $points $rise] 1.0 10.0]
+        list $fall [fit::knee_cost $points $rise $fall]
+    }} $points]
+    set rise [golden [list apply {{inner rise} {
+        lindex [{*}$inner $rise] 1 0
+    }} $inner] 1.0 10.0]
+    lassign [{*}$inner $rise] fall cost
+    lassign $cost sum mean
+
+    dict create \
+        knee_rise $rise \
+        knee_fall $fall \
+        knee_gain [expr {exp($mean)}] \
+        knee_miss_pct [expr {100 * sqrt($sum / [llength $points])}] \
+        ramps [llength $points]
+}
+
 # DC transfer
 
 proc fit::cubic {path args} {
@@ -717,6 +913,76 @@ proc fit::cubic {path args} {
         a0_dc [expr {1.0 / $c1}] \
         a3_per_v2 [expr {-$c3 / $c1}] \
         fit_rms_v [expr {sqrt($sum / $count)}]
+}
+
+# output levels
+
+# The output stage's level terms from the loop gain at five or more output levels about the
+# centre, by default their mean. At each frequency of the record the gain's magnitude is fitted as a polynomial of
+# degree four in u, the level less the centre, and divided by its value at the centre, which
+# gives 1 + k1 u + k2 u^2 + k3 u^3 + k4 u^4. A stage of that incremental gain gives a sine of
+# amplitude A, the furthest level from the centre, the same second and third harmonics as the
+# map u + b2 u^2 + b3 u^3 with b2 = k1/2 + k3 A^2/4 and b3 = k2/3 + k4 A^2/4. Above the dominant
+# pole the ratio does not depend on frequency, so b2 and b3 are averaged over the frequencies.
+proc fit::level {path args} {
+    if {[llength $args] == 0} {
+        set centre ""
+    } else {
+        set centre [dict get [parse_options [dict create -centre 0.0] $args] -centre]
+    }
+    set record [record::load $path 5]
+    record::check_same $record 0 2 frequency
+    set freq [record::column $record 0]
+    set levels [record::column $record 1]
+    set real [record::column $record 3]
+    set imaginary [record::column $record 4]
+
+    if {$centre eq ""} {
+        set centre [expr {[tcl::mathop::+ {*}$levels] / [llength $levels]}]
+    }
+    set groups [dict create]
+    foreach f $freq level $levels x $real y $imaginary {
+        dict lappend groups $f [list [expr {$level - $centre}] [expr {hypot($x, $y)}]]
+    }
+
+    set amplitude 0.0
+    foreach level $levels {
+        set amplitude [expr {max($amplitude, abs($level - $centre))}]
+    }
+    if {!($amplitude > 0)} {
+        error "$path: every level lies at the centre"
+    }
+
+    set b2_values {}
+    set b3_values {}
+    dict for {f points} $groups {
+        if {[llength [lsort -unique -real [lmap point $points {lindex $point 0}]]] < 5} {
+            error [format "%s: %d levels at %g Hz, the level terms need five" $path [llength $points] $f]
+        }
+        set rows {}
+        set gains {}
+        foreach point $points {
+            lassign $point u gain
+            set v [expr {$u / $amplitude}]
+            lappend rows [list 1.0 $v [expr {$v ** 2}] [expr {$v ** 3}] [expr {$v ** 4}]]
+            lappend gains $gain
+        }
+        if {[catch {solve $rows $gains} solution]} {
+            error "$path at $f Hz: $solution"
+        }
+        lassign [lmap d $solution power {0 1 2 3 4} {expr {$d / [lindex $solution 0] / $amplitude ** $power}}] \
+            -> k1 k2 k3 k4
+        lappend b2_values [expr {$k1 / 2 + $k3 * $amplitude ** 2 / 4}]
+        lappend b3_values [expr {$k2 / 3 + $k4 * $amplitude ** 2 / 4}]
+    }
+
+    set count [llength $b2_values]
+    dict create \
+        b2_per_v [expr {[tcl::mathop::+ {*}$b2_values] / $count}] \
+        b3_per_v2 [expr {[tcl::mathop::+ {*}$b3_values] / $count}] \
+        b2_spread_per_v [expr {[tcl::mathfunc::max {*}$b2_values] - [tcl::mathfunc::min {*}$b2_values]}] \
+        amplitude_v $amplitude \
+        frequencies $count
 }
 
 # command line

@@ -8,7 +8,7 @@ namespace eval sweep {
     # 500 samples a period put 10 kHz, 200 kHz, 1 MHz and 2 MHz on whole 10 ps steps
     variable samples 500
     variable parameter_names {vdd vmid a0 p1_hz p2_hz z_hz slew_rise_v_per_us slew_fall_v_per_us a3_per_v2
-        doublet_zero_hz doublet_pole_hz}
+        doublet_zero_hz doublet_pole_hz knee_rise knee_fall b2_per_v b3_per_v2}
 }
 
 proc sweep::parse_arguments {arguments} {

@@ -361,6 +361,71 @@ test doublet-2 {the doublet fitted to the model's own 0.1 V step is the one it r
     list $status [expr {[dict get $fitted doublet_zero_hz] / 40e6}] [expr {[dict get $fitted doublet_pole_hz] / 44e6}]
 } -match near -result {{0 0} {1 0.03} {1 0.03}}
 
+# The fit's copy of the update rule, fit::loop_step, runs the model's 1.5 V step of the slew
+# fit with every term of model_typical.txt, the knee and the output stage's map among them.
+test loop-step-1 {the fit's copy of the update rule follows the model on a large step} -body {
+    set p [params model_typical.txt]
+    set record [file join $scratch loop_step.txt]
+    lassign [simulate +params=[case model_typical.txt] +mode=step +record=$record +low_out=0.9 +high_out=2.4] status output
+    set rows [read_rows $record]
+    set from [lindex [sample $rows 0.99e-6] 1]
+    set to [lindex [sample $rows 1.99e-6] 1]
+    set shares [fit::loop_step $p $from $to 100e-9 10 10e-12 [list [dict get $p doublet_zero_hz] [dict get $p doublet_pole_hz]]]
+    set worst 0.0
+    foreach share $shares index [lsearch -all $shares *] {
+        set out [lindex [sample $rows [expr {1e-6 + $index * 0.1e-9}]] 1]
+        set worst [expr {max($worst, abs(($out - $from) / ($to - $from) - $share))}]
+    }
+    list $status $worst
+} -match near -result {{0 0} {0 2e-4}}
+
+# The output stage's map bends x1 after the integrator, so its harmonics are held down by the
+# loop gain at their own frequency: b2 A/2 over |1 + T(2f)| and b3 A^2/4 over |1 + T(3f)|,
+# with T = beta a0/(1 + jf/p1) for one pole, and A the output's amplitude.
+proc loop_gain {a0 p1 f} {
+    set real [expr {$::beta * $a0 / (1 + ($f / $p1) ** 2)}]
+    set imaginary [expr {-$real * $f / $p1}]
+    expr {hypot(1 + $real, $imaginary)}
+}
+
+# harmonic of the map's term at 200 kHz, as {status measured expected} in dBc
+proc level_harmonic {name b2 b3} {
+    set p [params model_one_pole.txt]
+    dict set p a0 1e4
+    dict set p p1_hz 1e3
+    dict set p b2_per_v $b2
+    dict set p b3_per_v2 $b3
+    set path [file join $::scratch $name.txt]
+    set channel [open $path w]
+    dict for {key value} $p {
+        puts $channel "$key $value"
+    }
+    close $channel
+    set record [file join $::scratch ${name}_sine.txt]
+    lassign [simulate +params=$path +mode=sine +freq=200e3 +record=$record] status output
+    set freq [dict get [figures $output] frequency_hz]
+    set measured [thd::measure $record $freq]
+    set amplitude [dict get $measured amplitude]
+    if {$b2 != 0} {
+        set expected [expr {20 * log10($b2 * $amplitude / 2 / [loop_gain 1e4 1e3 [expr {2 * $freq}]])}]
+        return [list $status [dict get $measured hd2_db] $expected]
+    }
+    set expected [expr {20 * log10($b3 * $amplitude ** 2 / 4 / [loop_gain 1e4 1e3 [expr {3 * $freq}]])}]
+    list $status [dict get $measured hd3_db] $expected
+}
+
+test level-1 {second harmonic of the output stage's map under the loop gain} -body {
+    lassign [level_harmonic level_b2 0.01 0] status measured expected
+    list $status [expr {$measured - $expected}]
+} -match near -result {{0 0} {0 0.05}}
+
+# b3 is kept small, because the term also lifts the fundamental and the loop then takes
+# x1 below the output's amplitude, by 0.15 % here and by 1.5 % at ten times the value
+test level-2 {third harmonic of the output stage's map under the loop gain} -body {
+    lassign [level_harmonic level_b3 0 0.002] status measured expected
+    list $status [expr {$measured - $expected}]
+} -match near -result {{0 0} {0 0.1}}
+
 # sine
 
 test sine-1 {sine record is read at exactly the reported frequency} -body {
