@@ -21,58 +21,58 @@ The drive testbench runs the extracted core at 2 Vpp at each point (``make thd-p
      - -99.9
      - -100.6
      - -108.7
-     - -122.9
-     - -128.4
-     - -124.4
-     - -23.0
+     - -101.2
+     - -102.4
+     - -107.4
+     - -1.3
      - model optimistic
    * - tt
      - 1000
      - -87.1
      - -87.5
      - -98.8
-     - -80.8
-     - -86.2
-     - -82.4
-     - 6.3
-     -
+     - -88.3
+     - -88.4
+     - -112.3
+     - -1.2
+     - model optimistic
    * - tt
      - 2000
      - -71.7
      - -78.9
      - -72.7
-     - -62.1
-     - -67.3
-     - -63.8
-     - 9.6
+     - -71.5
+     - -79.4
+     - -72.4
+     - 0.2
      -
    * - slow_hot
      - 200
      - -96.9
      - -99.5
      - -101.0
-     - -117.1
-     - -121.2
-     - -119.3
-     - -20.2
+     - -97.7
+     - -101.9
+     - -99.7
+     - -0.8
      - model optimistic
    * - slow_hot
      - 1000
      - -76.4
      - -77.0
      - -86.2
-     - -75.0
-     - -79.0
-     - -77.2
-     - 1.4
+     - -72.1
+     - -72.8
+     - -80.5
+     - 4.3
      -
    * - slow_hot
      - 2000
      - -50.4
      - -52.6
      - -55.3
-     - -56.0
-     - -59.8
-     - -58.4
-     - -5.6
+     - -52.5
+     - -54.2
+     - -57.6
+     - -2.1
      - model optimistic

@@ -33,15 +33,23 @@ This page is written by model/thd_sweep.tcl (``make thd-sweep``), which keeps th
    * - z_hz
      - -111289861
    * - slew_rise_v_per_us
-     - 41.662312
+     - 42.656187
    * - slew_fall_v_per_us
-     - 27.3699783
+     - 28.2921632
    * - a3_per_v2
      - -0.0393671449
    * - doublet_zero_hz
-     - 41816000.8
+     - 41070500.5
    * - doublet_pole_hz
-     - 47173262.2
+     - 46039826.7
+   * - knee_rise
+     - 2.47102158
+   * - knee_fall
+     - 2.02375696
+   * - b2_per_v
+     - 0.000910929328
+   * - b3_per_v2
+     - -0.00176383627
 
 .. list-table:: THD at 2 Vpp, slow_hot
    :header-rows: 1
@@ -53,86 +61,86 @@ This page is written by model/thd_sweep.tcl (``make thd-sweep``), which keeps th
      - gain
      - note
    * - 10.0000
-     - -134.79
-     - -192.60
-     - -134.79
+     - -122.91
+     - -128.16
+     - -124.46
      - 0.999980
      -
    * - 16.1878
-     - -134.78
-     - -183.94
-     - -134.78
+     - -118.93
+     - -123.97
+     - -120.56
      - 0.999980
      -
    * - 26.2055
-     - -134.78
-     - -174.36
-     - -134.78
+     - -114.83
+     - -119.79
+     - -116.50
      - 0.999980
      -
    * - 42.4178
-     - -134.75
-     - -161.45
-     - -134.76
+     - -110.69
+     - -115.61
+     - -112.38
      - 0.999979
      -
    * - 68.6577
-     - -134.38
-     - -149.07
-     - -134.54
+     - -106.56
+     - -111.42
+     - -108.27
      - 0.999978
      -
    * - 111.1729
-     - -130.49
-     - -136.56
-     - -131.75
+     - -102.47
+     - -107.21
+     - -104.25
      - 0.999975
      -
    * - 179.8561
-     - -119.81
-     - -124.02
-     - -121.94
+     - -98.52
+     - -102.91
+     - -100.50
      - 0.999966
      -
    * - 200.0000
-     - -117.10
-     - -121.24
-     - -119.28
+     - -97.68
+     - -101.90
+     - -99.75
      - 0.999963
      -
    * - 291.1208
-     - -107.38
-     - -111.44
-     - -109.60
+     - -94.73
+     - -97.93
+     - -97.58
      - 0.999944
      -
    * - 471.6981
-     - -94.77
-     - -98.82
-     - -97.00
+     - -89.75
+     - -90.46
+     - -98.28
      - 0.999884
      -
    * - 763.3588
-     - -82.12
-     - -86.15
-     - -84.37
+     - -79.39
+     - -79.65
+     - -93.34
      - 0.999726
      -
    * - 1000.0000
-     - -74.96
-     - -78.96
-     - -77.23
+     - -72.08
+     - -72.84
+     - -80.49
      - 0.999538
      -
    * - 1234.5679
-     - -69.31
-     - -73.28
-     - -71.60
-     - 0.999294
+     - -66.22
+     - -67.35
+     - -72.94
+     - 0.999292
      -
    * - 2000.0000
-     - -55.95
-     - -59.77
-     - -58.38
-     - 0.998013
+     - -52.50
+     - -54.24
+     - -57.55
+     - 0.997961
      -

@@ -33,15 +33,23 @@ This page is written by model/thd_sweep.tcl (``make thd-sweep``), which keeps th
    * - z_hz
      - -127728565
    * - slew_rise_v_per_us
-     - 45.8030804
+     - 46.4568804
    * - slew_fall_v_per_us
-     - 33.1212951
+     - 33.2394484
    * - a3_per_v2
      - -0.0241146376
    * - doublet_zero_hz
      - 52832966.4
    * - doublet_pole_hz
-     - 60744589.2
+     - 60937195.7
+   * - knee_rise
+     - 2.61457201
+   * - knee_fall
+     - 3.04606217
+   * - b2_per_v
+     - 0.00116271224
+   * - b3_per_v2
+     - -0.000875348184
 
 .. list-table:: THD at 2 Vpp, tt
    :header-rows: 1
@@ -53,86 +61,86 @@ This page is written by model/thd_sweep.tcl (``make thd-sweep``), which keeps th
      - gain
      - note
    * - 10.0000
-     - -140.88
-     - -196.47
-     - -140.88
+     - -126.98
+     - -128.38
+     - -132.58
      - 0.999984
      -
    * - 16.1878
-     - -140.86
-     - -190.48
-     - -140.86
+     - -122.92
+     - -124.20
+     - -128.85
      - 0.999984
      -
    * - 26.2055
-     - -140.86
-     - -181.65
-     - -140.86
+     - -118.78
+     - -120.02
+     - -124.84
      - 0.999984
      -
    * - 42.4178
-     - -140.85
-     - -169.18
-     - -140.86
+     - -114.62
+     - -115.83
+     - -120.74
      - 0.999984
      -
    * - 68.6577
-     - -140.43
-     - -156.22
-     - -140.54
+     - -110.44
+     - -111.65
+     - -116.58
      - 0.999983
      -
    * - 111.1729
-     - -136.37
-     - -143.68
-     - -137.28
-     - 0.999982
+     - -106.26
+     - -107.46
+     - -112.42
+     - 0.999981
      -
    * - 179.8561
-     - -125.62
-     - -131.16
-     - -127.08
+     - -102.09
+     - -103.29
+     - -108.29
      - 0.999977
      -
    * - 200.0000
-     - -122.91
-     - -128.39
-     - -124.40
+     - -101.18
+     - -102.36
+     - -107.39
      - 0.999976
      -
    * - 291.1208
-     - -113.18
-     - -118.60
-     - -114.69
+     - -97.95
+     - -99.10
+     - -104.29
      - 0.999967
      -
    * - 471.6981
-     - -100.58
-     - -105.98
-     - -102.10
+     - -93.92
+     - -94.91
+     - -100.84
      - 0.999939
      -
    * - 763.3588
-     - -87.97
-     - -93.34
-     - -89.49
+     - -90.26
+     - -90.72
+     - -100.31
      - 0.999865
      -
    * - 1000.0000
-     - -80.84
-     - -86.20
-     - -82.38
-     - 0.999777
+     - -88.34
+     - -88.36
+     - -112.34
+     - 0.999779
      -
    * - 1234.5679
-     - -75.24
-     - -80.56
-     - -76.79
-     - 0.999664
+     - -85.96
+     - -86.50
+     - -95.66
+     - 0.999671
      -
    * - 2000.0000
-     - -62.13
-     - -67.31
-     - -63.76
-     - 0.999083
+     - -71.53
+     - -79.38
+     - -72.43
+     - 0.999138
      -
