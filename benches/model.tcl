@@ -16,7 +16,7 @@ namespace eval model {
 
     # The slew rates come from the 20 % to 80 % slope of the 1.5 V step of benches/model_slew.sp,
     # which is not judged, and the model's rates are scaled until its own slopes on that step match,
-    # because the tanh of the model is still short of its limit at 80 % of the step.
+    # because the model's knee is still short of its limit at 80 % of the step.
     variable slew_low_out 0.9
     variable slew_high_out 2.4
     variable slew_rise_window {0.9e-6 1.9e-6}

@@ -24,7 +24,8 @@ xdut vdd ibias_meter vcm_source in_source pd_source trim1_source trim0_source ga
 set num_threads=1
 shell rm -f model_ramp.txt
 tran 0.1n 1566.667n 0 0.5n
-* vcm reaches the pair through the fixture's 1 kohm
+* vcm reaches the pair through the fixture's 1 kohm. The difference is not named e, because
+* ngspice holds e as a constant and a vector of that name comes out a scalar.
 let vid = v(xdut.vcm) - v(sum)
 wrdata model_ramp.txt v(out) vid
 .endc

@@ -1,7 +1,7 @@
 Behavioural model
 =================
 
-model/kenab.sv is a real-number, timed SystemVerilog model of the driver for Icarus Verilog (``iverilog -g2012``). It carries the open-loop DC gain, the dominant and second poles with the compensation zero, a pole-zero pair (the doublet) for the slow tail of the settling, the input stage's limited transconductance and a cubic term, and every one of its parameters is read from a file that the model command bench fits to the core at the corner of its run. No constant of the circuit is typed into the model.
+model/kenab.sv is a real-number, timed SystemVerilog model of the driver for Icarus Verilog (``iverilog -g2012``). It carries the open-loop DC gain, the dominant and second poles with the compensation zero, a pole-zero pair (the doublet) for the slow tail of the settling, the input stage's limited transconductance with its knee, a cubic term, and the output stage's gain that varies with the output's level, and every one of its parameters is read from a file that the model command bench fits to the core at the corner of its run. No constant of the circuit is typed into the model.
 
 Equations
 ---------
@@ -11,16 +11,19 @@ The model (module kenab_model) takes the voltages of its two inputs, vinp (vcm) 
 ::
 
    drive  = w1 (a0 e - x1 + a3 x1^3)
-   dx1/dt = S tanh(drive / S),   S = slew_rise for drive >= 0, slew_fall below
-   dx2/dt = w2 (x1 - x2)
-   u      = x2 + (w2 / wz) (x1 - x2)
+   dx1/dt = drive / (1 + |drive / S|^n)^(1/n),   S, n = slew_rise, knee_rise for drive >= 0, slew_fall, knee_fall below
+   v      = x1 + b2 x1^2 + b3 x1^3
+   dx2/dt = w2 (v - x2)
+   u      = x2 + (w2 / wz) (v - x2)
    dx3/dt = wdp (u - x3)
    y      = x3 + (wdp / wdz) (u - x3)
    vout   = vmid + y,   held between 0 and vdd
 
-For small signals x1 is a0 e/(1 + s/w1), the dominant pole, u is x1 (1 + s/wz)/(1 + s/w2), and y is u (1 + s/wdz)/(1 + s/wdp), so the open-loop response is a0 (1 + s/wz)(1 + s/wdz)/((1 + s/w1)(1 + s/w2)(1 + s/wdp)). A negative zero frequency is a right-half-plane zero. The doublet's zero and pole lie close together and are both in the left half-plane, so it leaves the open-loop response almost unchanged and sets the closed loop's slow tail.
+For small signals x1 is a0 e/(1 + s/w1), the dominant pole, u is v (1 + s/wz)/(1 + s/w2), with v equal to x1, and y is u (1 + s/wdz)/(1 + s/wdp), so the open-loop response is a0 (1 + s/wz)(1 + s/wdz)/((1 + s/w1)(1 + s/w2)(1 + s/wdp)). A negative zero frequency is a right-half-plane zero. The doublet's zero and pole lie close together and are both in the left half-plane, so it leaves the open-loop response almost unchanged and sets the closed loop's slow tail.
 
-For large signals the rate of x1 is held to the slew rate by the tanh, which is the current of the input pair's tail charging the Miller capacitance. The knee of the tanh lies at an input of S/(a0 w1), the tail current over the pair's transconductance, so the same term sets the distortion that rises above 1 MHz. The cubic term bends the dominant pole's leak, so that the DC gain falls with the output's distance from mid-supply as the transistors' gain does. Because it is summed with a0 e, it also acts above the dominant pole, as an input-referred error of a3 x1^3/a0. x1 is held within the rails so that it cannot wind up.
+For large signals the rate of x1 follows the drive up to a knee near S and is held to S beyond it. S is the rate at which the input stage's largest current charges the Miller capacitance, and each edge has its own S and its own order n. The rate falls short of the drive by about |drive/S|^n/n, so a larger order gives a sharper knee, and with n above 2 the term has no third-order part at small drive, unlike a tanh. At the drives of a 2 Vpp sine up to 2 MHz, a quarter to a half of S, the knee sets the model's third harmonic, and the difference between the two edges adds to its second.
+
+v bends x1 after the integrator, because the gain of the Miller stage above the dominant pole varies with the output's level by a few tenths of a percent over 2 Vpp. The bend lies inside the loop, so its harmonics are held down by the loop gain at their own frequency, which falls as 1/f above the dominant pole, and its second harmonic rises 20 dB a decade, as the transistors' does below 1 MHz. The cubic term bends the dominant pole's leak, so that the DC gain falls with the output's distance from mid-supply as the transistors' gain does. Because it is summed with a0 e, it also acts above the dominant pole, as an input-referred error of a3 x1^3/a0. x1 is held within the rails so that it cannot wind up.
 
 x2 and x3 are integrated exactly for an input held over one step, and x1 by the forward Euler rule, which at 10 ps moves the loop's closed-loop pole, near 32 MHz, by about 0.1 %.
 
@@ -58,6 +61,12 @@ x2 and x3 are integrated exactly for an input held over one step, and x1 by the 
    * - doublet_zero_hz, doublet_pole_hz
      - Hz
      - the doublet's zero and pole, both positive; equal values cancel
+   * - knee_rise, knee_fall
+     - 1
+     - order of the input stage's knee on the rising and the falling output, positive
+   * - b2_per_v, b3_per_v2
+     - 1/V, 1/V2
+     - the output stage's level terms, v = x1 + b2 x1^2 + b3 x1^3
 
 A missing file, a missing, repeated or unknown name, or a value that is not a finite number stops the model with the file and line named.
 
@@ -66,11 +75,13 @@ The testbench, model/kenab_tb.sv, closes the same network as the driver's testbe
 Fitting to the transistors
 --------------------------
 
-The model command bench, benches/model.tcl, is the bench named model of signoff/kenab.toml. At the run's corner it simulates the core five times through the sign-off's header and netlist, fits the parameters with meas/fit.tcl, writes them to model_parameters.txt in the run's folder, and runs the model in Icarus on the same steps as the transistors.
+The model command bench, benches/model.tcl, is the bench named model of signoff/kenab.toml. At the run's corner it simulates the core seven times through the sign-off's header and netlist, each deck in an ngspice run of its own and all started side by side, fits the parameters with meas/fit.tcl, writes them to model_parameters.txt in the run's folder, and runs the model in Icarus on the same steps as the transistors.
 
 - benches/model_loop.sp takes the loop gain at mid-supply by Tian's double injection at the sum-inn cut and divides it by the network's feedback factor at DC, 11/21. The model is closed by an ideal network, so this response carries the input gate and the wiring on sum, which the 1 GH break of the loop testbench leaves out. a0 and p1 are fitted to the points where the gain is at least 100, and p2 and the zero to a decade centred on the loop's crossover, 0.17 to 1.6 times the unity-gain frequency (doc/notes/model-fit-band.md).
-- benches/model_slew.sp steps the output by 1.5 V, from 0.9 V to 2.4 V and back. The slew rates start from the 20 % to 80 % slope of each edge. The model is then run on the same step and each rate is scaled by the ratio of the transistors' slope to the model's, twice, because the tanh is still short of its limit at 80 % of the step (doc/notes/model-slew-fit-edge.md). The judged step plays no part in the fit.
+- benches/model_slew.sp steps the output by 1.5 V, from 0.9 V to 2.4 V and back. The slew rates start from the 20 % to 80 % slope of each edge. The model is then run on the same step and each rate is scaled by the ratio of the transistors' slope to the model's, twice, because the knee is still short of its limit at 80 % of the step (doc/notes/model-slew-fit-edge.md). The judged step plays no part in the fit.
 - benches/model_dc.sp sweeps the closed loop slowly over 2 Vpp about mid-supply and fits the input difference against the output with a cubic polynomial, vid = c0 + c1 u + c2 u^2 + c3 u^3, and a3 is -c3/c1.
+- benches/model_level.sp takes the loop gain by voltage injection at the sum-inn cut at five output levels, mid-supply and 0.5 V and 1 V either side, at 200 kHz, 632 kHz and 2 MHz. At each frequency the gain's magnitude is fitted as a quartic in the level u, 1 + k1 u + k2 u^2 + k3 u^3 + k4 u^4 relative to mid-supply, and b2 = k1/2 + k3 A^2/4 and b3 = k2/3 + k4 A^2/4, with A = 1 V, give a 2 Vpp sine the same second and third harmonics as that gain. Above the dominant pole the ratio hardly depends on frequency, so the three are averaged.
+- benches/model_ramp.sp ramps the output 1.6 V up and back at 4, 8 and 12 V/us, which spans the rates of a 2 Vpp sine up to 2 MHz (12.6 V/us at its peak). On the steady part of each ramp the input difference gives the drive that the rate takes. The two orders, and one gain common to every ramp that takes up a difference of up to 1 % between the transistors' gain-bandwidth and a0 p1, are fitted to ln(drive/rate) by least squares, each order between 1 and 10. The slew rates of the step above set S in this fit, and the knee is fitted before the doublet.
 - benches/model_small.sp steps the output by 0.1 V, from 1.6 V to 1.7 V and back. The doublet is fitted to the tail of both edges, from where the transistors stay within 5 % of their end level up to 80 ns after the edge. meas/fit.tcl runs the model's own update rule for each trial, compares the errors through asinh(error/0.02 %), which weighs the last 0.1 mV as much as the first 5 mV, and searches a grid of 17 by 17 on log scales (zero 2 MHz to 200 MHz, pole 0.667 to 1.5 times the zero), refined twice about its best point (doc/notes/model-small-step-tail.md).
 - benches/step.sp, the settling testbench of the sign-off, gives the 1 V step that is judged.
 
@@ -107,6 +118,12 @@ The bench measures the 0.1 % settling time of both edges of the 1 V step and of 
    * - slew_rise_v_us, slew_fall_v_us, a3_per_v2
      - V/us, 1/V2
      - the model's slew rates and cubic term
+   * - b2_per_v, b3_per_v2
+     - 1/V, 1/V2
+     - the output stage's level terms
+   * - knee_rise, knee_fall, knee_gain, knee_miss_pct
+     - 1, 1, 1, %
+     - the knee's orders, the gain common to the ramps, and the rms miss of ln(drive/rate) over them
    * - doublet_zero_mhz, doublet_pole_mhz, tail_miss, tail_miss_plain
      - MHz
      - the doublet, and the rms of the compared errors on the small step's tails with it and without it
@@ -211,7 +228,7 @@ The schematic figures below were run on the release before the mirror_p clamp an
      - 53.8 / 53.5
      - -0.021
 
-On the extracted core the CI run of 2026-12-26 (``signoff run signoff/kenab.toml`` in .ci/run on a clean clone of this revision, extracted layout) gave the figures below. model_agreement, judged at tt, reads 1.1 % against 15 %, and the falling edge, printed and not judged, 2.1 %. No change was made to the model or its fit for this revision.
+On the extracted core the CI run of 2026-12-26 (``signoff run signoff/kenab.toml`` in .ci/run on a clean clone, extracted layout) gave the figures below. model_agreement, judged at tt, reads 1.1 % against 15 %, and the falling edge, printed and not judged, 2.1 %. That run was made before the knee and the level terms were added, and the bench's figures with them are given in the section Distortion.
 
 .. list-table:: Agreement on the extracted core, CI run of 2026-12-26 (%, model against transistors)
    :header-rows: 1
@@ -251,71 +268,127 @@ The rising edge of the 1 V step agrees within 1.1 % at every locked corner but f
 
 The open-loop gain at DC differs between the two ways of taking it. Tian's loop gain over 11/21 gives 102.1 dB at tt, while the closed-loop sweep gives 100.2 dB (a0_dc_db), because in the closed loop the output works into the 10 kohm feedback resistor at a virtual ground and the amplifier's output resistance, a few kohm at low frequency, divides its gain. The model has no output resistance. It takes a0 from the loop gain, so that its loop and the transistors' cross over alike, and the difference moves the output's DC error by about four parts in a million of the output swing.
 
-The model carries no noise, no supply or bias pins, no output current limit and no second harmonic of its own.
+The model carries no noise, no supply or bias pins and no output current limit.
 
 Distortion
 ----------
 
-Each of the model's two distortion terms was switched off in turn in the parameter files of the runs above, and the model was run at 2 Vpp by model/thd_sweep.tcl at 200 kHz, 1 MHz and 2 MHz and measured by meas/thd.tcl (2026-12-25). The cubic term was switched off with a3 at 0, and the slew with both rates at 1e6 V/us. The transistors' figures are from the drive testbench on the schematic (``signoff sim benches/thd_points.toml drive --corner tt,tt_1mhz,tt_2mhz --schematic``, and the same with slow_hot, 2026-12-25).
+Three terms of the model distort a sine: the knee of the input stage, the output stage's level terms and the cubic term. The figures below are of the model against the extracted core. The transistors' harmonics are those of the page THD of the transistors beside the model, from the drive testbench (``make thd-points``, 2026-12-26), and the model's are from ``make thd-sweep`` on the same day. For the two columns on the right the level terms were set to 0, or both slew rates to 1e6 V/us, in the parameter files of that run, and the model was run at 200 kHz, 1 MHz and 2 MHz by model/thd_sweep.tcl and measured by meas/thd.tcl.
 
-.. list-table:: Harmonics at 2 Vpp (dBc), model and schematic
+.. list-table:: Harmonics at 2 Vpp (dBc), the model against the extracted core
    :header-rows: 1
 
    * - corner
      - frequency
      - transistors HD2 / HD3
      - model HD2 / HD3
-     - model HD3 without the cubic term
-     - model HD3 with the cubic term alone
+     - model without the level terms, HD2 / HD3
+     - model without the knee, HD2 / HD3
      - transistors THD / model THD
    * - tt
      - 200 kHz
-     - -101.1 / -107.8
-     - -168.2 / -128.6
-     - -128.9
-     - -140.2
-     - -100.2 / -128.6
+     - -100.6 / -108.7
+     - -102.4 / -107.4
+     - -152.0 / -140.0
+     - -102.4 / -107.3
+     - -99.9 / -101.2
    * - tt
      - 1 MHz
-     - -87.9 / -105.5
-     - -126.0 / -86.8
-     - -86.8
-     - -140.2
-     - -87.7 / -86.8
+     - -87.5 / -98.8
+     - -88.4 / -112.3
+     - -139.2 / -94.4
+     - -88.4 / -93.3
+     - -87.1 / -88.3
    * - tt
      - 2 MHz
-     - -82.9 / -75.2
-     - -107.4 / -68.5
-     - -68.5
-     - -140.3
-     - -74.5 / -68.5
+     - -78.9 / -72.7
+     - -79.4 / -72.4
+     - -82.6 / -71.0
+     - -82.4 / -87.4
+     - -71.7 / -71.5
    * - slow_hot
      - 200 kHz
-     - -100.1 / -100.7
-     - -162.6 / -124.6
-     - -125.0
-     - -134.8
-     - -97.0 / -124.6
+     - -99.5 / -101.0
+     - -101.9 / -99.7
+     - -114.8 / -119.5
+     - -102.1 / -98.9
+     - -96.9 / -97.7
    * - slow_hot
      - 1 MHz
-     - -88.4 / -105.6
-     - -120.7 / -83.0
-     - -83.0
-     - -134.8
-     - -87.4 / -83.0
+     - -77.0 / -86.2
+     - -72.8 / -80.5
+     - -73.0 / -76.4
+     - -88.2 / -85.0
+     - -76.4 / -72.1
    * - slow_hot
      - 2 MHz
-     - -80.2 / -70.9
-     - -102.0 / -64.6
-     - -64.6
-     - -134.9
-     - -70.3 / -64.6
+     - -52.6 / -55.3
+     - -54.2 / -57.6
+     - -54.3 / -56.8
+     - -82.2 / -79.1
+     - -50.4 / -52.5
 
-The model's third harmonic comes from the tanh of the input stage at every frequency in the table. The cubic term alone gives -140 dBc at tt and -135 dBc at slow_hot, flat with frequency, and removing it changes the model's third harmonic by less than 0.5 dB. The model's second harmonic comes only from the difference between its two slew rates. With both rates set to their mean it falls below -190 dBc, the floor of the measurement. The transistors' distortion below 2 MHz is mostly their second harmonic, which rises about 20 dB a decade. The model does not carry it, and a term fitted to the DC transfer of the output stage does not reproduce it (doc/notes/model-distortion-terms.md).
+The model's THD lies within 4.3 dB of the extracted transistors' at the six points. Below 1 MHz the level terms set it. Their second harmonic rises 20 dB a decade as the transistors' does, and lies 1.8 dB below the transistors' at 200 kHz at tt and 2.4 dB below at slow_hot. Their third harmonic lies within 1.3 dB of the transistors' at 200 kHz. At 2 MHz the knee sets the third harmonic at both corners, and at slow_hot the second as well, because the falling edge's knee is soft there (order 2.02) and the transistors' falling edge nears its slew. At 1 MHz and tt the third harmonics of the knee and of b3 nearly cancel in the model, -112.3 dBc together against -98.8 dBc on the transistors, while the second harmonic leads the total in both. The cubic term was not switched off in these runs. On the model before the knee it gave about -140 dBc at tt and -135 dBc at slow_hot, flat with frequency (the note Model distortion terms credited to the wrong harmonics).
 
-The model's THD is therefore no guide below 2 MHz. At 200 kHz it reads about 28 dB optimistic. At 1 MHz its total lies within 4.4 dB of the transistors', but its third harmonic stands where the transistors have their second. At 2 MHz the input stage's slew leads the third harmonic in both, and the model reads 5.7 dB to 6.0 dB pessimistic, because the tanh curve gives more third harmonic than the input pair at the same share of its tail current. At slow_hot and 2 MHz the model reads -64.6 dBc, above the -66 dBc that the specification asks at 200 kHz, where the transistors give -70.3 dBc. The drive testbench must be run on the transistors for any THD figure.
+At slow_hot and 1 MHz the model reads 4.3 dB pessimistic, and its distortion there comes from the falling edge's knee. After each turn, the falling ramps of benches/model_ramp.sp at slow_hot take some tens of nanoseconds to settle their input difference, while a 1 MHz sine stays near its peak rate for about 100 ns. The steady ramps may therefore give more compression than the sine meets, which was not checked further.
+
+The level terms follow the output's voltage, not its current. Referred ahead of the loop, the transistors' second harmonic at tt, HD2 times |1 + T(2f)| with T the fitted loop gain, is 0.71 mV, 0.65 mV and 0.87 mV at 200 kHz, 1 MHz and 2 MHz. Over the same frequencies the square of the load current grows 1.4 and 2.5 times, as the 10 pF takes over from the 10 kohm. The loop gain of benches/model_level.sp at each level holds its ratio to mid-supply within 0.002 % from 200 kHz to 2 MHz, so the bend is static in the output's level. At tt the gain is 0.49 % low at 1 V below mid-supply and 0.14 % low at 1 V above, and at slow_hot 0.77 % and 0.62 % low. The closed-loop DC sweep does not show this, because at DC the gain is divided by the output stage's resistance, which varies far more with the level.
+
+The knee changes the large step as well. The bench's figures with the knee and the level terms are below. The rising edge at tt agrees within 1.0 % and the falling edge within 1.6 %, against 1.1 % and 2.1 % in the CI run of 2026-12-26 above. At fast_cold the rising edge reads 10.9 % against 1.1 % in that run, because the doublet fitted to the 0.1 V step moved (the note Doublet moved by the knee at fast_cold). At fast_hot the edges read 10.2 % and 13.3 % against 8.7 % and 11.0 %, because the knee from the ramps is sharper than the end of the 1 V step's slew shows there. Every edge stays within the 15 % of the project's rows.
+
+.. list-table:: The model with the knee and the level terms against the extracted core, from ``signoff sim signoff/kenab.toml model --corner CORNER`` (2026-12-26)
+   :header-rows: 1
+
+   * - corner
+     - 1 V step, rising, transistors / model (ns)
+     - difference (%)
+     - 1 V step, falling, transistors / model (ns)
+     - difference (%)
+     - 0.1 V step, rising / falling difference (%)
+     - knee_rise / knee_fall
+     - model's phase margin (deg)
+   * - tt
+     - 39.46 / 39.87
+     - 1.0
+     - 45.86 / 46.61
+     - 1.6
+     - 1.6 / 3.4
+     - 2.61 / 3.05
+     - 68.7
+   * - slow_cold
+     - 45.70 / 46.08
+     - 0.8
+     - 50.36 / 52.55
+     - 4.4
+     - 0.7 / 1.7
+     - 2.70 / 3.10
+     - 73.7
+   * - slow_hot
+     - 49.39 / 49.39
+     - 0.0
+     - 58.54 / 60.43
+     - 3.2
+     - 0.7 / 1.5
+     - 2.47 / 2.02
+     - 71.5
+   * - fast_cold
+     - 31.33 / 34.75
+     - 10.9
+     - 37.16 / 38.94
+     - 4.8
+     - 30.0 / 11.3
+     - 2.57 / 2.97
+     - 63.3
+   * - fast_hot
+     - 31.40 / 28.19
+     - 10.2
+     - 41.38 / 35.89
+     - 13.3
+     - 19.3 / 9.7
+     - 2.56 / 3.00
+     - 64.4
 
 THD sweep
 ---------
 
-``make thd-sweep`` fits the model to the extracted core at tt and slow_hot and runs it at 2 Vpp at twelve frequencies spaced evenly on a log scale from 10 kHz to 2 MHz, and at 200 kHz and 1 MHz, each measured by meas/thd.tcl. A frequency whose run or measurement fails is written into the table as failed. doc/thd_sweep_tt.rst and doc/thd_sweep_slow_hot.rst hold the tables with the parameters and the run, and doc/thd_points.rst sets the extracted transistors at 200 kHz, 1 MHz and 2 MHz beside the model (``make thd-points``, ``make thd-compare``). The three pages were made again with this revision of the model and the extracted core of this revision (``make thd-sweep``, ``make thd-points`` and ``make thd-compare`` on a clean clone, 2026-12-25). On the extracted core the model reads 28.6 dB optimistic at 200 kHz at tt, 0.7 dB pessimistic at 1 MHz and 6.0 dB pessimistic at 2 MHz, and at slow_hot 27.7 dB optimistic, 5.0 dB and 4.3 dB pessimistic.
+``make thd-sweep`` fits the model to the extracted core at tt and slow_hot and runs it at 2 Vpp at twelve frequencies spaced evenly on a log scale from 10 kHz to 2 MHz, and at 200 kHz and 1 MHz, each measured by meas/thd.tcl. A frequency whose run or measurement fails is written into the table as failed. doc/thd_sweep_tt.rst and doc/thd_sweep_slow_hot.rst hold the tables with the parameters and the run, and doc/thd_points.rst sets the extracted transistors at 200 kHz, 1 MHz and 2 MHz beside the model (``make thd-points``, ``make thd-compare``). The three pages were made again with the knee and the level terms (``make thd-sweep``, ``make thd-points`` and ``make thd-compare``, 2026-12-26). On the extracted core the model reads 1.3 dB optimistic at 200 kHz at tt, 1.2 dB optimistic at 1 MHz and 0.2 dB pessimistic at 2 MHz, and at slow_hot 0.8 dB optimistic, 4.3 dB pessimistic and 2.1 dB optimistic.

@@ -56,7 +56,7 @@ The table below is typed out by doc/results_table.py from two runs. The schemati
 | falling_overshoot | at most 10 mV | 1.712 (fast_hot) | 0 | 8.622 | fast_hot | 1.378 mV | not a row at gain -2 | not a row at gain -2 | met |
 | model_phase_margin | at least 55 deg | not run | 68.629 | 63.723 | fast_cold | 8.723 deg | not a row at gain -2 | not a row at gain -2 | met |
 
-model_agreement compares the real-number model with the extracted core: the model command bench fits the model's gain, poles, zero, doublet, slew and cubic term to the core at the run's corner and runs both on the same 1 V step (doc/model.rst). The slew comes from a 1.5 V step that the row does not judge, and the doublet from the tail of a 0.1 V step. It has no schematic column, because the sign-off fits the model to the extracted core alone. At tt it reads 1.1 % against 15 % on the extracted core. quiescent_current_mismatch, quiescent_current_spread, falling_overshoot and model_phase_margin are rows of the project's own. The first holds the supply current at rest of 30 fixed-seed mismatch samples at tt, each within the quiescent limit. The second holds the spread of the same samples, sigma over mean, to at most 0.05, which a starved or runaway output pair moves where the first cannot. The third holds how far the output runs past its low level after the falling edge of the 1 V step to at most 10 mV at every corner, which a mirror branch starved on the falling slew shows and the settling rows do not. On the extracted core it reads 8.6 mV at fast_hot, against 1.7 mV on the schematic, because of the 84 fF of wiring on mirror_p (doc/notes/mirror-branch-falling-slew.md). The fourth holds the phase margin of the model's own loop to the specification's 55 deg at every corner, and catches the Miller capacitors drawn at half area through the model's fitted poles.
+model_agreement compares the real-number model with the extracted core: the model command bench fits the model's gain, poles, zero, doublet, slew, input knee, cubic term and output level terms to the core at the run's corner and runs both on the same 1 V step (doc/model.rst). The slew comes from a 1.5 V step that the row does not judge, and the doublet from the tail of a 0.1 V step. It has no schematic column, because the sign-off fits the model to the extracted core alone. At tt it reads 1.1 % against 15 % on the extracted core. quiescent_current_mismatch, quiescent_current_spread, falling_overshoot and model_phase_margin are rows of the project's own. The first holds the supply current at rest of 30 fixed-seed mismatch samples at tt, each within the quiescent limit. The second holds the spread of the same samples, sigma over mean, to at most 0.05, which a starved or runaway output pair moves where the first cannot. The third holds how far the output runs past its low level after the falling edge of the 1 V step to at most 10 mV at every corner, which a mirror branch starved on the falling slew shows and the settling rows do not. On the extracted core it reads 8.6 mV at fast_hot, against 1.7 mV on the schematic, because of the 84 fF of wiring on mirror_p (doc/notes/mirror-branch-falling-slew.md). The fourth holds the phase margin of the model's own loop to the specification's 55 deg at every corner, and catches the Miller capacitors drawn at half area through the model's fitted poles.
 
 The untrimmed offset comes from the input pair (1.24 mV referred to the input from the kit's threshold coefficients), the NMOS mirror bottoms (1.26 mV, at 0.80 times the pair's gm) and the folding sources (0.56 mV, at 1.59 times the pair's gm), from benches/blocks/offset_gm.sp in ``make blocks`` (schematic, tt). The kit's model also draws a 3 nm length deviation once for each instance, not scaled by area. The schematic holds each device as one instance and the extracted netlist one instance a finger, so this term is worth 0.77 mV on the schematic, 0.61 mV of it in the folding sources, and 0.24 mV on the extracted core. Over seeds 1 to 300 (``signoff sim signoff/kenab.toml offset --corner tt --samples 300 -j 2``, 2026-12-25) the sigma is 2.18 mV on the schematic and 1.98 mV on the extracted core, the difference that the instance split predicts. The row holds the sigma of 30 samples, which scatters widely: over ten blocks of 30 consecutive seeds it reads 1.62 mV to 2.82 mV on the schematic and 1.40 mV to 2.22 mV on the extracted core, and seeds 1 to 30, the sign-off's, are the highest block of each. From sampling alone a 30-sample sigma lies within 0.74 to 1.26 times the true sigma at 95 % confidence. doc/notes/offset-first-cut.md gives the figures. The mirror_p clamp sits in the mirror branch, so the offset over seeds 1 to 300 at tt was run before and after it was added. On the schematic the mean and sigma read -0.013 mV and 2.183 mV before and -0.014 mV and 2.183 mV with the clamp at 2 um. On the extracted core they read 0.46 mV and 1.98 mV before and 0.07 mV and 1.93 mV after, with the layout redrawn between the two runs (doc/design_review.rst, runs 33 and 34). The clamp at its present 8 um was not run over 300 seeds. Its current at rest, scaled from the 2 um runs, is under 3 nA at tt.
 
@@ -116,7 +116,7 @@ The project needs ``signoff``, the sign-off command installed on the machine, wh
 | folder | contents |
 | --- | --- |
 | cells | the six xschem leaves with their symbols, and the two SPICE levels above them. kenab_bias.sch, kenab_fold.sch, kenab_fold.sym and kenab_fb.sch are typed out by the Python scripts beside them (kenab_bias_sch.py, kenab_fold_sch.py, kenab_fold_sym.py, kenab_fb_sch.py) |
-| benches | the ngspice testbenches that signoff runs, the fixture that they share, model.tcl with model_loop.sp, model_dc.sp, model_slew.sp and model_small.sp (the model command bench), crossings.toml and thd_points.toml for ``make crossings`` and ``make thd-points``, and benches/blocks with the block testbenches |
+| benches | the ngspice testbenches that signoff runs, the fixture that they share, model.tcl with model_loop.sp, model_dc.sp, model_slew.sp, model_small.sp, model_level.sp and model_ramp.sp (the model command bench), crossings.toml and thd_points.toml for ``make crossings`` and ``make thd-points``, and benches/blocks with the block testbenches |
 | meas | thd.tcl, the THD measurement run after the drive testbench; settle.tcl and fit.tcl, the settling time and the model's fits, with record.tcl, the record reader they share |
 | model | kenab.sv, the real-number model, with its testbench kenab_tb.sv and the text package kenab_text.sv; thd_sweep.tcl and thd_compare.tcl, the THD sweep and its comparison with the transistors |
 | layout | kenab_core.tcl, the Magic script that draws the core and kenab around it, with draw.tcl, its drawing helpers, and extblock.py, which adds the EXTBlock that Magic leaves out; rules.tcl and rules.py, the project's own rule script; kenab_core_png.py, which draws the layout plot |
