@@ -81,7 +81,7 @@ The model command bench, benches/model.tcl, is the bench named model of signoff/
 - benches/model_slew.sp steps the output by 1.5 V, from 0.9 V to 2.4 V and back. The slew rates start from the 20 % to 80 % slope of each edge. The model is then run on the same step and each rate is scaled by the ratio of the transistors' slope to the model's, twice, because the knee is still short of its limit at 80 % of the step (doc/notes/model-slew-fit-edge.md). The judged step plays no part in the fit.
 - benches/model_dc.sp sweeps the closed loop slowly over 2 Vpp about mid-supply and fits the input difference against the output with a cubic polynomial, vid = c0 + c1 u + c2 u^2 + c3 u^3, and a3 is -c3/c1.
 - benches/model_level.sp takes the loop gain by voltage injection at the sum-inn cut at five output levels, mid-supply and 0.5 V and 1 V either side, at 200 kHz, 632 kHz and 2 MHz. At each frequency the gain's magnitude is fitted as a quartic in the level u, 1 + k1 u + k2 u^2 + k3 u^3 + k4 u^4 relative to mid-supply, and b2 = k1/2 + k3 A^2/4 and b3 = k2/3 + k4 A^2/4, with A = 1 V, give a 2 Vpp sine the same second and third harmonics as that gain. Above the dominant pole the ratio hardly depends on frequency, so the three are averaged.
-- benches/model_ramp.sp ramps the output 1.6 V up and back at 4, 8 and 12 V/us, which spans the rates of a 2 Vpp sine up to 2 MHz (12.6 V/us at its peak). On the steady part of each ramp the input difference gives the drive that the rate takes. The two orders, and one gain common to every ramp that takes up a difference of up to 1 % between the transistors' gain-bandwidth and a0 p1, are fitted to ln(drive/rate) by least squares, each order between 1 and 10. The slew rates of the step above set S in this fit, and the knee is fitted before the doublet.
+- benches/model_ramp.sp ramps the output 1 V up and back about mid-supply at 4, 8 and 12 V/us, which spans the rates of a 2 Vpp sine up to 2 MHz (12.6 V/us at its peak). On the steady part of each ramp the input difference gives the drive that the rate takes. The two orders, and one gain common to every ramp that takes up a difference of up to 1 % between the transistors' gain-bandwidth and a0 p1, are fitted to ln(drive/rate) by least squares, each order between 1 and 10. The slew rates of the step above set S in this fit, and the knee is fitted before the doublet.
 - benches/model_small.sp steps the output by 0.1 V, from 1.6 V to 1.7 V and back. The doublet is fitted to the tail of both edges, from where the transistors stay within 5 % of their end level up to 80 ns after the edge. meas/fit.tcl runs the model's own update rule for each trial, compares the errors through asinh(error/0.02 %), which weighs the last 0.1 mV as much as the first 5 mV, and searches a grid of 17 by 17 on log scales (zero 2 MHz to 200 MHz, pole 0.667 to 1.5 times the zero), refined twice about its best point (doc/notes/model-small-step-tail.md).
 - benches/step.sp, the settling testbench of the sign-off, gives the 1 V step that is judged.
 
