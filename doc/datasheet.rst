@@ -419,7 +419,7 @@ The 1 V output step from 1.15 V to 2.15 V, transistors and model, with the 1 mV 
 .. image:: plots/thd.png
    :width: 80 %
 
-THD at 2 Vpp against frequency. The line is the model's sweep at tt (``make thd-sweep``), and the markers are the transistors at tt and slow_hot (``make thd-points``). Below 1 MHz the model reads optimistic, and at 2 MHz pessimistic (doc/model.rst).
+THD at 2 Vpp against frequency. The line is the model's sweep at tt (``make thd-sweep``), and the markers are the transistors at tt and slow_hot (``make thd-points``). At tt the model lies within 1.3 dB of the transistors at 200 kHz, 1 MHz and 2 MHz, and within 4.3 dB at slow_hot (doc/thd_points.rst, ``make thd-compare`` of 2026-12-26).
 
 .. image:: plots/supply.png
    :width: 80 %

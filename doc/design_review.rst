@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan of Kenab was reviewed before any design work by reviewers who had no part in it and were given only the specification and the plan. They worked concrete cases through it by hand, and each finding below names the case that fails. The plan was fixed before the first cut was drawn, and R1 to R7 come from that review. The first cut was then reviewed by simulation of its schematic at the five locked corners, at mismatch samples and at crossings outside the locked corners, which gave R8 to R15. The plan of the second gain setting and the fully differential version was reviewed by hand before either was designed (R16 to R19), and the signed-off release with its drawn core and model was reviewed by reading and by runs in copies (R20 to R30). The release with the second gain setting and kenab drawn was reviewed in the same way (R31 to R37 and R41), and the plan of the fully differential version once more (R38 to R40). This table keeps each finding with its fix and the test or run that now covers it. R17 to R19 and R38 to R40 concern the fully differential version, which is not built yet and stands in signoff/pending. R32, R34, R35 and R41 concern the model and the time of CI, and are not in this table yet.
+The plan of Kenab was reviewed before any design work by reviewers who had no part in it and were given only the specification and the plan. They worked concrete cases through it by hand, and each finding below names the case that fails. The plan was fixed before the first cut was drawn, and R1 to R7 come from that review. The first cut was then reviewed by simulation of its schematic at the five locked corners, at mismatch samples and at crossings outside the locked corners, which gave R8 to R15. The plan of the second gain setting and the fully differential version was reviewed by hand before either was designed (R16 to R19), and the signed-off release with its drawn core and model was reviewed by reading and by runs in copies (R20 to R30). The release with the second gain setting and kenab drawn was reviewed in the same way (R31 to R37 and R41), and the plan of the fully differential version once more (R38 to R40). This table keeps each finding with its fix and the test or run that now covers it. R17 to R19, R38, R39 and part of R40 concern the fully differential version, which is not built yet and stands in signoff/pending.
 
 Findings
 --------
@@ -147,9 +147,9 @@ Findings
      - tests/patches/model_p2_halved.patch, a deliberate test bug, fails two-pole-1, zero-1, zero-2 and doublet-2; tests/patches/model_zero_removed.patch fails zero-1, zero-2 and doublet-2 (run 24). Neither patch is applied to the product.
    * - R27
      - THD at 200 kHz, tt. The model's third harmonic came from its tanh slew, not its cubic term, and the model had no second harmonic while the transistors' rises 20 dB a decade.
-     - the model page credited the wrong terms
-     - doc/model.rst states which term gives which harmonic, from runs with each term switched off, and that the model carries no second harmonic of its own. A term b2 i_out^2 was tried in a copy and left out, because no DC run gave a usable b2 (doc/notes/model-distortion-terms.md).
-     - Runs of the model at 200 kHz, 1 MHz and 2 MHz with each term off, against the schematic's HD2 and HD3 (run 25, doc/model.rst).
+     - the model page credited the wrong terms, and the model had no second harmonic
+     - The model bends its integrator's state by the output stage's level terms, v = x1 + b2 x1^2 + b3 x1^3, inside the loop, with b2 and b3 fitted from the loop gain of the core at five output levels (benches/model_level.sp). The tanh gave way to a knee of its own order on each edge, fitted from output ramps at 4, 8 and 12 V/us (benches/model_ramp.sp). doc/model.rst states which term gives which harmonic. A term b2 i_out^2 was tried first in a copy and left out, because no DC run gave a usable b2, and a quadratic fit of the level terms and a knee fitted to the slew step were tried and replaced (doc/notes/model-distortion-terms.md, model-level-terms-fit.md, model-knee-from-slew-step.md).
+     - ``make thd-compare`` against the extracted transistors (run 44, doc/thd_points.rst): the model's THD lies within @THD_WORST@ dB of the transistors' at 200 kHz, 1 MHz and 2 MHz at tt and slow_hot, against the 6 dB aimed at. The model with the level terms or the knee switched off at the same points (run 45, doc/model.rst). tests/distortion.test holds the level terms' and the knee's fits (level-1 to level-5, unbend-1, ramps-1, knee-1 to knee-3).
    * - R28
      - The offset explanation credited the folding sources with 0.45 times their mismatch and read the 30-sample sigma as exact.
      - a wrong explanation beside a stretch row
@@ -170,11 +170,26 @@ Findings
      - a large-signal defect on every falling edge that the settling rows do not judge, and the cause of the model's falling-edge error
      - A diode-connected sg13_hv NMOS of 8 um by 0.45 um in two fingers (clamp in kenab_fold) from vdd to mirror_p. Body effect keeps it off at rest (under 7 nA at every corner run at 2 um, so under about 28 nA at 8 um), and on the falling slew it holds mirror_p within about 0.5 V of its rest. 2 um sufficed on the schematic, but the 84 fF of mirror_p's wiring on the drawn core left 11.8 mV at fast_hot, and 8 um brings that to 8.6 mV. The step testbench prints overshoot_fall_mv and overshoot_rise_mv, and the project's own row falling_overshoot holds the first to at most 10 mV at every corner. The falling slew drops to about the rising slew's figure, the price of keeping the bottoms' current (doc/notes/mirror-branch-falling-slew.md).
      - falling_overshoot at every locked corner on the extracted core: 8.6 mV at most, at fast_hot (run 39), and 8.3 mV at most at the crossings (run 36). On the schematic without the clamp the overshoot is 10 mV or more at eleven of the thirteen corners and crossings, and with a 2 um clamp at most 2.31 mV (run 32). Over seeds 1 to 300 at tt the offset reads a mean of -0.013 mV and a sigma of 2.183 mV before the clamp and -0.014 mV and 2.183 mV with the 2 um clamp on the schematic (run 33), and 0.46 mV and 1.977 mV before and 0.07 mV and 1.926 mV with the 2 um clamp on the extracted core, where the layout was redrawn between the two (run 34).
+   * - R32
+     - The model page said that the rising edge agrees within 2.5 % at every locked corner, which held on the schematic alone. On the extracted core it read 12.9 % at tt and 17.1 % at fast_hot.
+     - a false statement in a delivered document
+     - doc/model.rst gives the model's figures for both edges at the five locked corners from the sign-off's run on the extracted core, typed out by doc/model_table.py (``make datasheet``), and no figure of the schematic. The rows model_agreement_corners and model_agreement_fall of the project's own hold the rising and the falling edge to 15 % at every locked corner.
+     - The CI run (run 47): the rising edge within @RISE_MAX@ % and the falling edge within @FALL_MAX@ % at every locked corner, @RISE_TT@ % and @FALL_TT@ % at tt.
    * - R33
      - layout/kenab_core.tcl typed the fill-exclusion and EXTBlock markers and the whole kenab cell as binary GDS stream records, which no layout engineer could read or change.
      - maintainability of the one script each drawn core needs
      - kenab is drawn in Magic (getcell of kenab_core, the sum-inn bridge painted, its ports labelled), and the fill exclusion is painted in kenab_core with the kit's obstruction types after ``tech unlock``. Magic runs once for each cell, because a second GDS write in one session loses the rppd implant. Only EXTBlock, which the kit's Magic output does not write, is added by layout/extblock.py, a short KLayout step on the written GDS. The thin drawing helpers sit in layout/draw.tcl (doc/layout.rst, doc/notes/obstruction-types-locked.md).
      - signoff run signoff/kenab_core.toml: zero DRC errors and an LVS match for kenab_core and kenab, 312 devices extracted from each, and the area goal, 22558 um2 against 25000 um2 (run 38). The nine exclusion layers at datatype 23 over the four areas, read with KLayout (doc/layout.rst). No line of the script writes a GDS record.
+   * - R34
+     - .ci/run on a clean clone took 1632 s with nothing else running, 890 s of it in the faults stage, which waited on miller_half_area_model. That fault runs the model bench at five corners in turn, each at about 170 s with its transients one after another.
+     - CI past its 30-minute aim once both drivers are in
+     - benches/model.tcl starts its seven ngspice runs side by side, one thread each (``ngspice -b -o LOG``), and the step decks hold each level for 1 us in place of 2 us. ``make`` runs every testbench at tt in one signoff sim that shares the cores, with the headroom testbench beside it, and ``make test`` runs the tcltest files beside the rule script and the configurations' sign-off.
+     - The model bench at tt took 210 s before and 60 s after, with the same settling figures (run 40), and 68 s with the ramp and level decks added (run 43). ``make`` on a clean clone took @MAKE_TIME@ (run 46), and .ci/run on a clean clone @CI_TIME@ (run 47).
+   * - R35
+     - meas/fit.tcl carried its own least-squares solver (modified Gram-Schmidt with its own dot product and norm), while tcllib holds math::linearalgebra.
+     - code to keep that a maintained library already carries
+     - fit::solve scales each column to unit length and calls math::linearalgebra's leastSquaresSVD, and takes its singular check from determineSVD. .ci/run installs Debian's tcllib where tclsh cannot load the package, and fails with a message where it still cannot.
+     - tests/fit.test unchanged, 45 of 45 passed (run 41 and the CI run, run 47).
    * - R36
      - slow_bcs_cold and slow_bcs_hot of the crossings, extracted. With the tap switch phase_margin_low fell to 56.7 deg, while the unity-gain frequency there was 52 MHz against 30 MHz.
      - a binding row with 3 % margin at a corner the ranges allow
@@ -185,6 +200,16 @@ Findings
      - the project's own row unmet at pin settings that the datasheet allows
      - The branches of vbpc and vbnc are fed half from the master current and half from an untrimmed copy of the reference, so the cascode biases follow the trim about half as far as the signal path does, and M16 is 1.8 um. Moving vbpc alone, as first planned, failed code 01 at fast_hot before it met code 00, because the PMOS cascode of the output branch loses margin there (doc/notes/vbpc-trim-headroom.md).
      - The rows headroom_trim00 and headroom_trim11 of the project's own beside headroom, in signoff/kenab_headroom.toml at 3.0 V and 3.6 V at every locked corner and in benches/crossings.toml at every crossing. On the schematic the least margins are 111.4 mV at code 01, 113.2 mV at code 00 and 109.0 mV at code 11 (run 37).
+   * - R40
+     - .ci/run with both configurations, the sign-off configurations run one after another. kenab alone took 27.2 minutes, and kenab_fd's spec stage and a common-mode fault caught by the drive testbench at five corners in turn would add 16 to 31 minutes.
+     - CI at 36 to 51 minutes
+     - ``make signoff`` starts every configuration in signoff/ side by side, each printing to its own log, which is shown when it ends. The common-mode sign fault aimed at the loop testbench's rows and CI timed with both drivers come with kenab_fd.
+     - The CI run with the three configurations of kenab (run 47), @CI_TIME@. The parts for kenab_fd are not built yet and stand in signoff/pending.
+   * - R41
+     - model_agreement at tt on the extracted core read 12.9 %, because the model's rising tail overshot by 1.3 mV where the transistors overshot by 0.24 mV.
+     - the specification's model row 2.1 % from its limit on a 1 mV quantisation of the tail
+     - On the core with the mirror_p clamp and the present compensation the rising tail at tt carries no extra millivolt. The model bench compares both tails of the 1 V step by their shape (settle::tail in meas/settle.tcl: peak, its time and rms of the difference over 30 ns, and each output's overshoot). At the fast corners the transistors' tail after the slew is a large-signal recovery of the mirror branch that no linear term of the model carries, and refits of the fit band, the doublet and the slew moved one corner closer only by moving another further away, so the fit was not changed for it (doc/notes/model-large-step-tail.md).
+     - tests tail-1 to tail-4 of tests/settle.test. The tails at every locked corner with the fit unchanged (run 42) and in the CI run (run 47): at tt the largest difference is @TAIL_TT@ mV on the rising edge and @TAIL_FALL_TT@ mV on the falling edge.
 
 Runs
 ----
@@ -230,5 +255,14 @@ Runs
 37. ``signoff sim signoff/kenab_headroom.toml headroom --corner tt,slow_cold,slow_hot,fast_cold,fast_hot -j 2`` and ``signoff sim benches/crossings.toml headroom --corner ... --schematic -j 2`` at codes 00, 01 and 11, before and after the change of the cascode bias feed, 2026-12-25 (doc/notes/vbpc-trim-headroom.md).
 38. ``signoff run signoff/kenab_core.toml``, extracted layout of kenab_core and kenab drawn in Magic alone, on this revision, 2026-12-26: SIGNOFF PASS.
 39. ``signoff run signoff/kenab.toml`` in the CI run of this revision (.ci/run on a clean clone), extracted layout, all five locked corners, 2026-12-26.
+
+40. ``signoff sim signoff/kenab.toml model --corner tt`` on the revision before the model bench ran its decks side by side and on the revision after it, extracted layout, 2026-12-26.
+41. ``tclsh tests/all.tcl`` with fit::solve on tcllib's math::linearalgebra, tests/fit.test unchanged, 2026-12-26.
+42. ``signoff sim signoff/kenab.toml model --corner CORNER`` at the five locked corners with the tail figures, extracted layout, and refits of the fit band, the doublet and the slew rates on the records it left, 2026-12-26 (doc/notes/model-large-step-tail.md).
+43. ``signoff sim signoff/kenab.toml model --corner CORNER`` at the five locked corners with the knee and the level terms, extracted layout, and the trials of doc/notes/model-level-terms-fit.md, model-knee-from-slew-step.md and model-doublet-knee-fast-cold.md, 2026-12-26.
+44. ``make thd-sweep``, ``make thd-points`` and ``make thd-compare`` on this revision, extracted layout and model, tt and slow_hot, 2026-12-26.
+45. model/thd_sweep.tcl at 200 kHz, 1 MHz and 2 MHz on the parameter files of run 44 at tt and slow_hot, with b2 and b3 set to 0, and with both slew rates set to 1e6 V/us, 2026-12-26.
+46. ``make`` on a clean clone of this revision, timed, 2026-12-26.
+47. .ci/run on a clean clone of this revision with an empty HOME, timed, with nothing else running: ``signoff run`` of signoff/kenab.toml, signoff/kenab_core.toml and signoff/kenab_headroom.toml side by side, extracted layout, 2026-12-26.
 
 Design failures met in the first cut are kept in doc/notes.

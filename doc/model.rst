@@ -140,179 +140,12 @@ The bench measures the 0.1 % settling time of both edges of the 1 V step and of 
      - MHz
      - the doublet, and the rms of the compared errors on the small step's tails with it and without it
 
-The schematic figures below were run on the release before the mirror_p clamp and the present compensation, and were not run again on this revision. The extracted figures further down are of this revision.
+The sign-off's run named in the captions gives the figures below on the extracted core at the five locked corners, typed out from its logs by doc/model_table.py (``make datasheet``). The specification's row model_agreement holds the rising edge's settle_error_pct to 15 % at tt, and the project's rows model_agreement_corners and model_agreement_fall hold the rising and the falling edge to 15 % at every locked corner. The largest differences of the tails are given as sizes, as the bench prints them.
 
-.. list-table:: The model against the schematic of kenab_core before the mirror_p clamp, from ``signoff sim signoff/kenab.toml model --corner CORNER --schematic`` (2026-12-25)
-   :header-rows: 1
+.. model figures, typed out by doc/model_table.py
+.. end of the model figures
 
-   * - corner
-     - 1 V step, rising, transistors / model (ns)
-     - difference (%)
-     - 1 V step, falling, transistors / model (ns)
-     - difference (%)
-     - 0.1 V step, rising / falling difference (%)
-     - model's phase margin (deg)
-   * - tt
-     - 32.88 / 32.37
-     - 1.6
-     - 41.84 / 32.27
-     - 22.9
-     - 24.2 / 16.6
-     - 66.6
-   * - slow_cold
-     - 39.37 / 39.83
-     - 1.2
-     - 40.43 / 39.82
-     - 1.5
-     - 0.7 / 1.0
-     - 70.4
-   * - slow_hot
-     - 42.26 / 41.23
-     - 2.4
-     - 45.41 / 41.11
-     - 9.5
-     - 0.9 / 0.8
-     - 69.5
-   * - fast_cold
-     - 26.84 / 27.52
-     - 2.5
-     - 38.98 / 27.85
-     - 28.6
-     - 16.4 / 9.7
-     - 62.7
-   * - fast_hot
-     - 33.03 / 33.82
-     - 2.4
-     - 47.68 / 33.91
-     - 28.9
-     - 9.9 / 2.5
-     - 62.9
-
-.. list-table:: Parameters fitted in the same runs
-   :header-rows: 1
-
-   * - corner
-     - a0 (dB)
-     - p1 (Hz)
-     - p2 (MHz)
-     - zero (MHz)
-     - doublet zero / pole (MHz)
-     - slew rising / falling (V/us)
-     - a3 (1/V2)
-   * - tt
-     - 102.1
-     - 478
-     - 135.2
-     - -159.4
-     - 43.3 / 45.8
-     - 47.7 / 48.0
-     - -0.026
-   * - slow_cold
-     - 102.2
-     - 470
-     - 181.4
-     - -146.4
-     - 69.2 / 80.6
-     - 42.5 / 42.5
-     - -0.033
-   * - slow_hot
-     - 100.4
-     - 447
-     - 119.0
-     - -141.7
-     - 44.9 / 47.1
-     - 43.5 / 43.8
-     - -0.040
-   * - fast_cold
-     - 103.8
-     - 508
-     - 144.1
-     - -178.7
-     - 53.8 / 58.2
-     - 52.9 / 51.8
-     - -0.021
-   * - fast_hot
-     - 100.6
-     - 574
-     - 101.1
-     - -163.1
-     - 41.8 / 43.7
-     - 53.8 / 53.5
-     - -0.021
-
-On the extracted core the CI run of 2026-12-26 (``signoff run signoff/kenab.toml`` in .ci/run on a clean clone, extracted layout) gave the figures below. model_agreement, judged at tt, reads 1.1 % against 15 %, and the falling edge, printed and not judged, 2.1 %. That run was made before the knee and the level terms were added, and the bench's figures with them are given in the section Distortion.
-
-.. list-table:: Agreement on the extracted core, CI run of 2026-12-26 (%, model against transistors)
-   :header-rows: 1
-
-   * - corner
-     - 1 V step, rising (judged at tt)
-     - 1 V step, falling
-     - 0.1 V step, rising / falling
-     - model's phase margin (deg)
-   * - tt
-     - 1.1
-     - 2.1
-     - 1.6 / 4.0
-     - 68.6
-   * - slow_cold
-     - 0.8
-     - 4.8
-     - 0.4 / 1.8
-     - 73.6
-   * - slow_hot
-     - 0.2
-     - 1.9
-     - 0.3 / 1.2
-     - 71.6
-   * - fast_cold
-     - 1.1
-     - 5.0
-     - 15.7 / 0.3
-     - 63.7
-   * - fast_hot
-     - 8.7
-     - 11.0
-     - 21.5 / 12.2
-     - 64.3
-
-The rising edge of the 1 V step agrees within 1.1 % at every locked corner but fast_hot, where the model settles 2.7 ns early (28.7 ns against 31.4 ns). Its tail agrees in shape at tt and the slow corners, where neither output overshoots and the difference stays within 1.03 mV (table below). At the fast corners the transistors' tail after the slew is slower than their own small-signal loop, which the model does not carry, and the model's last exit from the 1 mV band at fast_hot is set by the slow residue of its doublet (doc/notes/model-large-step-tail.md). The falling edge agrees within 5 % but at fast_hot (11.0 %). Before the mirror_p clamp the transistors ran 20 mV to 58 mV past their level as they came out of the falling slew and then settled from the other side, and the falling edge agreed only within 15.7 % to 32.1 %. The clamp holds the mirror branch through the slew, and the largest overshoot left on the extracted core is 8.6 mV at fast_hot, which the model does not carry, so its falling settling time there is short by about 11 %. The 0.1 V step agrees within 4 % at tt and the slow corners, and within 16 % to 22 % on the rising edge at the fast corners, where a tail that nears the 0.1 mV band makes the settling time jump.
-
-.. list-table:: Tails of the 1 V step on the extracted core, from ``signoff sim signoff/kenab.toml model --corner CORNER`` (2026-12-26, model against the extracted core, the same fit and settling figures as the CI run above)
-   :header-rows: 1
-
-   * - corner
-     - rising, peak (mV) at (ns) / rms (mV)
-     - rising overshoot, transistors / model (mV)
-     - falling, peak (mV) at (ns) / rms (mV)
-     - falling overshoot, transistors / model (mV)
-   * - tt
-     - +0.62 at 31.1 / 0.18
-     - 0 / 0
-     - -13.17 at 34.6 / 3.98
-     - 0 / 0
-   * - slow_cold
-     - -1.03 at 34.4 / 0.33
-     - 0 / 0
-     - -10.43 at 38.2 / 2.41
-     - 0 / 0
-   * - slow_hot
-     - +0.56 at 37.1 / 0.14
-     - 0 / 0
-     - -3.29 at 46.8 / 1.25
-     - 0 / 0
-   * - fast_cold
-     - -3.89 at 23.8 / 0.87
-     - 0 / 0
-     - -28.23 at 26.8 / 7.31
-     - 6.47 / 0
-   * - fast_hot
-     - -2.14 at 25.5 / 0.65
-     - 0 / 0
-     - -12.95 at 33.6 / 5.18
-     - 8.62 / 0
-
-The peaks are given with their sign, negative where the model is behind the transistors, while the bench prints their size. On the falling edge the largest difference lies within 1.5 ns of the start of the tail at every corner. The model comes out of the falling slew 0.2 ns to 2.4 ns later than the transistors, which leave it more abruptly and then carry the mirror branch's recovery, a turn back by 1.2 mV at tt and an overshoot of 6.5 mV at fast_cold and 8.6 mV at fast_hot. The model carries neither. At tt and fast_cold the late exit and the missing recovery offset each other in the settling time, and at slow_cold the 4.8 % is the late exit alone (2.4 ns). The fit of the model was not changed for these figures. Offline refits of the fit band, the doublet and the slew on the same runs' records moved one corner's edge closer only by moving another's further away (doc/notes/model-large-step-tail.md).
+@PROSE@
 
 The open-loop gain at DC differs between the two ways of taking it. Tian's loop gain over 11/21 gives 102.1 dB at tt, while the closed-loop sweep gives 100.2 dB (a0_dc_db), because in the closed loop the output works into the 10 kohm feedback resistor at a virtual ground and the amplifier's output resistance, a few kohm at low frequency, divides its gain. The model has no output resistance. It takes a0 from the loop gain, so that its loop and the transistors' cross over alike, and the difference moves the output's DC error by about four parts in a million of the output swing.
 
@@ -321,7 +154,7 @@ The model carries no noise, no supply or bias pins and no output current limit.
 Distortion
 ----------
 
-Three terms of the model distort a sine: the knee of the input stage, the output stage's level terms and the cubic term. The figures below are of the model against the extracted core. The transistors' harmonics are those of the page THD of the transistors beside the model, from the drive testbench (``make thd-points``, 2026-12-26), and the model's are from ``make thd-sweep`` on the same day. For the two columns on the right the level terms were set to 0, or both slew rates to 1e6 V/us, in the parameter files of that run, and the model was run at 200 kHz, 1 MHz and 2 MHz by model/thd_sweep.tcl and measured by meas/thd.tcl.
+Three terms of the model distort a sine: the knee of the input stage, the output stage's level terms and the cubic term. The figures below are of the model against the extracted core. The transistors' harmonics are those of the page THD of the transistors beside the model, from the drive testbench (``make thd-points``, 2026-12-26), and the model's are from ``make thd-sweep`` on the same revision and day (Design review, section Runs, run 44). For the two columns of the model without a term the level terms were set to 0, or both slew rates to 1e6 V/us, in the parameter files of that run, and the model was run at 200 kHz, 1 MHz and 2 MHz by model/thd_sweep.tcl and measured by meas/thd.tcl (run 45).
 
 .. list-table:: Harmonics at 2 Vpp (dBc), the model against the extracted core
    :header-rows: 1
@@ -337,106 +170,52 @@ Three terms of the model distort a sine: the knee of the input stage, the output
      - 200 kHz
      - -100.6 / -108.7
      - -102.4 / -107.4
-     - -152.0 / -140.0
+     - -151.7 / -140.0
      - -102.4 / -107.3
      - -99.9 / -101.2
    * - tt
      - 1 MHz
      - -87.5 / -98.8
-     - -88.4 / -112.3
-     - -139.2 / -94.4
+     - -88.4 / -112.6
+     - -130.4 / -94.3
      - -88.4 / -93.3
      - -87.1 / -88.3
    * - tt
      - 2 MHz
      - -78.9 / -72.7
-     - -79.4 / -72.4
-     - -82.6 / -71.0
+     - -79.5 / -72.4
+     - -82.8 / -71.0
      - -82.4 / -87.4
      - -71.7 / -71.5
    * - slow_hot
      - 200 kHz
      - -99.5 / -101.0
      - -101.9 / -99.7
-     - -114.8 / -119.5
+     - -114.9 / -119.6
      - -102.1 / -98.9
      - -96.9 / -97.7
    * - slow_hot
      - 1 MHz
      - -77.0 / -86.2
-     - -72.8 / -80.5
+     - -72.9 / -80.6
      - -73.0 / -76.4
      - -88.2 / -85.0
      - -76.4 / -72.1
    * - slow_hot
      - 2 MHz
      - -52.6 / -55.3
-     - -54.2 / -57.6
+     - -54.3 / -57.6
      - -54.3 / -56.8
      - -82.2 / -79.1
      - -50.4 / -52.5
 
-The model's THD lies within 4.3 dB of the extracted transistors' at the six points. Below 1 MHz the level terms set it. Their second harmonic rises 20 dB a decade as the transistors' does, and lies 1.8 dB below the transistors' at 200 kHz at tt and 2.4 dB below at slow_hot. Their third harmonic lies within 1.3 dB of the transistors' at 200 kHz. At 2 MHz the knee sets the third harmonic at both corners, and at slow_hot the second as well, because the falling edge's knee is soft there (order 2.02) and the transistors' falling edge nears its slew. At 1 MHz and tt the third harmonics of the knee and of b3 nearly cancel in the model, -112.3 dBc together against -98.8 dBc on the transistors, while the second harmonic leads the total in both. The cubic term was not switched off in these runs. On the model before the knee it gave about -140 dBc at tt and -135 dBc at slow_hot, flat with frequency (the note Model distortion terms credited to the wrong harmonics).
+The model's THD lies within 4.3 dB of the extracted transistors' at the six points. Below 1 MHz the level terms set it. Their second harmonic rises 20 dB a decade as the transistors' does, and lies 1.8 dB below the transistors' at 200 kHz at tt and 2.4 dB below at slow_hot. Their third harmonic lies within 1.3 dB of the transistors' at 200 kHz. At 2 MHz the knee sets the third harmonic at both corners, and at slow_hot the second as well, because the falling edge's knee is soft there (order 2.03) and the transistors' falling edge nears its slew. At 1 MHz and tt the third harmonics of the knee and of b3 nearly cancel in the model, -112.6 dBc together against -98.8 dBc on the transistors, while the second harmonic leads the total in both. The cubic term was not switched off in these runs. On the model before the knee it gave about -140 dBc at tt and -135 dBc at slow_hot, flat with frequency (the note Model distortion terms credited to the wrong harmonics).
 
 At slow_hot and 1 MHz the model reads 4.3 dB pessimistic, and its distortion there comes from the falling edge's knee. After each turn, the falling ramps of benches/model_ramp.sp at slow_hot take some tens of nanoseconds to settle their input difference, while a 1 MHz sine stays near its peak rate for about 100 ns. The steady ramps may therefore give more compression than the sine meets, which was not checked further.
 
 The level terms follow the output's voltage, not its current. Referred ahead of the loop, the transistors' second harmonic at tt, HD2 times |1 + T(2f)| with T the fitted loop gain, is 0.71 mV, 0.65 mV and 0.87 mV at 200 kHz, 1 MHz and 2 MHz. Over the same frequencies the square of the load current grows 1.4 and 2.5 times, as the 10 pF takes over from the 10 kohm. The loop gain of benches/model_level.sp at each level holds its ratio to mid-supply within 0.002 % from 200 kHz to 2 MHz, so the bend is static in the output's level. At tt the gain is 0.49 % low at 1 V below mid-supply and 0.14 % low at 1 V above, and at slow_hot 0.77 % and 0.62 % low. The closed-loop DC sweep does not show this, because at DC the gain is divided by the output stage's resistance, which varies far more with the level.
 
-The knee changes the large step as well. The bench's figures with the knee and the level terms are below. The rising edge at tt agrees within 1.0 % and the falling edge within 1.6 %, against 1.1 % and 2.1 % in the CI run of 2026-12-26 above. At fast_cold the rising edge reads 10.9 % against 1.1 % in that run, because the doublet fitted to the 0.1 V step moved (the note Doublet moved by the knee at fast_cold). At fast_hot the edges read 10.2 % and 13.3 % against 8.7 % and 11.0 %, because the knee from the ramps is sharper than the end of the 1 V step's slew shows there. Every edge stays within the 15 % of the project's rows.
-
-.. list-table:: The model with the knee and the level terms against the extracted core, from ``signoff sim signoff/kenab.toml model --corner CORNER`` (2026-12-26)
-   :header-rows: 1
-
-   * - corner
-     - 1 V step, rising, transistors / model (ns)
-     - difference (%)
-     - 1 V step, falling, transistors / model (ns)
-     - difference (%)
-     - 0.1 V step, rising / falling difference (%)
-     - knee_rise / knee_fall
-     - model's phase margin (deg)
-   * - tt
-     - 39.46 / 39.87
-     - 1.0
-     - 45.86 / 46.61
-     - 1.6
-     - 1.6 / 3.4
-     - 2.61 / 3.05
-     - 68.7
-   * - slow_cold
-     - 45.70 / 46.08
-     - 0.8
-     - 50.36 / 52.55
-     - 4.4
-     - 0.7 / 1.7
-     - 2.70 / 3.10
-     - 73.7
-   * - slow_hot
-     - 49.39 / 49.39
-     - 0.0
-     - 58.54 / 60.43
-     - 3.2
-     - 0.7 / 1.5
-     - 2.47 / 2.02
-     - 71.5
-   * - fast_cold
-     - 31.33 / 34.75
-     - 10.9
-     - 37.16 / 38.94
-     - 4.8
-     - 30.0 / 11.3
-     - 2.57 / 2.97
-     - 63.3
-   * - fast_hot
-     - 31.40 / 28.19
-     - 10.2
-     - 41.38 / 35.89
-     - 13.3
-     - 19.3 / 9.7
-     - 2.56 / 3.00
-     - 64.4
-
 THD sweep
 ---------
 
-``make thd-sweep`` fits the model to the extracted core at tt and slow_hot and runs it at 2 Vpp at twelve frequencies spaced evenly on a log scale from 10 kHz to 2 MHz, and at 200 kHz and 1 MHz, each measured by meas/thd.tcl. A frequency whose run or measurement fails is written into the table as failed. doc/thd_sweep_tt.rst and doc/thd_sweep_slow_hot.rst hold the tables with the parameters and the run, and doc/thd_points.rst sets the extracted transistors at 200 kHz, 1 MHz and 2 MHz beside the model (``make thd-points``, ``make thd-compare``). The three pages were made again with the knee and the level terms (``make thd-sweep``, ``make thd-points`` and ``make thd-compare``, 2026-12-26). On the extracted core the model reads 1.3 dB optimistic at 200 kHz at tt, 1.2 dB optimistic at 1 MHz and 0.2 dB pessimistic at 2 MHz, and at slow_hot 0.8 dB optimistic, 4.3 dB pessimistic and 2.1 dB optimistic.
+``make thd-sweep`` fits the model to the extracted core at tt and slow_hot and runs it at 2 Vpp at twelve frequencies spaced evenly on a log scale from 10 kHz to 2 MHz, and at 200 kHz and 1 MHz, each measured by meas/thd.tcl. A frequency whose run or measurement fails is written into the table as failed. doc/thd_sweep_tt.rst and doc/thd_sweep_slow_hot.rst hold the tables with the parameters and the run, and doc/thd_points.rst sets the extracted transistors at 200 kHz, 1 MHz and 2 MHz beside the model (``make thd-points``, ``make thd-compare``). The three pages were made again on this revision, with the knee and the level terms (``make thd-sweep``, ``make thd-points`` and ``make thd-compare``, 2026-12-26, run 44 of the design review). On the extracted core the model reads 1.3 dB optimistic at 200 kHz at tt, 1.2 dB optimistic at 1 MHz and 0.2 dB pessimistic at 2 MHz, and at slow_hot 0.7 dB optimistic, 4.3 dB pessimistic and 2.1 dB optimistic, within the 6 dB aimed at everywhere.

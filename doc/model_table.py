@@ -33,7 +33,9 @@ PARAMETERS = [
     ("zero (MHz)", ["z_mhz"], ".1f"),
     ("doublet zero / pole (MHz)", ["doublet_zero_mhz", "doublet_pole_mhz"], ".1f"),
     ("slew rising / falling (V/us)", ["slew_rise_v_us", "slew_fall_v_us"], ".1f"),
+    ("knee order rising / falling", ["knee_rise", "knee_fall"], ".2f"),
     ("a3 (1/V2)", ["a3_per_v2"], ".3f"),
+    ("b2 (1/V) / b3 (1/V2)", ["b2_per_v", "b3_per_v2"], ".5f"),
 ]
 
 

@@ -33,7 +33,7 @@ The drive testbench runs the extracted core at 2 Vpp at each point (``make thd-p
      - -98.8
      - -88.3
      - -88.4
-     - -112.3
+     - -112.6
      - -1.2
      - model optimistic
    * - tt
@@ -42,7 +42,7 @@ The drive testbench runs the extracted core at 2 Vpp at each point (``make thd-p
      - -78.9
      - -72.7
      - -71.5
-     - -79.4
+     - -79.5
      - -72.4
      - 0.2
      -
@@ -54,7 +54,7 @@ The drive testbench runs the extracted core at 2 Vpp at each point (``make thd-p
      - -97.7
      - -101.9
      - -99.7
-     - -0.8
+     - -0.7
      - model optimistic
    * - slow_hot
      - 1000
@@ -62,8 +62,8 @@ The drive testbench runs the extracted core at 2 Vpp at each point (``make thd-p
      - -77.0
      - -86.2
      - -72.1
-     - -72.8
-     - -80.5
+     - -72.9
+     - -80.6
      - 4.3
      -
    * - slow_hot
@@ -72,7 +72,7 @@ The drive testbench runs the extracted core at 2 Vpp at each point (``make thd-p
      - -52.6
      - -55.3
      - -52.5
-     - -54.2
+     - -54.3
      - -57.6
      - -2.1
      - model optimistic

@@ -33,9 +33,9 @@ This page is written by model/thd_sweep.tcl (``make thd-sweep``), which keeps th
    * - z_hz
      - -111289861
    * - slew_rise_v_per_us
-     - 42.656187
+     - 42.6530799
    * - slew_fall_v_per_us
-     - 28.2921632
+     - 28.2869529
    * - a3_per_v2
      - -0.0393671449
    * - doublet_zero_hz
@@ -43,9 +43,9 @@ This page is written by model/thd_sweep.tcl (``make thd-sweep``), which keeps th
    * - doublet_pole_hz
      - 46039826.7
    * - knee_rise
-     - 2.47102158
+     - 2.47238281
    * - knee_fall
-     - 2.02375696
+     - 2.02667695
    * - b2_per_v
      - 0.000910929328
    * - b3_per_v2
@@ -61,7 +61,7 @@ This page is written by model/thd_sweep.tcl (``make thd-sweep``), which keeps th
      - gain
      - note
    * - 10.0000
-     - -122.91
+     - -122.92
      - -128.16
      - -124.46
      - 0.999980
@@ -92,55 +92,55 @@ This page is written by model/thd_sweep.tcl (``make thd-sweep``), which keeps th
      -
    * - 111.1729
      - -102.47
-     - -107.21
-     - -104.25
+     - -107.22
+     - -104.24
      - 0.999975
      -
    * - 179.8561
      - -98.52
      - -102.91
-     - -100.50
+     - -100.49
      - 0.999966
      -
    * - 200.0000
      - -97.68
-     - -101.90
-     - -99.75
+     - -101.91
+     - -99.74
      - 0.999963
      -
    * - 291.1208
      - -94.73
-     - -97.93
-     - -97.58
+     - -97.95
+     - -97.57
      - 0.999944
      -
    * - 471.6981
-     - -89.75
-     - -90.46
-     - -98.28
+     - -89.78
+     - -90.50
+     - -98.21
      - 0.999884
      -
    * - 763.3588
-     - -79.39
-     - -79.65
-     - -93.34
+     - -79.45
+     - -79.70
+     - -93.49
      - 0.999726
      -
    * - 1000.0000
-     - -72.08
-     - -72.84
-     - -80.49
+     - -72.13
+     - -72.89
+     - -80.56
      - 0.999538
      -
    * - 1234.5679
-     - -66.22
-     - -67.35
-     - -72.94
-     - 0.999292
+     - -66.27
+     - -67.40
+     - -72.99
+     - 0.999293
      -
    * - 2000.0000
-     - -52.50
-     - -54.24
-     - -57.55
-     - 0.997961
+     - -52.54
+     - -54.28
+     - -57.58
+     - 0.997963
      -

@@ -33,9 +33,9 @@ This page is written by model/thd_sweep.tcl (``make thd-sweep``), which keeps th
    * - z_hz
      - -127728565
    * - slew_rise_v_per_us
-     - 46.4568804
+     - 46.4632496
    * - slew_fall_v_per_us
-     - 33.2394484
+     - 33.2392272
    * - a3_per_v2
      - -0.0241146376
    * - doublet_zero_hz
@@ -43,9 +43,9 @@ This page is written by model/thd_sweep.tcl (``make thd-sweep``), which keeps th
    * - doublet_pole_hz
      - 60937195.7
    * - knee_rise
-     - 2.61457201
+     - 2.61031381
    * - knee_fall
-     - 3.04606217
+     - 3.04681248
    * - b2_per_v
      - 0.00116271224
    * - b3_per_v2
@@ -105,13 +105,13 @@ This page is written by model/thd_sweep.tcl (``make thd-sweep``), which keeps th
    * - 200.0000
      - -101.18
      - -102.36
-     - -107.39
+     - -107.40
      - 0.999976
      -
    * - 291.1208
      - -97.95
      - -99.10
-     - -104.29
+     - -104.30
      - 0.999967
      -
    * - 471.6981
@@ -121,26 +121,26 @@ This page is written by model/thd_sweep.tcl (``make thd-sweep``), which keeps th
      - 0.999939
      -
    * - 763.3588
-     - -90.26
+     - -90.27
      - -90.72
-     - -100.31
+     - -100.34
      - 0.999865
      -
    * - 1000.0000
      - -88.34
      - -88.36
-     - -112.34
+     - -112.61
      - 0.999779
      -
    * - 1234.5679
      - -85.96
      - -86.50
-     - -95.66
+     - -95.59
      - 0.999671
      -
    * - 2000.0000
      - -71.53
-     - -79.38
-     - -72.43
+     - -79.47
+     - -72.41
      - 0.999138
      -

@@ -49,3 +49,5 @@ The fit band moves fast_hot's rising edge by a few points either way and leaves 
 The bench now prints the shape of both tails at every corner (tail_peak_mv, tail_peak_ns, tail_rms_mv and each output's overshoot, with _fall for the falling edge; doc/model.rst gives them at the five corners). The model, its parameters and its fit are unchanged, and with them both edges agree within 5 % at tt and within 11.0 % at every locked corner.
 
 A term for the recovery after the slew is not worth its cost yet. It would be a state excited by the slew with at least an amplitude and a time constant for each edge, fitted from the tails of the 1.5 V step, which match the 1 V step's. Even a term that matched the tails exactly would leave fast_hot at the 0.7 ns and 1.1 ns of its late entry into the band, about 2 % and 3 %, against 8.7 % and 11.0 % now, and would change nothing at tt. The recovery changes form between corners (a turn back of 1.2 mV at tt, an overshoot with an undershoot of 2.6 mV after it at fast_cold, a single overshoot at fast_hot), so two parameters for each edge would not follow it everywhere. Its fit is estimated to cost about as much as the doublet's, about 12 s a corner, five times over in the fault miller_half_area_model. The shorter mirror_p route that the note on the mirror branch leaves open would shrink the overshoot in the circuit, and any model term would have to be fitted again after it. The late entry into the band comes from the model placing its slew ahead of the second pole and the zero. Moving it would also move the model's third harmonic, which the tanh sets, so it was not tried here.
+
+The knee of the input stage and the output stage's level terms came after this note, and the tanh that the last paragraph names gave way to the knee. The figures above are of the model before them; the model page, Behavioural model, section Fitting to the transistors, gives both edges at the five locked corners from the sign-off's run of the model with them.
