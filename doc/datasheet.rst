@@ -375,18 +375,26 @@ Minimum and maximum are taken over the five corners, and typical is tt. The spec
      - us
      -
    * - Model settling against transistors
-     - 1 V step, 0.1 %, tt only
-     -
+     - 1 V step, 0.1 %, rising
+     - 0.0
      - 1.1
-     -
+     - 10.9
      - not run
      - %
-     - 15 max at tt
+     - 15 max (own row beyond tt)
+   * - Model settling against transistors
+     - 1 V step, 0.1 %, falling
+     - 1.6
+     - 1.6
+     - 13.3
+     - not run
+     - %
+     - 15 max (own row)
    * - Phase margin of the model's loop
      - fitted poles, zero and doublet
-     - 63.7
-     - 68.6
-     - 73.6
+     - 63.3
+     - 68.7
+     - 73.7
      - not run
      - deg
      - 55 min
@@ -458,4 +466,4 @@ The table gives two noise densities at 100 kHz, both from .noise of the loop tes
 Behavioural model
 -----------------
 
-model/kenab.sv is a real-number, timed SystemVerilog model of the driver for system simulation in Icarus (doc/model.rst). Its parameters are fitted to the drawn core at each corner by the model command bench of the sign-off, and its 0.1 % settling time is held to within 15 % of the transistors' at tt (1.1 % on the rising edge in the CI run of 2026-12-26, and 2.1 % on the falling edge, which is printed and not judged). Its THD sweep reads pessimistic at 1 MHz and 2 MHz and optimistic below, where the transistors' second harmonic leads (doc/thd_points.rst).
+model/kenab.sv is a real-number, timed SystemVerilog model of the driver for system simulation in Icarus (doc/model.rst). Its parameters are fitted to the drawn core at each corner by the model command bench of the sign-off, and its 0.1 % settling time of the 1 V step is held to within 15 % of the extracted transistors' on both edges at every locked corner. In the CI run of 2026-12-26 it agrees within 1.1 % on the rising edge and 1.6 % on the falling edge at tt, within 4.4 % on both at the slow corners, and within 10.9 % and 13.3 % at the fast corners, where the transistors recover from the slew in large signal, which the model does not carry. Its output stage's level terms and its input stage's knee give it second and third harmonics, and its THD lies within 1.3 dB of the extracted transistors' at 200 kHz, 1 MHz and 2 MHz at tt and within 4.3 dB at slow_hot (``make thd-compare`` of 2026-12-26, doc/thd_points.rst).

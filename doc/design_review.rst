@@ -149,7 +149,7 @@ Findings
      - THD at 200 kHz, tt. The model's third harmonic came from its tanh slew, not its cubic term, and the model had no second harmonic while the transistors' rises 20 dB a decade.
      - the model page credited the wrong terms, and the model had no second harmonic
      - The model bends its integrator's state by the output stage's level terms, v = x1 + b2 x1^2 + b3 x1^3, inside the loop, with b2 and b3 fitted from the loop gain of the core at five output levels (benches/model_level.sp). The tanh gave way to a knee of its own order on each edge, fitted from output ramps at 4, 8 and 12 V/us (benches/model_ramp.sp). doc/model.rst states which term gives which harmonic. A term b2 i_out^2 was tried first in a copy and left out, because no DC run gave a usable b2, and a quadratic fit of the level terms and a knee fitted to the slew step were tried and replaced (doc/notes/model-distortion-terms.md, model-level-terms-fit.md, model-knee-from-slew-step.md).
-     - ``make thd-compare`` against the extracted transistors (run 44, doc/thd_points.rst): the model's THD lies within @THD_WORST@ dB of the transistors' at 200 kHz, 1 MHz and 2 MHz at tt and slow_hot, against the 6 dB aimed at. The model with the level terms or the knee switched off at the same points (run 45, doc/model.rst). tests/distortion.test holds the level terms' and the knee's fits (level-1 to level-5, unbend-1, ramps-1, knee-1 to knee-3).
+     - ``make thd-compare`` against the extracted transistors (run 44, doc/thd_points.rst): the model's THD lies within 4.3 dB of the transistors' at 200 kHz, 1 MHz and 2 MHz at tt and slow_hot, against the 6 dB aimed at. The model with the level terms or the knee switched off at the same points (run 45, doc/model.rst). tests/distortion.test holds the level terms' and the knee's fits (level-1 to level-5, unbend-1, ramps-1, knee-1 to knee-3).
    * - R28
      - The offset explanation credited the folding sources with 0.45 times their mismatch and read the 30-sample sigma as exact.
      - a wrong explanation beside a stretch row
@@ -174,7 +174,7 @@ Findings
      - The model page said that the rising edge agrees within 2.5 % at every locked corner, which held on the schematic alone. On the extracted core it read 12.9 % at tt and 17.1 % at fast_hot.
      - a false statement in a delivered document
      - doc/model.rst gives the model's figures for both edges at the five locked corners from the sign-off's run on the extracted core, typed out by doc/model_table.py (``make datasheet``), and no figure of the schematic. The rows model_agreement_corners and model_agreement_fall of the project's own hold the rising and the falling edge to 15 % at every locked corner.
-     - The CI run (run 47): the rising edge within @RISE_MAX@ % and the falling edge within @FALL_MAX@ % at every locked corner, @RISE_TT@ % and @FALL_TT@ % at tt.
+     - The CI run (run 47): the rising edge within 10.9 % and the falling edge within 13.3 % at every locked corner, 1.1 % and 1.6 % at tt.
    * - R33
      - layout/kenab_core.tcl typed the fill-exclusion and EXTBlock markers and the whole kenab cell as binary GDS stream records, which no layout engineer could read or change.
      - maintainability of the one script each drawn core needs
@@ -184,7 +184,7 @@ Findings
      - .ci/run on a clean clone took 1632 s with nothing else running, 890 s of it in the faults stage, which waited on miller_half_area_model. That fault runs the model bench at five corners in turn, each at about 170 s with its transients one after another.
      - CI past its 30-minute aim once both drivers are in
      - benches/model.tcl starts its seven ngspice runs side by side, one thread each (``ngspice -b -o LOG``), and the step decks hold each level for 1 us in place of 2 us. ``make`` runs every testbench at tt in one signoff sim that shares the cores, with the headroom testbench beside it, and ``make test`` runs the tcltest files beside the rule script and the configurations' sign-off.
-     - The model bench at tt took 210 s before and 60 s after, with the same settling figures (run 40), and 68 s with the ramp and level decks added (run 43). ``make`` on a clean clone took @MAKE_TIME@ (run 46), and .ci/run on a clean clone @CI_TIME@ (run 47).
+     - The model bench at tt took 210 s before and 60 s after, with the same settling figures (run 40), and 68 s with the ramp and level decks added (run 43). ``make`` on a clean clone took 268 s, against 780 s before (run 46). .ci/run on a clean clone took 1725 s (28.8 minutes) with nothing else running, 1018 s of it in the faults stage (run 47). miller_half_area_model took 256 s there, and the stage now waits on the two faults that the loop testbench catches, miller_half_area (1010 s) and cascode_gate_vbp (903 s), which the sign-off runs at the five corners in turn, 3.5 to 7 minutes a corner.
    * - R35
      - meas/fit.tcl carried its own least-squares solver (modified Gram-Schmidt with its own dot product and norm), while tcllib holds math::linearalgebra.
      - code to keep that a maintained library already carries
@@ -204,12 +204,12 @@ Findings
      - .ci/run with both configurations, the sign-off configurations run one after another. kenab alone took 27.2 minutes, and kenab_fd's spec stage and a common-mode fault caught by the drive testbench at five corners in turn would add 16 to 31 minutes.
      - CI at 36 to 51 minutes
      - ``make signoff`` starts every configuration in signoff/ side by side, each printing to its own log, which is shown when it ends. The common-mode sign fault aimed at the loop testbench's rows and CI timed with both drivers come with kenab_fd.
-     - The CI run with the three configurations of kenab (run 47), @CI_TIME@. The parts for kenab_fd are not built yet and stand in signoff/pending.
+     - The CI run with the three configurations of kenab side by side (run 47), 1725 s (28.8 minutes) on 8 cores, 75 s inside the aim. kenab_fd's configuration will add a spec stage and faults of its own beside them, and kenab's two faults of the loop testbench already take about 17 minutes, so CI with both drivers is not timed and stays open with the parts for kenab_fd, which are not built yet and stand in signoff/pending.
    * - R41
      - model_agreement at tt on the extracted core read 12.9 %, because the model's rising tail overshot by 1.3 mV where the transistors overshot by 0.24 mV.
      - the specification's model row 2.1 % from its limit on a 1 mV quantisation of the tail
      - On the core with the mirror_p clamp and the present compensation the rising tail at tt carries no extra millivolt. The model bench compares both tails of the 1 V step by their shape (settle::tail in meas/settle.tcl: peak, its time and rms of the difference over 30 ns, and each output's overshoot). At the fast corners the transistors' tail after the slew is a large-signal recovery of the mirror branch that no linear term of the model carries, and refits of the fit band, the doublet and the slew moved one corner closer only by moving another further away, so the fit was not changed for it (doc/notes/model-large-step-tail.md).
-     - tests tail-1 to tail-4 of tests/settle.test. The tails at every locked corner with the fit unchanged (run 42) and in the CI run (run 47): at tt the largest difference is @TAIL_TT@ mV on the rising edge and @TAIL_FALL_TT@ mV on the falling edge.
+     - tests tail-1 to tail-4 of tests/settle.test. The tails at every locked corner with the fit unchanged (run 42) and in the CI run (run 47): at tt the largest difference is 0.92 mV on the rising edge and 9.86 mV on the falling edge.
 
 Runs
 ----

@@ -21,7 +21,7 @@ The model (module kenab_model) takes the voltages of its two inputs, vinp (vcm) 
 
 For small signals x1 is a0 e/(1 + s/w1), the dominant pole, u is v (1 + s/wz)/(1 + s/w2), with v equal to x1, and y is u (1 + s/wdz)/(1 + s/wdp), so the open-loop response is a0 (1 + s/wz)(1 + s/wdz)/((1 + s/w1)(1 + s/w2)(1 + s/wdp)). A negative zero frequency is a right-half-plane zero. The doublet's zero and pole lie close together and are both in the left half-plane, so it leaves the open-loop response almost unchanged and sets the closed loop's slow tail.
 
-For large signals the rate of x1 follows the drive up to a knee near S and is held to S beyond it. S is the rate at which the input stage's largest current charges the Miller capacitance, and each edge has its own S and its own order n. The rate falls short of the drive by about |drive/S|^n/n, so a larger order gives a sharper knee, and with n above 2 the term has no third-order part at small drive, unlike a tanh. At the drives of a 2 Vpp sine up to 2 MHz, a quarter to a half of S, the knee sets the model's third harmonic, and the difference between the two edges adds to its second.
+For large signals the rate of x1 follows the drive up to a knee near S and is held to S beyond it. S is the rate at which the input stage's largest current charges the Miller capacitance, and each edge has its own S and its own order n. The rate falls short of the drive by about ``|drive/S|^n/n``, so a larger order gives a sharper knee, and with n above 2 the term has no third-order part at small drive, unlike a tanh. At the drives of a 2 Vpp sine up to 2 MHz, a quarter to a half of S, the knee sets the model's third harmonic, and the difference between the two edges adds to its second.
 
 v bends x1 after the integrator, because the gain of the Miller stage above the dominant pole varies with the output's level by a few tenths of a percent over 2 Vpp. The bend lies inside the loop, so its harmonics are held down by the loop gain at their own frequency, which falls as 1/f above the dominant pole, and its second harmonic rises 20 dB a decade, as the transistors' does below 1 MHz. The cubic term bends the dominant pole's leak, so that the DC gain falls with the output's distance from mid-supply as the transistors' gain does. Because it is summed with a0 e, it also acts above the dominant pole, as an input-referred error of a3 x1^3/a0. x1 is held within the rails so that it cannot wind up.
 
@@ -143,11 +143,142 @@ The bench measures the 0.1 % settling time of both edges of the 1 V step and of 
 The sign-off's run named in the captions gives the figures below on the extracted core at the five locked corners, typed out from its logs by doc/model_table.py (``make datasheet``). The specification's row model_agreement holds the rising edge's settle_error_pct to 15 % at tt, and the project's rows model_agreement_corners and model_agreement_fall hold the rising and the falling edge to 15 % at every locked corner. The largest differences of the tails are given as sizes, as the bench prints them.
 
 .. model figures, typed out by doc/model_table.py
+
+.. list-table:: The model against the extracted core, signoff run signoff/kenab.toml in the CI run of 2026-12-26 (.ci/run on a clean clone of this revision)
+   :header-rows: 1
+
+   * - corner
+     - 1 V step rising, transistors / model (ns)
+     - difference (%)
+     - 1 V step falling, transistors / model (ns)
+     - difference (%)
+     - rising tail, largest difference / rms (mV)
+     - falling tail, largest difference / rms (mV)
+     - falling overshoot, transistors / model (mV)
+     - 0.1 V step, rising / falling difference (%)
+     - model's phase margin (deg)
+   * - tt
+     - 39.46 / 39.87
+     - 1.1
+     - 45.86 / 46.61
+     - 1.6
+     - 0.92 / 0.24
+     - 9.86 / 3.25
+     - 0.00 / 0.00
+     - 1.6 / 3.4
+     - 68.7
+   * - slow_cold
+     - 45.70 / 46.08
+     - 0.8
+     - 50.36 / 52.55
+     - 4.4
+     - 0.80 / 0.28
+     - 8.71 / 2.00
+     - 0.00 / 0.00
+     - 0.7 / 1.7
+     - 73.7
+   * - slow_hot
+     - 49.39 / 49.39
+     - 0.0
+     - 58.54 / 60.42
+     - 3.2
+     - 0.82 / 0.21
+     - 5.64 / 1.94
+     - 0.00 / 0.00
+     - 0.7 / 1.5
+     - 71.5
+   * - fast_cold
+     - 31.33 / 34.75
+     - 10.9
+     - 37.16 / 38.94
+     - 4.8
+     - 3.17 / 0.79
+     - 23.39 / 6.16
+     - 6.47 / 0.00
+     - 30.0 / 11.3
+     - 63.3
+   * - fast_hot
+     - 31.40 / 28.20
+     - 10.2
+     - 41.38 / 35.89
+     - 13.3
+     - 2.16 / 0.78
+     - 10.44 / 4.26
+     - 8.62 / 0.15
+     - 19.3 / 9.7
+     - 64.4
+
+.. list-table:: Parameters fitted in the same run, signoff run signoff/kenab.toml in the CI run of 2026-12-26 (.ci/run on a clean clone of this revision)
+   :header-rows: 1
+
+   * - corner
+     - a0 (dB)
+     - p1 (Hz)
+     - p2 (MHz)
+     - zero (MHz)
+     - doublet zero / pole (MHz)
+     - slew rising / falling (V/us)
+     - knee order rising / falling
+     - a3 (1/V2)
+     - b2 (1/V) / b3 (1/V2)
+   * - tt
+     - 102.1
+     - 460
+     - 170.5
+     - -127.7
+     - 52.8 / 60.9
+     - 46.5 / 33.2
+     - 2.61 / 3.05
+     - -0.024
+     - 0.00116 / -0.00088
+   * - slow_cold
+     - 102.2
+     - 451
+     - 252.2
+     - -112.8
+     - 57.8 / 81.6
+     - 41.1 / 30.7
+     - 2.69 / 3.10
+     - -0.032
+     - 0.00105 / -0.00111
+   * - slow_hot
+     - 100.3
+     - 436
+     - 155.6
+     - -111.3
+     - 41.1 / 46.0
+     - 42.7 / 28.3
+     - 2.47 / 2.03
+     - -0.039
+     - 0.00091 / -0.00176
+   * - fast_cold
+     - 103.9
+     - 483
+     - 175.9
+     - -147.5
+     - 43.3 / 47.5
+     - 51.4 / 40.1
+     - 2.56 / 2.98
+     - -0.017
+     - 0.00129 / -0.00069
+   * - fast_hot
+     - 100.5
+     - 553
+     - 116.1
+     - -140.6
+     - 39.6 / 42.6
+     - 52.6 / 36.0
+     - 2.56 / 3.00
+     - -0.017
+     - 0.00125 / -0.00084
+
 .. end of the model figures
 
-@PROSE@
+At tt and the slow corners both edges agree within 4.4 %: the rising edge within 1.1 % at tt and 0.8 % or less at the slow corners, the falling edge within 1.6 % at tt, 4.4 % at slow_cold and 3.2 % at slow_hot, and the 0.1 V step within 3.4 %. The rising tail lies within 0.92 mV of the transistors' over its 30 ns, and neither output overshoots. The falling tail differs by up to 9.86 mV at tt, 35.1 ns after the edge, because the transistors leave the falling slew more abruptly than the model and enter the last 20 mV about 1.6 ns sooner. The two meet again near the 1 mV band, where the transistors turn back by about 1 mV as the mirror branch recovers after the falling slew (the note Model tail after the slew on the drawn core).
 
-The open-loop gain at DC differs between the two ways of taking it. Tian's loop gain over 11/21 gives 102.1 dB at tt, while the closed-loop sweep gives 100.2 dB (a0_dc_db), because in the closed loop the output works into the 10 kohm feedback resistor at a virtual ground and the amplifier's output resistance, a few kohm at low frequency, divides its gain. The model has no output resistance. It takes a0 from the loop gain, so that its loop and the transistors' cross over alike, and the difference moves the output's DC error by about four parts in a million of the output swing.
+At the fast corners the two lie further apart, and every edge stays within the 15 % of the project's rows. At fast_cold the model settles the rising edge 3.4 ns late (10.9 %). The knee changes the first nanoseconds of the 0.1 V step, to which the doublet is fitted, and moves the doublet there to 43.3 MHz and 47.5 MHz, so that the 0.1 V step itself reads 30.0 % (the note Doublet moved by the knee at fast_cold). At fast_hot the model settles both edges early, by 3.2 ns on the rising edge (10.2 %) and 5.5 ns on the falling edge (13.3 %). There the transistors' tail after the slew is a large-signal recovery of the mirror branch, with a falling overshoot of 8.62 mV at fast_hot and 6.47 mV at fast_cold where the model's is under 0.15 mV, which no linear term of the model carries. No refit of the fit band, the doublet or the slew rates brought both edges closer at every corner, so the fit was not changed for it (the note Model tail after the slew on the drawn core).
+
+The open-loop gain at DC differs between the two ways of taking it. In the same run Tian's loop gain over 11/21 gives 102.1 dB at tt, while the closed-loop sweep gives 100.2 dB (a0_dc_db), because in the closed loop the output works into the 10 kohm feedback resistor at a virtual ground and the amplifier's output resistance, a few kohm at low frequency, divides its gain. The model has no output resistance. It takes a0 from the loop gain, so that its loop and the transistors' cross over alike, and the difference moves the output's DC error by about four parts in a million of the output swing.
 
 The model carries no noise, no supply or bias pins and no output current limit.
 
@@ -213,7 +344,7 @@ The model's THD lies within 4.3 dB of the extracted transistors' at the six poin
 
 At slow_hot and 1 MHz the model reads 4.3 dB pessimistic, and its distortion there comes from the falling edge's knee. After each turn, the falling ramps of benches/model_ramp.sp at slow_hot take some tens of nanoseconds to settle their input difference, while a 1 MHz sine stays near its peak rate for about 100 ns. The steady ramps may therefore give more compression than the sine meets, which was not checked further.
 
-The level terms follow the output's voltage, not its current. Referred ahead of the loop, the transistors' second harmonic at tt, HD2 times |1 + T(2f)| with T the fitted loop gain, is 0.71 mV, 0.65 mV and 0.87 mV at 200 kHz, 1 MHz and 2 MHz. Over the same frequencies the square of the load current grows 1.4 and 2.5 times, as the 10 pF takes over from the 10 kohm. The loop gain of benches/model_level.sp at each level holds its ratio to mid-supply within 0.002 % from 200 kHz to 2 MHz, so the bend is static in the output's level. At tt the gain is 0.49 % low at 1 V below mid-supply and 0.14 % low at 1 V above, and at slow_hot 0.77 % and 0.62 % low. The closed-loop DC sweep does not show this, because at DC the gain is divided by the output stage's resistance, which varies far more with the level.
+The level terms follow the output's voltage, not its current. Referred ahead of the loop, the transistors' second harmonic at tt, HD2 times ``|1 + T(2f)|`` with T the fitted loop gain, is 0.71 mV, 0.65 mV and 0.87 mV at 200 kHz, 1 MHz and 2 MHz. Over the same frequencies the square of the load current grows 1.4 and 2.5 times, as the 10 pF takes over from the 10 kohm. The loop gain of benches/model_level.sp at each level holds its ratio to mid-supply within 0.002 % from 200 kHz to 2 MHz, so the bend is static in the output's level. At tt the gain is 0.49 % low at 1 V below mid-supply and 0.14 % low at 1 V above, and at slow_hot 0.77 % and 0.62 % low. The closed-loop DC sweep does not show this, because at DC the gain is divided by the output stage's resistance, which varies far more with the level.
 
 THD sweep
 ---------

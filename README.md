@@ -48,15 +48,17 @@ The table below is typed out by doc/results_table.py from two runs. The schemati
 | function_typical | 0.99 to 1.01 | 0.99997 (tt) | 0.99997 | 0.99997 | tt | 0.009971 | 1.9999 (tt), limit 1.98 to 2.02 | 1.9999 (tt), limit 1.98 to 2.02 | met |
 | function | 0.99 to 1.01 | 0.99995 (slow_hot) | 0.99997 | 0.99996 | slow_hot | 0.009957 | 1.9998 (slow_hot), limit 1.98 to 2.02 | 1.9998 (slow_hot), limit 1.98 to 2.02 | met |
 | startup | at most 10 us | 0.10787 (fast_hot) | 0.10737 | 0.10872 | slow_hot | 9.8913 us | not a row at gain -2 | not a row at gain -2 | met |
-| model_agreement | at most 15 % | not run | 1.0987 | 1.0987 | tt | 13.901 % | not a row at gain -2 | not a row at gain -2 | met |
+| model_agreement | at most 15 % | not run | 1.0561 | 1.0561 | tt | 13.944 % | not a row at gain -2 | not a row at gain -2 | met |
 | offset (stretch) | at most 3 mV | 1.9327 (tt, sigma of 30 samples) | 2.1525 | 2.1525 | tt, sigma of 30 samples | 0.84754 mV | not a row at gain -2 | not a row at gain -2 | met |
 | noise (stretch) | at most 30 nV/rtHz | 24.917 (slow_hot) | 20.619 | 24.658 | slow_hot | 5.3416 nV/rtHz | not a row at gain -2 | not a row at gain -2 | met |
 | quiescent_current_mismatch | at most 1200 uA | 966.8 (tt sample 4) | 30 samples, 818.73 to 956.37 | 956.37 | tt sample 28 | 243.63 uA | not a row at gain -2 | not a row at gain -2 | met |
 | quiescent_current_spread | at most 0.05 | 0.031147 (tt, sigma/mean of 30 samples) | 0.034742 | 0.034742 | tt, sigma/mean of 30 samples | 0.015258 | not a row at gain -2 | not a row at gain -2 | met |
 | falling_overshoot | at most 10 mV | 1.712 (fast_hot) | 0 | 8.622 | fast_hot | 1.378 mV | not a row at gain -2 | not a row at gain -2 | met |
-| model_phase_margin | at least 55 deg | not run | 68.629 | 63.723 | fast_cold | 8.723 deg | not a row at gain -2 | not a row at gain -2 | met |
+| model_phase_margin | at least 55 deg | not run | 68.688 | 63.292 | fast_cold | 8.2921 deg | not a row at gain -2 | not a row at gain -2 | met |
+| model_agreement_corners | at most 15 % | not run | 1.0561 | 10.924 | fast_cold | 4.0756 % | not a row at gain -2 | not a row at gain -2 | met |
+| model_agreement_fall | at most 15 % | not run | 1.6382 | 13.272 | fast_hot | 1.7277 % | not a row at gain -2 | not a row at gain -2 | met |
 
-model_agreement compares the real-number model with the extracted core: the model command bench fits the model's gain, poles, zero, doublet, slew, input knee, cubic term and output level terms to the core at the run's corner and runs both on the same 1 V step (doc/model.rst). The slew comes from a 1.5 V step that the row does not judge, and the doublet from the tail of a 0.1 V step. It has no schematic column, because the sign-off fits the model to the extracted core alone. At tt it reads 1.1 % against 15 % on the extracted core. quiescent_current_mismatch, quiescent_current_spread, falling_overshoot and model_phase_margin are rows of the project's own. The first holds the supply current at rest of 30 fixed-seed mismatch samples at tt, each within the quiescent limit. The second holds the spread of the same samples, sigma over mean, to at most 0.05, which a starved or runaway output pair moves where the first cannot. The third holds how far the output runs past its low level after the falling edge of the 1 V step to at most 10 mV at every corner, which a mirror branch starved on the falling slew shows and the settling rows do not. On the extracted core it reads 8.6 mV at fast_hot, against 1.7 mV on the schematic, because of the 84 fF of wiring on mirror_p (doc/notes/mirror-branch-falling-slew.md). The fourth holds the phase margin of the model's own loop to the specification's 55 deg at every corner, and catches the Miller capacitors drawn at half area through the model's fitted poles.
+model_agreement compares the real-number model with the extracted core: the model command bench fits the model's gain, poles, zero, doublet, slew, input knee, cubic term and output level terms to the core at the run's corner and runs both on the same 1 V step (doc/model.rst). The slew comes from a 1.5 V step that the row does not judge, and the doublet from the tail of a 0.1 V step. It has no schematic column, because the sign-off fits the model to the extracted core alone. At tt it reads 1.1 % against 15 % on the extracted core in the CI run, and the falling edge 1.6 %. quiescent_current_mismatch, quiescent_current_spread, falling_overshoot and model_phase_margin are rows of the project's own. The first holds the supply current at rest of 30 fixed-seed mismatch samples at tt, each within the quiescent limit. The second holds the spread of the same samples, sigma over mean, to at most 0.05, which a starved or runaway output pair moves where the first cannot. The third holds how far the output runs past its low level after the falling edge of the 1 V step to at most 10 mV at every corner, which a mirror branch starved on the falling slew shows and the settling rows do not. On the extracted core it reads 8.6 mV at fast_hot, against 1.7 mV on the schematic, because of the 84 fF of wiring on mirror_p (doc/notes/mirror-branch-falling-slew.md). The fourth holds the phase margin of the model's own loop to the specification's 55 deg at every corner, and catches the Miller capacitors drawn at half area through the model's fitted poles. model_agreement_corners and model_agreement_fall, also the project's own, hold the model's rising and falling edge to the same 15 % at every locked corner. Their worst figures are 10.9 % on the rising edge at fast_cold and 13.3 % on the falling edge at fast_hot, where the transistors' tail after the slew is a large-signal recovery of the mirror branch that the model does not carry (doc/model.rst).
 
 The untrimmed offset comes from the input pair (1.24 mV referred to the input from the kit's threshold coefficients), the NMOS mirror bottoms (1.26 mV, at 0.80 times the pair's gm) and the folding sources (0.56 mV, at 1.59 times the pair's gm), from benches/blocks/offset_gm.sp in ``make blocks`` (schematic, tt). The kit's model also draws a 3 nm length deviation once for each instance, not scaled by area. The schematic holds each device as one instance and the extracted netlist one instance a finger, so this term is worth 0.77 mV on the schematic, 0.61 mV of it in the folding sources, and 0.24 mV on the extracted core. Over seeds 1 to 300 (``signoff sim signoff/kenab.toml offset --corner tt --samples 300 -j 2``, 2026-12-25) the sigma is 2.18 mV on the schematic and 1.98 mV on the extracted core, the difference that the instance split predicts. The row holds the sigma of 30 samples, which scatters widely: over ten blocks of 30 consecutive seeds it reads 1.62 mV to 2.82 mV on the schematic and 1.40 mV to 2.22 mV on the extracted core, and seeds 1 to 30, the sign-off's, are the highest block of each. From sampling alone a 30-sample sigma lies within 0.74 to 1.26 times the true sigma at 95 % confidence. doc/notes/offset-first-cut.md gives the figures. The mirror_p clamp sits in the mirror branch, so the offset over seeds 1 to 300 at tt was run before and after it was added. On the schematic the mean and sigma read -0.013 mV and 2.183 mV before and -0.014 mV and 2.183 mV with the clamp at 2 um. On the extracted core they read 0.46 mV and 1.98 mV before and 0.07 mV and 1.93 mV after, with the layout redrawn between the two runs (doc/design_review.rst, runs 33 and 34). The clamp at its present 8 um was not run over 300 seeds. Its current at rest, scaled from the 2 um runs, is under 3 nA at tt.
 
@@ -107,9 +109,11 @@ On a fresh machine with the tools below:
     make        # builds the netlists and the layout, and runs every testbench at typical on the extracted core in one signoff sim, printing its figures
     make test   # runs the Tcl tests beside the rule script and signoff run of every configuration in signoff/, the configurations side by side, then prints the open items
 
+On this machine's 8 cores, with nothing else running, ``make`` took 4.5 minutes (268 s) on a fresh clone of this revision, and .ci/run, which calls ``make test``, 28.8 minutes (both on 2026-12-26; the tools paragraph below gives the CI run).
+
 Longer runs, outside CI, whose results are recorded in doc/: ``make -j3 crossings`` (doc/crossings.rst, each crossing a target of its own), ``make results-schematic`` (the schematic column above), ``make blocks`` (the block testbenches in benches/blocks: passives, supply current by branch and the offset's sources). ``make layout`` writes build/layout/kenab_core.gds and build/layout/kenab.gds, ``make layout-png`` draws doc/kenab_core_layout.png from the first, and ``make rules`` runs the project's own LU.b and wide-metal spacing script on it. ``make thd-sweep`` fits the model to the extracted core at tt and slow_hot and sweeps its THD from 10 kHz to 2 MHz (doc/thd_sweep_tt.rst, doc/thd_sweep_slow_hot.rst, about 15 minutes), ``make thd-points`` runs the extracted transistors at 200 kHz, 1 MHz and 2 MHz at both corners, and ``make thd-compare`` writes the table of both (doc/thd_points.rst). ``make plots`` draws the datasheet's curves in doc/plots from runs of its own and from the sweep (about 10 minutes), and installs Debian's gnuplot-nox where gnuplot is missing. ``make model-build`` compiles the model alone.
 
-The project needs ``signoff``, the sign-off command installed on the machine, which judges every row, the layout's DRC and LVS, and the planted faults; only a run whose last line is SIGNOFF PASS is signed off. It needs as well ngspice 45, xschem, Magic, Icarus Verilog 13 (iverilog and vvp, for the model), KLayout's Python module with numpy (.ci/run installs both into a virtual environment where ``${PYTHON_EXE:-python3}`` lacks them), Python 3.11, Tcl 8.6 with tcltest and tcllib (math::linearalgebra, for the model's least squares; .ci/run installs Debian's tcllib where tclsh cannot load it), GNU make and the IHP SG13G2 kit under $PDK_ROOT. In the CI run of 2026-12-26 on a clean clone of this revision with an empty HOME, .ci/run took 48.1 minutes (2884 s) on 8 cores and passed. Beside it on the same machine ran the last crossings of ``make -j3 crossings``, the bias-trim runs, ``make thd-sweep`` and ``make plots``, which kept the load near 11 for its first 35 minutes, so its spec stage took 1587 s and its faults stage 1154 s. That is over the 30 minutes that CI aims at, and a run on an idle machine has not been timed for this revision; the release before it took 24.5 minutes with the same kind of load. ``signoff run signoff/kenab.toml`` ended in SIGNOFF PASS, with every row met on the extracted core, spec 22 of 22 with the six gain -2 rows and the project's own falling_overshoot among them, and the faults check passing with its five planted faults (miller_half_area, miller_half_area_model, cascode_gate_vbp, output_nmos_ring_removed and gain_switch_polarity). ``signoff run signoff/kenab_core.toml`` (kenab_core and kenab) and ``signoff run signoff/kenab_headroom.toml`` ended in SIGNOFF PASS as well. signoff/pending holds only the fully differential driver, which is not built yet.
+The project needs ``signoff``, the sign-off command installed on the machine, which judges every row, the layout's DRC and LVS, and the planted faults; only a run whose last line is SIGNOFF PASS is signed off. It needs as well ngspice 45, xschem, Magic, Icarus Verilog 13 (iverilog and vvp, for the model), KLayout's Python module with numpy (.ci/run installs both into a virtual environment where ``${PYTHON_EXE:-python3}`` lacks them), Python 3.11, Tcl 8.6 with tcltest and tcllib (math::linearalgebra, for the model's least squares; .ci/run installs Debian's tcllib where tclsh cannot load it), GNU make and the IHP SG13G2 kit under $PDK_ROOT. In the CI run of 2026-12-26 on a clean clone of this revision with an empty HOME and nothing else running, .ci/run took 28.8 minutes (1725 s) on 8 cores and passed, within the 30 minutes that CI aims at by 75 s. It runs the three configurations' sign-off side by side. In signoff/kenab.toml the spec stage took 698 s and the faults stage 1018 s, which waits on the two faults that the loop testbench catches (miller_half_area and cascode_gate_vbp): the sign-off runs that testbench at the five corners in turn, 3.5 to 7 minutes a corner. The model command bench runs its seven decks side by side, so miller_half_area_model took 256 s. ``signoff run signoff/kenab.toml`` ended in SIGNOFF PASS, with every row met on the extracted core, spec 24 of 24 with the six gain -2 rows and the project's own falling_overshoot, model_agreement_corners and model_agreement_fall among them, and the faults check passing with its five planted faults (miller_half_area, miller_half_area_model, cascode_gate_vbp, output_nmos_ring_removed and gain_switch_polarity). ``signoff run signoff/kenab_core.toml`` (kenab_core and kenab) and ``signoff run signoff/kenab_headroom.toml`` ended in SIGNOFF PASS as well. signoff/pending holds only the fully differential driver, which is not built yet.
 
 ## Layout of the repository
 
