@@ -454,7 +454,7 @@ When pd is high, the bias generator pulls ibias and vbn to vss and vbp and vbpc 
 Driving the sampling capacitor
 ------------------------------
 
-The driver is specified with an ideal 10 pF capacitor on out, which stands for the sampling capacitor at the end of its acquisition. A 1 V step at the output settles to 1 mV within the settling time of the table, well inside 150 ns at every corner. A larger step slews for longer, about 20 ns more a volt at the slew rate of the table, and was not simulated. The charge that the converter's sampling switch takes at the start of acquisition, and the switch's own resistance, were not simulated, and a chip must check them with its converter. The driver draws at most 1.50 mA from the supply while a 1 V step slews (fast_cold, schematic), and vdd, vss and out are drawn for that current (doc/layout.rst). A larger step or a load that asks for more current needs its wiring checked.
+The driver is specified with an ideal 10 pF capacitor on out, which stands for the sampling capacitor at the end of its acquisition. A 1 V step at the output settles to 1 mV within the settling time of the table, well inside 150 ns at every corner. A larger step slews for longer, by about 20 ns to 25 ns for each further volt on the rising edge and 25 ns to 38 ns on the falling edge at the slew rates of the table at gain -1, and 20 ns to 27 ns and 26 ns to 41 ns at gain -2. Steps larger than 1 V were not simulated. The charge that the converter's sampling switch takes at the start of acquisition, and the switch's own resistance, were not simulated, and a chip must check them with its converter. At code 01 the driver draws at most 1.50 mA from the supply while a 1 V step slews (fast_cold, schematic), and vdd, vss and out are drawn for that current (doc/layout.rst). At code 11 it draws more than that while the step slews. A higher trim code, a larger step or a load that asks for more current needs its wiring checked.
 
 Each gain is set by a ratio of the chain's twelve equal rppd units, drawn interleaved between dummy units, so its accuracy follows their matching and not their absolute value: 10 kohm from in to tap_a and 10 kohm on to out at gain -1, 6.67 kohm and 13.33 kohm at gain -2. The 1 kohm source of the testbenches and the input resistance divide, so a source swing of 1.1 times the output swing gives gain -1 and 0.575 times gives gain -2, and the gain from the in pin to out is the one in the table. At gain -2 the loop's feedback factor falls from 0.52 to 0.37, so its crossover falls and its phase margin rises.
 

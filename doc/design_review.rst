@@ -210,6 +210,11 @@ Findings
      - the specification's model row 2.1 % from its limit on a 1 mV quantisation of the tail
      - On the core with the mirror_p clamp and the present compensation the rising tail at tt carries no extra millivolt. The model bench compares both tails of the 1 V step by their shape (settle::tail in meas/settle.tcl: peak, its time and rms of the difference over 30 ns, and each output's overshoot). At the fast corners the transistors' tail after the slew is a large-signal recovery of the mirror branch that no linear term of the model carries, and refits of the fit band, the doublet and the slew moved one corner closer only by moving another further away, so the fit was not changed for it (doc/notes/model-large-step-tail.md).
      - tests tail-1 to tail-4 of tests/settle.test. The tails at every locked corner with the fit unchanged (run 42) and in the CI run (run 47): at tt the largest difference is 0.92 mV on the rising edge and 9.86 mV on the falling edge.
+   * - R42
+     - Falling steps and code 11. The datasheet's slewing time held for rising edges only, its supply peak for code 01 only.
+     - datasheet wrong
+     - Both edges from the table, peak given at code 01.
+     - Code 11 run in doc/layout.rst.
 
 Runs
 ----
