@@ -86,7 +86,7 @@ Ties and supplies
 
 Every NMOS group has a substrate tie strip under it, and every PMOS group its own well with a tie strip on the bulk of its devices, so no N+ area outside a well is farther from a tie than the height of its row. The output devices stand in rings of four separate strips each, drawn on lines of their own after the rows. Tie strips are 0.4 um wide, because the kit's thick-oxide rule (TGO.f, 0.86 um) fails on the oxide grown around a narrower strip.
 
-vdd, vss and out are sized for the peak supply current that the step testbench draws, 1.50 mA at fast_cold for the 1 V output step at gain -1 and code 01 (``signoff sim signoff/kenab.toml step --corner fast_cold --schematic`` in a copy of the project whose step deck adds ``meas tran idd_peak_a max supply``, 2026-12-25, schematic). The same copy gave 1.35 mA at tt and 1.24 mA at slow_hot, and the drive testbench at fast_cold 1.20 mA at gain -1 and 1.33 mA at gain -2. Their tracks in the output row and their spines are 2 um wide, which carries 1.50 mA at 0.75 mA per um. The same measure in a copy of this revision gave 1.49 mA at fast_cold at gain -2 and code 01, and at code 11 (``--at trim1_code=1 --at trim0_code=1``) 2.26 mA at gain -1 and 2.25 mA at gain -2 while the output slews, more than these tracks are drawn for (2026-12-26, schematic). Each output finger reaches those tracks through a 0.5 um metal2 drop. vdd and vss tracks elsewhere are 1 um wide.
+vdd, vss and out are sized for the peak supply current that the step testbench draws, 1.50 mA at fast_cold for the 1 V output step at gain -1 and code 01 (``signoff sim signoff/kenab.toml step --corner fast_cold --schematic`` in a copy of the project whose step deck adds ``meas tran idd_peak_a max supply``, 2026-12-25, schematic). The same copy gave 1.35 mA at tt and 1.24 mA at slow_hot, and the drive testbench at fast_cold 1.20 mA at gain -1 and 1.33 mA at gain -2. Their tracks in the output row and their spines are 2 um wide, which carries 1.50 mA at 0.75 mA per um. The same measure, taken from 0.9 us to the end of the run, in a copy of this revision gave 1.49 mA at fast_cold at gain -2 and code 01, and at code 11 (``--at trim1_code=1 --at trim0_code=1``) 2.26 mA at gain -1 and 2.25 mA at gain -2 while the output slews, more than these tracks are drawn for (2026-12-26, schematic). Each output finger reaches those tracks through a 0.5 um metal2 drop. vdd and vss tracks elsewhere are 1 um wide.
 
 Ports
 -----
